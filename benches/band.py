@@ -1,0 +1,53 @@
+"""Band bench: tuning curves, band and VTUNE for three inputs, then three lock runs at 0 dBm."""
+
+import sys
+
+from ilfd import divider, lock, spicerun, tuning
+
+TARGETS = {"9g80": 9.80e9, "10g05": 10.05e9, "10g30": 10.30e9}
+PIN_DBM = 0.0
+
+
+def main():
+    corner = spicerun.Corner()
+    folder = corner.folder
+    outputs = {label: fin / 2 for label, fin in TARGETS.items()}
+    choices, mid, measured = tuning.choose(corner, folder, list(outputs.values()))
+
+    # curves
+    with open(folder / "curves.csv", "w") as table:
+        table.write("band,vtune_v,ffree_ghz\n")
+        for band in sorted(mid):
+            table.write(f"{band},{tuning.VTUNE_MID},{mid[band] / 1e9:.6f}\n")
+        for band, curve in sorted(measured.items()):
+            for vtune, frequency in curve:
+                table.write(f"{band},{vtune},{frequency / 1e9:.6f}\n")
+                print(f"ffree_b{band:02d}_v{round(vtune * 100):03d}_ghz = {frequency / 1e9:.6g}")
+
+    # lock runs
+    runs = []
+    for label, fin in TARGETS.items():
+        band, vtune = choices[fin / 2]
+        print(f"band_{label} = {band}")
+        print(f"vtune_{label}_v = {vtune:.4f}")
+        runs.append(divider.lock_run(f"lock_{label}", fin, PIN_DBM, vtune, band,
+                                     divider.SETTLE_0DBM_NS))
+    works = spicerun.run_all([run.job(corner, folder) for run in runs])
+
+    figures = {}
+    for (label, fin), work, run in zip(TARGETS.items(), works, runs):
+        figures[label] = divider.lock_figures(divider.read(work, run), fin)
+        print(f"drift_{label}_deg = {figures[label]['drift_deg']:.6g}")
+        print(f"swing_{label}_mvpd = {figures[label]['swing_mvpd']:.6g}")
+        print(f"tail_{label}_ma = {figures[label]['tail_ma']:.6g}")
+    print(f"vce_peak_v = {lock.worst([f['vce_peak_v'] for f in figures.values()], 'max'):.6g}")
+    print(f"vbc_peak_v = {lock.worst([f['vbc_peak_v'] for f in figures.values()], 'max'):.6g}")
+    print(f"swing_mvpd = {lock.worst([f['swing_mvpd'] for f in figures.values()], 'min'):.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimulationError, tuning.TuningError, ValueError) as error:
+        print(f"band: {error}", file=sys.stderr)
+        sys.exit(1)

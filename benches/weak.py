@@ -1,0 +1,33 @@
+"""Weak bench: free-running set to 5.000 GHz plus 2 MHz, then locked at 10.0 GHz and -10 dBm."""
+
+import sys
+
+from ilfd import divider, spicerun, tuning
+
+FIN_HZ = 10.0e9
+PIN_DBM = -10.0
+
+# 2 MHz off half the input, so that a run whose injection does nothing drifts by about
+# 14 degrees over the judged window; set within 0.05%.
+F_FREE_HZ = 5.002e9
+TOLERANCE = 0.0005
+
+
+def main():
+    corner = spicerun.Corner()
+    band, vtune, f_free = tuning.set_free_running(corner, corner.folder, F_FREE_HZ, TOLERANCE)
+    run = divider.lock_run("weak", FIN_HZ, PIN_DBM, vtune, band, divider.SETTLE_WEAK_NS)
+    work, = spicerun.run_all([run.job(corner, corner.folder)])
+    figures = divider.lock_figures(divider.read(work, run), FIN_HZ)
+    print(f"band = {band}")
+    print(f"vtune_v = {vtune:.6g}")
+    print(f"ffree_ghz = {f_free / 1e9:.6g}")
+    divider.print_figures(figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimulationError, tuning.TuningError, ValueError) as error:
+        print(f"weak: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,1 @@
+"""Measurements and make-argument checks for the divide-by-two ILFD benches."""

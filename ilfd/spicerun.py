@@ -1,0 +1,93 @@
+"""Writing and running ngspice decks of the whole divider inside a signoff run folder."""
+
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "spice" / "ilfd_top.spice"
+FIXTURE = ROOT / "benches" / "fixture.inc"
+
+# Two ngspice processes at a time, one thread each.
+WORKERS = 2
+
+# ngspice reports most failures on a line of its own and still exits 0.
+_FAILED = re.compile(r"^\s*(Error|ERROR)\b|timestep too small|Simulation interrupted|"
+                     r"no such vector", re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The corner and sample that signoff set for this command."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                     "SIGNOFF_CORNER", "SIGNOFF_VDD")
+                   if not environ.get(name)]
+        if missing:
+            raise SimulationError("not started by signoff: " + ", ".join(missing) + " unset")
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.folder = Path(environ["SIGNOFF_DIR"])
+        self.name = environ["SIGNOFF_CORNER"]
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.seed = environ.get("SIGNOFF_SEED", "")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} is missing")
+
+
+def deck_text(corner, title, params, control):
+    """A deck of the whole divider in its fixture, with the given .param values."""
+    values = " ".join(f"{name}={value:.9g}" if isinstance(value, float) else f"{name}={value}"
+                      for name, value in params.items())
+    return "\n".join([
+        title,
+        f'.include "{corner.header}"',
+        f'.include "{corner.netlist}"',
+        f'.include "{TOP}"',
+        f'.include "{FIXTURE}"',
+        f".param {values}",
+        "",
+        ".control",
+        control.strip(),
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def run(folder, name, text, outputs=()):
+    """Run one deck in folder/name/; return the log. Raise when ngspice failed."""
+    work = Path(folder) / name
+    work.mkdir(parents=True, exist_ok=True)
+    deck = work / f"{name}.sp"
+    deck.write_text(text)
+    for output in outputs:
+        (work / output).unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True,
+                            text=True, stdin=subprocess.DEVNULL)
+    log = result.stdout + result.stderr
+    (work / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exited {result.returncode}")
+    failure = _FAILED.search(log)
+    if failure:
+        raise SimulationError(f"{deck}: {failure.group(0).strip()} (see {name}.log)")
+    for output in outputs:
+        if not (work / output).is_file():
+            raise SimulationError(f"{deck}: wrote no {output}")
+    return work
+
+
+def run_all(jobs):
+    """Run (folder, name, text, outputs) jobs, two at a time, in order of the list."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(run, *job) for job in jobs]
+        return [future.result() for future in futures]

@@ -1,0 +1,9 @@
+* ilfd_top
+.subckt ilfd_top VCC GND RFIN OUTP OUTN VTUNE IREF BAND3 BAND2 BAND1 BAND0
+XIN VCC GND RFIN INJ VBN ilfd_inbuf
+XCORE VCC GND C1 C2 B1 B2 E INJ VBN VTUNE VREF BAND3 BAND2 BAND1 BAND0 ilfd_core
+XT1 C1 VCC B2 VCC transformer
+XT2 C2 VCC B1 VCC transformer
+XBIAS VCC GND IREF VBN VREF ilfd_bias
+XOUT VCC GND C1 C2 OUTP OUTN VBN ilfd_outbuf
+.ends ilfd_top
