@@ -1,0 +1,44 @@
+# Divide-by-two ILFD on IHP SG13G2
+
+PYTHON ?= python3
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+FIN ?= 10.05G
+PIN ?= 0dBm
+VTUNE ?= 0.6
+CORNER ?= typical
+BAND ?=
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: lock lockrange s11 layout model test deps
+
+# Arguments are checked with the bare interpreter first, so a refused call touches nothing.
+lock:
+	@$(PYTHON) -m ilfd.makeargs lock FIN=$(FIN) PIN=$(PIN) VTUNE=$(VTUNE) CORNER=$(CORNER) BAND=$(BAND) >/dev/null
+	@$(MAKE) --no-print-directory deps
+	@$(VENV)/bin/python -m ilfd.makelock lock FIN=$(FIN) PIN=$(PIN) VTUNE=$(VTUNE) CORNER=$(CORNER) BAND=$(BAND)
+
+lockrange:
+	@$(PYTHON) -m ilfd.makeargs lockrange VTUNE=$(VTUNE) CORNER=$(CORNER) BAND=$(BAND) >/dev/null
+	@$(MAKE) --no-print-directory deps
+	@$(VENV)/bin/python -m ilfd.makelock lockrange VTUNE=$(VTUNE) CORNER=$(CORNER) BAND=$(BAND)
+
+s11: deps
+	@for corner in typical slow fast; do signoff sim signoff/ilfd.toml s11 --corner $$corner || exit 1; done
+
+layout model:
+	@echo "make $@: not built yet; it stands in signoff/pending" >&2; exit 1
+
+test: deps
+	$(VENV)/bin/python -m pytest -q tests
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "Open items (signoff/pending):"; cat signoff/pending
+
+deps: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q -r requirements.txt
+	touch $@

@@ -1,0 +1,33 @@
+"""Lock bench behind make lock: one input, picking the band unless ILFD_BAND is given."""
+
+import os
+import sys
+
+from ilfd import divider, spicerun, tuning
+
+
+def main():
+    corner = spicerun.Corner()
+    fin = float(os.environ["ILFD_FIN"])
+    pin = float(os.environ["ILFD_PIN"])
+    vtune = float(os.environ["ILFD_VTUNE"])
+    band = os.environ.get("ILFD_BAND", "")
+    if band == "":
+        band = tuning.nearest_band(tuning.survey(corner, corner.folder, vtune=vtune), fin / 2)
+    band = int(band)
+
+    settle = divider.SETTLE_0DBM_NS if pin >= 0 else divider.SETTLE_WEAK_NS
+    run = divider.lock_run("lock", fin, pin, vtune, band, settle)
+    work, = spicerun.run_all([run.job(corner, corner.folder)])
+    figures = divider.lock_figures(divider.read(work, run), fin)
+    print(f"band = {band}")
+    print(f"locked = {1 if figures['drift_deg'] < 5 else 0}")
+    divider.print_figures(figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimulationError, tuning.TuningError, ValueError, KeyError) as error:
+        print(f"lock: {error}", file=sys.stderr)
+        sys.exit(1)
