@@ -11,18 +11,17 @@ PIN_DBM = 0.0
 def main():
     corner = spicerun.Corner()
     folder = corner.folder
-    outputs = {label: fin / 2 for label, fin in TARGETS.items()}
-    choices, mid, measured = tuning.choose(corner, folder, list(outputs.values()))
+    runs = tuning.FreeRuns(corner, folder)
+    choices, curves = tuning.choose(runs, [fin / 2 for fin in TARGETS.values()])
 
-    # curves
+    # curves, and every free run made on the way
     with open(folder / "curves.csv", "w") as table:
         table.write("band,vtune_v,ffree_ghz\n")
-        for band in sorted(mid):
-            table.write(f"{band},{tuning.VTUNE_MID},{mid[band] / 1e9:.6f}\n")
-        for band, curve in sorted(measured.items()):
-            for vtune, frequency in curve:
-                table.write(f"{band},{vtune},{frequency / 1e9:.6f}\n")
-                print(f"ffree_b{band:02d}_v{round(vtune * 100):03d}_ghz = {frequency / 1e9:.6g}")
+        for (band, vtune), frequency in sorted(runs.known.items()):
+            table.write(f"{band},{vtune},{frequency / 1e9:.6f}\n")
+    for band, curve in sorted(curves.items()):
+        for vtune, frequency in curve:
+            print(f"ffree_b{band:02d}_v{round(vtune * 100):03d}_ghz = {frequency / 1e9:.6g}")
 
     # lock runs
     runs = []

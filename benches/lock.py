@@ -13,7 +13,7 @@ def main():
     vtune = float(os.environ["ILFD_VTUNE"])
     band = os.environ.get("ILFD_BAND", "")
     if band == "":
-        band = tuning.nearest_band(tuning.survey(corner, corner.folder, vtune=vtune), fin / 2)
+        band = tuning.FreeRuns(corner, corner.folder).nearest_band(fin / 2, vtune)
     band = int(band)
 
     settle = divider.SETTLE_0DBM_NS if pin >= 0 else divider.SETTLE_WEAK_NS

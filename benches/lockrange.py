@@ -74,7 +74,7 @@ def main():
     vtune = float(os.environ.get("ILFD_VTUNE", tuning.VTUNE_MID))
     powers = [float(p) for p in os.environ.get("ILFD_PINS", "0").split()]
     band = int(os.environ.get("ILFD_BAND") or tuning.NOMINAL_BAND)
-    f_free = tuning.survey(corner, corner.folder, [band], vtune)[band]
+    f_free, = tuning.FreeRuns(corner, corner.folder).measure([(band, vtune)])
     print(f"ffree_ghz = {f_free / 1e9:.6g}")
     for pin_dbm in powers:
         low, high = lock_range(corner, corner.folder, pin_dbm, vtune, band, f_free)

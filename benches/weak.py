@@ -8,14 +8,15 @@ FIN_HZ = 10.0e9
 PIN_DBM = -10.0
 
 # 2 MHz off half the input, so that a run whose injection does nothing drifts by about
-# 14 degrees over the judged window; set within 0.05%.
+# 14 degrees over the judged window; set within 0.02% (1 MHz).
 F_FREE_HZ = 5.002e9
-TOLERANCE = 0.0005
+TOLERANCE = 0.0002
 
 
 def main():
     corner = spicerun.Corner()
-    band, vtune, f_free = tuning.set_free_running(corner, corner.folder, F_FREE_HZ, TOLERANCE)
+    runs = tuning.FreeRuns(corner, corner.folder)
+    band, vtune, f_free = tuning.set_free_running(runs, F_FREE_HZ, TOLERANCE)
     run = divider.lock_run("weak", FIN_HZ, PIN_DBM, vtune, band, divider.SETTLE_WEAK_NS)
     work, = spicerun.run_all([run.job(corner, corner.folder)])
     figures = divider.lock_figures(divider.read(work, run), FIN_HZ)

@@ -1,7 +1,8 @@
 """Band and VTUNE selection from free-running runs, as a user calibrates a die.
 
-With the input off, the output frequency is measured for each band at mid tuning, the
-band nearest the target is taken, and VTUNE is read off that band's tuning curve.
+With the input off, the band nearest the target at mid tuning is found by bisection
+over the band code (the frequency falls as the code rises), and VTUNE is read off that
+band's tuning curve.
 """
 
 import numpy as np
@@ -19,34 +20,51 @@ class TuningError(RuntimeError):
     pass
 
 
-def _free(corner, folder, runs):
-    works = spicerun.run_all([run.job(corner, folder) for run in runs])
-    return [divider.free_figures(divider.read(work, run))["fout_ghz"] * 1e9
-            for work, run in zip(works, runs)]
+class FreeRuns:
+    """Free-running frequencies at one corner, each (band, VTUNE) simulated once."""
 
+    def __init__(self, corner, folder):
+        self.corner = corner
+        self.folder = folder
+        self.known = {}
 
-def survey(corner, folder, bands=BANDS, vtune=VTUNE_MID):
-    """Free-running frequency of each band at one VTUNE."""
-    runs = [divider.free_run(f"free_b{band:02d}_v{vtune:.3f}", F_GUESS_HZ, vtune, band)
-            for band in bands]
-    return dict(zip(bands, _free(corner, folder, runs)))
+    def measure(self, points):
+        wanted = sorted(set(points) - set(self.known))
+        runs = [divider.free_run(f"free_b{band:02d}_v{vtune:.4f}", F_GUESS_HZ, vtune, band)
+                for band, vtune in wanted]
+        works = spicerun.run_all([run.job(self.corner, self.folder) for run in runs])
+        for point, work, run in zip(wanted, works, runs):
+            self.known[point] = divider.free_figures(divider.read(work, run))["fout_ghz"] * 1e9
+        return [self.known[point] for point in points]
 
+    def curve(self, band, vtunes=VTUNE_POINTS):
+        return list(zip(vtunes, self.measure([(band, vtune) for vtune in vtunes])))
 
-def curves(corner, folder, bands, known=None, vtunes=VTUNE_POINTS):
-    """Tuning curve (VTUNE, Hz) of each band; known holds points already measured."""
-    known = dict(known or {})
-    wanted = [(band, vtune) for band in bands for vtune in vtunes if (band, vtune) not in known]
-    runs = [divider.free_run(f"free_b{band:02d}_v{vtune:.3f}", F_GUESS_HZ, vtune, band)
-            for band, vtune in wanted]
-    known.update(zip(wanted, _free(corner, folder, runs)))
-    return {band: [(vtune, known[(band, vtune)]) for vtune in vtunes] for band in bands}
-
-
-def nearest_band(frequencies, f_target):
-    """The band whose mid-tuning frequency lies nearest the target."""
-    if not frequencies:
-        raise TuningError("no band was measured")
-    return min(frequencies, key=lambda band: (abs(frequencies[band] - f_target), band))
+    def nearest_band(self, f_target, vtune=VTUNE_MID):
+        """Band whose frequency at vtune lies nearest the target, by bisection."""
+        low, high = BANDS[0], BANDS[-1]
+        f_low, f_high = self.measure([(low, vtune), (high, vtune)])
+        if f_low <= f_high:
+            raise TuningError(f"band {low} runs at {f_low / 1e9:.4f} GHz, not above band "
+                              f"{high} at {f_high / 1e9:.4f} GHz")
+        if f_low <= f_target:
+            return low
+        if f_high >= f_target:
+            return high
+        # f(low) > target > f(high) holds through the loop
+        for _ in range(len(BANDS)):
+            if high - low <= 1:
+                break
+            middle = (low + high) // 2
+            if self.measure([(middle, vtune)])[0] > f_target:
+                low = middle
+            else:
+                high = middle
+        f_low, f_high = self.measure([(low, vtune), (high, vtune)])
+        if not f_low > f_target >= f_high:
+            raise TuningError(f"band frequencies do not fall with the code near "
+                              f"{f_target / 1e9:.4f} GHz")
+        return low if f_low - f_target <= f_target - f_high else high
 
 
 def vtune_on_curve(curve, f_target):
@@ -61,59 +79,55 @@ def vtune_on_curve(curve, f_target):
     return float(np.interp(f_target, frequencies, vtunes))
 
 
-def choose(corner, folder, targets):
-    """Band and VTUNE for each target output frequency, with the curves used."""
-    mid = survey(corner, folder)
-    known = {(band, VTUNE_MID): f for band, f in mid.items()}
-    picks = {target: nearest_band(mid, target) for target in targets}
-    measured = curves(corner, folder, sorted(set(picks.values())), known)
+def choose(runs, targets):
+    """Band and VTUNE for each target output frequency, and the curves used."""
+    picks = {target: runs.nearest_band(target) for target in targets}
+    curves = {band: runs.curve(band) for band in sorted(set(picks.values()))}
 
     # A target beyond its band's curve moves one band towards it.
     for target, band in list(picks.items()):
-        if vtune_on_curve(measured[band], target) is not None:
+        if vtune_on_curve(curves[band], target) is not None:
             continue
-        step = 1 if target < measured[band][0][1] else -1
-        neighbour = band + step
+        neighbour = band + (1 if target < curves[band][0][1] else -1)
         if neighbour in BANDS:
-            measured.update(curves(corner, folder, [neighbour], known))
-            if vtune_on_curve(measured[neighbour], target) is not None:
+            curves[neighbour] = runs.curve(neighbour)
+            if vtune_on_curve(curves[neighbour], target) is not None:
                 picks[target] = neighbour
 
     choices = {}
     for target, band in picks.items():
-        vtune = vtune_on_curve(measured[band], target)
+        vtune = vtune_on_curve(curves[band], target)
         if vtune is None:
             # off every curve: the nearer end of the nearest band
-            curve = measured[band]
+            curve = curves[band]
             vtune = curve[0][0] if target < curve[0][1] else curve[-1][0]
         choices[target] = (band, vtune)
-    return choices, mid, measured
+    return choices, curves
 
 
-def set_free_running(corner, folder, f_target, tolerance, steps=6):
+def set_free_running(runs, f_target, tolerance, steps=6):
     """Band and VTUNE that put the free-running output within tolerance of f_target.
 
-    The band comes from the survey at mid tuning, VTUNE from regula falsi on that band's
-    curve, with at most steps runs after the bracket.
+    VTUNE comes from regula falsi on the chosen band's curve, with at most steps runs
+    after the curve's bracket.
     """
-    choices, _, measured = choose(corner, folder, [f_target])
+    choices, curves = choose(runs, [f_target])
     band, vtune = choices[f_target]
-    curve = measured[band]
+    curve = curves[band]
     low = max((p for p in curve if p[1] <= f_target), key=lambda p: p[1], default=None)
     high = min((p for p in curve if p[1] >= f_target), key=lambda p: p[1], default=None)
     if low is None or high is None:
         raise TuningError(f"band {band} does not reach {f_target / 1e9:.4f} GHz")
 
     f_found = None
-    for step in range(steps):
+    for _ in range(steps):
         if high[1] == low[1]:
             vtune, f_found = low
             break
         vtune = low[0] + (f_target - low[1]) * (high[0] - low[0]) / (high[1] - low[1])
-        run = divider.free_run(f"set_b{band:02d}_{step}", F_GUESS_HZ, vtune, band)
-        f_found = _free(corner, folder, [run])[0]
+        f_found = runs.measure([(band, round(vtune, 6))])[0]
         if abs(f_found - f_target) <= tolerance * f_target:
-            return band, vtune, f_found
+            return band, round(vtune, 6), f_found
         if f_found < f_target:
             low = (vtune, f_found)
         else:

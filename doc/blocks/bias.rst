@@ -14,7 +14,7 @@ every current source in the IP is a copy of that unit with more fingers:
 =====================  =========  ==========
 Copy                   Units      Current
 =====================  =========  ==========
-Core tail              20         2.0 mA
+Core tail              14         1.4 mA
 Input follower sink    15         1.5 mA
 Output follower sinks  2 x 20     2 x 2.0 mA
 =====================  =========  ==========

@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading and hand calculation,
+and a second reading of the plan followed. Each line below is a failing case
+that the reviews showed, how severe it is, what the design does about it and
+what covers it now. Figures come from ``signoff sim`` runs of the named bench on
+the schematic with estimated wire loads, dated 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - At 0 dBm the follower overdrives the tail gate, the tail rectifies and
+       its mean current rises 1.3 to 1.7 times, taking power past 12 mW and the
+       pair out of soft saturation.
+     - serious
+     - Cc is 150 fF against the tail's Cgg, so the gate sees under 0.1 V at
+       0 dBm (63 to 77 mV in the input buffer bench with a larger stand-in
+       Cc). The tail is 14 mirror units. Locked at 0 dBm its mean current is
+       1.71 mA against 1.40 mA idle (1.22 times) and the supply power is
+       8.23 mW (function bench, typical).
+     - ``power`` row; tail current and Vbc,pk printed by the function and band
+       benches
+   * - R2
+     - With K near 0.5 to 0.9 a weak-injection Adler model errs by 15 to 36%,
+       and a signed error fails a lone maximum whatever its size.
+     - serious
+     - Not built yet. The model will integrate the strong-injection phase
+       equation with K from a large-signal transient at each power and print
+       the magnitude of its error.
+     - ``model_agreement`` row, pending
+   * - R3
+     - Near the lock edges, and at -10 dBm, a short settle misreads many start
+       phases as unlocked.
+     - serious
+     - Each lock run starts with a 0.4 ns burst into the tank in phase with
+       half the input. Runs settle 20 ns at 0 dBm and 40 ns at -10 dBm, and the
+       lock-edge search also requires the 20 ns window before the judged one to
+       be locked.
+     - ``weak_corners``, ``weak_mismatch``, ``lockrange``; lock test with a
+       slowly settling phase
+   * - R4
+     - A dead core passes the input's feedthrough with a steady phase, and a
+       free-running output within 0.7 MHz of f_in/2 drifts under 5 degrees.
+     - moderate
+     - Phase from OUTP - OUTN cycle by cycle, unwrapped by counting cycles.
+       The weak bench sets the free-running output to 5.002 GHz within 0.05%.
+     - lock tests (feedthrough, 1 MHz off, locked); the planted reversed
+       secondary fails ``startup`` (0.002 mV against 200 mV)
+   * - R5
+     - At the fast corner and VTUNE 0 the varactor is biased forward far enough
+       to conduct and load the tank.
+     - moderate
+     - VREF is VCC/4 (0.33 V at the fast corner). Free-running at VTUNE 0
+       the forty junctions draw 0.37 uA in all (core block bench, fast), and
+       the fast corner's 9.80 GHz run locks in band 14 at VTUNE 0.90 V.
+     - ``band_9g80`` at the fast corner; varactor current printed by the core
+       block bench
+   * - R6
+     - Three bits with 2.5% steps cover the corners with too little overlap.
+     - moderate
+     - Four binary bits of MIM, 41 to 329 fF a side. The nominal band moves
+       by 1.6 to 1.8% a step against 2.8 to 3.2% of VTUNE range (band bench,
+       typical).
+     - band rows at every corner; curves printed by the band bench
+   * - R7
+     - A slow tail gate (26 ns) leaves the tail off at 40 ns, and a symmetric
+       core in a noiseless transient may never start.
+     - moderate
+     - Rg(Cc + Cgg) is about 2 ns. The startup deck ramps the supply from zero
+       and adds a seeded 10 nA imbalance. It reaches 236 mV at the slow corner.
+     - ``startup`` row
+   * - R8
+     - Sinks that work from 0.1 V are wide, and 1.5 mA followers slew too
+       slowly for the 100 fF load.
+     - moderate
+     - Output followers at 2 mA (20 units) with Nx=2, AC coupled. The block
+       bench gives 344 to 414 mV, and the band bench 337 mV or more locked.
+     - ``swing`` row at every corner
+   * - R9
+     - One point per band is not a tuning curve, and the lock edges take 12 to
+       14 runs.
+     - moderate
+     - The band bench surveys all sixteen bands at mid tuning and runs
+       five-point curves of the bands it picks. The lockrange bench bisects
+       each edge to 10 MHz in its own worker.
+     - CI wall time of each landing
+   * - R10
+     - Worst S11 with the follower's negative input conductance is within
+       3 dB of the limit.
+     - moderate
+     - The shunt is 46 ohm and the follower Nx=1, which keeps its input
+       capacitance near 80 fF (input buffer bench). Worst S11 is -17.3 dB (s11
+       bench, slow).
+     - ``s11`` row at every corner
+   * - R11
+     - With a larger Rp the slow corner's swing takes Vbc,pk past 0.4 V.
+     - moderate
+     - Tail set from the measured Rp and the turns ratio held at 0.4.
+       Locked at 0 dBm, Vbc,pk is still 0.44 V at the slow corner (band
+       bench), so this case stays open.
+     - Vbc,pk printed by the band bench; listed in the pending file
+   * - S1
+     - The followers' outputs idle at 0.18 to 0.56 V, which cannot bias the
+       next CML divider's clock pair, and a 100 fF bench load accepts any DC
+       level.
+     - serious
+     - Each output is AC coupled through 0.79 pF of MIM, and the receiver
+       biases its own input. Every bench loads each output with 100 fF and
+       5 kohm to a 1.0 V source standing for that bias. The outputs sit at
+       1.00 V at every corner (output buffer bench).
+     - ``swing`` row; output buffer bench
+   * - S2
+     - Nothing tells the user of a die how to choose BAND. A slow die in the
+       nominal band cannot reach 10.3 GHz at any VTUNE.
+     - moderate
+     - The interface defines a calibration with the input off (README,
+       section on choosing the band). The band, weak and lock benches follow
+       the same procedure.
+     - band rows at every corner

@@ -1,0 +1,49 @@
+Design failures
+===============
+
+Each note gives what went wrong while the divider was built, its cause and the fix.
+
+Tank too high and too loud
+--------------------------
+
+The first core, with Lp = 1.0 nH, twelve Nx=10 varactor junctions a side and a
+bank of 32 to 256 fF, ran free at 5.93 GHz in the nominal band with 0.46 V of
+collector swing and Vbc,pk of 0.68 V (core block bench, typical). The fixed
+capacitance of the pair, followers and wires was far below the plan's estimate,
+so the tank was short of capacitance, and the winding Q at 5.9 GHz put Rp near
+390 ohm. We grew the varactor to twenty junctions a side behind 2.6 pF, scaled
+the bank by 1.3, lowered Lp to 0.95 nH with the turns ratio held at 0.4, and set
+the tail to 14 mirror units from the measured Rp of about 270 ohm. The nominal
+band then runs at 5.05 GHz with 0.21 V of swing at VTUNE 0.6 V.
+
+Operating point lost at the fast corner
+---------------------------------------
+
+The band bench stopped at the fast corner in band 10 at VTUNE 0: gmin and source
+stepping failed and ngspice reported that the temperature limiting function
+received NaN. The varactor junctions carry no current, and the npn13G2 model's
+self-heating node is ill-conditioned there. Self-heating is now off
+(``selft=0``) in the forty varactor devices only. The operating point then
+converges, and the switching pair and followers keep their self-heating.
+
+Self-cascode mirror reference
+-----------------------------
+
+The mirror copies work at VCC - Vbe (0.18 to 0.56 V), well below a diode's VGS,
+so a self-cascode reference was tried to pull the reference drain down. In the
+bias block bench its drain sat at 0.06 to 0.17 V for every width ratio from 1 to
+16, which made the copies about 24% high at typical. The reference is now a
+diode whose drain hangs 1.2 kohm below the gate, which puts the drain at 0.37 V
+at typical. The copies then read 80, 100 and 119 uA at the slow, typical and fast
+emitter levels (bias block bench). The remaining error needs an amplifier, which
+the bias does not have by design.
+
+Lock rule charged a locked output with a lost cycle
+---------------------------------------------------
+
+The first reading of the lock rule charged 360 degrees for every crossing short
+of f_in/2 times the window. A locked output whose phase creeps by a fraction of
+a degree can show one crossing fewer than that product, so it would read as
+unlocked. The measurement now charges whole cycles only where a gap between
+crossings exceeds 1.5 output periods or no crossing is found; a gap at a window
+edge is charged from the neighbouring crossings. The lock tests hold both cases.

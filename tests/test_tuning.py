@@ -1,0 +1,80 @@
+import math
+
+import pytest
+
+from ilfd import tuning
+
+
+class TableRuns(tuning.FreeRuns):
+    """Free runs answered from a formula: 5.4 GHz in band 0, 1.6% lower each band,
+    rising 3% over VTUNE."""
+
+    def __init__(self, step=0.016, slope=0.025):
+        super().__init__(corner=None, folder=None)
+        self.step = step
+        self.slope = slope
+        self.calls = 0
+
+    def frequency(self, band, vtune):
+        return 5.4e9 * (1 - self.step) ** band * (1 + self.slope * (vtune - 0.6))
+
+    def measure(self, points):
+        for point in points:
+            if point not in self.known:
+                self.calls += 1
+                self.known[point] = self.frequency(*point)
+        return [self.known[point] for point in points]
+
+
+def test_nearest_band_matches_a_full_search():
+    runs = TableRuns()
+    for target in (4.60e9, 4.90e9, 5.025e9, 5.15e9, 5.39e9):
+        full = min(range(16), key=lambda band: abs(runs.frequency(band, 0.6) - target))
+        assert runs.nearest_band(target) == full
+
+
+def test_nearest_band_uses_few_runs():
+    runs = TableRuns()
+    runs.nearest_band(5.025e9)
+    assert runs.calls <= 7
+
+
+def test_nearest_band_ends():
+    runs = TableRuns()
+    assert runs.nearest_band(6.0e9) == 0
+    assert runs.nearest_band(3.0e9) == 15
+
+
+def test_nearest_band_refuses_rising_bands():
+    runs = TableRuns(step=-0.016)
+    with pytest.raises(tuning.TuningError):
+        runs.nearest_band(5.6e9)
+
+
+def test_vtune_on_curve_interpolates_and_stops_at_the_ends():
+    curve = [(0.0, 4.90e9), (0.6, 5.00e9), (1.2, 5.06e9)]
+    assert tuning.vtune_on_curve(curve, 4.95e9) == pytest.approx(0.3)
+    assert tuning.vtune_on_curve(curve, 5.03e9) == pytest.approx(0.9)
+    assert tuning.vtune_on_curve(curve, 4.89e9) is None
+    assert tuning.vtune_on_curve(curve, 5.07e9) is None
+
+
+def test_vtune_on_curve_refuses_a_falling_curve():
+    with pytest.raises(tuning.TuningError):
+        tuning.vtune_on_curve([(0.0, 5.0e9), (0.6, 4.9e9), (1.2, 5.1e9)], 4.95e9)
+
+
+def test_choose_moves_to_the_neighbour_band_off_the_curve():
+    # VTUNE range of 0.5% per band, smaller than the 1.6% step: some targets fall between
+    runs = TableRuns(slope=0.004)
+    choices, curves = tuning.choose(runs, [5.0e9])
+    band, vtune = choices[5.0e9]
+    assert band in curves
+    assert 0.0 <= vtune <= 1.2
+
+
+def test_set_free_running_lands_within_tolerance():
+    runs = TableRuns()
+    band, vtune, found = tuning.set_free_running(runs, 5.002e9, 0.0005)
+    assert abs(found - 5.002e9) <= 0.0005 * 5.002e9
+    assert math.isclose(runs.frequency(band, vtune), found)
