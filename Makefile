@@ -12,18 +12,28 @@ BAND ?=
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+LOCK_ARGS = FIN=$(FIN) PIN=$(PIN) VTUNE=$(VTUNE) CORNER=$(CORNER) BAND=$(BAND)
+LOCKRANGE_ARGS = VTUNE=$(VTUNE) CORNER=$(CORNER) BAND=$(BAND)
+
+# Arguments are checked with the bare interpreter while the Makefile is read, so a
+# refused call prints one line and touches nothing.
+ifneq ($(filter lock,$(MAKECMDGOALS)),)
+REFUSED := $(shell $(PYTHON) -m ilfd.makeargs lock $(LOCK_ARGS) 2>&1 >/dev/null)
+endif
+ifneq ($(filter lockrange,$(MAKECMDGOALS)),)
+REFUSED += $(shell $(PYTHON) -m ilfd.makeargs lockrange $(LOCKRANGE_ARGS) 2>&1 >/dev/null)
+endif
+ifneq ($(strip $(REFUSED)),)
+$(error $(strip $(REFUSED)))
+endif
+
 .PHONY: lock lockrange s11 layout model test deps
 
-# Arguments are checked with the bare interpreter first, so a refused call touches nothing.
-lock:
-	@$(PYTHON) -m ilfd.makeargs lock FIN=$(FIN) PIN=$(PIN) VTUNE=$(VTUNE) CORNER=$(CORNER) BAND=$(BAND) >/dev/null
-	@$(MAKE) --no-print-directory deps
-	@$(VENV)/bin/python -m ilfd.makelock lock FIN=$(FIN) PIN=$(PIN) VTUNE=$(VTUNE) CORNER=$(CORNER) BAND=$(BAND)
+lock: deps
+	@$(VENV)/bin/python -m ilfd.makelock lock $(LOCK_ARGS)
 
-lockrange:
-	@$(PYTHON) -m ilfd.makeargs lockrange VTUNE=$(VTUNE) CORNER=$(CORNER) BAND=$(BAND) >/dev/null
-	@$(MAKE) --no-print-directory deps
-	@$(VENV)/bin/python -m ilfd.makelock lockrange VTUNE=$(VTUNE) CORNER=$(CORNER) BAND=$(BAND)
+lockrange: deps
+	@$(VENV)/bin/python -m ilfd.makelock lockrange $(LOCKRANGE_ARGS)
 
 s11: deps
 	@for corner in typical slow fast; do signoff sim signoff/ilfd.toml s11 --corner $$corner || exit 1; done

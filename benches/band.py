@@ -1,7 +1,5 @@
 """Band bench: tuning curves, band and VTUNE for three inputs, then three lock runs at 0 dBm."""
 
-import sys
-
 from ilfd import divider, lock, spicerun, tuning
 
 TARGETS = {"9g80": 9.80e9, "10g05": 10.05e9, "10g30": 10.30e9}
@@ -31,11 +29,8 @@ def main():
         print(f"vtune_{label}_v = {vtune:.4f}")
         runs.append(divider.lock_run(f"lock_{label}", fin, PIN_DBM, vtune, band,
                                      divider.SETTLE_0DBM_NS))
-    works = spicerun.run_all([run.job(corner, folder) for run in runs])
-
-    figures = {}
-    for (label, fin), work, run in zip(TARGETS.items(), works, runs):
-        figures[label] = divider.lock_figures(divider.read(work, run), fin)
+    figures = dict(zip(TARGETS, divider.measure_locks(corner, runs)))
+    for label in TARGETS:
         print(f"drift_{label}_deg = {figures[label]['drift_deg']:.6g}")
         print(f"swing_{label}_mvpd = {figures[label]['swing_mvpd']:.6g}")
         print(f"tail_{label}_ma = {figures[label]['tail_ma']:.6g}")
@@ -45,8 +40,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spicerun.SimulationError, tuning.TuningError, ValueError) as error:
-        print(f"band: {error}", file=sys.stderr)
-        sys.exit(1)
+    spicerun.command("band", main)

@@ -1,7 +1,6 @@
 """Lock bench behind make lock: one input, picking the band unless ILFD_BAND is given."""
 
 import os
-import sys
 
 from ilfd import divider, spicerun, tuning
 
@@ -18,16 +17,11 @@ def main():
 
     settle = divider.SETTLE_0DBM_NS if pin >= 0 else divider.SETTLE_WEAK_NS
     run = divider.lock_run("lock", fin, pin, vtune, band, settle)
-    work, = spicerun.run_all([run.job(corner, corner.folder)])
-    figures = divider.lock_figures(divider.read(work, run), fin)
+    figures, = divider.measure_locks(corner, [run])
     print(f"band = {band}")
     print(f"locked = {1 if figures['drift_deg'] < 5 else 0}")
     divider.print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spicerun.SimulationError, tuning.TuningError, ValueError, KeyError) as error:
-        print(f"lock: {error}", file=sys.stderr)
-        sys.exit(1)
+    spicerun.command("lock", main)

@@ -85,8 +85,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spicerun.SimulationError, EdgeError, ValueError) as error:
-        print(f"lockrange: {error}", file=sys.stderr)
-        sys.exit(1)
+    spicerun.command("lockrange", main)

@@ -1,7 +1,5 @@
 """Weak bench: free-running set to 5.000 GHz plus 2 MHz, then locked at 10.0 GHz and -10 dBm."""
 
-import sys
-
 from ilfd import divider, spicerun, tuning
 
 FIN_HZ = 10.0e9
@@ -18,8 +16,7 @@ def main():
     runs = tuning.FreeRuns(corner, corner.folder)
     band, vtune, f_free = tuning.set_free_running(runs, F_FREE_HZ, TOLERANCE)
     run = divider.lock_run("weak", FIN_HZ, PIN_DBM, vtune, band, divider.SETTLE_WEAK_NS)
-    work, = spicerun.run_all([run.job(corner, corner.folder)])
-    figures = divider.lock_figures(divider.read(work, run), FIN_HZ)
+    figures, = divider.measure_locks(corner, [run])
     print(f"band = {band}")
     print(f"vtune_v = {vtune:.6g}")
     print(f"ffree_ghz = {f_free / 1e9:.6g}")
@@ -27,8 +24,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spicerun.SimulationError, tuning.TuningError, ValueError) as error:
-        print(f"weak: {error}", file=sys.stderr)
-        sys.exit(1)
+    spicerun.command("weak", main)

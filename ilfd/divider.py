@@ -115,6 +115,12 @@ def lock_figures(wave, fin_hz):
     }
 
 
+def measure_locks(corner, runs):
+    """Run lock runs two at a time in the corner's folder; their figures in order."""
+    works = spicerun.run_all([run.job(corner, corner.folder) for run in runs])
+    return [lock_figures(read(work, run), run.fin_hz) for work, run in zip(works, runs)]
+
+
 def free_figures(wave):
     """Free-running frequency and collector swing at the end of a free run."""
     time = wave["time"]

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -91,3 +92,12 @@ def run_all(jobs):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = [pool.submit(run, *job) for job in jobs]
         return [future.result() for future in futures]
+
+
+def command(name, main):
+    """Run a command bench's main; a failed simulation or measurement exits 1 with one line."""
+    try:
+        main()
+    except (RuntimeError, ValueError, KeyError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
