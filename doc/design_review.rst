@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any design work by reading and hand calculation,
 and a second reading of the plan followed. Each line below is a failing case
 that the reviews showed, how severe it is, what the design does about it and
-what covers it now. Figures come from ``signoff sim`` runs of the named bench on
-the schematic with estimated wire loads, dated 2026-12-24.
+what covers it now. Row figures come from the ``signoff run`` of 2026-12-24 and
+block figures from ``signoff sim`` runs of the named block bench, all on the
+schematic with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +25,8 @@ the schematic with estimated wire loads, dated 2026-12-24.
      - Cc is 150 fF against the tail's Cgg, so the gate sees under 0.1 V at
        0 dBm (63 to 77 mV in the input buffer bench with a larger stand-in
        Cc). The tail is 14 mirror units. Locked at 0 dBm its mean current is
-       1.71 mA against 1.40 mA idle (1.22 times) and the supply power is
-       8.23 mW (function bench, typical).
+       1.70 mA against the 1.40 mA that the mirror sets (1.21 times) and the supply power is
+       8.21 mW (function bench, typical).
      - ``power`` row; tail current and Vbc,pk printed by the function and band
        benches
    * - R2
@@ -53,7 +54,7 @@ the schematic with estimated wire loads, dated 2026-12-24.
      - Phase from OUTP - OUTN cycle by cycle, unwrapped by counting cycles.
        The weak bench sets the free-running output to 5.002 GHz within 0.05%.
      - lock tests (feedthrough, 1 MHz off, locked); the planted reversed
-       secondary fails ``startup`` (0.002 mV against 200 mV)
+       secondary fails ``startup`` (under 0.01 mV against 200 mV)
    * - R5
      - At the fast corner and VTUNE 0 the varactor is biased forward far enough
        to conduct and load the tank.
@@ -104,8 +105,9 @@ the schematic with estimated wire loads, dated 2026-12-24.
      - With a larger Rp the slow corner's swing takes Vbc,pk past 0.4 V.
      - moderate
      - Tail set from the measured Rp and the turns ratio held at 0.4.
-       Locked at 0 dBm, Vbc,pk is still 0.44 V at the slow corner (band
-       bench), so this case stays open.
+       Locked at 0 dBm, Vbc,pk is still 0.44 V at the slow corner (0.54 V at
+       typical and 0.57 V at the fast corner, band bench), so this case stays
+       open.
      - Vbc,pk printed by the band bench; listed in the pending file
    * - S1
      - The followers' outputs idle at 0.18 to 0.56 V, which cannot bias the
