@@ -25,10 +25,9 @@ class EdgeError(RuntimeError):
     pass
 
 
-def is_locked(corner, folder, name, fin_hz, pin_dbm, vtune, band):
+def is_locked(corner, name, fin_hz, pin_dbm, vtune, band):
     run = divider.lock_run(name, fin_hz, pin_dbm, vtune, band, SETTLE_NS)
-    work = spicerun.run(*run.job(corner, folder))
-    figures = divider.lock_figures(divider.read(work, run), fin_hz)
+    figures, = divider.measure_locks(corner, [run])
     locked = figures["drift_deg"] < 5 and figures["drift_before_deg"] < 5
     print(f"# {name}: {fin_hz / 1e9:.4f} GHz, drift {figures['drift_deg']:.3f} deg, "
           f"before {figures['drift_before_deg']:.3f} deg, {'lock' if locked else 'no lock'}",
@@ -36,12 +35,12 @@ def is_locked(corner, folder, name, fin_hz, pin_dbm, vtune, band):
     return locked
 
 
-def edge(corner, folder, label, centre_hz, direction, pin_dbm, vtune, band):
+def edge(corner, label, centre_hz, direction, pin_dbm, vtune, band):
     """Frequency of the last locked input on one side of centre_hz."""
     inner = centre_hz
     outer = centre_hz + direction * FIRST_STEP_HZ
     steps = 0
-    while is_locked(corner, folder, f"{label}_out{steps}", outer, pin_dbm, vtune, band):
+    while is_locked(corner, f"{label}_out{steps}", outer, pin_dbm, vtune, band):
         steps += 1
         if steps > MAX_STEPS_OUT:
             raise EdgeError(f"{label}: still locked at {outer / 1e9:.4f} GHz")
@@ -51,21 +50,21 @@ def edge(corner, folder, label, centre_hz, direction, pin_dbm, vtune, band):
         if abs(outer - inner) <= RESOLUTION_HZ:
             return inner
         middle = (inner + outer) / 2
-        if is_locked(corner, folder, f"{label}_bis{step}", middle, pin_dbm, vtune, band):
+        if is_locked(corner, f"{label}_bis{step}", middle, pin_dbm, vtune, band):
             inner = middle
         else:
             outer = middle
     raise EdgeError(f"{label}: bisection did not close within {MAX_BISECTIONS} runs")
 
 
-def lock_range(corner, folder, pin_dbm, vtune, band, f_free_hz):
+def lock_range(corner, pin_dbm, vtune, band, f_free_hz):
     tag = f"p{pin_dbm:+g}".replace("+", "p").replace("-", "m").replace(".", "d")
     centre = 2 * f_free_hz
-    if not is_locked(corner, folder, f"{tag}_centre", centre, pin_dbm, vtune, band):
+    if not is_locked(corner, f"{tag}_centre", centre, pin_dbm, vtune, band):
         raise EdgeError(f"no lock at twice the free-running frequency, {centre / 1e9:.4f} GHz")
     with ThreadPoolExecutor(max_workers=2) as pool:
-        low = pool.submit(edge, corner, folder, f"{tag}_low", centre, -1, pin_dbm, vtune, band)
-        high = pool.submit(edge, corner, folder, f"{tag}_high", centre, +1, pin_dbm, vtune, band)
+        low = pool.submit(edge, corner, f"{tag}_low", centre, -1, pin_dbm, vtune, band)
+        high = pool.submit(edge, corner, f"{tag}_high", centre, +1, pin_dbm, vtune, band)
         return low.result(), high.result()
 
 
@@ -77,7 +76,7 @@ def main():
     f_free, = tuning.FreeRuns(corner, corner.folder).measure([(band, vtune)])
     print(f"ffree_ghz = {f_free / 1e9:.6g}")
     for pin_dbm in powers:
-        low, high = lock_range(corner, corner.folder, pin_dbm, vtune, band, f_free)
+        low, high = lock_range(corner, pin_dbm, vtune, band, f_free)
         suffix = "" if pin_dbm == 0 else f"_{pin_dbm:+g}dbm".replace("+", "p").replace("-", "m")
         print(f"low_edge{suffix}_ghz = {low / 1e9:.6g}")
         print(f"high_edge{suffix}_ghz = {high / 1e9:.6g}")

@@ -23,8 +23,7 @@ schematic with estimated wire loads.
        pair out of soft saturation.
      - serious
      - Cc is 150 fF against the tail's Cgg, so the gate sees under 0.1 V at
-       0 dBm (63 to 77 mV in the input buffer bench with a larger stand-in
-       Cc). The tail is 14 mirror units. Locked at 0 dBm its mean current is
+       0 dBm (85 mV, function bench, typical). The tail is 14 mirror units. Locked at 0 dBm its mean current is
        1.70 mA against the 1.40 mA that the mirror sets (1.21 times) and the supply power is
        8.21 mW (function bench, typical).
      - ``power`` row; tail current and Vbc,pk printed by the function and band

@@ -47,3 +47,12 @@ a degree can show one crossing fewer than that product, so it would read as
 unlocked. The measurement now charges whole cycles only where a gap between
 crossings exceeds 1.5 output periods or no crossing is found; a gap at a window
 edge is charged from the neighbouring crossings. The lock tests hold both cases.
+
+Deck runner took a warning for a failure
+----------------------------------------
+
+The first band bench stopped at typical on a free run whose log held "singular
+matrix: check node iref". That line is a warning printed during gmin stepping,
+which then converged, but the runner's failure pattern included it. The runner now
+fails a run on ngspice's exit status, on its Error lines, on "timestep too small"
+and on a missing waveform file, and no longer on that warning.

@@ -8,8 +8,8 @@ XQ2A C2 B2 E GND npn13G2 Nx=2 $ half of Q2
 XQ2B C2 B2 E GND npn13G2 Nx=2 $ other half of Q2
 
 * tail and injection
-XMT E G GND GND sg13_lv_nmos w=112u l=0.2u ng=28 as=22.48p ad=21.28p ps=131.2u pd=122.6u $ 14 units of the mirror, 1.4 mA, set from the tank Rp for about 0.24 V of collector swing
-XCC INJ G cap_cmim w=10u l=10u $ 150 fF, near Cgg, so under 0.1 V reaches the gate at 0 dBm
+XMT E G GND GND sg13_lv_nmos w=112u l=0.2u ng=28 as=22.48p ad=21.28p ps=131.2u pd=122.6u $ 14 units of the mirror, 1.4 mA, set from the tank Rp (0.21 V of collector swing free-running, core bench, typical)
+XCC INJ G cap_cmim w=10u l=10u $ 150 fF, near Cgg, so under 0.1 V reaches the gate at 0 dBm (85 mV, function bench, typical)
 XRG G VBN GND rppd w=0.5u l=7.7u $ 4 kohm, Rg(Cc + Cgg) near 2 ns
 
 * varactors: base at VREF, emitter and collector at VTUNE
@@ -95,4 +95,7 @@ XWB1 B1 GND cparasitic c=5f
 XWB2 B2 GND cparasitic c=5f
 XWE E GND cparasitic c=10f
 XWG G GND cparasitic c=5f
+XWVA1 VA1 GND cparasitic c=15f $ runs along a row of twenty varactors
+XWVA2 VA2 GND cparasitic c=15f
+XWVT VT GND cparasitic c=10f
 .ends ilfd_core
