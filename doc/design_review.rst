@@ -75,14 +75,14 @@ schematic with estimated wire loads.
        core in a noiseless transient may never start.
      - moderate
      - Rg(Cc + Cgg) is about 2 ns. The startup deck ramps the supply from zero
-       and adds a seeded 10 nA imbalance. It reaches 236 mV at the slow corner.
+       and adds a seeded 10 nA imbalance. It reaches 235 mV at the slow corner.
      - ``startup`` row
    * - R8
      - Sinks that work from 0.1 V are wide, and 1.5 mA followers slew too
        slowly for the 100 fF load.
      - moderate
      - Output followers at 2 mA (20 units) with Nx=2, AC coupled. The block
-       bench gives 344 to 414 mV, and the band bench 337 mV or more locked.
+       bench gives 344 to 414 mV, and the band bench 339 mV or more locked.
      - ``swing`` row at every corner
    * - R9
      - One point per band is not a tuning curve, and the lock edges take 12 to

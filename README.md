@@ -36,22 +36,22 @@ by `.ci/run` in a clean clone on 2026-12-24. Corners are typical (tt, 1.2 V, 27 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
 | Lock at 10.05 GHz, 0 dBm, VTUNE 0.6 V, nominal band (drift) | at most 5 deg | 0.029 | | | function |
-| Lock at 9.80 GHz, 0 dBm (drift) | at most 5 deg | 0.024 | 0.058 | 0.013 | band |
-| Lock at 10.05 GHz, 0 dBm (drift) | at most 5 deg | 0.028 | 0.061 | 0.014 | band |
-| Lock at 10.30 GHz, 0 dBm (drift) | at most 5 deg | 0.030 | 0.063 | 0.015 | band |
-| Lock at 10.0 GHz, -10 dBm, free-running at 5.002 GHz (drift) | at most 5 deg | 0.0016 | 0.0012 | 0.0047 | weak |
+| Lock at 9.80 GHz, 0 dBm (drift) | at most 5 deg | 0.026 | 0.059 | 0.014 | band |
+| Lock at 10.05 GHz, 0 dBm (drift) | at most 5 deg | 0.027 | 0.059 | 0.013 | band |
+| Lock at 10.30 GHz, 0 dBm (drift) | at most 5 deg | 0.030 | 0.063 | 0.014 | band |
+| Lock at 10.0 GHz, -10 dBm, free-running at 5.002 GHz (drift) | at most 5 deg | 0.0038 | 0.0009 | 0.0030 | weak |
 | The same, worst of 8 mismatch samples | at most 5 deg | 0.0044 | | | weak |
 | Lock range at 0 dBm, VTUNE 0.6 V | at least 300 MHz | 492 | | | lockrange |
 | Lock range, stretch | at least 500 MHz | 492 (missed) | | | lockrange |
 | Adler model against the transistors | at most 15% | not built | | | lockrange |
 | Worst S11, 9.5 to 10.5 GHz | at most -10 dB | -18.0 | -17.3 | -17.5 | s11 |
 | Peak core collector-emitter voltage, locked at 0 dBm | at most 1.5 V, fast | | | 1.03 | band |
-| Output swing, locked at 0 dBm | at least 200 mV | 468 | 337 | 539 | band |
+| Output swing, locked at 0 dBm | at least 200 mV | 473 | 339 | 553 | band |
 | Supply power, locked at 0 dBm | at most 12 mW | 8.21 | | | function |
-| Free-running swing 40 ns after power-up | at least 200 mV, slow | | 236 | | startup |
+| Free-running swing 40 ns after power-up | at least 200 mV, slow | | 235 | | startup |
 
-The same run prints figures that no row judges. Locked at 0 dBm, the tail's mean
-current is 1.70 mA (function bench) against the 1.40 mA that the mirror sets (14 units
+The same run prints figures that no row judges. Locked at 0 dBm, the tail gate swings
+85 mV, the tail's mean current is 1.70 mA (function bench) against the 1.40 mA that the mirror sets (14 units
 of 99.7 uA, bias block bench), and the peak base-collector
 forward voltage of the pair is 0.44 V at the slow corner, 0.54 V at typical and 0.57 V
 at the fast corner (band bench).
