@@ -27,7 +27,7 @@ ifneq ($(strip $(REFUSED)),)
 $(error $(strip $(REFUSED)))
 endif
 
-.PHONY: lock lockrange s11 layout model test deps
+.PHONY: lock lockrange s11 crossings layout layout-png model test deps
 
 lock: deps
 	@$(VENV)/bin/python -m ilfd.makelock lock $(LOCK_ARGS)
@@ -38,10 +38,25 @@ lockrange: deps
 s11: deps
 	@for corner in typical slow fast; do signoff sim signoff/ilfd.toml s11 --corner $$corner || exit 1; done
 
-layout model:
+# Every crossing bench, one at a time; never part of make test or CI
+crossings: deps
+	@$(VENV)/bin/python -m crossings.run
+
+PDK_ROOT ?= /opt/pdk
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+BLOCKS := $(basename $(notdir $(wildcard layout/ilfd_*.py)))
+
+# Drawn blocks; the PNG in doc/ is committed, the GDS never
+layout:
+	@for block in $(BLOCKS); do $(KLAYOUT) -r layout/$$block.py || exit 1; done
+
+layout-png: layout
+	@for block in $(BLOCKS); do $(KLAYOUT) -rd block=$$block -r layout/render.py || exit 1; done
+
+model:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2; exit 1
 
-test: deps
+test: deps layout
 	$(VENV)/bin/python -m pytest -q tests
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"; cat signoff/pending

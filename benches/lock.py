@@ -1,6 +1,7 @@
-"""Lock bench behind make lock: one input, picking the band unless ILFD_BAND is given."""
+"""Lock bench behind make lock and make crossings: one input at one corner."""
 
 import os
+import sys
 
 from ilfd import divider, spicerun, tuning
 
@@ -9,16 +10,30 @@ def main():
     corner = spicerun.Corner()
     fin = float(os.environ["ILFD_FIN"])
     pin = float(os.environ["ILFD_PIN"])
-    vtune = float(os.environ["ILFD_VTUNE"])
+    vtune = os.environ.get("ILFD_VTUNE", "")
     band = os.environ.get("ILFD_BAND", "")
-    if band == "":
-        band = tuning.FreeRuns(corner, corner.folder).nearest_band(fin / 2, vtune)
+    runs = tuning.FreeRuns(corner, corner.folder)
+
+    # Without VTUNE, band and VTUNE both come from the free-running curves, as the band
+    # bench takes them; with VTUNE alone, the band is the nearest at that VTUNE.
+    if vtune == "":
+        if band != "":
+            raise ValueError("ILFD_BAND needs ILFD_VTUNE")
+        choices, _ = tuning.choose(runs, [fin / 2])
+        band, vtune = choices[fin / 2]
+    else:
+        vtune = float(vtune)
+        if band == "":
+            band = runs.nearest_band(fin / 2, vtune)
     band = int(band)
+    print(f"# band {band}, VTUNE {vtune:.4f} V", file=sys.stderr)
 
     settle = divider.SETTLE_0DBM_NS if pin >= 0 else divider.SETTLE_WEAK_NS
     run = divider.lock_run("lock", fin, pin, vtune, band, settle)
     figures, = divider.measure_locks(corner, [run])
+    figures["ib_excess_pct"], = divider.measure_base_excess(corner, [figures])
     print(f"band = {band}")
+    print(f"vtune_v = {vtune:.6g}")
     print(f"locked = {1 if figures['drift_deg'] < 5 else 0}")
     divider.print_figures(figures)
 

@@ -75,6 +75,8 @@ def main():
     band = int(os.environ.get("ILFD_BAND") or tuning.NOMINAL_BAND)
     f_free, = tuning.FreeRuns(corner, corner.folder).measure([(band, vtune)])
     print(f"ffree_ghz = {f_free / 1e9:.6g}")
+    print(f"# free-running {f_free / 1e9:.4f} GHz in band {band} at VTUNE {vtune:g} V",
+          file=sys.stderr)
     for pin_dbm in powers:
         low, high = lock_range(corner, pin_dbm, vtune, band, f_free)
         suffix = "" if pin_dbm == 0 else f"_{pin_dbm:+g}dbm".replace("+", "p").replace("-", "m")

@@ -56,3 +56,18 @@ matrix: check node iref". That line is a warning printed during gmin stepping,
 which then converged, but the runner's failure pattern included it. The runner now
 fails a run on ngspice's exit status, on its Error lines, on "timestep too small"
 and on a missing waveform file, and no longer on that warning.
+
+make lockrange failed on a row not yet built
+--------------------------------------------
+
+The first ``make lockrange VTUNE=0.6`` measured every edge (197, 334, 492 and
+563 MHz at -10, -5, 0 and +3 dBm, lockrange bench, typical, schematic) and then
+stopped with "the bench failed at typical". ``signoff sim`` exits 1 when any row
+of the bench has no value, and the Adler model's row (``model_agreement``) has
+none until the model is built, but the make entry point took that exit status
+for a failed simulation. The same run printed nothing for about 25 minutes. The
+entry point now reads the rows that ``signoff sim`` reports. A row whose figure
+the bench never prints is a note where the pending list gives it as not built,
+and a failed run, a missing edge or any other row without a value still fails.
+It also follows the bench's log while the bench runs and prints a line as each
+lock run finishes.

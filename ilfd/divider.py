@@ -10,8 +10,9 @@ from ilfd import lock, spicerun, waves
 # probes on ilfd_top
 VOLTAGES = ["v(outp)", "v(outn)", "v(xdut.c1)", "v(xdut.c2)", "v(xdut.b1)", "v(xdut.b2)",
             "v(xdut.e)", "v(vcc)"]
-WINDINGS = ["l.xdut.xt1.lpri#branch", "l.xdut.xt1.lsec#branch",
-            "l.xdut.xt2.lpri#branch", "l.xdut.xt2.lsec#branch"]
+PRIMARIES = ["l.xdut.xt1.lpri#branch", "l.xdut.xt2.lpri#branch"]
+SECONDARIES = ["l.xdut.xt1.lsec#branch", "l.xdut.xt2.lsec#branch"]
+WINDINGS = [PRIMARIES[0], SECONDARIES[0], PRIMARIES[1], SECONDARIES[1]]
 SUPPLY = "vdd#branch"
 VECTORS = VOLTAGES + WINDINGS + [SUPPLY]
 
@@ -26,6 +27,13 @@ KICK_A = 1e-3
 KICK_NS = 0.4
 
 MAX_STEP_PS = 2.0
+
+# The pair is four npn13G2 halves of this size sharing the tail.
+PAIR_DEVICES = 4
+PAIR_NX = 2
+
+# DC sweep of Vbe for the beta of one pair device
+BETA_VBE_V = (0.5, 1.1, 0.001)
 
 
 @dataclass
@@ -103,6 +111,8 @@ def lock_figures(wave, fin_hz):
     tail = -_mean(time, windings, start)
     power = -_mean(time, wave[SUPPLY] * wave["v(vcc)"], start)
 
+    pair = pair_currents(wave, start)
+
     return {
         "drift_deg": judged.drift_deg,
         "drift_before_deg": agreement.preceding.drift_deg,
@@ -112,7 +122,112 @@ def lock_figures(wave, fin_hz):
         "vbc_peak_v": vbc,
         "tail_ma": tail * 1e3,
         "power_mw": power * 1e3,
+        "ic_ma": pair["ic"] * 1e3,
+        "ib_ua": pair["ib"] * 1e6,
+        "vce_mean_v": pair["vce"],
     }
+
+
+def pair_currents(wave, start):
+    """Mean collector and base current of the whole pair, and its mean Vce, from start on.
+
+    A winding's branch current is positive from its dotted end towards VCC, so the DC
+    that VCC feeds into the pair reads negative. The primaries also carry the output
+    followers' base current, about 0.2% of the pair's collector current.
+    """
+    time = wave["time"]
+    collector = -sum(_mean(time, wave[name], start) for name in PRIMARIES)
+    base = -sum(_mean(time, wave[name], start) for name in SECONDARIES)
+    if not (collector > 0 and base > 0):
+        raise lock.MeasurementError(
+            f"pair currents read {collector:.4g} A (collector) and {base:.4g} A (base); "
+            "both must flow into the pair")
+    keep = time >= start
+    emitter = wave["v(xdut.e)"][keep]
+    vce = float(np.mean((wave["v(xdut.c1)"][keep] + wave["v(xdut.c2)"][keep]) / 2 - emitter))
+    return {"ic": collector, "ib": base, "vce": vce}
+
+
+def base_excess_pct(base, collector, beta):
+    """Percentage by which the pair's mean base current exceeds its collector current over beta."""
+    for name, value in (("base current", base), ("collector current", collector),
+                        ("beta", beta)):
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)):
+            raise lock.MeasurementError(f"{name} {value!r} is not a number")
+        if not (math.isfinite(value) and value > 0):
+            raise lock.MeasurementError(f"{name} {value!r} must be positive and finite")
+    return 100 * (base * beta / collector - 1)
+
+
+def beta_deck(header, points):
+    """DC deck that sweeps Vbe of one pair device for each (collector current, Vce) point."""
+    lines = ["beta of one pair device at the lock runs' collector current and Vce",
+             f'.include "{header}"',
+             "Vbe base 0 0.8"]
+    vectors = []
+    for index, (_, vce) in enumerate(points):
+        lines += [f"Vc{index} c{index} 0 {vce:.6g}",
+                  f"Vb{index} base b{index} 0",
+                  f"XQ{index} c{index} b{index} 0 0 npn13G2 Nx={PAIR_NX}"]
+        vectors += [f"vc{index}#branch", f"vb{index}#branch"]
+    start, stop, step = BETA_VBE_V
+    control = f"""
+save {" ".join(vectors)}
+dc Vbe {start} {stop} {step}
+set wr_singlescale
+set wr_vecnames
+wrdata beta.dat {" ".join(vectors)}
+"""
+    return "\n".join(lines + ["", ".control", control.strip(), ".endc", ".end", ""])
+
+
+def read_sweep(path):
+    """Columns of a DC sweep written by wrdata with wr_vecnames, by name."""
+    try:
+        lines = [line.split() for line in path.read_text(encoding="ascii").splitlines()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise waves.WaveformError(f"{path}: cannot read ({error})") from error
+    lines = [fields for fields in lines if fields]
+    if len(lines) < 1 + waves.MIN_POINTS:
+        raise waves.WaveformError(f"{path}: fewer than {waves.MIN_POINTS} sweep points")
+    names = lines[0]
+    try:
+        table = np.array(lines[1:], dtype=float)
+    except ValueError as error:
+        raise waves.WaveformError(f"{path}: {error}") from error
+    if table.shape[1] != len(names) or not np.all(np.isfinite(table)):
+        raise waves.WaveformError(f"{path}: rows do not match the header or hold non-finite "
+                                  "values")
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def beta_at(sweep, index, collector):
+    """DC beta of device index of a beta deck's sweep at the given collector current."""
+    ic = -np.asarray(sweep[f"vc{index}#branch"])
+    ib = np.asarray(sweep[f"vb{index}#branch"])
+    if not (np.all(ic > 0) and np.all(ib > 0)):
+        raise lock.MeasurementError(f"device {index} of the beta sweep has a current that "
+                                    "does not flow into it")
+    if not ic[0] < collector < ic[-1]:
+        raise lock.MeasurementError(f"{collector:.4g} A lies outside the beta sweep "
+                                    f"({ic[0]:.3g} to {ic[-1]:.3g} A)")
+    if np.any(np.diff(ic) <= 0):
+        raise lock.MeasurementError(f"collector current of device {index} does not rise "
+                                    "with Vbe")
+    log_ib = np.interp(math.log(collector), np.log(ic), np.log(ib))
+    return collector / math.exp(log_ib)
+
+
+def measure_base_excess(corner, figures):
+    """Base current excess of each lock run, from one DC sweep at the corner."""
+    points = [(f["ic_ma"] * 1e-3 / PAIR_DEVICES, f["vce_mean_v"]) for f in figures]
+    work = spicerun.run(corner.folder, "beta", beta_deck(corner.header, points), ["beta.dat"])
+    sweep = read_sweep(work / "beta.dat")
+    excess = []
+    for index, (f, (collector, _)) in enumerate(zip(figures, points)):
+        beta = beta_at(sweep, index, collector)
+        excess.append(base_excess_pct(f["ib_ua"] * 1e-6, f["ic_ma"] * 1e-3, beta))
+    return excess
 
 
 def measure_locks(corner, runs):

@@ -8,57 +8,57 @@ XQ2A C2 B2 E GND npn13G2 Nx=2 $ half of Q2
 XQ2B C2 B2 E GND npn13G2 Nx=2 $ other half of Q2
 
 * tail and injection
-XMT E G GND GND sg13_lv_nmos w=112u l=0.2u ng=28 as=22.48p ad=21.28p ps=131.2u pd=122.6u $ 14 units of the mirror, 1.4 mA, set from the tank Rp (0.21 V of collector swing free-running, core bench, typical)
+XMT E G GND GND sg13_lv_nmos w=120u l=0.2u ng=30 as=24p ad=22.8p ps=140u pd=131.4u $ 15 units of the mirror, 1.5 mA, one more than the tank Rp asks at typical for start-up margin at the slow corner
 XCC INJ G cap_cmim w=10u l=10u $ 150 fF, near Cgg, so under 0.1 V reaches the gate at 0 dBm (85 mV, function bench, typical)
 XRG G VBN GND rppd w=0.5u l=7.7u $ 4 kohm, Rg(Cc + Cgg) near 2 ns
 
 * varactors: base at VREF, emitter and collector at VTUNE
-* Self-heating is off in the junctions. They carry no current, and their thermal node
-* otherwise stalls the operating point at the fast corner.
+* Self-heating stays on, as the extracted netlist gives these devices. Every bench
+* converges with it at the three corners, bands 0 and 15 and VTUNE 0 and 1.2 V.
 XCS1 C1 VA1 cap_cmim w=42u l=42u $ 2.6 pF, four times the junction, keeps most of its tuning
 XRV1 VA1 VREF GND rppd w=0.5u l=15.4u $ 8 kohm, far above the junction's reactance
-XV1_1 VT VA1 VT GND npn13G2 Nx=10 selft=0 $ twenty Nx=10 junctions, about 0.64 pF at zero bias
-XV1_2 VT VA1 VT GND npn13G2 Nx=10 selft=0
-XV1_3 VT VA1 VT GND npn13G2 Nx=10 selft=0
-XV1_4 VT VA1 VT GND npn13G2 Nx=10 selft=0
-XV1_5 VT VA1 VT GND npn13G2 Nx=10 selft=0
-XV1_6 VT VA1 VT GND npn13G2 Nx=10 selft=0
-XV1_7 VT VA1 VT GND npn13G2 Nx=10 selft=0
-XV1_8 VT VA1 VT GND npn13G2 Nx=10 selft=0
-XV1_9 VT VA1 VT GND npn13G2 Nx=10 selft=0
-XV1_10 VT VA1 VT GND npn13G2 Nx=10 selft=0
-XV1_11 VT VA1 VT GND npn13G2 Nx=10 selft=0
-XV1_12 VT VA1 VT GND npn13G2 Nx=10 selft=0
-XV1_13 VT VA1 VT GND npn13G2 Nx=10 selft=0
-XV1_14 VT VA1 VT GND npn13G2 Nx=10 selft=0
-XV1_15 VT VA1 VT GND npn13G2 Nx=10 selft=0
-XV1_16 VT VA1 VT GND npn13G2 Nx=10 selft=0
-XV1_17 VT VA1 VT GND npn13G2 Nx=10 selft=0
-XV1_18 VT VA1 VT GND npn13G2 Nx=10 selft=0
-XV1_19 VT VA1 VT GND npn13G2 Nx=10 selft=0
-XV1_20 VT VA1 VT GND npn13G2 Nx=10 selft=0
+XV1_1 VT VA1 VT GND npn13G2 Nx=10 $ twenty Nx=10 junctions, about 0.64 pF at zero bias
+XV1_2 VT VA1 VT GND npn13G2 Nx=10
+XV1_3 VT VA1 VT GND npn13G2 Nx=10
+XV1_4 VT VA1 VT GND npn13G2 Nx=10
+XV1_5 VT VA1 VT GND npn13G2 Nx=10
+XV1_6 VT VA1 VT GND npn13G2 Nx=10
+XV1_7 VT VA1 VT GND npn13G2 Nx=10
+XV1_8 VT VA1 VT GND npn13G2 Nx=10
+XV1_9 VT VA1 VT GND npn13G2 Nx=10
+XV1_10 VT VA1 VT GND npn13G2 Nx=10
+XV1_11 VT VA1 VT GND npn13G2 Nx=10
+XV1_12 VT VA1 VT GND npn13G2 Nx=10
+XV1_13 VT VA1 VT GND npn13G2 Nx=10
+XV1_14 VT VA1 VT GND npn13G2 Nx=10
+XV1_15 VT VA1 VT GND npn13G2 Nx=10
+XV1_16 VT VA1 VT GND npn13G2 Nx=10
+XV1_17 VT VA1 VT GND npn13G2 Nx=10
+XV1_18 VT VA1 VT GND npn13G2 Nx=10
+XV1_19 VT VA1 VT GND npn13G2 Nx=10
+XV1_20 VT VA1 VT GND npn13G2 Nx=10
 XCS2 C2 VA2 cap_cmim w=42u l=42u $ 2.6 pF, four times the junction, keeps most of its tuning
 XRV2 VA2 VREF GND rppd w=0.5u l=15.4u $ 8 kohm, far above the junction's reactance
-XV2_1 VT VA2 VT GND npn13G2 Nx=10 selft=0 $ twenty Nx=10 junctions, about 0.64 pF at zero bias
-XV2_2 VT VA2 VT GND npn13G2 Nx=10 selft=0
-XV2_3 VT VA2 VT GND npn13G2 Nx=10 selft=0
-XV2_4 VT VA2 VT GND npn13G2 Nx=10 selft=0
-XV2_5 VT VA2 VT GND npn13G2 Nx=10 selft=0
-XV2_6 VT VA2 VT GND npn13G2 Nx=10 selft=0
-XV2_7 VT VA2 VT GND npn13G2 Nx=10 selft=0
-XV2_8 VT VA2 VT GND npn13G2 Nx=10 selft=0
-XV2_9 VT VA2 VT GND npn13G2 Nx=10 selft=0
-XV2_10 VT VA2 VT GND npn13G2 Nx=10 selft=0
-XV2_11 VT VA2 VT GND npn13G2 Nx=10 selft=0
-XV2_12 VT VA2 VT GND npn13G2 Nx=10 selft=0
-XV2_13 VT VA2 VT GND npn13G2 Nx=10 selft=0
-XV2_14 VT VA2 VT GND npn13G2 Nx=10 selft=0
-XV2_15 VT VA2 VT GND npn13G2 Nx=10 selft=0
-XV2_16 VT VA2 VT GND npn13G2 Nx=10 selft=0
-XV2_17 VT VA2 VT GND npn13G2 Nx=10 selft=0
-XV2_18 VT VA2 VT GND npn13G2 Nx=10 selft=0
-XV2_19 VT VA2 VT GND npn13G2 Nx=10 selft=0
-XV2_20 VT VA2 VT GND npn13G2 Nx=10 selft=0
+XV2_1 VT VA2 VT GND npn13G2 Nx=10 $ twenty Nx=10 junctions, about 0.64 pF at zero bias
+XV2_2 VT VA2 VT GND npn13G2 Nx=10
+XV2_3 VT VA2 VT GND npn13G2 Nx=10
+XV2_4 VT VA2 VT GND npn13G2 Nx=10
+XV2_5 VT VA2 VT GND npn13G2 Nx=10
+XV2_6 VT VA2 VT GND npn13G2 Nx=10
+XV2_7 VT VA2 VT GND npn13G2 Nx=10
+XV2_8 VT VA2 VT GND npn13G2 Nx=10
+XV2_9 VT VA2 VT GND npn13G2 Nx=10
+XV2_10 VT VA2 VT GND npn13G2 Nx=10
+XV2_11 VT VA2 VT GND npn13G2 Nx=10
+XV2_12 VT VA2 VT GND npn13G2 Nx=10
+XV2_13 VT VA2 VT GND npn13G2 Nx=10
+XV2_14 VT VA2 VT GND npn13G2 Nx=10
+XV2_15 VT VA2 VT GND npn13G2 Nx=10
+XV2_16 VT VA2 VT GND npn13G2 Nx=10
+XV2_17 VT VA2 VT GND npn13G2 Nx=10
+XV2_18 VT VA2 VT GND npn13G2 Nx=10
+XV2_19 VT VA2 VT GND npn13G2 Nx=10
+XV2_20 VT VA2 VT GND npn13G2 Nx=10
 XRT VTUNE VT GND rppd w=0.5u l=3.9u $ 2 kohm isolates the common point from the pin
 XCT VT GND cap_cmim w=26u l=26u $ 1 pF holds the common point quiet at 2 f0
 
@@ -88,14 +88,4 @@ XRG3 BAND3 SG3 GND rppd w=0.5u l=19.2u $ 10 kohm gate feed
 XRX3 X3 GND GND rppd w=0.5u l=38.5u $ 20 kohm holds the plate at ground
 XRY3 Y3 GND GND rppd w=0.5u l=38.5u
 
-* estimated wire loads
-XWC1 C1 GND cparasitic c=20f
-XWC2 C2 GND cparasitic c=20f
-XWB1 B1 GND cparasitic c=5f
-XWB2 B2 GND cparasitic c=5f
-XWE E GND cparasitic c=10f
-XWG G GND cparasitic c=5f
-XWVA1 VA1 GND cparasitic c=15f $ runs along a row of twenty varactors
-XWVA2 VA2 GND cparasitic c=15f
-XWVT VT GND cparasitic c=10f
 .ends ilfd_core

@@ -1,10 +1,12 @@
 core: free-running tank, pair and varactors with ideal bias
 .param vtune=0.6 b3=1 b2=0 b1=0 b0=0
 
-* bias as ilfd_bias gives it: a unit diode on 100 uA, VREF at VCC/4
+* bias as ilfd_bias gives it: a unit reference and its drain shifter on 100 uA, VREF at VCC/4
 Vdd vcc 0 {vdd}
 Iref vcc vbn 100u
-XMD vbn vbn 0 0 sg13_lv_nmos w=8u l=0.2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+Vr1 vr1 0 {0.75*vdd}
+XMD dref vbn 0 0 sg13_lv_nmos w=8u l=0.2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMS vbn vr1 dref 0 sg13_lv_nmos w=8u l=0.2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 Vref vref 0 {vdd/4}
 Vinj inj 0 {vdd-0.83}
 Vtune vtune 0 {vtune}

@@ -1,0 +1,197 @@
+import json
+import os
+import sys
+
+import pytest
+
+from ilfd import makelock
+
+PENDING = """\
+ilfd:spec:model_agreement  not built: the Adler model is not written yet
+lockrange_stretch          492 MHz at 0 dBm, against the stretch 500 MHz
+"""
+
+EDGES = """\
+ffree_ghz = 5.05
+low_edge_m10dbm_ghz = 10.0
+high_edge_m10dbm_ghz = 10.197
+lockrange_m10dbm_mhz = 197
+low_edge_m5dbm_ghz = 9.95
+high_edge_m5dbm_ghz = 10.284
+lockrange_m5dbm_mhz = 334
+low_edge_ghz = 9.87
+high_edge_ghz = 10.362
+lockrange_mhz = 492
+low_edge_p3dbm_ghz = 9.83
+high_edge_p3dbm_ghz = 10.393
+lockrange_p3dbm_mhz = 563
+"""
+
+UNPRINTED = ("row model_agreement, not measured: 1 of 1 runs gave no value: at typical, "
+             "no line 'model_error_pct = number' was printed (only: ffree_ghz, low_edge_ghz)\n")
+MET = "row lockrange, met on the schematic: 492 MHz (at least 300) at typical\n"
+STRETCH = "row lockrange_stretch, missed on the schematic: 492 MHz (at least 500) at typical\n"
+FAULT = ("row lockrange, not measured: 1 of 1 runs gave no value: at typical, the command of "
+         "bench lockrange exited 1; see build/signoff/ilfd.sim.lockrange/spec/lockrange/typical/command.log\n")
+
+FAKE_SIGNOFF = """\
+#!{python}
+import json, sys, time
+from pathlib import Path
+
+scenario = json.loads(Path({scenario!r}).read_text())
+log = Path("build/signoff/ilfd.sim.{bench}/spec/{bench}/typical/command.log")
+log.parent.mkdir(parents=True, exist_ok=True)
+with open(log, "w") as stream:
+    for line in scenario["lines"]:
+        stream.write(line + "\\n")
+        stream.flush()
+        seen = Path(scenario["seen"])
+        if line.startswith("# ") and scenario["wait"]:
+            for _ in range(100):
+                if seen.exists():
+                    break
+                time.sleep(0.05)
+            else:
+                print("no progress line was echoed while the bench ran")
+                sys.exit(3)
+            seen.unlink()
+print(scenario["report"], end="")
+sys.exit(scenario["code"])
+"""
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text(PENDING)
+    (tmp_path / "bin").mkdir()
+    monkeypatch.setattr(makelock, "ROOT", tmp_path)
+    monkeypatch.setattr(makelock, "POLL_S", 0.02)
+    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
+    return tmp_path
+
+
+def fake_signoff(project, bench, lines, report, code, wait=False):
+    scenario = project / "scenario.json"
+    scenario.write_text(json.dumps({"lines": lines, "report": report, "code": code,
+                                    "wait": wait, "seen": str(project / "seen")}))
+    script = project / "bin" / "signoff"
+    script.write_text(FAKE_SIGNOFF.format(python=sys.executable, scenario=str(scenario),
+                                          bench=bench))
+    script.chmod(0o755)
+
+
+# follower
+
+def test_follower_gives_complete_lines_only(tmp_path):
+    log = tmp_path / "command.log"
+    follower = makelock.LogFollower(log)
+    assert follower.lines() == []
+    log.write_text("# first: lock\n# sec")
+    assert follower.lines() == ["# first: lock"]
+    with open(log, "a") as stream:
+        stream.write("ond: no lock\n")
+    assert follower.lines() == ["# second: no lock"]
+    assert follower.lines() == []
+    follower.close()
+
+
+# rows
+
+def test_unbuilt_row_without_its_figure_is_a_note():
+    notes, failures = makelock.judge(1, MET + STRETCH + UNPRINTED, {"model_agreement"})
+    assert failures == []
+    assert any("model_agreement is not built" in note for note in notes)
+    assert any("lockrange_stretch missed" in note for note in notes)
+
+
+def test_built_row_without_its_figure_fails():
+    notes, failures = makelock.judge(1, MET + UNPRINTED, set())
+    assert len(failures) == 1 and "model_agreement" in failures[0]
+
+
+def test_failed_simulation_fails_even_where_a_row_is_unbuilt():
+    faulted = UNPRINTED.replace("no line 'model_error_pct = number' was printed (only: "
+                                "ffree_ghz, low_edge_ghz)", "the command of bench lockrange exited 1")
+    notes, failures = makelock.judge(1, FAULT + faulted, {"model_agreement"})
+    assert len(failures) == 2
+
+
+def test_exit_without_rows_fails():
+    assert makelock.judge(1, "lock typical: the command of bench lock exited 1\n", set())[1]
+    assert makelock.judge(0, "", set()) == ([], [])
+
+
+def test_pending_list_gives_unbuilt_rows(project):
+    assert makelock.unbuilt_rows() == {"model_agreement"}
+
+
+# whole runs against a fake signoff
+
+PROGRESS = ["# free-running 5.0500 GHz in band 8 at VTUNE 0.6 V",
+            "# pp0_centre: 10.1000 GHz, drift 0.030 deg, before 0.040 deg, lock",
+            "# pp0_low_out0: 9.4000 GHz, drift 80.000 deg, before 90.000 deg, no lock"]
+
+
+def test_lockrange_passes_with_every_edge_and_an_unbuilt_row(project, capsys):
+    fake_signoff(project, "lockrange", PROGRESS + EDGES.splitlines(),
+                 MET + STRETCH + UNPRINTED, 1)
+    assert makelock.main(["lockrange", "VTUNE=0.6"]) == 0
+    out = capsys.readouterr().out
+    assert "pp0_centre: 10.1000 GHz" in out
+    assert "model_agreement is not built" in out
+    assert ["0", "9.8700", "10.3620", "492"] in [line.split() for line in out.splitlines()]
+
+
+def test_progress_is_echoed_while_the_bench_runs(project, capsys):
+    seen = project / "seen"
+    fake_signoff(project, "lockrange", PROGRESS + EDGES.splitlines(), MET + UNPRINTED, 1,
+                 wait=True)
+    shown = []
+
+    def echo(line):
+        shown.append(line)
+        seen.touch()
+
+    figures, failures, report, log = makelock._bench("lockrange", "typical", dict(os.environ),
+                                                     echo=echo)
+    assert failures == [], report
+    assert [line.strip().split("  ", 1)[1] for line in shown[:3]] == [line[2:] for line in PROGRESS]
+    assert figures["lockrange_p3dbm_mhz"] == 563
+
+
+def test_stale_log_is_not_followed(project, capsys):
+    stale = project / "build/signoff/ilfd.sim.lockrange/spec/lockrange/typical/command.log"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("# old_run: 9.0000 GHz, no lock\n")
+    fake_signoff(project, "lockrange", PROGRESS + EDGES.splitlines(), MET + UNPRINTED, 1)
+    assert makelock.main(["lockrange", "VTUNE=0.6"]) == 0
+    assert "old_run" not in capsys.readouterr().out
+
+
+def test_lockrange_with_a_missing_edge_fails(project, capsys):
+    lines = [line for line in EDGES.splitlines() if not line.startswith("high_edge_p3dbm")]
+    fake_signoff(project, "lockrange", PROGRESS + lines, MET + UNPRINTED, 1)
+    with pytest.raises(SystemExit, match="the bench failed at typical"):
+        makelock.main(["lockrange", "VTUNE=0.6"])
+    assert "high_edge_p3dbm_ghz" in capsys.readouterr().err
+
+
+def test_lockrange_with_a_failed_simulation_fails(project, capsys):
+    fake_signoff(project, "lockrange", PROGRESS + ["lockrange: ngspice exited 1"],
+                 FAULT + UNPRINTED.replace("no line 'model_error_pct = number' was printed",
+                                           "the command of bench lockrange exited 1"), 1)
+    with pytest.raises(SystemExit, match="the bench failed at typical"):
+        makelock.main(["lockrange", "VTUNE=0.6"])
+
+
+def test_lock_fails_on_a_nonzero_exit(project, capsys):
+    lines = ["band = 8", "vtune_v = 0.6", "locked = 1", "drift_deg = 0.03",
+             "fout_ghz = 5.025", "swing_mvpd = 470"]
+    fake_signoff(project, "lock", lines, "lock typical: the command of bench lock exited 1\n", 1)
+    with pytest.raises(SystemExit, match="the bench failed at typical"):
+        makelock.main(["lock", "FIN=10.05G", "PIN=0dBm", "VTUNE=0.6", "CORNER=typical"])
+    fake_signoff(project, "lock", lines, "lock typical: band=8\n", 0)
+    assert makelock.main(["lock", "FIN=10.05G", "PIN=0dBm", "VTUNE=0.6", "CORNER=typical"]) == 0
+    assert capsys.readouterr().out.startswith("lock: 10.0500 GHz")
