@@ -2,7 +2,7 @@
 * k = 0.8 and Q = 10 at 5 GHz in each winding, equal at every corner.
 * Dots are on P1 and S1: S1 moves in phase with P1.
 
-.subckt transformer P1 P2 S1 S2 lp=0.95n ls=0.2375n
+.subckt transformer P1 P2 S1 S2 lp=0.87n ls=0.2175n
 .param rp={2*3.14159265*5e9*lp/10}
 .param rs={2*3.14159265*5e9*ls/10}
 

@@ -19,7 +19,7 @@ RFIN --+-- 96 fF --+-- follower --+-- INJ --[Cc 150 fF]--+-- tail NMOS gate (Rg 
   60f  rppd 46     rppd 10 k      NMOS sink              tail drain = E = pair emitters
        to GND      to VCC
 
-Q1, Q2 collectors C1, C2 -> transformer primaries (0.95 nH) -> VCC
+Q1, Q2 collectors C1, C2 -> transformer primaries (0.87 nH) -> VCC
 Q1, Q2 bases B1, B2     <- transformer secondaries (crossed, n = 0.4) <- VCC
 C1, C2 also carry: varactors (2.6 pF MIM, junction bias VREF - VTUNE), MIM bank BAND3..0
 C1, C2 -> ilfd_outbuf (npn followers, NMOS sinks, 0.79 pF coupling) -> OUTP, OUTN
