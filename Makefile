@@ -39,7 +39,7 @@ s11: deps
 	@for corner in typical slow fast; do signoff sim signoff/ilfd.toml s11 --corner $$corner || exit 1; done
 
 # Every crossing bench, one at a time; never part of make test or CI
-crossings: deps
+crossings: deps layout
 	@$(VENV)/bin/python -m crossings.run
 
 PDK_ROOT ?= /opt/pdk

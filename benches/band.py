@@ -30,15 +30,17 @@ def main():
         runs.append(divider.lock_run(f"lock_{label}", fin, PIN_DBM, vtune, band,
                                      divider.SETTLE_0DBM_NS))
     figures = dict(zip(TARGETS, divider.measure_locks(corner, runs)))
-    excess = dict(zip(TARGETS, divider.measure_base_excess(corner, list(figures.values()))))
+    base = dict(zip(TARGETS, divider.measure_base_excess(corner, list(figures.values()))))
     for label in TARGETS:
         print(f"drift_{label}_deg = {figures[label]['drift_deg']:.6g}")
         print(f"swing_{label}_mvpd = {figures[label]['swing_mvpd']:.6g}")
         print(f"tail_{label}_ma = {figures[label]['tail_ma']:.6g}")
-        print(f"ib_excess_{label}_pct = {excess[label]:.6g}")
+        print(f"ib_excess_{label}_pct = {base[label]['ib_excess_pct']:.6g}")
+        print(f"ib_saturation_{label}_pct = {base[label]['ib_saturation_pct']:.6g}")
     print(f"vce_peak_v = {lock.worst([f['vce_peak_v'] for f in figures.values()], 'max'):.6g}")
     print(f"vbc_peak_v = {lock.worst([f['vbc_peak_v'] for f in figures.values()], 'max'):.6g}")
-    print(f"ib_excess_pct = {lock.worst(list(excess.values()), 'max'):.6g}")
+    for name in ("ib_excess_pct", "ib_saturation_pct"):
+        print(f"{name} = {lock.worst([b[name] for b in base.values()], 'max'):.6g}")
     print(f"swing_mvpd = {lock.worst([f['swing_mvpd'] for f in figures.values()], 'min'):.6g}")
 
 

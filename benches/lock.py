@@ -31,7 +31,8 @@ def main():
     settle = divider.SETTLE_0DBM_NS if pin >= 0 else divider.SETTLE_WEAK_NS
     run = divider.lock_run("lock", fin, pin, vtune, band, settle)
     figures, = divider.measure_locks(corner, [run])
-    figures["ib_excess_pct"], = divider.measure_base_excess(corner, [figures])
+    base, = divider.measure_base_excess(corner, [figures])
+    figures.update(base)
     print(f"band = {band}")
     print(f"vtune_v = {vtune:.6g}")
     print(f"locked = {1 if figures['drift_deg'] < 5 else 0}")

@@ -47,15 +47,37 @@ def run(bench, corner):
     result = subprocess.run(command, cwd=ROOT, env=environ, capture_output=True, text=True)
     folder = run_folder(bench, corner)
     log = folder / ("command.log" if bench in COMMANDS else "run.log")
-    if result.returncode != 0 or not log.is_file():
-        raise BenchFailed(f"{bench} at {corner}: signoff sim exited {result.returncode}\n"
-                          + result.stdout + result.stderr)
+    printed = result.stdout + result.stderr
 
-    # signoff sim empties its folder at every start, so each log is kept here
-    kept = OUTPUT / corner
-    kept.mkdir(parents=True, exist_ok=True)
-    shutil.copy(log, kept / f"{bench}.log")
+    # signoff sim empties its folder at every start, so each run is kept here
+    kept = keep(folder, OUTPUT / corner, bench, printed)
+    if result.returncode != 0 or not log.is_file():
+        raise BenchFailed(f"{bench} at {corner}: signoff sim exited {result.returncode}, "
+                          f"logs in {kept.relative_to(ROOT)}\n" + printed)
+    shutil.copy(log, kept.parent / f"{bench}.log")
     return figures_of(log.read_text(errors="replace"))
+
+
+def keep(folder, corner_folder, bench, printed):
+    """Copy a bench's run folder without its waveforms, beside what signoff sim printed."""
+    kept = corner_folder / bench
+    shutil.rmtree(kept, ignore_errors=True)
+    (corner_folder / f"{bench}.log").unlink(missing_ok=True)
+    if folder.is_dir():
+        shutil.copytree(folder, kept, ignore=shutil.ignore_patterns("*.dat", "*.raw"))
+    kept.mkdir(parents=True, exist_ok=True)
+    (kept / "signoff.out").write_text(printed)
+    return kept
+
+
+def kept_results():
+    results = {}
+    for corner in CORNERS:
+        for bench in BENCHES:
+            log = OUTPUT / corner / f"{bench}.log"
+            if log.is_file():
+                results[(bench, corner)] = figures_of(log.read_text(errors="replace"))
+    return results
 
 
 def table(results, corners):
@@ -85,7 +107,6 @@ def main(argv=None):
         print(f"make crossings: unknown bench or crossing {', '.join(unknown)}", file=sys.stderr)
         return 2
 
-    results = {}
     for corner in corners:
         for bench in args.benches:
             try:
@@ -93,20 +114,20 @@ def main(argv=None):
             except BenchFailed as error:
                 print(f"make crossings: {error}", file=sys.stderr)
                 return 1
-            results[(bench, corner)] = figures
             print(f"{corner} {bench}: "
                   + ", ".join(f"{name}={value:.5g}" for name, value in figures.items()), flush=True)
 
-    # every figure against every crossing
-    rows = table(results, corners)
+    # The table reads every kept log, so a bench rerun alone after a failure still
+    # leaves the other benches' figures in it.
+    rows = table(kept_results(), CORNERS)
     OUTPUT.mkdir(parents=True, exist_ok=True)
     with open(OUTPUT / "figures.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
-        writer.writerow(["figure"] + corners)
+        writer.writerow(["figure"] + list(CORNERS))
         writer.writerows(rows)
     width = max(len(row[0]) for row in rows) if rows else 10
     print()
-    print(f"{'figure':<{width}} " + " ".join(f"{corner:>18}" for corner in corners))
+    print(f"{'figure':<{width}} " + " ".join(f"{corner:>18}" for corner in CORNERS))
     for row in rows:
         print(f"{row[0]:<{width}} " + " ".join(f"{value:>18}" for value in row[1:]))
     print(f"figures in {OUTPUT.relative_to(ROOT)}/figures.csv, logs beside it")

@@ -36,7 +36,24 @@ bias block bench its drain sat at 0.06 to 0.17 V for every width ratio from 1 to
 diode whose drain hangs 1.2 kohm below the gate, which puts the drain at 0.37 V
 at typical. The copies then read 80, 100 and 119 uA at the slow, typical and fast
 emitter levels (bias block bench). The remaining error needs an amplifier, which
-the bias does not have by design.
+the bias does not have by design. The resistor was replaced later by a drain
+shifter (next note).
+
+Thin start-up margin at the slow corner
+---------------------------------------
+
+With the resistor shifter the mirror copies ran about 20% low at the slow corner,
+where they sit lowest, so the tail there gave the least current exactly where the
+pair has the least gain. The start-up deck settled at 242 mV by 60 ns (235 mV at
+40 ns) against the 200 mV row, and a guard load of 40 fF on each collector and
+10 fF on each base cost another 5 mV (start-up deck, slow, schematic). A shifter
+whose drain voltage followed the copies' level was needed, so Rshift became a
+unit NMOS (Mshift) with its gate on the 3/4 VCC tap of the VREF divider. It works
+as a follower at the slow corner and holds the reference drain at 0.21 V, and a
+copy there carries 96.0 uA instead of 80.2 uA (bias block bench, slow). The tail
+went from 14 to 15 units as well. The start-up deck now reads 259.8 mV at 40 ns
+(slow, extracted core), and the guarded schematic run reads 268.2 mV against
+273.3 mV unguarded.
 
 Lock rule charged a locked output with a lost cycle
 ---------------------------------------------------
@@ -71,3 +88,34 @@ the bench never prints is a note where the pending list gives it as not built,
 and a failed run, a missing edge or any other row without a value still fails.
 It also follows the bench's log while the bench runs and prints a line as each
 lock run finishes.
+
+Extracted tank ran 4.5% low
+---------------------------
+
+Once the core was drawn and its estimated wire loads removed, the function bench
+no longer locked at typical (drift 1183 deg, output at 4.859 GHz, extracted core).
+In the core block bench the nominal band ran free at 4.831 GHz at VTUNE 0.6 V
+against 5.051 GHz on the schematic. Extraction gives the varactor plates (VA1,
+VA2) 108.5 fF each and the collectors 35.4 fF each, where the schematic had
+estimated 15 and 20 fF, because the plate wires run the length of two columns of
+ten varactors and sit over the ground bus. We lowered Lp from 0.95 to 0.87 nH with
+the turns ratio held at 0.4. The nominal band then runs at 5.048 GHz (core block
+bench, typical, extracted) and the function bench locks again (drift 0.043 deg,
+506 mV of output swing, typical, extracted).
+
+Base current read as saturation
+-------------------------------
+
+The first soft-saturation figure compared the pair's mean base current with its
+mean collector current over the DC beta at that mean. It read 6.0 to 6.1% at the
+slow corner and 8.6 to 9.4% at the fast corner (band bench, extracted), although a
+DC grid of one half put the forward base-collector current at 0.37% of the base
+current at most. Beta falls over the pair's current pulses, so the mean of Ic/beta
+over a pulse lies above the mean Ic over beta at the mean. The bench now also reads
+the base current that the run's own Vbe waveforms draw at Vbc = 0. The first cut of
+that reference swept a self-heating device, which heated itself at each DC point
+far more than the pair does on average, and it read -13.1% at the slow corner. The
+reference device now runs without self-heating, and the pair's heating enters as
+the one Vbe offset that gives the run's mean collector current. It reads 0.9 to
+1.0% at the slow corner and -2.6 to -2.1% at the fast corner (band bench,
+extracted).

@@ -35,6 +35,11 @@ PAIR_NX = 2
 # DC sweep of Vbe for the beta of one pair device
 BETA_VBE_V = (0.5, 1.1, 0.001)
 
+# DC sweep of Vbe at Vbc = 0 for the forward-active currents along a run's Vbe. The run's
+# devices heat themselves, which acts as a shift of Vbe; it is found within MAX_SHIFT_V.
+ACTIVE_VBE_V = (0.0, 1.3, 0.001)
+MAX_SHIFT_V = 0.1
+
 
 @dataclass
 class Run:
@@ -125,6 +130,7 @@ def lock_figures(wave, fin_hz):
         "ic_ma": pair["ic"] * 1e3,
         "ib_ua": pair["ib"] * 1e6,
         "vce_mean_v": pair["vce"],
+        "vbe_weights": pair["vbe_weights"],
     }
 
 
@@ -145,25 +151,74 @@ def pair_currents(wave, start):
     keep = time >= start
     emitter = wave["v(xdut.e)"][keep]
     vce = float(np.mean((wave["v(xdut.c1)"][keep] + wave["v(xdut.c2)"][keep]) / 2 - emitter))
-    return {"ic": collector, "ib": base, "vce": vce}
+    vbe = [wave[name][keep] - emitter for name in ("v(xdut.b1)", "v(xdut.b2)")]
+    return {"ic": collector, "ib": base, "vce": vce,
+            "vbe_weights": vbe_weights(time[keep], vbe)}
+
+
+def vbe_weights(time, sides):
+    """Weights on the ACTIVE_VBE_V grid that turn a device sweep into the pair's mean current.
+
+    A current i(Vbe) tabulated on the grid gives the pair's time-averaged current as
+    sum(weights * i), with PAIR_DEVICES / 2 devices on each side's Vbe waveform. Each sample
+    is shared between its two neighbouring grid points, so this is the trapezoidal mean of
+    the linearly interpolated current.
+    """
+    start, stop, step = ACTIVE_VBE_V
+    points = round((stop - start) / step) + 1
+    span = time[-1] - time[0]
+    if not span > 0:
+        raise lock.MeasurementError("the Vbe window holds no time")
+    dt = np.diff(time)
+    share = (np.concatenate([dt, [0.0]]) + np.concatenate([[0.0], dt])) / (2 * span)
+    weights = np.zeros(points)
+    for vbe in sides:
+        if np.max(vbe) > stop - MAX_SHIFT_V:
+            raise lock.MeasurementError(f"Vbe reaches {np.max(vbe):.4g} V, too close to the "
+                                        f"{stop:g} V end of the forward-active sweep")
+        position = (np.maximum(vbe, start) - start) / step
+        low = np.minimum(np.floor(position).astype(int), points - 2)
+        fraction = position - low
+        np.add.at(weights, low, share * (1 - fraction))
+        np.add.at(weights, low + 1, share * fraction)
+    return weights * PAIR_DEVICES / 2
+
+
+def _positive(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)):
+        raise lock.MeasurementError(f"{name} {value!r} is not a number")
+    if not (math.isfinite(value) and value > 0):
+        raise lock.MeasurementError(f"{name} {value!r} must be positive and finite")
 
 
 def base_excess_pct(base, collector, beta):
     """Percentage by which the pair's mean base current exceeds its collector current over beta."""
     for name, value in (("base current", base), ("collector current", collector),
                         ("beta", beta)):
-        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)):
-            raise lock.MeasurementError(f"{name} {value!r} is not a number")
-        if not (math.isfinite(value) and value > 0):
-            raise lock.MeasurementError(f"{name} {value!r} must be positive and finite")
+        _positive(name, value)
     return 100 * (base * beta / collector - 1)
 
 
+def saturation_pct(base, forward):
+    """Percentage by which the pair's mean base current exceeds its forward-active value."""
+    _positive("base current", base)
+    _positive("forward-active base current", forward)
+    return 100 * (base / forward - 1)
+
+
 def beta_deck(header, points):
-    """DC deck that sweeps Vbe of one pair device for each (collector current, Vce) point."""
+    """DC deck that sweeps Vbe of one pair device for each (collector current, Vce) point.
+
+    A second sweep holds one more device at Vbc = 0, without self-heating, for its
+    forward-active currents.
+    """
     lines = ["beta of one pair device at the lock runs' collector current and Vce",
              f'.include "{header}"',
-             "Vbe base 0 0.8"]
+             "Vbe base 0 0.8",
+             "Vactive active 0 0.8",
+             "Vca active ca 0",
+             "Vba active ba 0",
+             f"XQA ca ba 0 0 npn13G2 Nx={PAIR_NX} selft=0"]
     vectors = []
     for index, (_, vce) in enumerate(points):
         lines += [f"Vc{index} c{index} 0 {vce:.6g}",
@@ -171,12 +226,15 @@ def beta_deck(header, points):
                   f"XQ{index} c{index} b{index} 0 0 npn13G2 Nx={PAIR_NX}"]
         vectors += [f"vc{index}#branch", f"vb{index}#branch"]
     start, stop, step = BETA_VBE_V
+    active_start, active_stop, active_step = ACTIVE_VBE_V
     control = f"""
-save {" ".join(vectors)}
+save {" ".join(vectors)} vca#branch vba#branch
 dc Vbe {start} {stop} {step}
 set wr_singlescale
 set wr_vecnames
 wrdata beta.dat {" ".join(vectors)}
+dc Vactive {active_start} {active_stop} {active_step}
+wrdata active.dat vca#branch vba#branch
 """
     return "\n".join(lines + ["", ".control", control.strip(), ".endc", ".end", ""])
 
@@ -218,16 +276,67 @@ def beta_at(sweep, index, collector):
     return collector / math.exp(log_ib)
 
 
+def active_base_current(sweep, weights, collector):
+    """Mean forward-active base current of the pair along its Vbe, at its mean collector current.
+
+    The Vbc = 0 sweep is read along the run's Vbe, shifted by the one offset that gives
+    the run's mean collector current. The offset stands for the run's self-heating and
+    for any drop between the ports and the junctions.
+    """
+    _positive("collector current", collector)
+    start, stop, step = ACTIVE_VBE_V
+    grid = start + step * np.arange(len(weights))
+    ic = np.asarray(sweep["vca#branch"])
+    ib = np.asarray(sweep["vba#branch"])
+    if not len(ic) == len(ib) == len(weights):
+        raise lock.MeasurementError(f"the forward-active sweep has {len(ib)} points "
+                                    f"against {len(weights)} weights")
+    upper = grid >= 0.5
+    if np.any(ib[upper] <= 0) or np.any(ic[upper] <= 0) or np.any(np.diff(ic[upper]) <= 0):
+        raise lock.MeasurementError("the forward-active currents do not flow into the "
+                                    "device and rise with Vbe above 0.5 V")
+
+    def mean(table, shift):
+        return float(np.sum(weights * np.interp(grid + shift, grid, table)))
+
+    low, high = -MAX_SHIFT_V, MAX_SHIFT_V
+    if not mean(ic, low) < collector < mean(ic, high):
+        raise lock.MeasurementError(f"no Vbe shift within {MAX_SHIFT_V:g} V gives the "
+                                    f"collector current {collector:.4g} A")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if mean(ic, middle) < collector:
+            low = middle
+        else:
+            high = middle
+    return mean(ib, (low + high) / 2)
+
+
 def measure_base_excess(corner, figures):
-    """Base current excess of each lock run, from one DC sweep at the corner."""
+    """Base current of each lock run against Ic/beta and against forward-active operation.
+
+    ib_excess_pct compares the mean base current with the mean collector current over
+    the DC beta at that mean. Beta falls over the pair's current pulses, so this reads
+    several percent high with no base-collector conduction at all. ib_saturation_pct
+    compares it with the base current that the same Vbe waveforms draw at Vbc = 0 and
+    the same mean collector current, which leaves out only the forward base-collector
+    current.
+    """
     points = [(f["ic_ma"] * 1e-3 / PAIR_DEVICES, f["vce_mean_v"]) for f in figures]
-    work = spicerun.run(corner.folder, "beta", beta_deck(corner.header, points), ["beta.dat"])
+    work = spicerun.run(corner.folder, "beta", beta_deck(corner.header, points),
+                        ["beta.dat", "active.dat"])
     sweep = read_sweep(work / "beta.dat")
-    excess = []
+    active = read_sweep(work / "active.dat")
+    results = []
     for index, (f, (collector, _)) in enumerate(zip(figures, points)):
         beta = beta_at(sweep, index, collector)
-        excess.append(base_excess_pct(f["ib_ua"] * 1e-6, f["ic_ma"] * 1e-3, beta))
-    return excess
+        base = f["ib_ua"] * 1e-6
+        forward = active_base_current(active, f["vbe_weights"], f["ic_ma"] * 1e-3)
+        results.append({
+            "ib_excess_pct": base_excess_pct(base, f["ic_ma"] * 1e-3, beta),
+            "ib_saturation_pct": saturation_pct(base, forward),
+        })
+    return results
 
 
 def measure_locks(corner, runs):
@@ -251,6 +360,8 @@ def free_figures(wave):
 
 def print_figures(figures, suffix=""):
     for name, value in figures.items():
+        if name == "vbe_weights":
+            continue
         if not math.isfinite(value):
             raise lock.MeasurementError(f"{name} is not a number")
         print(f"{name}{suffix} = {value:.6g}")

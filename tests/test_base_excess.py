@@ -21,6 +21,8 @@ def locked_wave(collector=1.8e-3, base=2.0e-6, vce=0.8, stop=40e-9):
             "v(xdut.e)": 0.4 + 0.05 * np.sin(2 * np.pi * 10e9 * time)}
     wave["v(xdut.c1)"] = 0.4 + vce + 0.3 * ripple
     wave["v(xdut.c2)"] = 0.4 + vce - 0.3 * ripple
+    wave["v(xdut.b1)"] = 1.2 - 0.12 * ripple
+    wave["v(xdut.b2)"] = 1.2 + 0.12 * ripple
     return wave
 
 
@@ -61,9 +63,9 @@ def test_beta_is_read_at_the_collector_current():
     assert divider.beta_at(sweep, 1, 0.25e-3) == pytest.approx(800.0, rel=1e-6)
 
 
-def test_beta_deck_has_one_pair_device_a_point():
+def test_beta_deck_has_one_pair_device_a_point_and_one_at_zero_vbc():
     text = divider.beta_deck("/corner/header.spice", [(0.25e-3, 0.8), (0.3e-3, 0.9)])
-    assert text.count(f"npn13G2 Nx={divider.PAIR_NX}") == 2
+    assert text.count(f"npn13G2 Nx={divider.PAIR_NX}") == 3
     assert '.include "/corner/header.spice"' in text
     assert "Vc1 c1 0 0.9" in text
 
@@ -120,3 +122,91 @@ def test_short_sweep_file_fails(tmp_path):
     path.write_text(" v-sweep vc0#branch vb0#branch\n 0.5 -1e-4 1e-7\n 0.6 -1e-4\n")
     with pytest.raises(WaveformError):
         divider.read_sweep(path)
+
+
+# forward-active reference
+
+def active_sweep(law, beta=1000.0):
+    start, stop, step = divider.ACTIVE_VBE_V
+    vbe = np.arange(round((stop - start) / step) + 1) * step + start
+    return {"v-sweep": vbe, "vca#branch": law(vbe), "vba#branch": law(vbe) / beta}
+
+
+def diode(v):
+    return 1e-16 * np.exp(v / 0.026)
+
+
+def swinging_vbe():
+    time = np.linspace(0.0, 20e-9, 20001)
+    return time, 0.8 + 0.05 * np.sin(2 * np.pi * 5e9 * time)
+
+
+def test_constant_vbe_weighs_one_grid_point_per_device():
+    time = np.linspace(0.0, 20e-9, 2001)
+    weights = divider.vbe_weights(time, [np.full_like(time, 0.8), np.full_like(time, 0.8)])
+    assert weights.sum() == pytest.approx(divider.PAIR_DEVICES, rel=1e-12)
+    assert weights[800] == pytest.approx(divider.PAIR_DEVICES, rel=1e-9)
+
+
+def test_constant_beta_gives_the_collector_current_over_beta():
+    time, vbe = swinging_vbe()
+    weights = divider.vbe_weights(time, [vbe, vbe])
+    collector = 1.8e-3
+    base = divider.active_base_current(active_sweep(diode, beta=900.0), weights, collector)
+    assert base == pytest.approx(collector / 900.0, rel=1e-6)
+
+
+def test_beta_falling_with_current_weighs_the_peaks():
+    time, vbe = swinging_vbe()
+    weights = divider.vbe_weights(time, [vbe, vbe])
+    law = lambda v: diode(v) * (1 + diode(v) / 2e-3) / 1000.0
+    grid = active_sweep(diode)["v-sweep"]
+    sweep = {"vca#branch": diode(grid), "vba#branch": law(grid)}
+    collector = divider.PAIR_DEVICES * np.trapezoid(diode(vbe), time) / 20e-9
+    base = divider.active_base_current(sweep, weights, collector)
+    direct = divider.PAIR_DEVICES * np.trapezoid(law(vbe), time) / 20e-9
+    assert base == pytest.approx(direct, rel=2e-3)
+    assert base > collector / 1000.0 * 1.01
+
+
+def test_heated_devices_read_as_a_shift_of_vbe():
+    time, vbe = swinging_vbe()
+    weights = divider.vbe_weights(time, [vbe, vbe])
+    hot = divider.PAIR_DEVICES * np.trapezoid(diode(vbe + 0.004), time) / 20e-9
+    base = divider.active_base_current(active_sweep(diode, beta=800.0), weights, hot)
+    assert base == pytest.approx(hot / 800.0, rel=1e-6)
+
+
+def test_saturation_reads_the_excess_over_forward_active():
+    assert divider.saturation_pct(1.03e-6, 1e-6) == pytest.approx(3.0, abs=1e-9)
+
+
+def test_vbe_beyond_the_sweep_fails():
+    time = np.linspace(0.0, 20e-9, 201)
+    with pytest.raises(MeasurementError):
+        divider.vbe_weights(time, [np.full_like(time, 1.25), np.full_like(time, 0.8)])
+
+
+def test_reversed_forward_active_sweep_fails():
+    time = np.linspace(0.0, 20e-9, 201)
+    weights = divider.vbe_weights(time, [np.full_like(time, 0.8)] * 2)
+    with pytest.raises(MeasurementError):
+        divider.active_base_current(active_sweep(lambda v: -diode(v)), weights, 1e-3)
+
+
+def test_collector_current_out_of_reach_fails():
+    time = np.linspace(0.0, 20e-9, 201)
+    weights = divider.vbe_weights(time, [np.full_like(time, 0.8)] * 2)
+    with pytest.raises(MeasurementError):
+        divider.active_base_current(active_sweep(diode), weights, 1.0)
+
+
+def test_pair_currents_carry_the_vbe_weights():
+    pair = divider.pair_currents(locked_wave(), 20e-9)
+    assert pair["vbe_weights"].sum() == pytest.approx(divider.PAIR_DEVICES, rel=1e-9)
+
+
+def test_beta_deck_sweeps_a_device_at_zero_vbc():
+    text = divider.beta_deck("/corner/header.spice", [(0.25e-3, 0.8)])
+    assert f"XQA ca ba 0 0 npn13G2 Nx={divider.PAIR_NX} selft=0" in text
+    assert "wrdata active.dat vca#branch vba#branch" in text

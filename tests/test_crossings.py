@@ -15,6 +15,7 @@ folder = Path(f"build/signoff/crossings.sim.{{bench}}/spec/{{bench}}/{{corner}}"
 folder.mkdir(parents=True, exist_ok=True)
 (folder / ("command.log" if bench == "lock" else "run.log")).write_text(
     "vcepk               =  9.9e-01 at=  1.1e-08\\nvce_pk = 0.99\\n")
+(folder / "lock.dat").write_text("0 0\\n")
 print(f"{{bench}} {{corner}}: vce_pk=0.99")
 sys.exit({code})
 """
@@ -56,6 +57,36 @@ def test_failed_bench_stops_the_run(project, capsys):
     out, err = capsys.readouterr()
     assert out == ""
     assert "core at slow_cold_high: signoff sim exited 1" in err
+
+
+def test_bench_run_alone_keeps_the_other_figures(project, capsys):
+    fake_signoff(project, 0)
+    assert run.main(["core"]) == 0
+    assert run.main(["lock", "--corner", "fast_hot_low"]) == 0
+    rows = (project / "build" / "crossings" / "figures.csv").read_text().splitlines()
+    assert "core.vce_pk,0.99,0.99,0.99,0.99" in rows
+    assert "lock.vce_pk,,0.99,," in rows
+
+
+def test_every_run_folder_is_kept(project, capsys):
+    fake_signoff(project, 0)
+    assert run.main(["lock", "--corner", "fast_hot_low"]) == 0
+    kept = project / "build" / "crossings" / "fast_hot_low"
+    assert (kept / "lock" / "command.log").is_file()
+    assert not (kept / "lock" / "lock.dat").exists()
+    assert "lock fast_hot_low: vce_pk=0.99" in (kept / "lock" / "signoff.out").read_text()
+
+
+def test_failed_bench_keeps_its_logs(project, capsys):
+    fake_signoff(project, 0)
+    assert run.main(["lock", "--corner", "fast_hot_low"]) == 0
+    fake_signoff(project, 1)
+    assert run.main(["lock", "--corner", "fast_hot_low"]) == 1
+    kept = project / "build" / "crossings" / "fast_hot_low"
+    assert not (kept / "lock.log").exists()
+    assert (kept / "lock" / "command.log").is_file()
+    assert "lock fast_hot_low: vce_pk=0.99" in (kept / "lock" / "signoff.out").read_text()
+    assert "logs in build/crossings/fast_hot_low/lock" in capsys.readouterr().err
 
 
 def test_unknown_crossing_is_refused(project, capsys):

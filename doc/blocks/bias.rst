@@ -14,7 +14,7 @@ every current source in the IP is a copy of that unit with more fingers:
 =====================  =========  ==========
 Copy                   Units      Current
 =====================  =========  ==========
-Core tail              14         1.4 mA
+Core tail              15         1.5 mA
 Input follower sink    15         1.5 mA
 Output follower sinks  2 x 20     2 x 2.0 mA
 =====================  =========  ==========
@@ -27,19 +27,19 @@ reference drain must sit near the copies' level. A plain diode holds its drain
 at VGS, which is highest at the slow corner, exactly where the copies sit
 lowest.
 
-We therefore put a 1.2 kohm rppd (Rshift) between the gate and the drain of the
-reference. IREF drops 0.12 V across it, and the drain (DREF) sits 0.12 V below
-VBN, at 0.37 V at typical. The gate draws no current, so this is still a plain
-mirror with no amplifier and no start-up circuit. A copy at 0.37 V then carries
-99.7 uA at typical.
+We therefore put a second unit (Mshift) in series above the reference, with its
+gate on the 3/4 VCC tap of the VREF divider (VR1). At the slow corner Mshift works
+as a source follower and holds the reference drain (DREF) at 0.21 V, near the
+copies' 0.18 V. At typical and at the fast corner its gate overdrive is larger,
+so it falls into triode and DREF sits 0.15 V and 0.04 V below its gate (0.34 and
+0.37 V). The gate draws no current, so this is still a plain mirror with no
+amplifier and no start-up circuit, and Mshift is a unit so that it matches the
+reference when drawn.
 
-The copies' level follows VCC and Vbe, which the reference cannot follow without
-an amplifier. A passive diode connection can also never put the drain above the
-gate, so the fast corner, where the copies sit above VBN, keeps a positive error.
-The remaining error is about -20% at the slow corner and +19% at the fast
-corner, each at that corner's own emitter level (table below). The blocks that
-use VBN must be sized for it. The output buffer, for example, keeps its swing
-with sinks 21% low at the slow corner.
+The copies' level follows VCC and Vbe, which the reference can only follow in
+part. At each corner's own emitter level a copy carries 96.0 uA at the slow
+corner, 102.0 uA at typical and 113.2 uA at the fast corner (table below), so
+the error is -4% to +13%. The blocks that use VBN must be sized for it.
 
 VBN leaves the block through a 0.55 kohm rppd into a 2 pF MIM. The filter
 resistor carries no DC and sits outside the reference loop, so the cap adds no
@@ -74,23 +74,23 @@ Results
 -------
 
 Bench ``bias`` (``signoff sim signoff/ilfd.toml bias --corner CORNER``), schematic
-with estimated wire loads. The unit copies are held at fixed drain voltages by
+with estimated wire loads, after the drain shifter went in. The unit copies are held at fixed drain voltages by
 bench sources. ``unit_ua`` is at vdd - 0.83 V, an estimate of the emitter level.
 Every figure is an average over 10 to 20 ns of a transient.
 
 ================  =======  =======  =======
 Figure            slow     typical  fast
 ================  =======  =======  =======
-vbn_v (V)         0.566    0.493    0.415
-dref_v (V)        0.435    0.373    0.306
-unit_ua           86.5     99.7     114.1
-unit_ua_0v18      80.2     82.9     86.8
-unit_ua_0v37      95.5     99.7     105.3
-unit_ua_0v56      108.0    113.0    118.9
+vbn_v (V)         0.580    0.495    0.410
+dref_v (V)        0.215    0.344    0.370
+unit_ua           103.5    102.0    108.6
+unit_ua_0v18      96.0     84.8     82.4
+unit_ua_0v37      113.7    102.0    100.0
+unit_ua_0v56      127.5    115.5    113.2
 vref_v (V)        0.270    0.300    0.330
 bias_ua           13.3     16.2     19.5
 ================  =======  =======  =======
 
 ``bias_ua`` is the block's own VCC current, without IREF. At each corner's own
-emitter level the copies carry 80.2 uA (slow, 0.18 V), 99.7 uA (typical,
-0.37 V) and 118.9 uA (fast, 0.56 V).
+emitter level the copies carry 96.0 uA (slow, 0.18 V), 102.0 uA (typical,
+0.37 V) and 113.2 uA (fast, 0.56 V).

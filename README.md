@@ -61,8 +61,8 @@ The lock range runs from 9.870 to 10.363 GHz. Open items, with their figures, ar
 
 ## Set-up and use
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Python 3 and the
-sign-off command `signoff`, which judges every row of the specification. Its last line
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, KLayout, Magic,
+netgen, Python 3 and the sign-off command `signoff`, which judges every row of the specification. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on the pending list.
 
@@ -81,7 +81,10 @@ runs as described below. Other targets:
 |---|---|
 | `make lockrange VTUNE=0.6` | both lock edges at -10, -5, 0 and +3 dBm, in the nominal band at typical (or `CORNER`, `BAND`) |
 | `make s11` | the s11 bench at the three corners |
-| `make layout`, `make model` | not built yet; they stop with a message |
+| `make layout` | runs each block's layout script and writes `build/layout/BLOCK.gds` (the core only, so far) |
+| `make layout-png` | renders the layout plots in `doc/layout/` |
+| `make crossings` | the block benches, the start-up deck and one lock at the crossings of the specification's ranges (about 15 minutes on eight cores, never run by CI) |
+| `make model` | not built yet; it stops with a message |
 
 A malformed frequency, power, a VTUNE outside 0 to 1.2 V, an unknown corner or a band
 outside 0 to 15 is refused with one line before anything is installed or run.
@@ -128,6 +131,8 @@ by exactly this procedure.
 | `spice/` | one subcircuit a block (`ilfd_inbuf`, `ilfd_core`, `ilfd_bias`, `ilfd_outbuf`), the transformer model and the top level |
 | `benches/` | plain ngspice decks, the command benches in Python, the shared fixture and the block benches |
 | `ilfd/` | lock measurement, band and VTUNE choice, deck runner and make entry points |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `layout/` | one klayout.db script a drawn block, and the script that renders its plot |
+| `crossings/` | the crossings' configuration and runner behind `make crossings` |
+| `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | pytest tests and the planted faults |
 | `doc/` | design review, design failures and block notes |
