@@ -126,3 +126,126 @@ schematic with estimated wire loads.
        section on choosing the band). The band, weak and lock benches follow
        the same procedure.
      - band rows at every corner
+
+Layout and model review
+-----------------------
+
+A third reading covered the layout and model plan and the landed first cut. Its
+cases are below, with the fixes that went in when the core was drawn. Figures
+are from the extracted core unless a run is named schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - signoff rebuilds every extracted npn13G2 with ``nx`` alone, so the
+       forty varactors lose ``selft=0`` and the operating point that stalled
+       at the fast corner in the first cut may stall again.
+     - serious
+     - The schematic's varactors now keep their self-heating as well, so both
+       netlists agree. Every bench converges at the three corners and the four
+       crossings. Most operating points print "The temperature limiting
+       function received NaN" once and then converge by gmin stepping, with or
+       without ``selft=0`` on the varactors.
+     - every row at every corner on the extracted core; ``make crossings``;
+       core block bench at the fast corner in bands 0, 10 and 15 at VTUNE 0
+       and 1.2 V (core design note)
+   * - L2
+     - A model fault written as a schematic patch never reaches a bench once
+       its block is drawn.
+     - serious
+     - Not built yet. The fault comes with the model and patches the
+       schematic and the layout script together.
+     - pending (``model_review``, ``fault_model``)
+   * - L3
+     - Q read from an AC run with the pair biased sees the pair's negative
+       conductance, so the model's lock range reads far too wide.
+     - serious
+     - Not built yet. The model will take Q with the loop broken at the
+       secondaries, or from the measured Rp.
+     - pending (``model_review``, ``model_agreement``)
+   * - L4
+     - The extracted netlist renumbers devices, so the tail current and the
+       pair's fundamental cannot be probed for K.
+     - serious
+     - Not built yet. K will come from the tail gate voltage and the tail's
+       transconductance from winding currents at two DC points.
+     - pending (``model_review``, ``model_agreement``)
+   * - L5
+     - At the slow corner the free-running swing settled at about 240 mV
+       against 200 mV, because the mirror gave about 20% less tail current
+       there.
+     - moderate
+     - The reference's drain shifter is a unit NMOS driven from 3/4 VCC,
+       which holds the reference drain at 0.21 V at the slow corner, and the
+       tail is 15 units. A copy at the slow corner's 0.18 V carries 96.0 uA
+       (bias block bench). The start-up deck reads 259.8 mV at 40 ns (slow),
+       and the guarded schematic run 268.2 mV.
+     - ``startup`` row; guarded start-up run (core design note)
+   * - L6
+     - The model fault reruns the long lockrange bench in CI.
+     - moderate
+     - Not built yet. It comes with the model.
+     - pending (``model_review``)
+   * - L7
+     - In a single row Q1A Q2A Q2B Q1B the axis maps C1 onto C2 only by
+       construction of unequal wires.
+     - moderate
+     - The pair is a cross-quad, Q1A and Q2A over Q2B and Q1B. Extracted, C1
+       and C2 carry 35.43 and 35.52 fF and B1 and B2 carry 5.68 and 5.84 fF.
+     - ``lvs`` in the core's sign-off; extracted capacitance (core design
+       note)
+   * - F1
+     - The README gave a lock range that the run it cited did not print.
+     - moderate
+     - Every figure in the README comes from the run that its results section
+       names, the lock edges included.
+     - README results section
+   * - F2
+     - The pending row ``rule_scripts`` promised a script of our own for
+       LU.b and the wide-metal rules, which the kit deck already holds.
+     - moderate
+     - The row now says that no such script is written, because the kit deck
+       that signoff's drc runs holds LU.b (20 um) and M1.e, M1.f, Mn.e, Mn.f
+       and TopMetal2's wide rule.
+     - ``drc`` in the core's sign-off
+   * - F3
+     - At the fast corner the off bits' plates swing about 0.3 V either side of
+       their 0 V bias and may forward-bias the switches' drains.
+     - moderate
+     - None needed. Against plates biased at VCC, the off bits at 0 V cost
+       0.1% of the tank's Rp and 0.25 to 0.7% of the swing, and lower the
+       band by 5 to 10 MHz, which the calibration absorbs (fast, band 12,
+       copies of the core block bench, schematic and extracted).
+     - core design note, off bank bits
+   * - F4
+     - Soft saturation was judged by a 0.4 V bound on Vbc,pk, which a cold
+       junction passes without conducting, while the hot fast corner was not
+       judged.
+     - moderate
+     - The band bench reads the pair's mean base current against the base
+       current that its own Vbe waveforms draw at Vbc = 0. Locked at 0 dBm it
+       reads at most 1.0% at the slow corner and -2.1% at the fast corner,
+       the hottest, so the junction does not conduct.
+     - ``ib_saturation_pct`` printed by the band bench; base-current tests
+   * - F5
+     - The worst breakdown case is slow process, -20 C and 1.32 V, not the
+       fast corner.
+     - moderate
+     - Run with the crossings. Locked at 0 dBm, Vce,pk is 1.146 V there
+       (lock bench, ``make crossings``).
+     - crossings note
+   * - F6
+     - ``make lockrange`` failed on the model's row, which has no value until
+       the model is built, and printed nothing for 25 minutes.
+     - moderate
+     - A row that the pending list gives as not built, and whose figure the
+       bench never prints, is a note. A line is printed as each lock run
+       finishes.
+     - make entry point tests (fake sign-off runs)

@@ -24,7 +24,12 @@ stepping failed and ngspice reported that the temperature limiting function
 received NaN. The varactor junctions carry no current, and the npn13G2 model's
 self-heating node is ill-conditioned there. Self-heating is now off
 (``selft=0``) in the forty varactor devices only. The operating point then
-converges, and the switching pair and followers keep their self-heating.
+converges, and the switching pair and followers keep their self-heating. The
+extracted netlist cannot carry ``selft=0``, so once the core was drawn the
+varactors got their self-heating back in the schematic too. The tail, bank and
+bias had changed in the meantime, and every bench now converges at every corner
+and crossing with it, after the same warning and gmin stepping at the operating
+point.
 
 Self-cascode mirror reference
 -----------------------------
