@@ -198,7 +198,7 @@ are from the extracted core unless a run is named schematic.
        construction of unequal wires.
      - moderate
      - The pair is a cross-quad, Q1A and Q2A over Q2B and Q1B. Extracted, C1
-       and C2 carry 35.43 and 35.52 fF and B1 and B2 carry 5.68 and 5.84 fF.
+       and C2 carry 35.44 and 35.54 fF and B1 and B2 carry 5.68 and 5.84 fF.
      - ``lvs`` in the core's sign-off; extracted capacitance (core design
        note)
    * - F1

@@ -124,3 +124,40 @@ reference device now runs without self-heating, and the pair's heating enters as
 the one Vbe offset that gives the run's mean collector current. It reads 0.9 to
 1.0% at the slow corner and -2.6 to -2.1% at the fast corner (band bench,
 extracted).
+
+Lock range short of the stretch once extracted
+----------------------------------------------
+
+On the schematic the lock range at 0 dBm and VTUNE 0.6 V was 492 MHz, 8 MHz
+short of the specification's stretch of 500 MHz. With the core extracted it fell
+to 432.0 MHz (9.8896 to 10.3220 GHz, lockrange bench, typical), because the
+extracted plate and collector wiring lowers the tank's L/C ratio. The gate swing
+at 0 dBm was 77.5 mV (function bench, typical, extracted). Each attempt below
+changed the schematic and the layout script together and passed the core's own
+sign-off (DRC, LVS and its span rows) before its benches were run.
+
+1. Cc from 150 to 300 fF (14.1 x 14.1 um) and the input follower's sink from 15
+   to 20 units, so the follower can pull INJ down into the larger load at 0 dBm.
+   The lock range rose to 552.3 MHz (9.8313 to 10.3844 GHz), but the gate swing
+   reached 98.2 mV, the power 9.06 mW (from 8.49) and the start-up deck fell from
+   259.8 to 249.0 mV at 40 ns (slow). Runs with the sink back at 15 units and
+   with 60 ns of start-up showed why: the free-running swing at the slow corner is
+   still growing at 40 ns (251.4 mV there, 268.6 mV at 60 ns), and the larger
+   Cc, with Rg at 4 kohm, slows the tail gate after power-up (Rg(Cc + Cgg) near
+   2 ns) and costs part of that growth.
+2. Cc at 300 fF, the sink back at 15 units, and Rg from 4 kohm to 2.9 kohm
+   (rppd 5.4 um), which returns Rg(Cc + Cgg) to 1.4 ns. Lock range 519.5 MHz
+   (9.8480 to 10.3675 GHz), gate swing 94.6 mV, power 8.57 mW, start-up 254.8 mV.
+   The start-up still sat 5 mV below the drawn core's figure.
+3. As attempt 2 with Rg at about 1.2 kohm (rppd 2.0 um), chosen from hand runs of
+   the start-up deck at the slow corner with Rg at 2.0 and 1.2 kohm (256.9 and
+   258.7 mV). At 10 GHz the gate node is still set by Cc and Cgg, so the lock
+   range stays at 519.5 MHz (9.8482 to 10.3678 GHz). The gate swing is 94.0 mV,
+   the power 8.56 mW and the start-up deck 258.7 mV (slow).
+
+The third attempt stands. It meets the stretch with 19.5 MHz to spare, and costs
+the start-up row 1.1 mV and the power row 0.08 mW against the drawn core with the
+150 fF Cc. Locked at 0 dBm the tail's mean current rises from 1.82 to 1.90 mA,
+so the collector swing and Vce,pk rise a little (1.098 V at typical, from
+1.073 V). Every figure above is from ``signoff sim`` of the named bench on the
+extracted core, with the other three blocks as schematics.

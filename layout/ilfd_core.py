@@ -101,6 +101,9 @@ def strip_vias(x1, x2, y_centre, mirror=False):
 
 # Sizes from the schematic
 TAIL_FINGERS = 30
+CC_SIZE = 14.1
+RG_X = 8.0
+RG_LENGTH = 2.0
 TOP = 14.0
 BOTTOM = -126.0
 
@@ -181,11 +184,11 @@ cuts("Via1", -1.0, -17.54, 1.0, -17.2)
 rect("Metal2", -1.0, -19.8, 1.0, -17.25)
 stack(-1.0, -19.8, 1.0, -18.6, "Metal2", "Metal5")
 rect("Metal5", -1.0, -20.6, 1.0, -18.6)
-place("cmim", {"w": "10u", "l": "10u"}, -5.0, -31.0)
-rect("Metal2", 1.0, -19.8, 7.48, -19.3)
-rect("Metal2", 7.02, -22.17, 7.48, -19.3)
-place("rppd", {"w": "0.5u", "l": "7.7u", "b": 0}, 7.0, -30.0)
-cuts("Via1", 7.02, -22.17, 7.48, -21.87)
+place("cmim", {"w": f"{CC_SIZE}u", "l": f"{CC_SIZE}u"}, -CC_SIZE / 2, -21.0 - CC_SIZE)
+rect("Metal2", 1.0, -19.8, RG_X + 0.48, -19.3)
+rect("Metal2", RG_X + 0.02, RG_LENGTH - 29.87, RG_X + 0.48, -19.3)
+place("rppd", {"w": "0.5u", "l": f"{RG_LENGTH}u", "b": 0}, RG_X, -30.0)
+cuts("Via1", RG_X + 0.02, RG_LENGTH - 29.87, RG_X + 0.48, RG_LENGTH - 29.57)
 
 # Collector trunks on TopMetal1, from the pins down the tank's inner edge
 sym("TopMetal1", 3.15, TOP - 3.5, 29.5, TOP)
@@ -328,9 +331,9 @@ cuts("Via2", GND_X[0], GND_Y[0], GND_X[1], GND_Y[1])
 pin("Metal3", "GND", GND_X[0], BOTTOM, GND_X[1], BOTTOM + 1.0)
 
 # VBN from the gate resistor
-stack(6.95, -30.5, 7.55, -30.06, "Metal1", "Metal3")
-rect("Metal3", 7.0, BOTTOM, 7.5, -30.06)
-pin("Metal3", "VBN", 7.0, BOTTOM, 7.5, BOTTOM + 1.0)
+stack(RG_X - 0.05, -30.5, RG_X + 0.55, -30.06, "Metal1", "Metal3")
+rect("Metal3", RG_X, BOTTOM, RG_X + 0.5, -30.06)
+pin("Metal3", "VBN", RG_X, BOTTOM, RG_X + 0.5, BOTTOM + 1.0)
 
 # INJ straight down from the coupling capacitor's top plate
 rect("TopMetal1", -1.0, BOTTOM, 1.0, -25.0)

@@ -179,18 +179,18 @@ the wire loads that the schematic carried before the core was drawn.
 =====================  ==============  ===============
 Net                    Extracted (fF)  Estimate (fF)
 =====================  ==============  ===============
-C1                     35.43           20
-C2                     35.52           20
+C1                     35.44           20
+C2                     35.54           20
 B1                     5.68            5
 B2                     5.84            5
-E                      28.99           10
-G (tail gate)          15.82           5
+E                      29.01           10
+G (tail gate)          18.54           5
 VA1                    108.51          15
 VA2                    108.51          15
 VT                     256.85          10
 =====================  ==============  ===============
 
-C1 and C2 agree within 0.09 fF and B1 and B2 within 0.16 fF, so the tank
+C1 and C2 agree within 0.10 fF and B1 and B2 within 0.16 fF, so the tank
 offset from the wiring is small. Of C1's 35.4 fF, 22.0 fF go to GND, 4.5 fF to
 VA1 (across the series MIM), 3.7 fF to the bank plates, 2.6 fF to E and 1.5 fF
 to C2. VA1 and VA2 carry 53.2 fF each to VT, which sits across the junctions and
