@@ -45,12 +45,16 @@ at 0 dBm, the tail rectifies part of its gate swing and its mean current rises
 to 1.74 to 1.76 mA at the slow corner and 1.94 mA at the fast corner (band
 bench, extracted).
 
-Cc, a 150 fF MIM (10 x 10 um), couples INJ from the input follower to G, and Rg
-(4 kohm rppd) feeds VBN to G. Cc is close to the tail's own gate capacitance,
-so the gate sees less than 0.1 V at 0 dBm (77.5 mV, function bench, typical,
-extracted). A larger Cc would drive the tail into rectification and push the
-power and the amplitude up. Rg(Cc + Cgg) is near 2 ns, so the gate settles soon
-after power-up.
+Cc, a 300 fF MIM (14.1 x 14.1 um), couples INJ from the input follower to G,
+and Rg (about 1.2 kohm of rppd) feeds VBN to G. Cc and the tail's own gate
+capacitance divide INJ's swing, so the gate sees just under 0.1 V at 0 dBm (94.0 mV,
+function bench, typical, extracted). We sized it for the specification's
+stretch lock range of 500 MHz. With the earlier 150 fF the gate saw 77.5 mV and
+the lock range was 432 MHz on the extracted core. A larger Cc drives the tail
+further into rectification, so the power and the amplitude rise with it.
+Rg(Cc + Cgg) is near 0.5 ns, so the gate settles soon after power-up. With 4 kohm
+the larger Cc slowed the start-up by about 5 mV at 40 ns (slow), as the design
+failure notes describe.
 
 Varactors
 ---------
@@ -309,14 +313,14 @@ carries wire loads, so the guarded schematic stands close to the extracted tank.
 ======================================  ==========  ==========
 Run, slow corner                        40 ns (mV)  60 ns (mV)
 ======================================  ==========  ==========
-startup bench, extracted                259.8
-startup copy to 61 ns, extracted        259.8       269.8
-startup copy to 61 ns, schematic        273.3       282.9
-guarded copy to 61 ns, schematic        268.2       277.8
+startup bench, extracted                258.7
+startup copy to 61 ns, extracted        258.7       269.2
+startup copy to 61 ns, schematic        272.1       282.3
+guarded copy to 61 ns, schematic        267.1       277.2
 ======================================  ==========  ==========
 
-The extracted core reaches 259.8 mV at 40 ns against the row's 200 mV, and
-the guarded schematic 268.2 mV. Both are above 242 mV, the swing at 60 ns
+The extracted core reaches 258.7 mV at 40 ns against the row's 200 mV, and
+the guarded schematic 267.1 mV. Both are above 242 mV, the swing at 60 ns
 that the schematic reached with estimated wire loads and a 14-unit tail
 (startup deck, slow, before the core was drawn). The swing still grows by
 about 10 mV between 40 and 60 ns in every run. The guard costs 5 mV.

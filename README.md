@@ -14,7 +14,7 @@ and a small coupling capacitor, so the tail current carries a 10 GHz component t
 pulls the oscillation into lock at half the input frequency.
 
 ```
-RFIN --+-- 96 fF --+-- follower --+-- INJ --[Cc 150 fF]--+-- tail NMOS gate (Rg 4 k to VBN)
+RFIN --+-- 96 fF --+-- follower --+-- INJ --[Cc 300 fF]--+-- tail NMOS gate (Rg 1.2 k to VBN)
   pad  |           |              |                      |
   60f  rppd 46     rppd 10 k      NMOS sink              tail drain = E = pair emitters
        to GND      to VCC
