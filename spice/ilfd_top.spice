@@ -1,5 +1,6 @@
 * ilfd_top
 .subckt ilfd_top VCC GND RFIN OUTP OUTN VTUNE IREF BAND3 BAND2 BAND1 BAND0
+XCpad RFIN GND cparasitic c=60f $ the kit's bondpad model carries no capacitance
 XIN VCC GND RFIN INJ VBN ilfd_inbuf
 XCORE VCC GND C1 C2 B1 B2 E INJ VBN VTUNE VREF BAND3 BAND2 BAND1 BAND0 ilfd_core
 XT1 C1 VCC B2 VCC transformer
