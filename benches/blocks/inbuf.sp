@@ -4,35 +4,39 @@ inbuf
 .subckt stand_in VCC INJ VBN GATE
 Iref VCC VBN 100u
 XMref VBN VBN 0 0 sg13_lv_nmos w=8u l=0.2u ng=2 as=2.72e-12 ad=1.52e-12 ps=17.36u pd=8.76u
-XCc INJ GATE cap_cmim w=13u l=13u
-XRg VBN GATE 0 rppd w=0.5u l=7.5u b=0 ps=0.18u
-XMt tail GATE 0 0 sg13_lv_nmos w=160u l=0.2u ng=40 as=31.6e-12 ad=30.4e-12 ps=183.8u pd=175.2u
+XCc INJ GATE cap_cmim w=14.1u l=14.1u
+XRg VBN GATE 0 rppd w=0.5u l=2.0u b=0 ps=0.18u
+XMt tail GATE 0 0 sg13_lv_nmos w=120u l=0.2u ng=30 as=24e-12 ad=22.8e-12 ps=140u pd=131.4u
 * drain held at the pair's emitter level, one Vbe under the supply
 Vtail tail 0 {vdd-0.83}
 .ends stand_in
 
 Vdd vdd 0 {vdd}
 
-* S11 from a 50 ohm port
+* S11 from a 50 ohm port; every copy carries the 60 fF pad, which the block no longer holds
 Vsac srcac 0 dc 0 ac 1
 Rsac srcac rfinac 50
+XCpac rfinac 0 cparasitic c=60f
 Xac vdd 0 rfinac injac vbnac ilfd_inbuf
 Xlac vdd injac vbnac gateac stand_in
 
 * 0 dBm and -10 dBm at 10.05 GHz
 Vs0 src0 0 sin(0 0.632 10.05g)
 Rs0 src0 rfin0 50
+XCp0 rfin0 0 cparasitic c=60f
 X0 vdd 0 rfin0 inj0 vbn0 ilfd_inbuf
 Xl0 vdd inj0 vbn0 gate0 stand_in
 
 Vs10 src10 0 sin(0 0.2 10.05g)
 Rs10 src10 rfin10 50
+XCp10 rfin10 0 cparasitic c=60f
 X10 vdd 0 rfin10 inj10 vbn10 ilfd_inbuf
 Xl10 vdd inj10 vbn10 gate10 stand_in
 
 * idle current, then a 20 mV step with a 20 ps edge
 Vsst srcst 0 pulse(0 20m 3n 20p 20p 1 2)
 Rsst srcst rfinst 50
+XCpst rfinst 0 cparasitic c=60f
 Vmst vdd vccst 0
 Xst vccst 0 rfinst injst vbnst ilfd_inbuf
 Xlst vdd injst vbnst gatest stand_in
