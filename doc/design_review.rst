@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before any design work by reading and hand calculation,
 and a second reading of the plan followed. Each line below is a failing case
 that the reviews showed, how severe it is, what the design does about it and
-what covers it now. Row figures come from the ``signoff run`` of 2026-12-24 and
-block figures from ``signoff sim`` runs of the named block bench, all on the
-schematic with estimated wire loads.
+what covers it now. Row figures come from the ``signoff run`` of 2026-12-24
+that the README's results section names, with the core extracted from its
+layout, and block figures from ``signoff sim`` runs of the named block bench.
 
 .. list-table::
    :header-rows: 1
@@ -22,10 +22,11 @@ schematic with estimated wire loads.
        its mean current rises 1.3 to 1.7 times, taking power past 12 mW and the
        pair out of soft saturation.
      - serious
-     - Cc is 150 fF against the tail's Cgg, so the gate sees under 0.1 V at
-       0 dBm (85 mV, function bench, typical). The tail is 14 mirror units. Locked at 0 dBm its mean current is
-       1.70 mA against the 1.40 mA that the mirror sets (1.21 times) and the supply power is
-       8.21 mW (function bench, typical).
+     - Cc is 300 fF against the tail's Cgg, so the gate sees under 0.1 V at
+       0 dBm (94.0 mV, function bench, typical). The tail is 15 mirror units.
+       Locked at 0 dBm its mean current is 1.90 mA against about 1.50 mA that
+       the mirror sets (1.27 times) and the supply power is 8.56 mW (function
+       bench, typical).
      - ``power`` row; tail current and Vbc,pk printed by the function and band
        benches
    * - R2
@@ -60,7 +61,8 @@ schematic with estimated wire loads.
      - moderate
      - VREF is VCC/4 (0.33 V at the fast corner). Free-running at VTUNE 0
        the forty junctions draw 0.37 uA in all (core block bench, fast), and
-       the fast corner's 9.80 GHz run locks in band 14 at VTUNE 0.90 V.
+       the fast corner's 9.80 GHz run locks in band 15 at VTUNE 0.89 V (band
+       bench).
      - ``band_9g80`` at the fast corner; varactor current printed by the core
        block bench
    * - R6
@@ -74,15 +76,17 @@ schematic with estimated wire loads.
      - A slow tail gate (26 ns) leaves the tail off at 40 ns, and a symmetric
        core in a noiseless transient may never start.
      - moderate
-     - Rg(Cc + Cgg) is about 2 ns. The startup deck ramps the supply from zero
-       and adds a seeded 10 nA imbalance. It reaches 235 mV at the slow corner.
+     - Rg(Cc + Cgg) is about 0.5 ns. The startup deck ramps the supply from
+       zero and adds a seeded 10 nA imbalance. It reaches 258.7 mV at the slow
+       corner.
      - ``startup`` row
    * - R8
      - Sinks that work from 0.1 V are wide, and 1.5 mA followers slew too
        slowly for the 100 fF load.
      - moderate
      - Output followers at 2 mA (20 units) with Nx=2, AC coupled. The block
-       bench gives 344 to 414 mV, and the band bench 339 mV or more locked.
+       bench gives 344 to 414 mV, and the band bench 387.6 mV or more
+       locked.
      - ``swing`` row at every corner
    * - R9
      - One point per band is not a tuning curve, and the lock edges take 12 to
@@ -104,10 +108,10 @@ schematic with estimated wire loads.
      - With a larger Rp the slow corner's swing takes Vbc,pk past 0.4 V.
      - moderate
      - Tail set from the measured Rp and the turns ratio held at 0.4.
-       Locked at 0 dBm, Vbc,pk is still 0.44 V at the slow corner (0.54 V at
-       typical and 0.57 V at the fast corner, band bench), so this case stays
-       open.
-     - Vbc,pk printed by the band bench; listed in the pending file
+       Vbc,pk (0.54 V slow, 0.57 V typical, 0.58 V fast, band bench) turned
+       out to be the wrong measure. Judged by the pair's own base current, as
+       in F4, the junction does not conduct at any corner.
+     - ``ib_saturation_pct`` printed by the band bench (F4)
    * - S1
      - The followers' outputs idle at 0.18 to 0.56 V, which cannot bias the
        next CML divider's clock pair, and a 100 fF bench load accepts any DC
@@ -185,8 +189,8 @@ are from the extracted core unless a run is named schematic.
      - The reference's drain shifter is a unit NMOS driven from 3/4 VCC,
        which holds the reference drain at 0.21 V at the slow corner, and the
        tail is 15 units. A copy at the slow corner's 0.18 V carries 96.0 uA
-       (bias block bench). The start-up deck reads 259.8 mV at 40 ns (slow),
-       and the guarded schematic run 268.2 mV.
+       (bias block bench). The start-up deck reads 258.7 mV at 40 ns (slow),
+       and the guarded schematic run 267.1 mV.
      - ``startup`` row; guarded start-up run (core design note)
    * - L6
      - The model fault reruns the long lockrange bench in CI.
@@ -231,7 +235,7 @@ are from the extracted core unless a run is named schematic.
      - moderate
      - The band bench reads the pair's mean base current against the base
        current that its own Vbe waveforms draw at Vbc = 0. Locked at 0 dBm it
-       reads at most 1.0% at the slow corner and -2.1% at the fast corner,
+       reads at most 0.97% at the slow corner and -0.08% at the fast corner,
        the hottest, so the junction does not conduct.
      - ``ib_saturation_pct`` printed by the band bench; base-current tests
    * - F5

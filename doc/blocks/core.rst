@@ -42,8 +42,8 @@ with its drain on E and its gate on G. Free-running, it carries what the mirror
 gives at E's own level. E sits at 0.25, 0.43 and 0.62 V in the core block bench
 (slow, typical, fast), and the tail carries 1.55, 1.60 and 1.75 mA there. Locked
 at 0 dBm, the tail rectifies part of its gate swing and its mean current rises
-to 1.74 to 1.76 mA at the slow corner and 1.94 mA at the fast corner (band
-bench, extracted).
+to 1.83 to 1.84 mA at the slow corner, 1.90 mA at typical and 2.03 mA at the
+fast corner (band bench, extracted).
 
 Cc, a 300 fF MIM (14.1 x 14.1 um), couples INJ from the input follower to G,
 and Rg (about 1.2 kohm of rppd) feeds VBN to G. Cc and the tail's own gate
@@ -213,7 +213,7 @@ Soft saturation
 ~~~~~~~~~~~~~~~
 
 The bases sit at VCC, so the base-collector junction is forward biased for part
-of each cycle (Vbc,pk of 0.50 V at the slow corner and 0.54 V at the fast corner,
+of each cycle (Vbc,pk up to 0.54 V at the slow corner and 0.58 V at the fast corner,
 band bench, extracted). What matters is whether it conducts. The band bench
 judges that from the pair's own mean currents, which the windings carry, in each
 of its three lock runs at 0 dBm. It prints two figures.
@@ -230,28 +230,28 @@ of its three lock runs at 0 dBm. It prints two figures.
 =================  =========  ==========  ==========  =============  ================
 Corner and input   VTUNE (V)  Vbc,pk (V)  Vce,pk (V)  ib_excess (%)  ib_saturation (%)
 =================  =========  ==========  ==========  =============  ================
-slow, 9.80 GHz     0.531      0.445       1.096       5.97           1.00
-slow, 10.05 GHz    0.385      0.475       1.109       6.07           0.96
-slow, 10.30 GHz    0.889      0.500       1.121       6.11           0.88
-fast, 9.80 GHz     0.905      0.498       1.004       8.60           -2.60
-fast, 10.05 GHz    0.462      0.519       1.014       8.84           -2.51
-fast, 10.30 GHz    0.457      0.541       1.024       9.41           -2.13
+slow, 9.80 GHz     0.518      0.486       1.119       7.51           0.97
+slow, 10.05 GHz    0.372      0.517       1.132       7.59           0.91
+slow, 10.30 GHz    0.873      0.543       1.144       7.61           0.81
+fast, 9.80 GHz     0.887      0.547       1.029       11.31          -1.90
+fast, 10.05 GHz    0.452      0.566       1.038       12.09          -1.34
+fast, 10.30 GHz    0.446      0.584       1.047       13.67          -0.08
 =================  =========  ==========  ==========  =============  ================
 
 The percentages come from the band bench at the slow and the fast corner, the
-hottest of the three (extracted core), and Vbc,pk and Vce,pk per run were read
-from the same runs' waveforms. ``ib_excess`` reads 6 to 9% although nothing
-conducts. Each half carries its current in pulses that peak near 1.7 mA around a
-mean near 0.49 mA, and beta falls from about 1050 at 0.1 mA to 930 at 1.3 mA at
-the fast corner, so the mean base current lies above the mean collector current
-over beta at that mean. ``ib_saturation`` takes the pulses into account and
-stays within 3% at both corners. It moves by 0.5 points over the fast runs while
-Vbc,pk rises by 43 mV, which a junction conducting at 85 C could not do. A DC grid
-of one half (Vbe against Vbc), run once outside the benches along the same
-waveforms, put the forward base-collector current at 0.06% of the base current at
-the slow corner and 0.37% in the fast 10.30 GHz run. The pair therefore stays out
-of soft saturation at both corners, and the 0.4 V bound on Vbc,pk is no longer
-used.
+hottest of the three, in the sign-off run that the README's results section
+names (extracted core). Vbc,pk and Vce,pk per run were read from the same runs'
+waveforms. ``ib_excess`` reads 7 to 14% although nothing conducts. Each half
+carries its current in pulses that peak near 1.7 mA around a mean near 0.5 mA,
+and beta falls from about 1050 at 0.1 mA to 930 at 1.3 mA at the fast corner,
+so the mean base current lies above the mean collector current over beta at
+that mean. ``ib_saturation`` takes the pulses into account and stays within 2%
+at both corners, and below zero in every fast run. A DC grid of one half (Vbe
+against Vbc), run once outside the benches along the waveforms of the earlier
+150 fF injection, put the forward base-collector current at 0.06% of the base
+current at the slow corner and 0.37% in the fast 10.30 GHz run. The pair
+therefore stays out of soft saturation at both corners, and the 0.4 V bound on
+Vbc,pk is no longer used.
 
 Off bank bits
 ~~~~~~~~~~~~~

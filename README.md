@@ -28,36 +28,38 @@ IREF -> ilfd_bias -> VBN (mirror gate of tail and sinks), VREF (VCC/4)
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, none yet from an
-extracted layout. All come from one `signoff run signoff/ilfd.toml` (SIGNOFF OPEN), run
-by `.ci/run` in a clean clone on 2026-12-24. Corners are typical (tt, 1.2 V, 27 C), slow
-(ss, 1.08 V, -20 C, resistors, capacitors and HBTs wcs) and fast (ff, 1.32 V, 85 C, bcs).
+Every figure below comes from one `signoff run signoff/ilfd.toml` (SIGNOFF OPEN), run by
+`.ci/run` in a clean clone on 2026-12-24, with the core extracted from its layout and the
+input buffer, bias and output buffer simulated from their schematics with estimated wire
+loads. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, resistors,
+capacitors and HBTs wcs) and fast (ff, 1.32 V, 85 C, bcs).
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| Lock at 10.05 GHz, 0 dBm, VTUNE 0.6 V, nominal band (drift) | at most 5 deg | 0.029 | | | function |
-| Lock at 9.80 GHz, 0 dBm (drift) | at most 5 deg | 0.026 | 0.059 | 0.014 | band |
-| Lock at 10.05 GHz, 0 dBm (drift) | at most 5 deg | 0.027 | 0.059 | 0.013 | band |
-| Lock at 10.30 GHz, 0 dBm (drift) | at most 5 deg | 0.030 | 0.063 | 0.014 | band |
-| Lock at 10.0 GHz, -10 dBm, free-running at 5.002 GHz (drift) | at most 5 deg | 0.0038 | 0.0009 | 0.0030 | weak |
-| The same, worst of 8 mismatch samples | at most 5 deg | 0.0044 | | | weak |
-| Lock range at 0 dBm, VTUNE 0.6 V | at least 300 MHz | 492 | | | lockrange |
-| Lock range, stretch | at least 500 MHz | 492 (missed) | | | lockrange |
+| Lock at 10.05 GHz, 0 dBm, VTUNE 0.6 V, nominal band (drift) | at most 5 deg | 0.062 | | | function |
+| Lock at 9.80 GHz, 0 dBm (drift) | at most 5 deg | 0.060 | 0.110 | 0.033 | band |
+| Lock at 10.05 GHz, 0 dBm (drift) | at most 5 deg | 0.065 | 0.117 | 0.038 | band |
+| Lock at 10.30 GHz, 0 dBm (drift) | at most 5 deg | 0.070 | 0.123 | 0.039 | band |
+| Lock at 10.0 GHz, -10 dBm, free-running at 5.0 GHz (drift) | at most 5 deg | 0.0015 | 0.0013 | 0.0015 | weak |
+| The same, worst of 8 mismatch samples | at most 5 deg | 0.0020 | | | weak |
+| Lock range at 0 dBm, VTUNE 0.6 V | at least 300 MHz | 519.5 | | | lockrange |
+| Lock range, stretch | at least 500 MHz | 519.5 | | | lockrange |
 | Adler model against the transistors | at most 15% | not built | | | lockrange |
 | Worst S11, 9.5 to 10.5 GHz | at most -10 dB | -18.0 | -17.3 | -17.5 | s11 |
-| Peak core collector-emitter voltage, locked at 0 dBm | at most 1.5 V, fast | | | 1.03 | band |
-| Output swing, locked at 0 dBm | at least 200 mV | 473 | 339 | 553 | band |
-| Supply power, locked at 0 dBm | at most 12 mW | 8.21 | | | function |
-| Free-running swing 40 ns after power-up | at least 200 mV, slow | | 235 | | startup |
+| Peak core collector-emitter voltage, locked at 0 dBm | at most 1.5 V, fast | | | 1.047 | band |
+| Output swing, locked at 0 dBm | at least 200 mV | 501.7 | 387.6 | 559.9 | band |
+| Supply power, locked at 0 dBm | at most 12 mW | 8.56 | | | function |
+| Free-running swing 40 ns after power-up | at least 200 mV, slow | | 258.7 | | startup |
 
-The same run prints figures that no row judges. Locked at 0 dBm, the tail gate swings
-85 mV, the tail's mean current is 1.70 mA (function bench) against the 1.40 mA that the mirror sets (14 units
-of 99.7 uA, bias block bench), and the peak base-collector
-forward voltage of the pair is 0.44 V at the slow corner, 0.54 V at typical and 0.57 V
-at the fast corner (band bench).
-
-The lock range runs from 9.870 to 10.363 GHz. Open items, with their figures, are in
-`signoff/pending`, which `make test` prints.
+The lock range runs from 9.8482 to 10.3678 GHz (lockrange bench, typical). The same run
+prints figures that no row judges. Locked at 0 dBm, the tail gate swings 94.0 mV and the
+tail's mean current is 1.90 mA (function bench, typical). The tail is 15 mirror units, and
+locked at 0 dBm its mean current is 1.83 to 1.84 mA at the slow corner and 2.03 mA at the
+fast corner. The pair's mean base current exceeds its forward-active value at the same
+Vbe waveforms by at most 0.97% at the slow corner and not at all at typical and fast, so
+the base-collector junction does not conduct (band bench, `ib_saturation_pct`). The
+crossings of the specification's ranges are in `doc/crossings.rst`. Open items, with their
+figures, are in `signoff/pending`, which `make test` prints.
 
 ## Set-up and use
 
