@@ -30,11 +30,4 @@ XRtop3 VR2 VREF GND rppd w=1u l=72u b=0 ps=0.18u
 XRbottom VREF GND GND rppd w=1u l=72u b=0 ps=0.18u
 * 1 pF, holds VREF against RF leaking back through the varactor bias resistors
 XCvref VREF GND cap_cmim w=26u l=26u
-
-* Wire loads
-* VBN runs to all three blocks
-XCwiref IREF GND cparasitic c=20f
-XCwvbn VBN GND cparasitic c=40f
-XCwvref VREF GND cparasitic c=20f
-XCwdref DREF GND cparasitic c=2f
 .ends ilfd_bias

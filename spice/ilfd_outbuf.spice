@@ -17,16 +17,4 @@ XMn EN VBN GND GND sg13_lv_nmos w=160u l=0.2u ng=40 as=31.6p ad=30.4p ps=183.8u 
 * The bottom plate (MINUS) goes to the emitter, where its parasitic costs no swing.
 XCcp OUTP EP cap_cmim w=23u l=23u
 XCcn OUTN EN cap_cmim w=23u l=23u
-* bottom plate to substrate, about 1% of the MIM
-XCbottomp EP GND cparasitic c=8f
-XCbottomn EN GND cparasitic c=8f
-
-* Wire loads
-XCwinp INP GND cparasitic c=5f
-XCwinn INN GND cparasitic c=5f
-XCwep EP GND cparasitic c=4f
-XCwen EN GND cparasitic c=4f
-XCwoutp OUTP GND cparasitic c=10f
-XCwoutn OUTN GND cparasitic c=10f
-XCwvbn VBN GND cparasitic c=10f
 .ends ilfd_outbuf

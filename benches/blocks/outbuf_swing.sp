@@ -1,0 +1,48 @@
+outbuf swing: the output buffer alone, driven by a tank at the smallest locked collector swing
+
+* Tank, one parallel RLC a side to VCC, driven by a differential current
+* Each side swings 0.318 V peak at resonance: the slow corner's lock at 9.80 GHz
+* (0 dBm, extracted core) reaches Vbc,pk = 0.445 V, which is (1 + n) Ac with n = 0.4
+* and the bases at VCC. That is the smallest locked collector swing in the core's
+* design note. Rp is the core bench's 233 ohm a side, C the planned 1.1 pF a side.
+.param acollector=0.318 rtank=233 ctank=1.1p fdrive=5.025e9
+.param ltank={1/(39.4784176*fdrive*fdrive*ctank)}
+
+Vdd vcc 0 {vdd}
+Idrive inn inp sin(0 {acollector/rtank} {fdrive} 0 0 0)
+Rtankp vcc inp {rtank}
+Ltankp vcc inp {ltank}
+Ctankp inp 0 {ctank}
+Rtankn vcc inn {rtank}
+Ltankn vcc inn {ltank}
+Ctankn inn 0 {ctank}
+
+* VBN from a unit mirror reference on 100 uA
+Iref vcc vbn 100u
+XMref vbn vbn 0 0 sg13_lv_nmos w=8u l=0.2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
+Xdut vcc 0 inp inn outp outn vbn ilfd_outbuf
+
+* next divider's input: 100 fF and its own 5 kohm bias to 1.0 V
+Vrx rxbias 0 1.0
+Cloadp outp 0 100f
+Cloadn outn 0 100f
+Rloadp outp rxbias 5k
+Rloadn outn rxbias 5k
+
+.control
+save inp inn outp outn
+tran 1p 8n
+let indiff = v(inp) - v(inn)
+let outdiff = v(outp) - v(outn)
+meas tran inmax max indiff from=4n to=8n
+meas tran inmin min indiff from=4n to=8n
+meas tran outmax max outdiff from=4n to=8n
+meas tran outmin min outdiff from=4n to=8n
+let input_mvpd = (inmax - inmin)/2*1000
+let swing_mvpd = (outmax - outmin)/2*1000
+echo "input_mvpd = $&input_mvpd"
+echo "swing_mvpd = $&swing_mvpd"
+.endc
+
+.end
