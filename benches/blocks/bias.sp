@@ -18,14 +18,19 @@ V018 d018 0 0.18
 V037 d037 0 0.37
 V056 d056 0 0.56
 
+* Reference drain, read from outside
+* The extracted block keeps no name for DREF. A copy carries exactly IREF when its
+* drain sits at DREF, so a DC sweep of this copy's drain finds the level.
+Xlevel dlevel vbn 0 0 sg13_lv_nmos w=8u l=0.2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+Vlevel dlevel 0 {vdd-0.83}
+
 .control
-save vbn vref xdut.dref vbias#branch vemit#branch v018#branch v037#branch v056#branch
+save vbn vref vbias#branch vemit#branch v018#branch v037#branch v056#branch vlevel#branch
 tran 20p 20n
 
 * Averages over the settled window
 meas tran vbn_v avg v(vbn) from=10n to=20n
 meas tran vref_v avg v(vref) from=10n to=20n
-meas tran dref_v avg v(xdut.dref) from=10n to=20n
 meas tran isupply avg vbias#branch from=10n to=20n
 meas tran iemit avg vemit#branch from=10n to=20n
 meas tran i018 avg v018#branch from=10n to=20n
@@ -42,6 +47,10 @@ echo "unit_ua = $&unit_ua"
 echo "unit_ua_0v18 = $&unit_ua_0v18"
 echo "unit_ua_0v37 = $&unit_ua_0v37"
 echo "unit_ua_0v56 = $&unit_ua_0v56"
+
+dc Vlevel 0.05 0.7 1m
+let copy_ua = -vlevel#branch*1e6
+meas dc dref_v when copy_ua=100
 .endc
 
 .end

@@ -33,16 +33,31 @@ Vccb vccb 0 {vdd}
 Xstep vccb 0 ina inb outa outb vbnb ilfd_outbuf
 Cloada outa 0 100f
 Cloadb outb 0 100f
-Rloada outa vrxb 5k
-Rloadb outb vrxb 5k
+* The receiver's bias resistors are 5 Mohm on this instance alone, so that the
+* coupling capacitor holds its charge and the step reads at the output unchanged.
+Rloada outa vrxb 5meg
+Rloadb outb vrxb 5meg
 Vrxb vrxb 0 1.0
+
+* Emitter level, read from outside
+* The extracted block keeps no name for the emitter. A sink copy on the same VBN
+* carries the sinks' current when its drain sits at the emitter level, so a DC
+* sweep of its drain finds that level.
+Xlevel dlevel vbnb 0 0 sg13_lv_nmos w=160u l=0.2u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u
+Vlevel dlevel 0 {vdd-0.88}
 
 * One sink alone at the emitter level, for the slew budget
 Xsinkcopy dsink vbnc 0 0 sg13_lv_nmos w=160u l=0.2u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u
 Vsink dsink 0 dc {vdd-0.88} ac 1
 
 .control
-save outp outn outa xstep.ep stepp ina vccb#branch vstepp#branch vstepn#branch vsink#branch
+save outp outn outa stepp ina vccb#branch vstepp#branch vstepn#branch vsink#branch vlevel#branch
+* Emitter level first, while the DC sweep starts from a clean state
+dc Vlevel 0.05 0.8 1m
+let sink_dc = -(vccb#branch + vstepp#branch + vstepn#branch)/2
+let level_error = -vlevel#branch - sink_dc
+meas dc emitter_v when level_error=0
+
 tran 1p 8n
 
 * Swing over the last 4 ns
@@ -56,13 +71,12 @@ meas tran icollector avg vccb#branch from=1n to=2n
 meas tran ibasep avg vstepp#branch from=1n to=2n
 meas tran ibasen avg vstepn#branch from=1n to=2n
 meas tran out_dc_v avg v(outa) from=1n to=2n
-meas tran emitter_v avg v(xstep.ep) from=1n to=2n
 let sink_ma = -(icollector + ibasep + ibasen)/2*1000
 
-* Overshoot after the 20 mV step
-meas tran settled avg v(xstep.ep) from=2.8n to=3n
-meas tran lowest min v(xstep.ep) from=2n to=3n
-let ring_pct = (settled - lowest)/(emitter_v - settled)*100
+* Overshoot after the 20 mV step, seen through the coupling capacitor
+meas tran settled avg v(outa) from=2.8n to=3n
+meas tran lowest min v(outa) from=2n to=3n
+let ring_pct = (settled - lowest)/(out_dc_v - settled)*100
 
 echo "swing_mvpd = $&swing_mvpd"
 echo "sink_ma = $&sink_ma"
@@ -80,6 +94,7 @@ let sink_cd_ff = csink*1e15
 echo "cin_ff = $&cin_ff"
 echo "gin_ms = $&gin_ms"
 echo "sink_cd_ff = $&sink_cd_ff"
+
 .endc
 
 .end
