@@ -73,10 +73,10 @@ VREF   output     varactor reference, 0.25 VCC, DC load no more than leakage
 Results
 -------
 
-Bench ``bias`` (``signoff sim signoff/ilfd.toml bias --corner CORNER``), schematic
-with estimated wire loads, after the drain shifter went in. The unit copies are held at fixed drain voltages by
-bench sources. ``unit_ua`` is at vdd - 0.83 V, an estimate of the emitter level.
-Every figure is an average over 10 to 20 ns of a transient.
+Bench ``bias`` (``signoff sim signoff/ilfd.toml bias --corner CORNER``), extracted
+block. The unit copies are held at fixed drain voltages by bench sources.
+``unit_ua`` is at vdd - 0.83 V, an estimate of the emitter level. Every figure but
+``dref_v`` is an average over 10 to 20 ns of a transient.
 
 ================  =======  =======  =======
 Figure            slow     typical  fast
@@ -93,4 +93,63 @@ bias_ua           13.3     16.2     19.5
 
 ``bias_ua`` is the block's own VCC current, without IREF. At each corner's own
 emitter level the copies carry 96.0 uA (slow, 0.18 V), 102.0 uA (typical,
-0.37 V) and 113.2 uA (fast, 0.56 V).
+0.37 V) and 113.2 uA (fast, 0.56 V). Every figure agrees with the schematic run
+to the last digit shown, because the block carries DC alone and its wiring adds
+only a few fF.
+
+The extracted block has no name for DREF, so the bench reads it from outside. A
+unit copy with its gate on VBN carries exactly IREF when its drain sits at DREF,
+and a DC sweep of that copy's drain gives ``dref_v`` where its current crosses
+100 uA.
+
+The block's own configuration (``signoff run signoff/ilfd_bias.toml``) holds it
+to the specification's supply power limit of 12 mW, with IREF counted. Bench
+``bias_power`` on the extracted block prints 0.122 mW (slow), 0.139 mW (typical)
+and 0.158 mW (fast).
+
+Layout
+------
+
+The layout script ``layout/ilfd_bias.py`` places the kit's PCells and draws every
+wire. ``make layout`` writes ``build/layout/ilfd_bias.gds``. The block is 76.0 x
+60.7 um (4613 um2), wider than the 60 um planned for it. The two MIMs alone need
+66 um side by side (37 um for VBN and 26 um for VREF), and each divider segment
+is a straight 72 um rppd, as the schematic gives it (no bends).
+
+.. image:: ../layout/ilfd_bias.png
+
+The MIMs fill the middle of the block, VBN's on the left and VREF's on the
+right, with both bottom plates on GND and joined on Metal5. The four divider
+segments lie above them, side by side at a 2.5 um pitch and all turned the same
+way, so that they match in length, width, surroundings and current direction.
+Their ends alternate, so VCC, VR2 and GND fall on the left and VR1 and VREF on
+the right. VR1 runs down the right edge to the gate of Mshift.
+
+Every pin is on the bottom edge, from left to right VCC, VBN, IREF, GND and VREF.
+The mirror reference sits at the VBN pin, because VBN feeds the tail, which needs
+the best match to it. Mref and Mshift stand side by side 7 um from the VBN pin,
+with the filter resistor between. VBN leaves on TopMetal1 straight from the top
+plate of its MIM, and VREF leaves the same way from its own. A single substrate
+tie lies 2 um under the two units, which hold the block's only N+ areas.
+
+The table gives the wiring capacitance of each net, measured by ``signoff
+extract signoff/ilfd.toml ilfd_bias``. Each figure is the sum of every capacitor
+in the extracted netlist between that net and any other net. The estimates are
+the wire loads that the schematic carried before the block was drawn.
+
+=====  ==============  ===============
+Net    Extracted (fF)  Estimate (fF)
+=====  ==============  ===============
+IREF   4.8             20
+VBN    11.4            40
+VREF   12.3            20
+DREF   3.1             2
+VR1    8.4
+=====  ==============  ===============
+
+Of VBN's 11.4 fF, 10.0 fF go to GND, mostly the TopMetal1 lead over the bottom
+plate's rim. Note that the 40 fF estimate also stood for VBN's run at the top
+level to the tail and the follower sinks, which is not drawn yet and now carries
+no load in the benches. That hardly matters on a node held by 2 pF. Each divider
+segment's body carries about 12 fF to GND, which the extraction keeps on a node
+of its own and which does not touch VREF's DC.
