@@ -52,7 +52,8 @@ Vsink dsink 0 dc {vdd-0.88} ac 1
 
 .control
 save outp outn outa stepp ina vccb#branch vstepp#branch vstepn#branch vsink#branch vlevel#branch
-* Emitter level first, while the DC sweep starts from a clean state
+* Emitter level. The sweep runs first, because after the transient and AC runs
+* its first point did not converge.
 dc Vlevel 0.05 0.8 1m
 let sink_dc = -(vccb#branch + vstepp#branch + vstepn#branch)/2
 let level_error = -vlevel#branch - sink_dc
