@@ -127,7 +127,7 @@ the right. VR1 runs down the right edge to the gate of Mshift.
 
 Every pin is on the bottom edge, from left to right VCC, VBN, IREF, GND and VREF.
 The mirror reference sits at the VBN pin, because VBN feeds the tail, which needs
-the best match to it. Mref and Mshift stand side by side 7 um from the VBN pin,
+the best match to it. Mref and Mshift stand side by side 6.5 um from the VBN pin,
 with the filter resistor between. VBN leaves on TopMetal1 straight from the top
 plate of its MIM, and VREF leaves the same way from its own. A single substrate
 tie lies 2 um under the two units, which hold the block's only N+ areas.
