@@ -27,6 +27,7 @@ class FreeRuns:
         self.corner = corner
         self.folder = folder
         self.known = {}
+        self.figures = {}
 
     def measure(self, points):
         wanted = sorted(set(points) - set(self.known))
@@ -34,7 +35,8 @@ class FreeRuns:
                 for band, vtune in wanted]
         works = spicerun.run_all([run.job(self.corner, self.folder) for run in runs])
         for point, work, run in zip(wanted, works, runs):
-            self.known[point] = divider.free_figures(divider.read(work, run))["fout_ghz"] * 1e9
+            self.figures[point] = divider.free_figures(divider.read(work, run))
+            self.known[point] = self.figures[point]["fout_ghz"] * 1e9
         return [self.known[point] for point in points]
 
     def curve(self, band, vtunes=VTUNE_POINTS):
