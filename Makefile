@@ -27,7 +27,7 @@ ifneq ($(strip $(REFUSED)),)
 $(error $(strip $(REFUSED)))
 endif
 
-.PHONY: lock lockrange s11 crossings layout layout-png model test deps
+.PHONY: lock lockrange s11 crossings layout layout-png model model-png test deps
 
 lock: deps
 	@$(VENV)/bin/python -m ilfd.makelock lock $(LOCK_ARGS)
@@ -53,8 +53,16 @@ layout:
 layout-png: layout
 	@for block in $(BLOCKS); do $(KLAYOUT) -rd block=$$block -r layout/render.py || exit 1; done
 
-model:
-	@echo "make $@: not built yet; it stands in signoff/pending" >&2; exit 1
+# The model bench at one corner, then its table and plots in the run folder
+MODEL_RUN = build/signoff/ilfd.sim.model/spec/model/$(CORNER)
+
+model: deps layout
+	@signoff sim signoff/ilfd.toml model --corner $(CORNER)
+	@$(VENV)/bin/python -m model $(MODEL_RUN) $(CORNER)
+
+# Small PNGs of the model for doc/, from the last make model run
+model-png: deps
+	@$(VENV)/bin/python -m model $(MODEL_RUN) $(CORNER) --doc doc/model
 
 test: deps layout
 	$(VENV)/bin/python -m pytest -q tests

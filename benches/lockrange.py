@@ -1,4 +1,5 @@
-"""Lockrange bench: both lock edges at one VTUNE in the nominal band, each bisected in its own worker.
+"""Lockrange bench: the model's block runs, its predicted edges, then each transistor edge
+bracketed from the prediction and bisected in its own worker.
 
 ILFD_VTUNE, ILFD_BAND and ILFD_PINS (dBm, space separated) change the tuning voltage, band
 and input powers for make lockrange; a sign-off run leaves them unset and measures 0 dBm at
@@ -10,12 +11,16 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from ilfd import divider, spicerun, tuning
+from model import blocks, predict
 
 # An edge is bracketed to this width, and reported at its locked end.
 RESOLUTION_HZ = 10e6
-FIRST_STEP_HZ = 700e6
-MAX_STEPS_OUT = 3
-MAX_BISECTIONS = 12
+
+# The first bracket is the predicted edge plus and minus the margin, eight resolutions
+# wide, so three bisections close it. A wrong prediction moves it by the margin at a time.
+MARGIN_HZ = 4 * RESOLUTION_HZ
+MAX_MOVES = 6
+MAX_BISECTIONS = 8
 
 # The preceding window must agree, so each edge run settles for 20 ns before it.
 SETTLE_NS = divider.SETTLE_0DBM_NS + divider.JUDGED_NS
@@ -31,41 +36,67 @@ def is_locked(corner, name, fin_hz, pin_dbm, vtune, band):
     locked = figures["drift_deg"] < 5 and figures["drift_before_deg"] < 5
     print(f"# {name}: {fin_hz / 1e9:.4f} GHz, drift {figures['drift_deg']:.3f} deg, "
           f"before {figures['drift_before_deg']:.3f} deg, {'lock' if locked else 'no lock'}",
-          file=sys.stderr)
+          file=sys.stderr, flush=True)
     return locked
 
 
-def edge(corner, label, centre_hz, direction, pin_dbm, vtune, band):
-    """Frequency of the last locked input on one side of centre_hz."""
-    inner = centre_hz
-    outer = centre_hz + direction * FIRST_STEP_HZ
-    steps = 0
-    while is_locked(corner, f"{label}_out{steps}", outer, pin_dbm, vtune, band):
-        steps += 1
-        if steps > MAX_STEPS_OUT:
+def edge(corner, label, centre_hz, predicted_hz, direction, pin_dbm, vtune, band):
+    """Frequency of the last locked input on one side of centre_hz, bracketed from the
+    predicted edge."""
+    def locked(name, frequency):
+        return is_locked(corner, f"{label}_{name}", frequency, pin_dbm, vtune, band)
+
+    # inner end: locked, between the centre and the edge
+    inner = predicted_hz - direction * MARGIN_HZ
+    moves = 0
+    while direction * (inner - centre_hz) > 0 and not locked(f"in{moves}", inner):
+        moves += 1
+        if moves > MAX_MOVES:
+            raise EdgeError(f"{label}: no lock within {MAX_MOVES} margins inside the prediction")
+        inner -= direction * MARGIN_HZ
+    if direction * (inner - centre_hz) <= 0:
+        inner = centre_hz
+
+    # outer end: not locked
+    outer = max(predicted_hz + direction * MARGIN_HZ, inner + direction * MARGIN_HZ,
+                key=lambda frequency: direction * frequency)
+    moves = 0
+    while locked(f"out{moves}", outer):
+        moves += 1
+        if moves > MAX_MOVES:
             raise EdgeError(f"{label}: still locked at {outer / 1e9:.4f} GHz")
-        inner, outer = outer, outer + direction * FIRST_STEP_HZ
+        inner, outer = outer, outer + direction * MARGIN_HZ
 
     for step in range(MAX_BISECTIONS):
         if abs(outer - inner) <= RESOLUTION_HZ:
             return inner
         middle = (inner + outer) / 2
-        if is_locked(corner, f"{label}_bis{step}", middle, pin_dbm, vtune, band):
+        if locked(f"bis{step}", middle):
             inner = middle
         else:
             outer = middle
     raise EdgeError(f"{label}: bisection did not close within {MAX_BISECTIONS} runs")
 
 
-def lock_range(corner, pin_dbm, vtune, band, f_free_hz):
-    tag = f"p{pin_dbm:+g}".replace("+", "p").replace("-", "m").replace(".", "d")
-    centre = 2 * f_free_hz
-    if not is_locked(corner, f"{tag}_centre", centre, pin_dbm, vtune, band):
-        raise EdgeError(f"no lock at twice the free-running frequency, {centre / 1e9:.4f} GHz")
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        low = pool.submit(edge, corner, f"{tag}_low", centre, -1, pin_dbm, vtune, band)
-        high = pool.submit(edge, corner, f"{tag}_high", centre, +1, pin_dbm, vtune, band)
-        return low.result(), high.result()
+def model_point(corner, band, vtune, powers):
+    """The model's parameters at one band and VTUNE, and its lock range at each power.
+
+    The injection runs sit at twice the free-running frequency and settle as the edge runs
+    do, so they also show that the centre locks.
+    """
+    figures, injections = blocks.measure(corner, band, powers, [vtune], vtune,
+                                         settle_ns=SETTLE_NS)
+    tag = predict.vtune_tag(vtune)
+    ranges = predict.lock_ranges(figures, powers, [vtune])
+    for result in injections:
+        if not result["drift_before_deg"] < 5:
+            raise EdgeError(f"{result['run'].name}: the window before the judged one drifts "
+                            f"{result['drift_before_deg']:.2f} deg, so the centre is not locked")
+    return figures[f"f0_{tag}_hz"], figures[f"q_{tag}"], ranges
+
+
+def suffix_of(pin_dbm):
+    return "" if pin_dbm == 0 else f"_{pin_dbm:+g}dbm".replace("+", "p").replace("-", "m")
 
 
 def main():
@@ -73,16 +104,32 @@ def main():
     vtune = float(os.environ.get("ILFD_VTUNE", tuning.VTUNE_MID))
     powers = [float(p) for p in os.environ.get("ILFD_PINS", "0").split()]
     band = int(os.environ.get("ILFD_BAND") or tuning.NOMINAL_BAND)
-    f_free, = tuning.FreeRuns(corner, corner.folder).measure([(band, vtune)])
+
+    f_free, q, ranges = model_point(corner, band, vtune, powers)
     print(f"ffree_ghz = {f_free / 1e9:.6g}")
-    print(f"# free-running {f_free / 1e9:.4f} GHz in band {band} at VTUNE {vtune:g} V",
-          file=sys.stderr)
+    print(f"# free-running {f_free / 1e9:.4f} GHz in band {band} at VTUNE {vtune:g} V, "
+          f"open-loop Q {q:.3f}", file=sys.stderr, flush=True)
+
+    centre = 2 * f_free
     for pin_dbm in powers:
-        low, high = lock_range(corner, pin_dbm, vtune, band, f_free)
-        suffix = "" if pin_dbm == 0 else f"_{pin_dbm:+g}dbm".replace("+", "p").replace("-", "m")
+        model_range = ranges[(pin_dbm, vtune)]
+        tag = f"{predict.power_tag(pin_dbm)}"
+        print(f"# model at {pin_dbm:+g} dBm: {model_range / 1e6:.1f} MHz, edges "
+              f"{(centre - model_range / 2) / 1e9:.4f} and {(centre + model_range / 2) / 1e9:.4f} GHz",
+              file=sys.stderr, flush=True)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            low = pool.submit(edge, corner, f"{tag}_low", centre, centre - model_range / 2, -1,
+                              pin_dbm, vtune, band)
+            high = pool.submit(edge, corner, f"{tag}_high", centre, centre + model_range / 2, +1,
+                               pin_dbm, vtune, band)
+            low, high = low.result(), high.result()
+        span = high - low
+        suffix = suffix_of(pin_dbm)
         print(f"low_edge{suffix}_ghz = {low / 1e9:.6g}")
         print(f"high_edge{suffix}_ghz = {high / 1e9:.6g}")
-        print(f"lockrange{suffix}_mhz = {(high - low) / 1e6:.6g}")
+        print(f"lockrange{suffix}_mhz = {span / 1e6:.6g}")
+        print(f"model_lockrange{suffix}_mhz = {model_range / 1e6:.6g}")
+        print(f"model_error{suffix}_pct = {100 * abs(model_range - span) / span:.4g}")
 
 
 if __name__ == "__main__":

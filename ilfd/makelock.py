@@ -131,7 +131,8 @@ def lockrange_names(pins):
     for pin in pins:
         suffix = "" if pin == 0 else f"_{pin:+g}dbm".replace("+", "p").replace("-", "m")
         names.append((pin, f"low_edge{suffix}_ghz", f"high_edge{suffix}_ghz",
-                      f"lockrange{suffix}_mhz"))
+                      f"lockrange{suffix}_mhz", f"model_lockrange{suffix}_mhz",
+                      f"model_error{suffix}_pct"))
     return names
 
 
@@ -163,7 +164,8 @@ def main(argv=None):
     environ.update(ILFD_PINS=LOCKRANGE_PINS)
     pins = [float(pin) for pin in LOCKRANGE_PINS.split()]
     _flush_print(f"make lockrange: both lock edges at {', '.join(f'{pin:+g}' for pin in pins)} dBm, "
-                 f"{arguments.corner} corner; a line follows each lock run (about 25 minutes in all)")
+                 f"{arguments.corner} corner, bracketed from the Adler model's prediction; a line "
+                 "follows each block and lock run")
     figures, failures, report, log = _bench("lockrange", arguments.corner, environ,
                                             echo=_flush_print)
     wanted = ["ffree_ghz"] + [key for names in lockrange_names(pins) for key in names[1:]]
@@ -173,9 +175,11 @@ def main(argv=None):
 
     print(f"lock edges at VTUNE {arguments.vtune_v:g} V, {arguments.corner} corner, "
           f"free-running {figures['ffree_ghz']:.4f} GHz")
-    print(f"{'PIN (dBm)':>10} {'low (GHz)':>10} {'high (GHz)':>11} {'range (MHz)':>12}")
-    for pin, low, high, span in lockrange_names(pins):
-        print(f"{pin:>10g} {figures[low]:>10.4f} {figures[high]:>11.4f} {figures[span]:>12.0f}")
+    print(f"{'PIN (dBm)':>10} {'low (GHz)':>10} {'high (GHz)':>11} {'range (MHz)':>12} "
+          f"{'model (MHz)':>12} {'error (%)':>10}")
+    for pin, low, high, span, model, error in lockrange_names(pins):
+        print(f"{pin:>10g} {figures[low]:>10.4f} {figures[high]:>11.4f} {figures[span]:>12.0f} "
+              f"{figures[model]:>12.0f} {figures[error]:>10.1f}")
     return 0
 
 

@@ -4,14 +4,13 @@ Only ports and top-level elements are probed, because the core is extracted: the
 gate is reached as v(xdut.xcore.g), a net name that the extracted core keeps.
 """
 
-import math
 import os
 import sys
 
 import numpy as np
 
 from ilfd import divider, lock, spicerun, tuning
-from model import noise, parameters
+from model import noise, parameters, predict
 from model.adler import ModelError
 
 # Open-loop sweep around the tank's resonance
@@ -168,16 +167,14 @@ wrdata {self.name}.dat {vectors}
         return spicerun.deck_text(corner, title, self.params(), control)
 
 
-def lock_name(pin_dbm):
-    tag = f"{pin_dbm:+g}".replace("+", "p").replace("-", "m").replace(".", "d")
-    return f"inject_{tag}dbm"
-
-
-def injection_runs(f_free_hz, vtune, band, powers, probes=()):
+def injection_runs(f_free_hz, vtune, band, powers, probes=(), settle_ns=None):
+    """Lock runs at twice the free-running frequency, one a power."""
     runs = []
     for pin in powers:
-        settle = divider.SETTLE_0DBM_NS if pin >= 0 else divider.SETTLE_WEAK_NS
-        run = ProbedRun(lock_name(pin), 2 * f_free_hz, pin, vtune, band,
+        settle = settle_ns
+        if settle is None:
+            settle = divider.SETTLE_0DBM_NS if pin >= 0 else divider.SETTLE_WEAK_NS
+        run = ProbedRun(f"inject_{predict.power_tag(pin)}", 2 * f_free_hz, pin, vtune, band,
                         settle + divider.JUDGED_NS)
         run.extra = ProbedRun.extra + tuple(probes)
         runs.append(run)
@@ -197,11 +194,13 @@ def injection(corner, runs, gm):
                 f"{figures['drift_deg']:.2f} deg), so K cannot be read there")
         time = wave["time"]
         keep = time >= time[-1] - divider.JUDGED_NS * 1e-9
-        gate = parameters.amplitude_at(time[keep], wave[GATE][keep], run.fin_hz)
-        tail = figures["tail_ma"] * 1e-3
-        k = parameters.injection_ratio(gm, gate, tail)
+        measured = parameters.injection_from_wave(
+            time[keep], wave[GATE][keep], [wave[name][keep] for name in divider.WINDINGS],
+            run.fin_hz, gm)
+        k, gate, tail = measured["k"], measured["gate_v"], measured["tail_a"]
         result = {"pin_dbm": run.pin_dbm, "k": k, "gate_v": gate, "tail_a": tail,
-                  "drift_deg": figures["drift_deg"], "wave": wave, "run": run,
+                  "drift_deg": figures["drift_deg"],
+                  "drift_before_deg": figures["drift_before_deg"], "wave": wave, "run": run,
                   "swing_mvpd": figures["swing_mvpd"]}
         results.append(result)
         say(f"{run.name}: locked at {run.fin_hz / 1e9:.4f} GHz, gate {gate * 1e3:.2f} mV at "
@@ -209,19 +208,12 @@ def injection(corner, runs, gm):
     return results
 
 
-def check_positive(name, value):
-    if not (math.isfinite(value) and value > 0):
-        raise ModelError(f"{name} {value!r} must be positive and finite")
-
-
-def measure(corner, band, powers, vtunes, nominal_vtune=0.6, probes=()):
+def measure(corner, band, powers, vtunes, nominal_vtune=0.6, probes=(), settle_ns=None):
     """Every parameter of the model at this corner, as 'name' -> number.
 
     Returns the figures and the injection runs' results, whose waveforms the lockrange
     bench and the schematic check read again.
     """
-    from model import predict
-
     runs = tuning.FreeRuns(corner, corner.folder)
     runs.measure([(band, vtune) for vtune in vtunes])
     figures = {"temperature_k": temperature_k(corner)}
@@ -245,7 +237,7 @@ def measure(corner, band, powers, vtunes, nominal_vtune=0.6, probes=()):
     figures["tail_dc_a"] = tail["tail_dc_a"]
 
     f0 = runs.known[(band, nominal_vtune)]
-    results = injection(corner, injection_runs(f0, nominal_vtune, band, powers, probes),
+    results = injection(corner, injection_runs(f0, nominal_vtune, band, powers, probes, settle_ns),
                         tail["gm_s"])
     for result in results:
         tag = predict.power_tag(result["pin_dbm"])

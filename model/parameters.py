@@ -113,6 +113,28 @@ def amplitude_at(time, values, frequency, periods=None):
     return float(2 * abs(np.trapezoid(v * phasor, t)) / length)
 
 
+def tail_mean(time, windings):
+    """Mean current that VCC feeds through the windings into the pair, which is the tail's.
+
+    A winding's branch current is positive from its dotted end towards VCC, so the
+    current into the pair reads negative.
+    """
+    time = np.asarray(time, dtype=float)
+    total = -sum(np.asarray(winding, dtype=float) for winding in windings)
+    if time.size < 2 or total.shape != time.shape or not np.all(np.isfinite(total)):
+        raise ModelError("the winding currents do not match the time points")
+    mean = float(np.trapezoid(total, time) / (time[-1] - time[0]))
+    _positive("tail mean current", mean)
+    return mean
+
+
+def injection_from_wave(time, gate, windings, fin_hz, gm):
+    """K, the gate amplitude at f_in and the tail's mean current from a locked window."""
+    amplitude = amplitude_at(time, gate, fin_hz)
+    mean = tail_mean(time, windings)
+    return {"k": injection_ratio(gm, amplitude, mean), "gate_v": amplitude, "tail_a": mean}
+
+
 def transconductance(gate_v, tail_a):
     """Tail transconductance from the tail current at two gate voltages."""
     gate_v = [float(value) for value in gate_v]

@@ -16,15 +16,23 @@ ffree_ghz = 5.05
 low_edge_m10dbm_ghz = 10.0
 high_edge_m10dbm_ghz = 10.197
 lockrange_m10dbm_mhz = 197
+model_lockrange_m10dbm_mhz = 245
+model_error_m10dbm_pct = 24.37
 low_edge_m5dbm_ghz = 9.95
 high_edge_m5dbm_ghz = 10.284
 lockrange_m5dbm_mhz = 334
+model_lockrange_m5dbm_mhz = 386
+model_error_m5dbm_pct = 15.57
 low_edge_ghz = 9.87
 high_edge_ghz = 10.362
 lockrange_mhz = 492
+model_lockrange_mhz = 522
+model_error_pct = 6.098
 low_edge_p3dbm_ghz = 9.83
 high_edge_p3dbm_ghz = 10.393
 lockrange_p3dbm_mhz = 563
+model_lockrange_p3dbm_mhz = 580
+model_error_p3dbm_pct = 3.02
 """
 
 UNPRINTED = ("row model_agreement, not measured: 1 of 1 runs gave no value: at typical, "
@@ -141,7 +149,8 @@ def test_lockrange_passes_with_every_edge_and_an_unbuilt_row(project, capsys):
     out = capsys.readouterr().out
     assert "pp0_centre: 10.1000 GHz" in out
     assert "model_agreement is not built" in out
-    assert ["0", "9.8700", "10.3620", "492"] in [line.split() for line in out.splitlines()]
+    assert ["0", "9.8700", "10.3620", "492", "522", "6.1"] in [line.split()
+                                                             for line in out.splitlines()]
 
 
 def test_progress_is_echoed_while_the_bench_runs(project, capsys):
