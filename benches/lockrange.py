@@ -46,26 +46,27 @@ def edge(corner, label, centre_hz, predicted_hz, direction, pin_dbm, vtune, band
     def locked(name, frequency):
         return is_locked(corner, f"{label}_{name}", frequency, pin_dbm, vtune, band)
 
-    # inner end: locked, between the centre and the edge
-    inner = predicted_hz - direction * MARGIN_HZ
-    moves = 0
-    while direction * (inner - centre_hz) > 0 and not locked(f"in{moves}", inner):
-        moves += 1
-        if moves > MAX_MOVES:
-            raise EdgeError(f"{label}: no lock within {MAX_MOVES} margins inside the prediction")
-        inner -= direction * MARGIN_HZ
-    if direction * (inner - centre_hz) <= 0:
-        inner = centre_hz
+    # Inner end: locked, between the centre and the edge. A run that does not lock on the
+    # way in is an outer end already; past MAX_MOVES the centre, known to lock, is used.
+    inner, outer = predicted_hz - direction * MARGIN_HZ, None
+    for move in range(MAX_MOVES + 1):
+        if direction * (inner - centre_hz) <= 0 or move == MAX_MOVES:
+            inner = centre_hz
+            break
+        if locked(f"in{move}", inner):
+            break
+        inner, outer = inner - direction * MARGIN_HZ, inner
 
     # outer end: not locked
-    outer = max(predicted_hz + direction * MARGIN_HZ, inner + direction * MARGIN_HZ,
-                key=lambda frequency: direction * frequency)
-    moves = 0
-    while locked(f"out{moves}", outer):
-        moves += 1
-        if moves > MAX_MOVES:
-            raise EdgeError(f"{label}: still locked at {outer / 1e9:.4f} GHz")
-        inner, outer = outer, outer + direction * MARGIN_HZ
+    if outer is None:
+        outer = max(predicted_hz + direction * MARGIN_HZ, inner + direction * MARGIN_HZ,
+                    key=lambda frequency: direction * frequency)
+        for move in range(MAX_MOVES + 1):
+            if not locked(f"out{move}", outer):
+                break
+            if move == MAX_MOVES:
+                raise EdgeError(f"{label}: still locked at {outer / 1e9:.4f} GHz")
+            inner, outer = outer, outer + direction * MARGIN_HZ
 
     for step in range(MAX_BISECTIONS):
         if abs(outer - inner) <= RESOLUTION_HZ:

@@ -1,0 +1,54 @@
+import pytest
+
+from benches import lockrange
+
+LOW, HIGH = 9.8541e9, 10.3664e9
+CENTRE = 10.1053e9
+
+
+@pytest.fixture
+def transistors(monkeypatch):
+    calls = []
+
+    def is_locked(corner, name, fin_hz, pin_dbm, vtune, band):
+        calls.append(fin_hz)
+        return LOW <= fin_hz <= HIGH
+
+    monkeypatch.setattr(lockrange, "is_locked", is_locked)
+    return calls
+
+
+@pytest.mark.parametrize("error_hz", [0.0, 25e6, -25e6, 150e6, -150e6])
+def test_edges_found_from_a_prediction(transistors, error_hz):
+    for direction, true_edge in ((-1, LOW), (+1, HIGH)):
+        transistors.clear()
+        found = lockrange.edge(None, "edge", CENTRE, true_edge + direction * error_hz,
+                               direction, 0.0, 0.6, 8)
+        assert direction * (true_edge - found) >= 0
+        assert abs(true_edge - found) <= lockrange.RESOLUTION_HZ
+        if abs(error_hz) < lockrange.MARGIN_HZ:
+            assert len(transistors) == 5
+
+
+def test_a_narrow_lock_range_brackets_from_the_centre(transistors):
+    # Prediction inside the margin of the centre, as with a weak injection path
+    found = lockrange.edge(None, "edge", CENTRE, CENTRE + 20e6, +1, 0.0, 0.6, 8)
+    assert found == pytest.approx(HIGH, abs=lockrange.RESOLUTION_HZ)
+
+
+def test_a_lock_that_never_ends_fails(monkeypatch):
+    monkeypatch.setattr(lockrange, "is_locked", lambda *arguments: True)
+    with pytest.raises(lockrange.EdgeError):
+        lockrange.edge(None, "edge", CENTRE, HIGH, +1, 0.0, 0.6, 8)
+
+
+@pytest.mark.parametrize("predicted", [CENTRE + 30e6, CENTRE + 400e6])
+def test_nothing_locked_but_the_centre_gives_the_centre(monkeypatch, predicted):
+    monkeypatch.setattr(lockrange, "is_locked", lambda *arguments: False)
+    assert lockrange.edge(None, "edge", CENTRE, predicted, +1, 0.0, 0.6, 8) == CENTRE
+
+
+def test_a_wide_overestimate_is_bisected_from_the_centre(transistors):
+    found = lockrange.edge(None, "edge", CENTRE, CENTRE + 900e6, +1, 0.0, 0.6, 8)
+    assert found == pytest.approx(HIGH, abs=lockrange.RESOLUTION_HZ)
+    assert len(transistors) <= lockrange.MAX_MOVES + lockrange.MAX_BISECTIONS
