@@ -2,6 +2,8 @@
 
 import sys
 
+import numpy as np
+
 from ilfd import spicerun, tuning
 from model import blocks, parameters, predict
 
@@ -35,8 +37,8 @@ def main():
     print("# phase noise below is an estimate: .noise on the open-loop tank, Leeson, and an "
           "assumed reference", file=sys.stderr)
     for offset in predict.NOISE_OFFSETS_HZ:
-        locked = float(predict.noise.np.interp(offset, noise["offset_hz"], noise["locked_dbc"]))
-        free = float(predict.noise.np.interp(offset, noise["offset_hz"], noise["free_dbc"]))
+        locked = float(np.interp(offset, noise["offset_hz"], noise["locked_dbc"]))
+        free = float(np.interp(offset, noise["offset_hz"], noise["free_dbc"]))
         label = f"{offset / 1e6:g}mhz".replace(".", "p")
         print(f"pn_free_{label}_dbc_estimate = {free:.4g}")
         print(f"pn_locked_{label}_dbc_estimate = {locked:.4g}")

@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from ilfd import divider, spicerun, tuning
-from model import blocks, parameters
+from model import blocks
 
 TAIL = "@n.xdut.xcore.xmt.nsg13_lv_nmos[ids]"
 HALVES = {"1a": +1, "1b": +1, "2a": -1, "2b": -1}
@@ -117,7 +117,8 @@ def main():
         "gate_mv": result["gate_v"] * 1e3,
     }
     for name, value in figures.items():
-        parameters._finite(name, value)
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is {value}")
         print(f"{name} = {value:.6g}")
     print(f"# edge {edge_ports:.4f} from the ports' K, {edge_devices:.4f} from device currents",
           file=sys.stderr)

@@ -44,8 +44,9 @@ class Corner:
                 raise SimulationError(f"{path} is missing")
 
 
-def deck_text(corner, title, params, control):
-    """A deck of the whole divider in its fixture, with the given .param values."""
+def deck_text(corner, title, params, control, elements=()):
+    """A deck of the whole divider in its fixture, with the given .param values and any
+    further elements."""
     values = " ".join(f"{name}={value:.9g}" if isinstance(value, float) else f"{name}={value}"
                       for name, value in params.items())
     return "\n".join([
@@ -55,6 +56,7 @@ def deck_text(corner, title, params, control):
         f'.include "{TOP}"',
         f'.include "{FIXTURE}"',
         f".param {values}",
+        *elements,
         "",
         ".control",
         control.strip(),

@@ -1,0 +1,1 @@
+"""Phase-domain Adler model of the divider."""

@@ -4,6 +4,8 @@
 """
 
 import argparse
+import math
+import re
 import sys
 from pathlib import Path
 
@@ -11,16 +13,37 @@ from model import predict
 from model.adler import ModelError
 
 
+def transistors(path):
+    """Lock range in Hz at each power from a lockrange bench's log."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ModelError(f"{path}: cannot read ({error})") from error
+    measured = {}
+    for pin in predict.POWERS_DBM:
+        suffix = "" if pin == 0 else f"_{predict.power_tag(pin)}"
+        found = re.findall(rf"^lockrange{suffix}_mhz = (\S+)$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise ModelError(f"{path}: {len(found)} lines give lockrange{suffix}_mhz")
+        measured[pin] = float(found[0]) * 1e6
+        if not math.isfinite(measured[pin]):
+            raise ModelError(f"{path}: lockrange{suffix}_mhz is {found[0]}")
+    return measured
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model")
     parser.add_argument("folder", type=Path, help="the model bench's run folder")
     parser.add_argument("corner")
     parser.add_argument("--doc", type=Path, help="also write small PNGs here")
+    parser.add_argument("--transistors", type=Path,
+                        help="a make lockrange log (VTUNE 0.6 V) whose lock ranges are drawn too")
     arguments = parser.parse_args(argv)
 
     try:
         figures = predict.read(arguments.folder / "model.txt")
         table = predict.lock_ranges(figures)
+        measured = transistors(arguments.transistors) if arguments.transistors else None
     except ModelError as error:
         print(f"make model: {error}", file=sys.stderr)
         return 1
@@ -51,7 +74,7 @@ def main(argv=None):
     for target in targets:
         target.mkdir(parents=True, exist_ok=True)
         plot.lock_range(table, target / "model_lockrange.png",
-                        f"Adler model, band 8\n{source}")
+                        f"Adler model, band 8\n{source}", measured)
         plot.phase_noise(curves, target / "model_phase_noise.png",
                          f"Estimate, 0 dBm, VTUNE 0.6 V\n{source}")
         print(f"plots in {target}")

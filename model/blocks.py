@@ -29,8 +29,13 @@ def say(text):
     print(f"# {text}", file=sys.stderr, flush=True)
 
 
-def temperature_k(corner):
-    return float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+def temperature_k(environ=None):
+    environ = os.environ if environ is None else environ
+    try:
+        return float(environ["SIGNOFF_TEMP"]) + 273.15
+    except (KeyError, ValueError):
+        raise ModelError(f"SIGNOFF_TEMP {environ.get('SIGNOFF_TEMP')!r} gives no "
+                         "temperature") from None
 
 
 def open_loop_deck(corner, vtune, band):
@@ -107,7 +112,7 @@ def open_loop(corner, points):
         if not np.array_equal(spectrum["frequency"], frequency):
             raise ModelError(f"{work}: the noise sweep's frequencies differ from the AC sweep's")
         total = float(np.interp(tank["f_hz"], frequency, spectrum["onoise_spectrum"] ** 2))
-        tank["noise_factor"] = noise.noise_factor(total, tank["rp_ohm"], temperature_k(corner))
+        tank["noise_factor"] = noise.noise_factor(total, tank["rp_ohm"], temperature_k())
         results[(band, vtune)] = tank
         say(f"open-loop tank, band {band}, VTUNE {vtune:.2f} V: resonance "
             f"{tank['f_hz'] / 1e9:.4f} GHz, Q {tank['q']:.3f}, Rp {tank['rp_ohm']:.1f} ohm, "
@@ -130,10 +135,9 @@ set wr_singlescale
 set wr_vecnames
 wrdata tail.dat {GATE} {windings}
 """
-    text = spicerun.deck_text(corner, f"tail transconductance, VTUNE {vtune:.4f} V, band {band}",
-                              run.params(), control)
-    # IREF moved by a DC source beside the fixture's own, which is held at 100 uA at DC
-    return text.replace("\n.control", "\nItrim vcc iref dc 0\n\n.control", 1)
+    # IREF moved by a DC source beside the fixture's own
+    return spicerun.deck_text(corner, f"tail transconductance, VTUNE {vtune:.4f} V, band {band}",
+                              run.params(), control, ["Itrim vcc iref dc 0"])
 
 
 def tail_transconductance(corner, vtune, band):
@@ -216,7 +220,7 @@ def measure(corner, band, powers, vtunes, nominal_vtune=0.6, probes=(), settle_n
     """
     runs = tuning.FreeRuns(corner, corner.folder)
     runs.measure([(band, vtune) for vtune in vtunes])
-    figures = {"temperature_k": temperature_k(corner)}
+    figures = {"temperature_k": temperature_k()}
     for vtune in vtunes:
         free = runs.figures[(band, vtune)]
         tag = predict.vtune_tag(vtune)

@@ -203,3 +203,63 @@ def test_locked_noise_follows_the_reference_inside_and_the_oscillator_outside():
     locked = noise.locked(offsets, reference, free, 100e6)
     assert locked[0] == pytest.approx(-100.0 + 20 * math.log10(0.5), abs=0.01)
     assert locked[1] == pytest.approx(-160.0, abs=0.1)
+
+
+# predictions from a parameter file
+
+def parameter_file(tmp_path, drop=None):
+    from model import predict
+
+    figures = {"gm_s": 0.0175, "temperature_k": 300.15}
+    for vtune in predict.VTUNES_V:
+        tag = predict.vtune_tag(vtune)
+        figures.update({f"f0_{tag}_hz": 5.0e9 + 0.1e9 * vtune, f"q_{tag}": 8.5,
+                        f"rp_{tag}_ohm": 480.0, f"noise_factor_{tag}": 8.0,
+                        f"tank_{tag}_v": 0.485})
+    for pin, k in zip(predict.POWERS_DBM, (0.2, 0.3, 0.4, 0.44)):
+        tag = predict.power_tag(pin)
+        figures.update({f"k_{tag}": k, f"gate_{tag}_v": 0.09, f"tail_{tag}_a": 1.9e-3})
+    if drop:
+        del figures[drop]
+    path = tmp_path / "model.txt"
+    parameters.write_results(path, figures)
+    return path
+
+
+def test_lock_range_table_from_a_parameter_file(tmp_path):
+    from model import predict
+
+    figures = predict.read(parameter_file(tmp_path))
+    table = predict.lock_ranges(figures, integrate=False)
+    f0 = 5.0e9 + 0.1e9 * 0.6
+    assert table[(0.0, 0.6)] == pytest.approx(2 * f0 * 0.4 / (8.5 * math.sqrt(1 - 0.16)))
+    assert table[(-10.0, 0.6)] < table[(0.0, 0.6)] < table[(3.0, 0.6)]
+    assert table[(0.0, 0.0)] < table[(0.0, 1.2)]
+
+
+def test_a_parameter_file_without_k_fails(tmp_path):
+    from model import predict
+
+    with pytest.raises(ModelError):
+        predict.read(parameter_file(tmp_path, drop="k_0dbm"))
+
+
+def test_transistor_log_must_give_every_power(tmp_path):
+    from model import __main__ as make_model
+
+    log = tmp_path / "command.log"
+    log.write_text("# free run\nlockrange_m10dbm_mhz = 245\nlockrange_m5dbm_mhz = 386\n"
+                   "lockrange_mhz = 512\nlockrange_p3dbm_mhz = 575\n")
+    assert make_model.transistors(log)[0.0] == pytest.approx(512e6)
+    log.write_text("lockrange_mhz = 512\n")
+    with pytest.raises(ModelError):
+        make_model.transistors(log)
+
+
+def test_temperature_must_come_from_signoff():
+    from model import blocks
+
+    assert blocks.temperature_k({"SIGNOFF_TEMP": "27"}) == pytest.approx(300.15)
+    for environ in ({}, {"SIGNOFF_TEMP": "hot"}):
+        with pytest.raises(ModelError):
+            blocks.temperature_k(environ)
