@@ -16,7 +16,7 @@ def lock_range(table, path, title, measured=None, dpi=80):
                   markersize=3, label=f"model, VTUNE {vtune:g} V")
     if measured:
         powers = sorted(measured)
-        axes.plot(powers, [measured[pin] / 1e6 for pin in powers], "k^", label="transistors")
+        axes.plot(powers, [measured[pin] / 1e6 for pin in powers], "k^", label="transistors (lockrange bench), VTUNE 0.6 V")
     axes.set_xlabel("input power (dBm)")
     axes.set_ylabel("input lock range (MHz)")
     axes.set_title(title, fontsize=8)
