@@ -16,10 +16,11 @@ from model import blocks, predict
 # An edge is bracketed to this width, and reported at its locked end.
 RESOLUTION_HZ = 10e6
 
-# The first bracket is the predicted edge plus and minus the margin, eight resolutions
-# wide, so three bisections close it. A wrong prediction moves it by the margin at a time.
-MARGIN_HZ = 4 * RESOLUTION_HZ
-MAX_MOVES = 6
+# The first bracket is the predicted edge plus and minus one resolution, so one bisection
+# closes it. A wrong prediction moves it by a step that doubles at each move, and past
+# MAX_MOVES inwards the bracket starts from the centre.
+MARGIN_HZ = RESOLUTION_HZ
+MAX_MOVES = 8
 MAX_BISECTIONS = 8
 
 # The preceding window must agree, so each edge run settles for 20 ns before it.
@@ -55,7 +56,7 @@ def edge(corner, label, centre_hz, predicted_hz, direction, pin_dbm, vtune, band
             break
         if locked(f"in{move}", inner):
             break
-        inner, outer = inner - direction * MARGIN_HZ, inner
+        inner, outer = inner - direction * MARGIN_HZ * 2 ** move, inner
 
     # outer end: not locked
     if outer is None:
@@ -66,7 +67,7 @@ def edge(corner, label, centre_hz, predicted_hz, direction, pin_dbm, vtune, band
                 break
             if move == MAX_MOVES:
                 raise EdgeError(f"{label}: still locked at {outer / 1e9:.4f} GHz")
-            inner, outer = outer, outer + direction * MARGIN_HZ
+            inner, outer = outer, outer + direction * MARGIN_HZ * 2 ** move
 
     for step in range(MAX_BISECTIONS):
         if abs(outer - inner) <= RESOLUTION_HZ:

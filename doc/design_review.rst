@@ -164,23 +164,35 @@ are from the extracted core unless a run is named schematic.
      - A model fault written as a schematic patch never reaches a bench once
        its block is drawn.
      - serious
-     - Not built yet. The fault comes with the model and patches the
-       schematic and the layout script together.
-     - pending (``model_review``, ``fault_model``)
+     - The fault draws Cc a tenth of its size (l=1.82u for 18.2u) in the
+       schematic and the layout script together and rebuilds with ``make
+       layout``, so LVS still matches. The INJ wire ends at the MIM's centre,
+       so it follows the capacitor's length. The model's lock range falls
+       from 517.4 to 233.4 MHz and the transistors' from 507.4 to 193.4 MHz
+       (lockrange bench, typical).
+     - the fault ``cc_tenth`` (fails ``lockrange``); its first lines give both
+       lock ranges
    * - L3
      - Q read from an AC run with the pair biased sees the pair's negative
        conductance, so the model's lock range reads far too wide.
      - serious
-     - Not built yet. The model will take Q with the loop broken at the
-       secondaries, or from the measured Rp.
-     - pending (``model_review``, ``model_agreement``)
+     - The model's AC run holds the pair's bases at VCC, and the secondaries
+       drive the bases of a second copy of the core whose collectors sit on
+       VCC, so the primaries see the same reflected load. Q is 8.58 at
+       typical (band 8, VTUNE 0.6 V), and the model's lock range at 0 dBm
+       is within 2% of the transistors'.
+     - ``model_agreement`` row; model tests with a known parallel tank
    * - L4
      - The extracted netlist renumbers devices, so the tail current and the
        pair's fundamental cannot be probed for K.
      - serious
-     - Not built yet. K will come from the tail gate voltage and the tail's
-       transconductance from winding currents at two DC points.
-     - pending (``model_review``, ``model_agreement``)
+     - K comes from the gate voltage at f_in (the net ``g`` keeps its name in
+       the extracted core), the tail's transconductance from a DC sweep of
+       IREF and the windings' mean current. On the schematic it reads 0.416
+       from ports against 0.396 from device probes at 0 dBm (model_check
+       bench, typical), and the model's note gives the rest of that check.
+     - ``model_agreement`` row; ``model_check`` bench (by hand, schematic);
+       K tests with a synthetic lock
    * - L5
      - At the slow corner the free-running swing settled at about 240 mV
        against 200 mV, because the mirror gave about 20% less tail current
@@ -195,8 +207,12 @@ are from the extracted core unless a run is named schematic.
    * - L6
      - The model fault reruns the long lockrange bench in CI.
      - moderate
-     - Not built yet. It comes with the model.
-     - pending (``model_review``)
+     - The lockrange bench brackets each edge between the model's prediction
+       plus and minus 10 MHz, the edge resolution, and moves the bracket by a
+       doubling step where the prediction is wrong, so an edge within 10 MHz
+       of the prediction takes two or three lock runs and a wrong prediction
+       costs a few more runs, never an open search.
+     - CI wall time at each landing
    * - L7
      - In a single row Q1A Q2A Q2B Q1B the axis maps C1 onto C2 only by
        construction of unequal wires.

@@ -161,3 +161,30 @@ the start-up row 1.1 mV and the power row 0.08 mW against the drawn core with th
 so the collector swing and Vce,pk rise a little (1.098 V at typical, from
 1.073 V). Every figure above is from ``signoff sim`` of the named bench on the
 extracted core, with the other three blocks as schematics.
+
+Lock range short of the stretch again with every block drawn
+------------------------------------------------------------
+
+With the input buffer, the bias block and the output buffer drawn as well, and
+the top level carrying estimated wires between the blocks, the lock range at
+0 dBm fell from 519.5 to 486.7 MHz (9.8600 to 10.3468 GHz, lockrange bench,
+typical, the earlier bench that bisects from the centre). The tail gate swing
+fell from 94.0 to 88.6 mV (function bench, typical). The drawn input buffer
+alone took 4.3% of it, because INJ now carries 19.7 fF of its own wiring and the
+sink's straps against the 10 fF that the schematic estimated. We kept the
+buffer's layout and raised Cc, so that the attempts below continue the three
+above.
+
+4. Cc from 300 to 340 fF (15 x 15 um). The gate swing rose only to 91.0 mV
+   (function bench, typical), which by the earlier scaling leaves the lock range
+   near 500 MHz with no margin, so the lockrange bench was not run.
+5. Cc at 410 fF (15 x 18.2 um, longer in y because a 16.5 um square broke
+   Metal5 spacing to the varactor plates). The gate swing is 94.2 mV and the
+   power 8.64 mW (function bench, typical), and the start-up deck reads
+   255.5 mV at 40 ns (slow). The lock range is 507.4 MHz (9.8523 to
+   10.3597 GHz, lockrange bench, typical, bracketed from the model).
+
+The fifth attempt stands and meets the stretch with 7 MHz to spare. Every
+figure here is from ``signoff sim`` of the named bench with all four blocks
+extracted.
+

@@ -304,9 +304,11 @@ slightly with VTUNE as f0 and Q rise together.
 The lockrange bench compares the model with the transistors at 0 dBm and
 VTUNE 0.6 V. It runs the block simulations first, at VTUNE 0.6 V only, and
 predicts both edges about 2 f0. Each edge is then bracketed from its
-prediction, plus and minus 40 MHz, moved out or in by 40 MHz at a time when a
-run disagrees, and bisected to the bench's 10 MHz resolution in its own
-worker. With a prediction within 40 MHz an edge takes five lock runs.
+prediction, plus and minus the bench's 10 MHz resolution, moved out or in by a
+step that doubles at each move when a run disagrees, and bisected to 10 MHz in
+its own worker. With a prediction within 10 MHz an edge takes two or three lock
+runs. The transistor edges lie on a 10 MHz grid anchored at the prediction, so
+the error is resolved to about 2% at 0 dBm.
 
 .. list-table:: Model and transistors at 0 dBm, VTUNE 0.6 V (lockrange bench, typical, extracted core)
    :header-rows: 1

@@ -12,7 +12,8 @@ place, pair, pin, strip_vias = drawing.place, drawing.pair, drawing.pin, drawing
 
 # Sizes from the schematic
 TAIL_FINGERS = 30
-CC_SIZE = 14.1
+CC_WIDTH = 15.0
+CC_LENGTH = 18.2
 RG_X = 8.0
 RG_LENGTH = 2.0
 TOP = 14.0
@@ -95,7 +96,7 @@ cuts("Via1", -1.0, -17.54, 1.0, -17.2)
 rect("Metal2", -1.0, -19.8, 1.0, -17.25)
 stack(-1.0, -19.8, 1.0, -18.6, "Metal2", "Metal5")
 rect("Metal5", -1.0, -20.6, 1.0, -18.6)
-place("cmim", {"w": f"{CC_SIZE}u", "l": f"{CC_SIZE}u"}, -CC_SIZE / 2, -21.0 - CC_SIZE)
+place("cmim", {"w": f"{CC_WIDTH}u", "l": f"{CC_LENGTH}u"}, -CC_WIDTH / 2, -21.0 - CC_LENGTH)
 rect("Metal2", 1.0, -19.8, RG_X + 0.48, -19.3)
 rect("Metal2", RG_X + 0.02, RG_LENGTH - 29.87, RG_X + 0.48, -19.3)
 place("rppd", {"w": "0.5u", "l": f"{RG_LENGTH}u", "b": 0}, RG_X, -30.0)
@@ -247,7 +248,7 @@ rect("Metal3", RG_X, BOTTOM, RG_X + 0.5, -30.06)
 pin("Metal3", "VBN", RG_X, BOTTOM, RG_X + 0.5, BOTTOM + 1.0)
 
 # INJ straight down from the coupling capacitor's top plate
-rect("TopMetal1", -1.0, BOTTOM, 1.0, -25.0)
+rect("TopMetal1", -1.0, BOTTOM, 1.0, -21.0 - CC_LENGTH / 2)
 pin("TopMetal1", "INJ", -1.0, BOTTOM, 1.0, BOTTOM + 2.0)
 
 # VREF from both bias resistors

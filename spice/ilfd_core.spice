@@ -9,7 +9,7 @@ XQ2B C2 B2 E GND npn13G2 Nx=2 $ other half of Q2
 
 * tail and injection
 XMT E G GND GND sg13_lv_nmos w=120u l=0.2u ng=30 as=24p ad=22.8p ps=140u pd=131.4u $ 15 units of the mirror, 1.5 mA, one more than the tank Rp asks at typical for start-up margin at the slow corner
-XCC INJ G cap_cmim w=14.1u l=14.1u $ 300 fF, about 1.5 times Cgg, so under 0.1 V still reaches the gate at 0 dBm
+XCC INJ G cap_cmim w=15u l=18.2u $ 410 fF, about twice Cgg, so under 0.1 V still reaches the gate at 0 dBm
 XRG G VBN GND rppd w=0.5u l=2.0u $ about 1.2 kohm, so the tail gate settles within 1 ns of power-up
 
 * varactors: base at VREF, emitter and collector at VTUNE

@@ -18,7 +18,7 @@ def transistors(monkeypatch):
     return calls
 
 
-@pytest.mark.parametrize("error_hz", [0.0, 25e6, -25e6, 150e6, -150e6])
+@pytest.mark.parametrize("error_hz", [0.0, 4e6, -4e6, 25e6, -25e6, 150e6, -150e6])
 def test_edges_found_from_a_prediction(transistors, error_hz):
     for direction, true_edge in ((-1, LOW), (+1, HIGH)):
         transistors.clear()
@@ -27,7 +27,7 @@ def test_edges_found_from_a_prediction(transistors, error_hz):
         assert direction * (true_edge - found) >= 0
         assert abs(true_edge - found) <= lockrange.RESOLUTION_HZ
         if abs(error_hz) < lockrange.MARGIN_HZ:
-            assert len(transistors) == 5
+            assert len(transistors) <= 3
 
 
 def test_a_narrow_lock_range_brackets_from_the_centre(transistors):

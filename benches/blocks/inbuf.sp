@@ -4,7 +4,7 @@ inbuf
 .subckt stand_in VCC INJ VBN GATE
 Iref VCC VBN 100u
 XMref VBN VBN 0 0 sg13_lv_nmos w=8u l=0.2u ng=2 as=2.72e-12 ad=1.52e-12 ps=17.36u pd=8.76u
-XCc INJ GATE cap_cmim w=14.1u l=14.1u
+XCc INJ GATE cap_cmim w=15u l=18.2u
 XRg VBN GATE 0 rppd w=0.5u l=2.0u b=0 ps=0.18u
 XMt tail GATE 0 0 sg13_lv_nmos w=120u l=0.2u ng=30 as=24e-12 ad=22.8e-12 ps=140u pd=131.4u
 * drain held at the pair's emitter level, one Vbe under the supply

@@ -45,16 +45,15 @@ at 0 dBm, the tail rectifies part of its gate swing and its mean current rises
 to 1.83 to 1.84 mA at the slow corner, 1.90 mA at typical and 2.03 mA at the
 fast corner (band bench, extracted).
 
-Cc, a 300 fF MIM (14.1 x 14.1 um), couples INJ from the input follower to G,
-and Rg (about 1.2 kohm of rppd) feeds VBN to G. Cc and the tail's own gate
-capacitance divide INJ's swing, so the gate sees just under 0.1 V at 0 dBm (94.0 mV,
-function bench, typical, extracted). We sized it for the specification's
-stretch lock range of 500 MHz. With the earlier 150 fF the gate saw 77.5 mV and
-the lock range was 432 MHz on the extracted core. A larger Cc drives the tail
-further into rectification, so the power and the amplitude rise with it.
-Rg(Cc + Cgg) is near 0.5 ns, so the gate settles soon after power-up. With 4 kohm
-the larger Cc slowed the start-up by about 5 mV at 40 ns (slow), as the design
-failure notes describe.
+Cc, a 410 fF MIM (15 x 18.2 um), couples INJ from the input follower to G, and
+Rg (about 1.2 kohm of rppd) feeds VBN to G. Cc and the tail's own gate
+capacitance divide INJ's swing, so the gate sees just under 0.1 V at 0 dBm (94.2 mV,
+function bench, typical, all four blocks extracted). We sized it for the
+specification's stretch lock range of 500 MHz. With 300 fF the gate saw 88.6 mV
+and the lock range was 486.7 MHz once every block was drawn. A larger Cc drives
+the tail further into rectification, so the power and the amplitude rise with
+it. Rg(Cc + Cgg) is near 0.7 ns, so the gate settles soon after power-up. The
+design failure notes give each step from the first 150 fF.
 
 Varactors
 ---------
@@ -183,12 +182,12 @@ the wire loads that the schematic carried before the core was drawn.
 =====================  ==============  ===============
 Net                    Extracted (fF)  Estimate (fF)
 =====================  ==============  ===============
-C1                     35.44           20
-C2                     35.54           20
+C1                     35.50           20
+C2                     35.60           20
 B1                     5.68            5
 B2                     5.84            5
-E                      29.01           10
-G (tail gate)          18.54           5
+E                      29.02           10
+G (tail gate)          20.57           5
 VA1                    108.51          15
 VA2                    108.51          15
 VT                     256.85          10

@@ -31,9 +31,9 @@ the follower seen through the MIM). A parallel RC matches best with a conductanc
 follower is the smallest npn13G2, so the pin stays well inside its budget of 100 to 120 fF.
 
 The MIM is large against the base node, so the base sees most of the pad swing. INJ then drives
-the core's Cc (14.1 x 14.1 um, about 300 fF) in series with the tail's gate capacitance, which
+the core's Cc (15 x 18.2 um, about 410 fF) in series with the tail's gate capacitance, which
 roughly halves the swing again at the gate. At 0 dBm the follower slews on the falling edge, because
-the sink current charges about 300 fF of load, so the gate amplitude at 0 dBm is only 2.4 to 2.8
+the sink current charges about 300 fF of load, so the gate amplitude at 0 dBm is only 2.3 to 2.7
 times the one at -10 dBm rather than 3.2 times.
 
 INJ idles at VCC minus Vbe minus the small drop across the base resistor. At the slow corner that
@@ -45,7 +45,7 @@ the copies' level, so in the full divider the sink carries somewhat more than th
 An emitter follower into a capacitive load can ring. The bench applies a 20 mV step with a 20 ps
 edge behind 50 ohm and compares INJ against its plateau, which droops slowly because the step is
 AC coupled through the MIM. A value of ``ring_pct`` at or below zero means that INJ never rises
-above the plateau. With the core's present tail gate as the load, INJ overshoots by 0.1 to 2.9%
+above the plateau. With the core's present tail gate as the load, INJ overshoots by 0.6 to 3.9%
 (extracted block). The earlier stand-in (250 fF into a 3.9 kohm gate feed, schematic with wire
 loads) read -0.24 to 0.05%.
 
@@ -53,7 +53,7 @@ Testbench
 ---------
 
 The ``inbuf`` bench loads INJ with a stand-in for the core's tail gate as drawn: Cc as a
-14.1 x 14.1 um MIM into the gate of the tail device (w=120u l=0.2u ng=30, 15 units), whose drain is
+15 x 18.2 um MIM into the gate of the tail device (w=120u l=0.2u ng=30, 15 units), whose drain is
 held at VCC - 0.83 V, and a 1.2 kohm rppd (w=0.5u l=2.0u) from VBN to the gate. Each copy of the
 block gets its own VBN from a diode-connected unit NMOS fed with 100 uA from VCC, and its own 60 fF
 pad on RFIN. S11 comes from an AC run behind a 50 ohm port, and ``cin_ff`` is the input capacitance
@@ -76,19 +76,22 @@ column, on the extracted block.
 =========================== ======= ======= ======= ===================
 Figure                      typical slow    fast    Target or budget
 =========================== ======= ======= ======= ===================
-s11_max_db (dB)             -17.92  -17.35  -17.37  -13 or better
-cin_ff at 10.05 GHz (fF)    76.6    83.0    70.1    100 to 120 with pad
+s11_max_db (dB)             -17.90  -17.34  -17.36  -13 or better
+cin_ff at 10.05 GHz (fF)    76.7    83.1    70.3    100 to 120 with pad
 follower_ma (mA)            1.29    1.02    1.55    about 1.5
 inj_dc_v (V)                0.285   0.130   0.457
-inj_amp_0dbm_mv (mV)        145.3   123.7   161.9
-gate_amp_0dbm_mv (mV)       87.3    76.4    93.4    50 to 100
-gate_amp_m10dbm_mv (mV)     34.1    32.2    33.6    about 20 to 30
-ring_pct (%)                1.32    0.10    2.90    no ringing
+inj_amp_0dbm_mv (mV)        140.1   119.2   156.8
+gate_amp_0dbm_mv (mV)       94.4    82.1    102.2   50 to 100
+gate_amp_m10dbm_mv (mV)     37.5    35.1    37.3    about 20 to 30
+ring_pct (%)                2.18    0.56    3.93    no ringing
 =========================== ======= ======= ======= ===================
 
-The -10 dBm gate amplitude now sits a little above the plan's 20 to 30 mV. The stand-in carries
-the core's present Cc of 300 fF and 15-unit tail, where the earlier one had 250 fF and 20 units. ``signoff run signoff/ilfd_inbuf.toml`` ends SIGNOFF PASS, with zero DRC errors,
-an LVS match and S11 at -17.91 dB (typical), -17.35 dB (slow) and -17.37 dB (fast), extracted.
+The -10 dBm gate amplitude now sits above the plan's 20 to 30 mV, and the fast corner's 0 dBm
+amplitude a little above 100 mV. The stand-in carries the core's present Cc of 410 fF and 15-unit
+tail, where the earlier one had 250 fF and 20 units. The block's own sign-off,
+``signoff run signoff/ilfd_inbuf.toml``, needs zero DRC errors, an LVS match and S11 at or below
+-10 dB at each corner, and the sign-off run that the README's results section names gives its
+figures.
 
 Layout
 ------
@@ -132,7 +135,8 @@ VBN        10.51           5
 Of RFIN's 8.2 fF, 5.9 fF go to GND and 1.6 fF to the base, in parallel with the series MIM. Of INJ's
 19.7 fF, 16.3 fF go to GND and 2.1 fF to VBN. The base node carries 3.4 fF to GND. The wiring lowers
 the gate amplitude at 0 dBm from 97.3 mV on the schematic, which no longer carries wire loads, to
-87.3 mV on the extracted block, and S11 from -18.96 to -17.92 dB (``inbuf`` bench, typical).
+87.3 mV on the extracted block, and S11 from -18.96 to -17.92 dB (``inbuf`` bench, typical, with
+the earlier 300 fF Cc in the stand-in).
 
 On the whole divider, with the extracted buffer and the extracted core, the s11 bench reads
 -17.89 dB (``signoff sim signoff/ilfd.toml s11 --corner typical``). The function bench
@@ -140,5 +144,5 @@ On the whole divider, with the extracted buffer and the extracted core, the s11 
 draws 8.555 mW. The tail gate swings 89.96 mV, the output 525.0 mV peak differential, and the tail
 carries 1.88 mA. The same two runs with the schematic buffer (and the pad inside it) gave -17.96 dB,
 0.062 deg, 8.563 mW, 94.00 mV, 532.0 mV and 1.905 mA. The drawn buffer thus costs 4.3% of the gate
-swing, and the injection ratio falls with it. The lockrange bench was not run with the drawn
-buffer.
+swing, and the injection ratio falls with it. With all four blocks drawn, the lock range fell
+to 486.7 MHz, and Cc was raised to 410 fF to recover it (design failure notes).

@@ -14,7 +14,7 @@ and a small coupling capacitor, so the tail current carries a 10 GHz component t
 pulls the oscillation into lock at half the input frequency.
 
 ```
-RFIN --+-- 96 fF --+-- follower --+-- INJ --[Cc 300 fF]--+-- tail NMOS gate (Rg 1.2 k to VBN)
+RFIN --+-- 96 fF --+-- follower --+-- INJ --[Cc 410 fF]--+-- tail NMOS gate (Rg 1.2 k to VBN)
   pad  |           |              |                      |
   60f  rppd 46     rppd 10 k      NMOS sink              tail drain = E = pair emitters
        to GND      to VCC
@@ -81,12 +81,13 @@ runs as described below. Other targets:
 
 | Target | What it does |
 |---|---|
-| `make lockrange VTUNE=0.6` | both lock edges at -10, -5, 0 and +3 dBm, in the nominal band at typical (or `CORNER`, `BAND`) |
+| `make lockrange VTUNE=0.6` | both lock edges at -10, -5, 0 and +3 dBm, in the nominal band at typical (or `CORNER`, `BAND`), beside the Adler model's lock range and its error |
 | `make s11` | the s11 bench at the three corners |
-| `make layout` | runs each block's layout script and writes `build/layout/BLOCK.gds` (the core only, so far) |
+| `make layout` | runs the four blocks' layout scripts and writes `build/layout/BLOCK.gds` |
 | `make layout-png` | renders the layout plots in `doc/layout/` |
 | `make crossings` | the block benches, the start-up deck and one lock at the crossings of the specification's ranges (about 15 minutes on eight cores, never run by CI) |
-| `make model` | not built yet; it stops with a message |
+| `make model` | the Adler model's block simulations at `CORNER` (typical by default), then its lock range against input power and VTUNE and its phase-noise estimate, with plots in the run folder |
+| `make model-png` | the model's plots in `doc/model/`, from the last `make model` run |
 
 A malformed frequency, power, a VTUNE outside 0 to 1.2 V, an unknown corner or a band
 outside 0 to 15 is refused with one line before anything is installed or run.
@@ -133,8 +134,9 @@ by exactly this procedure.
 | `spice/` | one subcircuit a block (`ilfd_inbuf`, `ilfd_core`, `ilfd_bias`, `ilfd_outbuf`), the transformer model and the top level |
 | `benches/` | plain ngspice decks, the command benches in Python, the shared fixture and the block benches |
 | `ilfd/` | lock measurement, band and VTUNE choice, deck runner and make entry points |
+| `model/` | the phase-domain Adler model, its block simulations and plots |
 | `layout/` | one klayout.db script a drawn block, and the script that renders its plot |
 | `crossings/` | the crossings' configuration and runner behind `make crossings` |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | pytest tests and the planted faults |
-| `doc/` | design review, design failures and block notes |
+| `doc/` | datasheet, design review, design failures, block notes, the model's note, and `plots.py`, which makes the datasheet's curves |
