@@ -60,9 +60,18 @@ model: deps layout
 	@signoff sim signoff/ilfd.toml model --corner $(CORNER)
 	@$(VENV)/bin/python -m model $(MODEL_RUN) $(CORNER)
 
-# Small PNGs of the model for doc/, from the last make model run
+# Small PNGs of the model for doc/, from the last make model run, with the transistor
+# points of the last make lockrange VTUNE=0.6 at the same corner in the nominal band
+LOCKRANGE_POINTS = build/lockrange/$(CORNER)_band8_vtune0.6.txt
+
 model-png: deps
-	@$(VENV)/bin/python -m model $(MODEL_RUN) $(CORNER) --doc doc/model
+	@if [ -f $(LOCKRANGE_POINTS) ]; then \
+	  echo "transistor points from $(LOCKRANGE_POINTS)"; \
+	  $(VENV)/bin/python -m model $(MODEL_RUN) $(CORNER) --doc doc/model --transistors $(LOCKRANGE_POINTS); \
+	else \
+	  echo "no $(LOCKRANGE_POINTS) (make lockrange VTUNE=0.6 CORNER=$(CORNER)): the model alone"; \
+	  $(VENV)/bin/python -m model $(MODEL_RUN) $(CORNER) --doc doc/model; \
+	fi
 
 test: deps layout
 	$(VENV)/bin/python -m pytest -q tests

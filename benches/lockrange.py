@@ -41,11 +41,42 @@ def is_locked(corner, name, fin_hz, pin_dbm, vtune, band):
     return locked
 
 
+def first_runs(centre_hz, predicted_hz, direction):
+    """The runs that the search below starts with, by name: both ends of the first
+    bracket, its middle (the prediction) and the next inner end, on the edge's side of
+    the centre."""
+    runs = {"in0": predicted_hz - direction * MARGIN_HZ,
+            "out0": predicted_hz + direction * MARGIN_HZ,
+            "mid": predicted_hz,
+            "in1": predicted_hz - direction * 2 * MARGIN_HZ}
+    return {name: frequency for name, frequency in runs.items()
+            if direction * (frequency - centre_hz) > 0}
+
+
 def edge(corner, label, centre_hz, predicted_hz, direction, pin_dbm, vtune, band):
     """Frequency of the last locked input on one side of centre_hz, bracketed from the
-    predicted edge."""
+    predicted edge.
+
+    The first runs go together, so that an edge between two resolutions inside and one
+    outside the prediction is settled in one round; the search then reads them as it
+    reaches them, and reaches the same edge as one run at a time would.
+    """
+    known = {}
+
+    def key(frequency):
+        return round(frequency)
+
     def locked(name, frequency):
-        return is_locked(corner, f"{label}_{name}", frequency, pin_dbm, vtune, band)
+        if key(frequency) not in known:
+            known[key(frequency)] = is_locked(corner, f"{label}_{name}", frequency, pin_dbm,
+                                              vtune, band)
+        return known[key(frequency)]
+
+    first = first_runs(centre_hz, predicted_hz, direction)
+    with ThreadPoolExecutor(max_workers=len(first) or 1) as pool:
+        started = [pool.submit(locked, name, frequency) for name, frequency in first.items()]
+        for run in started:
+            run.result()
 
     # Inner end: locked, between the centre and the edge. A run that does not lock on the
     # way in is an outer end already; past MAX_MOVES the centre, known to lock, is used.

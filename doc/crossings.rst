@@ -42,9 +42,8 @@ crossing with ``signoff sim``, one bench at one crossing at a time.
   from the crossing's own free-running curves by the calibration that the band
   bench uses.
 
-The core is simulated from its extracted layout (capacitance only) in the core,
-start-up and lock benches. The input buffer, the bias block and the output buffer
-are not drawn yet, so they are still schematics with estimated wire loads.
+All four blocks are simulated from their extracted layouts (capacitance only),
+with the transformers, the pad and the top-level wires as their models.
 
 Each bench's log is kept in ``build/crossings/CROSSING/BENCH.log``, and its run
 folder, with the decks and ngspice logs but no waveforms, in
@@ -52,26 +51,25 @@ folder, with the decks and ngspice logs but no waveforms, in
 logs. A single bench at one crossing is run with
 ``build/venv/bin/python -m crossings.run BENCH --corner CROSSING``.
 ``build/crossings/figures.csv`` tabulates the latest kept log of each bench at
-each crossing, so such a run replaces only its own figures. The whole run takes
-about 15 minutes (17 CPU minutes). The lock bench runs two ngspice processes at a
-time, the other benches one.
+each crossing, so such a run replaces only its own figures. The whole run took
+about 30 minutes on 2026-12-24 with all four blocks extracted. The lock bench
+runs two ngspice processes at a time, the other benches one.
 
 Results
 -------
 
-The figures below come from one ``make crossings`` run of 2026-12-24 (core
-extracted, the other three blocks schematic), and all benches converged at all
-four crossings. The extracted core's forty varactor devices come back without
+The figures below come from one ``make crossings`` run of 2026-12-24 with all
+four blocks extracted and Cc at 410 fF, and all benches converged at all four
+crossings. The extracted core's forty varactor devices come back without
 ``selft=0`` (design review of the ILFD plan, finding L1). ngspice printed "The
 temperature limiting function received NaN" once during the operating point of
-most runs, among them the core bench at each crossing, and the dynamic gmin
-stepping that followed completed each time. The same message appears in the
-typical lock run below.
+the core bench at each crossing and of some of the other block benches, and the
+dynamic gmin stepping that followed completed each time.
 
-For reference, the same lock was also run at typical
-(``signoff sim signoff/ilfd.toml lock --corner typical`` with the same input,
-extracted core). It reads a peak Vce of 1.067 V, a peak Vbc of 0.498 V, a base
-current excess of 7.4%, 501 mV of output swing and 8.49 mW.
+For reference, the function bench of the sign-off run that the README's results
+section names locks at 10.05 GHz and 0 dBm at typical (band 8, VTUNE 0.6 V, all
+four blocks extracted). It reads a peak Vce of 1.099 V, a peak Vbc of 0.533 V,
+527 mV of output swing and 8.64 mW.
 
 .. list-table::
    :header-rows: 1
@@ -85,22 +83,22 @@ current excess of 7.4%, 501 mV of output swing and 8.49 mW.
      - fast_passives_slow
    * - Output swing 40 ns after power-up, mV (startup)
      - at least 200
-     - 334
-     - 365
-     - 292
-     - 405
+     - 328
+     - 362
+     - 290
+     - 402
    * - Band and VTUNE (V) chosen for 10.05 GHz (lock)
      -
-     - 5, 0.427
-     - 12, 0.412
-     - 9, 0.905
-     - 9, 1.044
+     - 5, 0.430
+     - 12, 0.423
+     - 9, 0.911
+     - 9, 1.054
    * - Phase drift over the last 20 ns, deg (lock)
      - at most 5
-     - 0.050
-     - 0.033
-     - 0.028
-     - 0.057
+     - 0.127
+     - 0.095
+     - 0.082
+     - 0.157
    * - Output frequency, GHz (lock)
      -
      - 5.025
@@ -109,40 +107,46 @@ current excess of 7.4%, 501 mV of output swing and 8.49 mW.
      - 5.025
    * - Peak Vce of the pair, V (lock)
      - at most 1.5
-     - 1.146
-     - 0.975
-     - 1.093
-     - 1.023
+     - 1.172
+     - 0.999
+     - 1.119
+     - 1.046
    * - Peak Vbc of the pair, V (lock)
      -
-     - 0.552
-     - 0.438
-     - 0.448
-     - 0.523
+     - 0.601
+     - 0.481
+     - 0.497
+     - 0.563
    * - Pair base current above Ic/beta, % (lock)
      -
-     - 7.6
-     - 7.0
-     - 5.3
-     - 10.1
+     - 9.3
+     - 8.9
+     - 6.9
+     - 13.3
+   * - Pair base current against forward-active operation, % (lock)
+     -
+     - 0.73
+     - -2.61
+     - 0.92
+     - -1.34
    * - Output swing, mV peak differential (lock)
      - at least 200
-     - 581
-     - 418
-     - 361
-     - 569
+     - 596
+     - 435
+     - 382
+     - 590
    * - Tail mean current, mA (lock)
      -
-     - 1.91
-     - 1.71
-     - 1.71
-     - 1.99
+     - 2.01
+     - 1.79
+     - 1.80
+     - 2.08
    * - Supply power, mW (lock)
      -
-     - 9.84
-     - 7.27
-     - 6.57
-     - 10.62
+     - 10.04
+     - 7.41
+     - 6.82
+     - 10.81
    * - Mirror copy at VCC - 0.83 V, uA (bias)
      -
      - 108.5
@@ -158,8 +162,8 @@ current excess of 7.4%, 501 mV of output swing and 8.49 mW.
    * - Worst S11 of the input buffer, dB (inbuf)
      - at most -10
      - -17.3
-     - -17.5
      - -17.4
+     - -17.3
      - -17.4
    * - Follower current, mA (inbuf)
      -
@@ -169,16 +173,16 @@ current excess of 7.4%, 501 mV of output swing and 8.49 mW.
      - 1.55
    * - Tail gate amplitude at 0 dBm, mV (inbuf)
      -
-     - 74.6
-     - 68.3
-     - 56.5
-     - 87.5
+     - 95.9
+     - 90.6
+     - 74.8
+     - 113.3
    * - Output swing, mV peak differential (outbuf)
      - at least 200
-     - 415
+     - 417
      - 386
-     - 330
-     - 422
+     - 331
+     - 424
    * - Sink current, mA (outbuf)
      -
      - 2.04
@@ -193,34 +197,34 @@ current excess of 7.4%, 501 mV of output swing and 8.49 mW.
      - 0.498
    * - Overshoot after a 20 mV step, % (outbuf)
      -
-     - 1.2
-     - 1.3
-     - 0.6
-     - 2.1
+     - 0.9
+     - 1.0
+     - 0.3
+     - 1.9
    * - Free-running frequency, band 8, VTUNE 0.6 V, GHz (core)
      -
-     - 4.825
-     - 5.303
-     - 5.058
+     - 4.826
+     - 5.304
+     - 5.059
      - 5.061
    * - Collector swing Ac, V (core)
      -
-     - 0.225
-     - 0.248
-     - 0.235
-     - 0.252
+     - 0.223
+     - 0.246
+     - 0.232
+     - 0.250
    * - Free-running peak Vce, V (core)
      -
-     - 1.018
-     - 0.921
-     - 1.023
-     - 0.927
+     - 1.016
+     - 0.919
+     - 1.021
+     - 0.925
    * - Common emitter level, V (core)
      -
      - 0.493
      - 0.371
-     - 0.257
-     - 0.608
+     - 0.256
+     - 0.607
    * - Tail current, mA (core)
      -
      - 1.63
@@ -231,29 +235,30 @@ current excess of 7.4%, 501 mV of output swing and 8.49 mW.
 No figure misses a limit of the specification. The start-up row and the
 ``vce_peak`` row are judged at one corner only, and both hold at all four
 crossings as well. Supply power is limited to 12 mW at typical alone, so its
-crossing figures are only printed. The highest is 10.62 mW at
+crossing figures are only printed. The highest is 10.81 mW at
 fast_passives_slow.
 
 Breakdown is worst at slow_cold_high, as expected. Locked at 0 dBm the pair
-reaches 1.146 V there (lock bench), 0.35 V below the limit, against 0.975 to
-1.093 V at the other crossings and 1.067 V at typical.
+reaches 1.172 V there (lock bench), 0.33 V below the limit, against 0.999 to
+1.119 V at the other crossings and 1.099 V at typical (function bench).
 
 The least headroom is at slow_passives_fast rather than at fast_hot_low. There
-the common emitter sits at 0.257 V (core bench) and the output followers'
+the common emitter sits at 0.256 V (core bench) and the output followers'
 emitters at 0.156 V (outbuf bench). The same crossing gives the lowest start-up
-swing (292 mV, startup deck), the lowest locked output swing (361 mV, lock bench)
-and the weakest tail gate drive (56.5 mV, inbuf bench). At fast_hot_low the hot
+swing (290 mV, startup deck), the lowest locked output swing (382 mV, lock bench)
+and the weakest tail gate drive (74.8 mV, inbuf bench). At fast_hot_low the hot
 Vbe keeps the common emitter at 0.371 V (core bench).
 
-Peak Vbc lies above the 0.4 V proxy for soft saturation of ILFD architecture,
-design decision D3, at all four crossings (0.438 to 0.552 V), as it does at
-typical (0.498 V, lock bench). That decision judges soft saturation from the
-pair's base current instead, and the specification gives no number for it, so we
-print the excess and judge nothing. It reads 5.3 to 10.1% (lock bench), against
-7.4% at typical. The
-cold crossing at 0.552 V reads 7.6%, close to typical, so its junction conducts
-little. The highest, 10.1%, is at fast_passives_slow, where 85 C meets 0.523 V
-forward.
+Peak Vbc lies above 0.4 V at all four crossings (0.481 to 0.601 V), as it does
+at typical (0.533 V, function bench). ILFD architecture, design decision D3,
+judges soft saturation from the pair's base current instead, and the
+specification gives no number for it, so the lock bench prints two figures and
+judges nothing (the core's design note defines both). The base current lies 6.9
+to 13.3% above the mean collector current over beta, which the current pulses
+explain with no base-collector conduction, and within -2.6 to +0.9% of the base
+current that the same Vbe waveforms draw in forward-active operation. The cold
+crossing at 0.601 V reads +0.73%, so its junction conducts little, and the
+hottest, fast_passives_slow at 0.563 V, reads -1.34%.
 
 Not run at the crossings: the band edges (9.80 and 10.30 GHz), the -10 dBm lock,
 the whole divider's S11, the lock range and any mismatch sample.

@@ -5,8 +5,8 @@ The plan was reviewed before any design work by reading and hand calculation,
 and a second reading of the plan followed. Each line below is a failing case
 that the reviews showed, how severe it is, what the design does about it and
 what covers it now. Row figures come from the ``signoff run`` of 2026-12-24
-that the README's results section names, with the core extracted from its
-layout, and block figures from ``signoff sim`` runs of the named block bench.
+that the README's results section names, with all four blocks extracted from
+their layouts, and block figures from ``signoff sim`` runs of the named block bench.
 
 .. list-table::
    :header-rows: 1
@@ -22,10 +22,10 @@ layout, and block figures from ``signoff sim`` runs of the named block bench.
        its mean current rises 1.3 to 1.7 times, taking power past 12 mW and the
        pair out of soft saturation.
      - serious
-     - Cc is 300 fF against the tail's Cgg, so the gate sees under 0.1 V at
-       0 dBm (94.0 mV, function bench, typical). The tail is 15 mirror units.
+     - Cc is 410 fF against the tail's Cgg, so the gate sees under 0.1 V at
+       0 dBm (94.2 mV, function bench, typical). The tail is 15 mirror units.
        Locked at 0 dBm its mean current is 1.90 mA against about 1.50 mA that
-       the mirror sets (1.27 times) and the supply power is 8.56 mW (function
+       the mirror sets (1.27 times) and the supply power is 8.64 mW (function
        bench, typical).
      - ``power`` row; tail current and Vbc,pk printed by the function and band
        benches
@@ -61,7 +61,7 @@ layout, and block figures from ``signoff sim`` runs of the named block bench.
      - moderate
      - VREF is VCC/4 (0.33 V at the fast corner). Free-running at VTUNE 0
        the forty junctions draw 0.37 uA in all (core block bench, fast), and
-       the fast corner's 9.80 GHz run locks in band 15 at VTUNE 0.89 V (band
+       the fast corner's 9.80 GHz run locks in band 15 at VTUNE 0.92 V (band
        bench).
      - ``band_9g80`` at the fast corner; varactor current printed by the core
        block bench
@@ -76,8 +76,8 @@ layout, and block figures from ``signoff sim`` runs of the named block bench.
      - A slow tail gate (26 ns) leaves the tail off at 40 ns, and a symmetric
        core in a noiseless transient may never start.
      - moderate
-     - Rg(Cc + Cgg) is about 0.5 ns. The startup deck ramps the supply from
-       zero and adds a seeded 10 nA imbalance. It reaches 258.7 mV at the slow
+     - Rg(Cc + Cgg) is about 0.7 ns. The startup deck ramps the supply from
+       zero and adds a seeded 10 nA imbalance. It reaches 255.5 mV at the slow
        corner.
      - ``startup`` row
    * - R8
@@ -85,7 +85,7 @@ layout, and block figures from ``signoff sim`` runs of the named block bench.
        slowly for the 100 fF load.
      - moderate
      - Output followers at 2 mA (20 units) with Nx=2, AC coupled. The block
-       bench gives 344 to 414 mV, and the band bench 387.6 mV or more
+       bench gives 338 to 414 mV, and the band bench 390.7 mV or more
        locked.
      - ``swing`` row at every corner
    * - R9
@@ -108,9 +108,9 @@ layout, and block figures from ``signoff sim`` runs of the named block bench.
      - With a larger Rp the slow corner's swing takes Vbc,pk past 0.4 V.
      - moderate
      - Tail set from the measured Rp and the turns ratio held at 0.4.
-       Vbc,pk (0.54 V slow, 0.57 V typical, 0.58 V fast, band bench) turned
+       Vbc,pk (0.55 V slow, 0.57 V typical, 0.59 V fast, band bench) turned
        out to be the wrong measure. Judged by the pair's own base current, as
-       in F4, the junction does not conduct at any corner.
+       in F4, the pair stays at most in soft saturation at every corner.
      - ``ib_saturation_pct`` printed by the band bench (F4)
    * - S1
      - The followers' outputs idle at 0.18 to 0.56 V, which cannot bias the
@@ -201,24 +201,28 @@ are from the extracted core unless a run is named schematic.
      - The reference's drain shifter is a unit NMOS driven from 3/4 VCC,
        which holds the reference drain at 0.21 V at the slow corner, and the
        tail is 15 units. A copy at the slow corner's 0.18 V carries 96.0 uA
-       (bias block bench). The start-up deck reads 258.7 mV at 40 ns (slow),
-       and the guarded schematic run 267.1 mV.
+       (bias block bench). The start-up deck reads 255.5 mV at 40 ns (slow),
+       and the guarded schematic run, made before the other blocks were drawn,
+       267.1 mV.
      - ``startup`` row; guarded start-up run (core design note)
    * - L6
      - The model fault reruns the long lockrange bench in CI.
      - moderate
      - The lockrange bench brackets each edge between the model's prediction
        plus and minus 10 MHz, the edge resolution, and moves the bracket by a
-       doubling step where the prediction is wrong, so an edge within 10 MHz
-       of the prediction takes two or three lock runs and a wrong prediction
-       costs a few more runs, never an open search.
-     - CI wall time at each landing
+       doubling step where the prediction is wrong. The first four runs of
+       an edge go together (20 and 10 MHz inside the prediction, the
+       prediction, 10 MHz outside), so an edge from 20 MHz inside to 10 MHz
+       outside takes one round of lock runs, the Cc fault's edges among
+       them, and a wrong prediction costs a few more rounds, never an open
+       search.
+     - CI wall time at each landing; lockrange bracket tests
    * - L7
      - In a single row Q1A Q2A Q2B Q1B the axis maps C1 onto C2 only by
        construction of unequal wires.
      - moderate
      - The pair is a cross-quad, Q1A and Q2A over Q2B and Q1B. Extracted, C1
-       and C2 carry 35.44 and 35.54 fF and B1 and B2 carry 5.68 and 5.84 fF.
+       and C2 carry 35.50 and 35.60 fF and B1 and B2 carry 5.68 and 5.84 fF.
      - ``lvs`` in the core's sign-off; extracted capacitance (core design
        note)
    * - F1
@@ -251,15 +255,16 @@ are from the extracted core unless a run is named schematic.
      - moderate
      - The band bench reads the pair's mean base current against the base
        current that its own Vbe waveforms draw at Vbc = 0. Locked at 0 dBm it
-       reads at most 0.97% at the slow corner and -0.08% at the fast corner,
-       the hottest, so the junction does not conduct.
+       reads at most 0.94% at the slow corner and 0.21% at the fast corner,
+       the hottest, so the base-collector junction carries at most a few
+       tenths of a percent of the base current (soft saturation at most).
      - ``ib_saturation_pct`` printed by the band bench; base-current tests
    * - F5
      - The worst breakdown case is slow process, -20 C and 1.32 V, not the
        fast corner.
      - moderate
-     - Run with the crossings. Locked at 0 dBm, Vce,pk is 1.146 V there
-       (lock bench, ``make crossings``).
+     - Run with the crossings. Locked at 0 dBm, Vce,pk is 1.172 V there
+       (lock bench, ``make crossings`` with all four blocks extracted).
      - crossings note
    * - F6
      - ``make lockrange`` failed on the model's row, which has no value until
@@ -267,5 +272,7 @@ are from the extracted core unless a run is named schematic.
      - moderate
      - A row that the pending list gives as not built, and whose figure the
        bench never prints, is a note. A line is printed as each lock run
-       finishes.
+       finishes. The four powers run as one bench run each, because together
+       they passed the bench's 30-minute time-out once all four blocks were
+       extracted.
      - make entry point tests (fake sign-off runs)

@@ -188,3 +188,22 @@ The fifth attempt stands and meets the stretch with 7 MHz to spare. Every
 figure here is from ``signoff sim`` of the named bench with all four blocks
 extracted.
 
+
+Sign-off run past half an hour
+------------------------------
+
+With all four blocks extracted, ``.ci/run`` took 31.4 minutes (1883 s, CI run
+of 2026-12-24 09:24). The lockrange bench, the longest single bench at 11.4
+minutes, was listed late in the configuration, so signoff started it 12
+minutes into the run and the other benches had finished long before it. The Cc
+fault then reran it for 6.5 minutes, one lock run after another. ``make
+lockrange`` also passed the bench's 30-minute time-out, because it measured all
+four powers in one bench run.
+
+The lockrange bench now comes first in the configuration. Each edge starts with
+four lock runs together (20 and 10 MHz inside the prediction, the prediction and
+10 MHz outside), which settle both the nominal edges and the Cc fault's in one
+round and reach the same edges as one run at a time. The band survey
+interpolates the next code in log f instead of halving the bracket, which gives
+the same band with fewer free runs (band bench, slow: 8 surveyed codes against
+10, the same figures). ``make lockrange`` runs one bench a power.

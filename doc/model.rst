@@ -44,7 +44,7 @@ Each parameter comes from a block simulation of the whole divider through
 decks probe ports and top-level elements only. The tail gate is read as
 ``v(xdut.xcore.g)``, a net name that the extracted core keeps.
 
-.. list-table:: Parameters at typical, band 8, VTUNE 0.6 V (model bench, typical, extracted core)
+.. list-table:: Parameters at typical, band 8, VTUNE 0.6 V (model bench, typical, all four blocks extracted)
    :header-rows: 1
 
    * - Parameter
@@ -52,19 +52,19 @@ decks probe ports and top-level elements only. The tail gate is read as
      - Value
    * - f0
      - free run, input off, 8 ns (the tuning code's own run)
-     - 5.0526 GHz
+     - 5.0505 GHz
    * - Q, Rp
      - AC, loop broken at the secondaries
-     - 8.548, 479.5 ohm differential
+     - 8.584, 481.9 ohm differential
    * - F
      - ``.noise`` on the same open-loop tank
-     - 8.54
+     - 8.58
    * - tail gm
      - DC sweep, IREF 100 uA plus and minus 5 uA
      - 17.48 mS at 1.559 mA
    * - K at 0 dBm
      - lock run at 2 f0, 20 ns settle and 20 ns judged
-     - 0.404
+     - 0.402
 
 Free-running frequency
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -95,10 +95,10 @@ zero, and
 there, from a straight line through the four sweep points around it (5 MHz
 apart). Rp is Re Z at resonance. The check on Rp is the free-running
 amplitude: with the pair switching, the differential current into the tank is
-(2/pi) Itail, and (2/pi) 1.56 mA times 479.5 ohm is 476 mV against the free
-run's 485 mV peak differential.
+(2/pi) Itail, and (2/pi) 1.56 mA times 481.9 ohm is 478 mV against the free
+run's 486 mV peak differential.
 
-.. list-table:: Open-loop tank, band 8 (model bench, typical, extracted core)
+.. list-table:: Open-loop tank, band 8 (model bench, typical, all four blocks extracted)
    :header-rows: 1
 
    * - VTUNE (V)
@@ -108,35 +108,35 @@ run's 485 mV peak differential.
      - Rp (ohm)
      - F
    * - 0
-     - 4.9653
-     - 4.9404
-     - 8.461
-     - 466.2
-     - 8.33
+     - 4.9633
+     - 4.9486
+     - 8.479
+     - 468.5
+     - 8.37
    * - 0.3
-     - 5.0198
-     - 4.9924
-     - 8.519
-     - 474.5
-     - 8.46
+     - 5.0177
+     - 5.0008
+     - 8.554
+     - 476.9
+     - 8.50
    * - 0.6
-     - 5.0526
-     - 5.0247
-     - 8.548
-     - 479.5
-     - 8.54
+     - 5.0505
+     - 5.0333
+     - 8.584
+     - 481.9
+     - 8.58
    * - 0.9
-     - 5.0766
-     - 5.0484
-     - 8.578
-     - 483.1
-     - 8.60
-   * - 1.2
-     - 5.0956
-     - 5.0672
-     - 8.599
-     - 485.8
+     - 5.0744
+     - 5.0571
+     - 8.613
+     - 485.5
      - 8.64
+   * - 1.2
+     - 5.0934
+     - 5.0760
+     - 8.634
+     - 488.3
+     - 8.68
 
 Injection ratio
 ~~~~~~~~~~~~~~~
@@ -176,7 +176,7 @@ which includes the part that the tail rectifies (1.90 mA at 0 dBm against
 fault in the injection path (Cc drawn a tenth, say) lowers the gate voltage
 and K with it.
 
-.. list-table:: Injection at typical, 10.1053 GHz, VTUNE 0.6 V (model bench, typical, extracted core)
+.. list-table:: Injection at typical, 10.1053 GHz, VTUNE 0.6 V (model bench, typical, all four blocks extracted)
    :header-rows: 1
 
    * - PIN (dBm)
@@ -184,21 +184,21 @@ and K with it.
      - tail mean (mA)
      - K
    * - -10
-     - 38.58
-     - 1.665
-     - 0.203
+     - 40.28
+     - 1.671
+     - 0.211
    * - -5
-     - 62.39
-     - 1.755
-     - 0.311
+     - 64.25
+     - 1.765
+     - 0.318
    * - 0
-     - 87.82
-     - 1.901
-     - 0.404
+     - 87.50
+     - 1.902
+     - 0.402
    * - +3
-     - 100.79
-     - 1.998
-     - 0.441
+     - 99.19
+     - 1.992
+     - 0.435
 
 Check of K against device probes
 --------------------------------
@@ -244,7 +244,7 @@ to the oscillation are S1 = 1.257 and S3 = -0.371 (a square wave has 1.273 and
 -0.424). The third harmonic also mixes the 2w tail current down to w, with the
 opposite phase dependence, (T S1 + conj(T) S3) / 2 for a tail phasor T. The
 injection in quadrature with the oscillation, which pulls the phase, then has
-Kq = |T| (S1 - S3) / (2 I0 S1) = 0.513, and the part in phase has Ki = 0.279.
+Kq = abs(T) (S1 - S3) / (2 I0 S1) = 0.513, and the part in phase has Ki = 0.279.
 Taken at face value the devices give an edge 17% beyond the model's. The
 extracted transistors' lock range, however, agrees with the first-harmonic
 model within 2% (below). So some mechanism that the model does not hold takes
@@ -256,7 +256,7 @@ under what the model leaves out.
 Lock range
 ----------
 
-.. list-table:: Input lock range (MHz) at typical, band 8 (model bench, typical, extracted core)
+.. list-table:: Input lock range (MHz) at typical, band 8 (model bench, typical, all four blocks extracted)
    :header-rows: 1
 
    * - PIN (dBm)
@@ -267,33 +267,33 @@ Lock range
      - 0.9 V
      - 1.2 V
    * - -10
-     - 0.203
-     - 242.7
-     - 243.7
-     - 244.5
-     - 244.8
-     - 245.1
+     - 0.211
+     - 252.3
+     - 252.9
+     - 253.6
+     - 254.0
+     - 254.3
    * - -5
-     - 0.311
-     - 383.6
-     - 385.1
-     - 386.3
-     - 386.8
-     - 387.3
+     - 0.318
+     - 392.8
+     - 393.7
+     - 394.9
+     - 395.4
+     - 395.9
    * - 0
-     - 0.404
-     - 518.1
-     - 520.2
-     - 521.9
-     - 522.5
-     - 523.2
+     - 0.402
+     - 514.2
+     - 515.2
+     - 516.8
+     - 517.5
+     - 518.2
    * - +3
-     - 0.441
-     - 576.3
-     - 578.7
-     - 580.5
-     - 581.3
-     - 582.0
+     - 0.435
+     - 565.8
+     - 567.0
+     - 568.8
+     - 569.5
+     - 570.2
 
 K is measured at VTUNE 0.6 V only and held over VTUNE, because neither the
 gate voltage nor the tail current depends on the tank. The lock range grows
@@ -306,45 +306,50 @@ VTUNE 0.6 V. It runs the block simulations first, at VTUNE 0.6 V only, and
 predicts both edges about 2 f0. Each edge is then bracketed from its
 prediction, plus and minus the bench's 10 MHz resolution, moved out or in by a
 step that doubles at each move when a run disagrees, and bisected to 10 MHz in
-its own worker. With a prediction within 10 MHz an edge takes two or three lock
-runs. The transistor edges lie on a 10 MHz grid anchored at the prediction, so
-the error is resolved to about 2% at 0 dBm.
+its own worker. The first four runs of an edge go together: 20 and 10 MHz
+inside the prediction, the prediction and 10 MHz outside it. An edge that lies
+between 20 MHz inside and 10 MHz outside the prediction is settled by that one
+round, and the search reads those runs as it reaches them, so it ends on the
+same edge as one run at a time would (lockrange bracket tests). The transistor
+edges lie on a 10 MHz grid anchored at the prediction, so the error is resolved
+to about 2% at 0 dBm.
 
-.. list-table:: Model and transistors at 0 dBm, VTUNE 0.6 V (lockrange bench, typical, extracted core)
+.. list-table:: Model and transistors at 0 dBm, VTUNE 0.6 V (lockrange bench in the sign-off run, typical, all four blocks extracted)
    :header-rows: 1
 
    * -
      - Model
      - Transistors
    * - low edge (GHz)
-     - 9.8441
-     - 9.8541
+     - 9.8423
+     - 9.8523
    * - high edge (GHz)
-     - 10.3664
-     - 10.3664
+     - 10.3597
+     - 10.3597
    * - lock range (MHz)
-     - 522.2
-     - 512.2
+     - 517.4
+     - 507.4
    * - error
-     - 1.95%
+     - 1.97%
      -
 
-The bench took 7.0 minutes of wall time at typical on a shared machine: four
-block simulations, one lock run at 2 f0 that gives K and shows that the centre
-locks, and five lock runs an edge, two at a time.
+In the sign-off run that the README's results section names, the bench took
+11.4 minutes of wall time at typical, with other benches beside it: four block
+simulations, one lock run at 2 f0 that gives K and shows that the centre locks,
+and the lock runs of both edges, then one at a time after the first four.
 
-``make lockrange VTUNE=0.6`` runs the same bench at four powers, with K read
-at each power from its own centre run. The model reads 20 MHz above the
-transistors at every power. Most of that is the search itself: each edge is
-bisected on a 10 MHz grid that starts at the predicted edge, and is reported
-at its locked end. At -10 dBm, for example, 9.9830 GHz (the predicted low
-edge) does not lock and 9.9930 GHz does, and 10.2175 GHz locks while
-10.2275 GHz (the predicted high edge) does not. The transistors' range
-therefore lies between 224.5 and 244.5 MHz, and the model's 244.5 MHz sits at
-the top of that interval. The row uses the reported, locked-end figure, so
-the printed error is the largest that the runs allow.
+``make lockrange VTUNE=0.6`` runs the same bench once for each of four powers,
+with K read at each power from its own centre run. Each edge is reported at
+its locked end on a 10 MHz grid that starts at the predicted edge, so each
+transistor edge lies less than 10 MHz outside the reported one, and the
+transistors' range lies between the reported figure and 20 MHz above it. The
+model's range lies within that interval at every power: at its top at
+-10 dBm (neither predicted edge locks, the runs 10 MHz inside both do), in the
+middle at -5 and 0 dBm (one predicted edge locks), and at its bottom at +3 dBm
+(both lock, neither run 10 MHz outside does). The row uses the reported,
+locked-end figure, so the printed error is the largest that the runs allow.
 
-.. list-table:: Lock range at VTUNE 0.6 V against input power (make lockrange VTUNE=0.6, typical, extracted core)
+.. list-table:: Lock range at VTUNE 0.6 V against input power (make lockrange VTUNE=0.6 of 2026-12-24, typical, band 8, all four blocks extracted)
    :header-rows: 1
 
    * - PIN (dBm)
@@ -354,32 +359,33 @@ the printed error is the largest that the runs allow.
      - Model (MHz)
      - Error
    * - -10
-     - 9.9930
-     - 10.2175
-     - 224.5
-     - 244.5
-     - 8.9%
+     - 9.9841
+     - 10.2178
+     - 233.6
+     - 253.6
+     - 8.6%
    * - -5
-     - 9.9221
-     - 10.2884
-     - 366.3
-     - 386.3
-     - 5.5%
+     - 9.9135
+     - 10.2984
+     - 384.9
+     - 394.9
+     - 2.6%
    * - 0
-     - 9.8541
-     - 10.3664
-     - 512.2
-     - 522.2
+     - 9.8523
+     - 10.3597
+     - 507.4
+     - 517.4
      - 2.0%
    * - +3
-     - 9.8246
-     - 10.3959
-     - 571.3
-     - 581.3
-     - 1.8%
+     - 9.8159
+     - 10.3860
+     - 570.1
+     - 570.1
+     - 0.0%
 
-The run took 25 minutes. The plot above shows these transistor points beside
-the model.
+The run took 21 minutes, the four bench runs one after another. The plot above
+shows these transistor points beside the model (``make model-png`` after
+``make lockrange VTUNE=0.6``).
 
 Locked phase noise (estimate)
 -----------------------------
@@ -408,7 +414,7 @@ The reference is an assumed example source, typed into ``model/noise.py``:
 -85, -108, -130, -148 and -155 dBc/Hz at 10 kHz, 100 kHz, 1 MHz, 10 MHz and
 100 MHz from 10 GHz. It stands for a synthesizer's VCO and is no measurement.
 
-.. list-table:: Phase noise at 5 GHz, 0 dBm, VTUNE 0.6 V, estimate (model bench, typical, extracted core)
+.. list-table:: Phase noise at 5 GHz, 0 dBm, VTUNE 0.6 V, estimate (model bench, typical, all four blocks extracted)
    :header-rows: 1
 
    * - Offset
@@ -422,7 +428,7 @@ The reference is an assumed example source, typed into ``model/noise.py``:
      - -135.8
    * - 10 MHz
      - -126.0
-     - -147.3
+     - -147.2
 
 .. image:: model/model_phase_noise.png
 

@@ -9,6 +9,7 @@ import time
 from pathlib import Path
 
 from ilfd import makeargs
+from ilfd.tuning import NOMINAL_BAND
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/ilfd.toml"
@@ -51,11 +52,13 @@ def unbuilt_rows():
     return set(_PENDING_UNBUILT.findall(pending.read_text())) if pending.is_file() else set()
 
 
-def judge(returncode, report, unbuilt):
+def judge(returncode, report, unbuilt, elsewhere=frozenset()):
     """Notes on the rows, and the reasons that the run failed (none where it did not).
 
     A row whose figure the bench never prints, and which the pending list gives as not
-    built, is a note. Every other row without a value means a failed run.
+    built, is a note. So is a row whose figure is in elsewhere, the figures that this
+    run does not make because another run of the same command does. Every other row
+    without a value means a failed run.
     """
     notes, failures = [], []
     rows = _ROW.findall(report)
@@ -64,6 +67,9 @@ def judge(returncode, report, unbuilt):
         if status.startswith("not measured"):
             if unprinted and name in unbuilt:
                 notes.append(f"row {name} is not built yet, so {unprinted.group(1)} has no value")
+            elif unprinted and unprinted.group(1) in elsewhere:
+                notes.append(f"row {name} is judged in another run, which prints "
+                             f"{unprinted.group(1)}")
             else:
                 failures.append(f"row {name}: {text}")
         elif status.startswith("missed"):
@@ -73,7 +79,7 @@ def judge(returncode, report, unbuilt):
     return notes, failures
 
 
-def _bench(name, corner, environ, echo=print):
+def _bench(name, corner, environ, echo=print, elsewhere=frozenset()):
     folder = ROOT / "build" / "signoff" / f"{NAME}.sim.{name}"
     log = folder / "spec" / name / corner / "command.log"
 
@@ -108,7 +114,7 @@ def _bench(name, corner, environ, echo=print):
 
     text = log.read_text(errors="replace") if log.is_file() else ""
     figures = {key: float(value) for key, value in _FIGURE.findall(text)}
-    notes, failures = judge(process.returncode, report, unbuilt_rows())
+    notes, failures = judge(process.returncode, report, unbuilt_rows(), elsewhere)
     for note in notes:
         echo(f"note: {note}")
     return figures, failures, report, log
@@ -161,18 +167,31 @@ def main(argv=None):
               f"swing {figures['swing_mvpd']:.0f} mV")
         return 0
 
-    environ.update(ILFD_PINS=LOCKRANGE_PINS)
+    # One bench run a power, so that each stays within the bench's time-out
     pins = [float(pin) for pin in LOCKRANGE_PINS.split()]
     _flush_print(f"make lockrange: both lock edges at {', '.join(f'{pin:+g}' for pin in pins)} dBm, "
-                 f"{arguments.corner} corner, bracketed from the Adler model's prediction; a line "
-                 "follows each block and lock run")
-    figures, failures, report, log = _bench("lockrange", arguments.corner, environ,
-                                            echo=_flush_print)
-    wanted = ["ffree_ghz"] + [key for names in lockrange_names(pins) for key in names[1:]]
-    failures += [f"the bench printed no {key}" for key in wanted if key not in figures]
-    if failures:
-        _failed("lockrange", arguments.corner, report, log, failures)
+                 f"{arguments.corner} corner, bracketed from the Adler model's prediction, one "
+                 "run a power; a line follows each block and lock run")
+    figures = {}
+    every = lockrange_names(pins)
+    for pin, *names in every:
+        environ.update(ILFD_PINS=f"{pin:g}")
+        # The rows read the 0 dBm figures, which only the 0 dBm run prints
+        elsewhere = {key for other, *keys in every if other != pin for key in keys}
+        found, failures, report, log = _bench("lockrange", arguments.corner, environ,
+                                              echo=_flush_print, elsewhere=elsewhere)
+        failures += [f"the bench printed no {key}" for key in ["ffree_ghz"] + names
+                     if key not in found]
+        if failures:
+            _failed("lockrange", arguments.corner, report, log, failures)
+        figures.update(found)
 
+    band = NOMINAL_BAND if arguments.band is None else arguments.band
+    saved = ROOT / "build" / "lockrange" / f"{arguments.corner}_band{band}_vtune{arguments.vtune_v:g}.txt"
+    saved.parent.mkdir(parents=True, exist_ok=True)
+    saved.write_text(f"# Written by make lockrange (ilfd.makelock): lockrange bench, "
+                     f"{arguments.corner} corner, band {band}, VTUNE {arguments.vtune_v:g} V\n"
+                     + "".join(f"{key} = {value:.6g}\n" for key, value in figures.items()))
     print(f"lock edges at VTUNE {arguments.vtune_v:g} V, {arguments.corner} corner, "
           f"free-running {figures['ffree_ghz']:.4f} GHz")
     print(f"{'PIN (dBm)':>10} {'low (GHz)':>10} {'high (GHz)':>11} {'range (MHz)':>12} "
@@ -180,6 +199,7 @@ def main(argv=None):
     for pin, low, high, span, model, error in lockrange_names(pins):
         print(f"{pin:>10g} {figures[low]:>10.4f} {figures[high]:>11.4f} {figures[span]:>12.0f} "
               f"{figures[model]:>12.0f} {figures[error]:>10.1f}")
+    print(f"figures in {saved.relative_to(ROOT)}")
     return 0
 
 

@@ -43,7 +43,12 @@ class FreeRuns:
         return list(zip(vtunes, self.measure([(band, vtune) for vtune in vtunes])))
 
     def nearest_band(self, f_target, vtune=VTUNE_MID):
-        """Band whose frequency at vtune lies nearest the target, by bisection."""
+        """Band whose frequency at vtune lies nearest the target.
+
+        The bracket of codes narrows at a code interpolated in log f between its ends,
+        because each code lowers the frequency by a near-constant ratio, so a few runs
+        find the pair of codes on either side of the target.
+        """
         low, high = BANDS[0], BANDS[-1]
         f_low, f_high = self.measure([(low, vtune), (high, vtune)])
         if f_low <= f_high:
@@ -57,11 +62,13 @@ class FreeRuns:
         for _ in range(len(BANDS)):
             if high - low <= 1:
                 break
-            middle = (low + high) // 2
-            if self.measure([(middle, vtune)])[0] > f_target:
-                low = middle
+            share = np.log(f_low / f_target) / np.log(f_low / f_high)
+            middle = min(max(int(round(low + share * (high - low))), low + 1), high - 1)
+            f_middle = self.measure([(middle, vtune)])[0]
+            if f_middle > f_target:
+                low, f_low = middle, f_middle
             else:
-                high = middle
+                high, f_high = middle, f_middle
         f_low, f_high = self.measure([(low, vtune), (high, vtune)])
         if not f_low > f_target >= f_high:
             raise TuningError(f"band frequencies do not fall with the code near "

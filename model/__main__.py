@@ -14,7 +14,7 @@ from model.adler import ModelError
 
 
 def transistors(path):
-    """Lock range in Hz at each power from a lockrange bench's log."""
+    """Lock range in Hz at each power from the figures that make lockrange saves."""
     try:
         text = path.read_text()
     except OSError as error:
@@ -37,7 +37,7 @@ def main(argv=None):
     parser.add_argument("corner")
     parser.add_argument("--doc", type=Path, help="also write small PNGs here")
     parser.add_argument("--transistors", type=Path,
-                        help="a make lockrange log (VTUNE 0.6 V) whose lock ranges are drawn too")
+                        help="figures of make lockrange (VTUNE 0.6 V) whose lock ranges are drawn too")
     arguments = parser.parse_args(argv)
 
     try:
@@ -49,7 +49,7 @@ def main(argv=None):
         return 1
 
     tag = predict.vtune_tag(predict.NOMINAL_VTUNE_V)
-    source = f"model bench, {arguments.corner} corner, extracted core"
+    source = f"model bench, {arguments.corner} corner, all four blocks extracted"
     print(f"Adler model, band 8, {arguments.corner} corner: f0 {figures[f'f0_{tag}_hz'] / 1e9:.4f} GHz "
           f"and Q {figures[f'q_{tag}']:.2f} at VTUNE 0.6 V, tail gm {figures['gm_s'] * 1e3:.2f} mS")
     print("input lock range (MHz), model")

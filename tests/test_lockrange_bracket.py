@@ -26,8 +26,33 @@ def test_edges_found_from_a_prediction(transistors, error_hz):
                                direction, 0.0, 0.6, 8)
         assert direction * (true_edge - found) >= 0
         assert abs(true_edge - found) <= lockrange.RESOLUTION_HZ
-        if abs(error_hz) < lockrange.MARGIN_HZ:
-            assert len(transistors) <= 3
+        if -2 * lockrange.MARGIN_HZ < error_hz < lockrange.MARGIN_HZ:
+            # settled by the first runs, which go together
+            first = lockrange.first_runs(CENTRE, true_edge + direction * error_hz, direction)
+            assert sorted(transistors) == sorted(first.values())
+
+
+@pytest.mark.parametrize("error_hz", [0.0, 4e6, -4e6, 15e6, -15e6, 25e6, -25e6, 150e6, -150e6])
+def test_first_runs_together_give_the_edge_of_one_run_at_a_time(transistors, monkeypatch,
+                                                                 error_hz):
+    for direction, true_edge in ((-1, LOW), (+1, HIGH)):
+        predicted = true_edge + direction * error_hz
+        together = lockrange.edge(None, "edge", CENTRE, predicted, direction, 0.0, 0.6, 8)
+        with monkeypatch.context() as serial:
+            serial.setattr(lockrange, "first_runs", lambda *arguments: {})
+            alone = lockrange.edge(None, "edge", CENTRE, predicted, direction, 0.0, 0.6, 8)
+        assert together == alone
+
+
+def test_a_failed_first_run_fails_the_edge(monkeypatch):
+    def is_locked(corner, name, fin_hz, pin_dbm, vtune, band):
+        if name.endswith("_out0"):
+            raise RuntimeError("ngspice exited 1")
+        return LOW <= fin_hz <= HIGH
+
+    monkeypatch.setattr(lockrange, "is_locked", is_locked)
+    with pytest.raises(RuntimeError, match="ngspice exited 1"):
+        lockrange.edge(None, "edge", CENTRE, HIGH, +1, 0.0, 0.6, 8)
 
 
 def test_a_narrow_lock_range_brackets_from_the_centre(transistors):

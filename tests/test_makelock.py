@@ -42,16 +42,38 @@ STRETCH = "row lockrange_stretch, missed on the schematic: 492 MHz (at least 500
 FAULT = ("row lockrange, not measured: 1 of 1 runs gave no value: at typical, the command of "
          "bench lockrange exited 1; see build/signoff/ilfd.sim.lockrange/spec/lockrange/typical/command.log\n")
 
+ELSEWHERE = "".join(
+    f"row {row}, not measured: 1 of 1 runs gave no value: at typical, no line "
+    f"'{figure} = number' was printed (only: ffree_ghz, low_edge_m10dbm_ghz)\n"
+    for row, figure in [("lockrange", "lockrange_mhz"), ("lockrange_stretch", "lockrange_mhz"),
+                        ("model_agreement", "model_error_pct")])
+
 FAKE_SIGNOFF = """\
 #!{python}
-import json, sys, time
+import json, os, re, sys, time
 from pathlib import Path
 
 scenario = json.loads(Path({scenario!r}).read_text())
+with open(scenario["calls"], "a") as calls:
+    calls.write(os.environ.get("ILFD_PINS", "") + "\\n")
+lines, report = scenario["lines"], scenario["report"]
+if "ILFD_PINS" in os.environ:
+    # Like the lockrange bench: one power's figures, and the rows unmeasured but at 0 dBm
+    pin = float(os.environ["ILFD_PINS"])
+    tag = "" if pin == 0 else ("_%+gdbm" % pin).replace("+", "p").replace("-", "m")
+    def wanted(line):
+        figure = re.match(r"^(\\w+) = ", line)
+        if not figure or figure.group(1) == "ffree_ghz":
+            return True
+        key = figure.group(1)
+        return tag in key if tag else not re.search(r"_[mp]\\d+dbm_", key)
+    lines = [line for line in lines if wanted(line)]
+    if pin != 0:
+        report = scenario["elsewhere"]
 log = Path("build/signoff/ilfd.sim.{bench}/spec/{bench}/typical/command.log")
 log.parent.mkdir(parents=True, exist_ok=True)
 with open(log, "w") as stream:
-    for line in scenario["lines"]:
+    for line in lines:
         stream.write(line + "\\n")
         stream.flush()
         seen = Path(scenario["seen"])
@@ -64,7 +86,7 @@ with open(log, "w") as stream:
                 print("no progress line was echoed while the bench ran")
                 sys.exit(3)
             seen.unlink()
-print(scenario["report"], end="")
+print(report, end="")
 sys.exit(scenario["code"])
 """
 
@@ -80,10 +102,11 @@ def project(tmp_path, monkeypatch):
     return tmp_path
 
 
-def fake_signoff(project, bench, lines, report, code, wait=False):
+def fake_signoff(project, bench, lines, report, code, wait=False, elsewhere=ELSEWHERE):
     scenario = project / "scenario.json"
     scenario.write_text(json.dumps({"lines": lines, "report": report, "code": code,
-                                    "wait": wait, "seen": str(project / "seen")}))
+                                    "wait": wait, "seen": str(project / "seen"),
+                                    "elsewhere": elsewhere, "calls": str(project / "calls")}))
     script = project / "bin" / "signoff"
     script.write_text(FAKE_SIGNOFF.format(python=sys.executable, scenario=str(scenario),
                                           bench=bench))
@@ -131,6 +154,18 @@ def test_exit_without_rows_fails():
     assert makelock.judge(0, "", set()) == ([], [])
 
 
+def test_row_judged_in_another_run_is_a_note():
+    notes, failures = makelock.judge(1, ELSEWHERE, set(), {"lockrange_mhz", "model_error_pct"})
+    assert failures == []
+    assert sum("judged in another run" in note for note in notes) == 3
+
+
+def test_row_judged_in_another_run_still_fails_on_a_crash():
+    crashed = FAULT.replace("row lockrange", "row model_agreement")
+    notes, failures = makelock.judge(1, crashed, set(), {"lockrange_mhz", "model_error_pct"})
+    assert len(failures) == 1
+
+
 def test_pending_list_gives_unbuilt_rows(project):
     assert makelock.unbuilt_rows() == {"model_agreement"}
 
@@ -151,6 +186,19 @@ def test_lockrange_passes_with_every_edge_and_an_unbuilt_row(project, capsys):
     assert "model_agreement is not built" in out
     assert ["0", "9.8700", "10.3620", "492", "522", "6.1"] in [line.split()
                                                              for line in out.splitlines()]
+    assert ["-10", "10.0000", "10.1970", "197", "245", "24.4"] in [line.split()
+                                                                 for line in out.splitlines()]
+    assert (project / "calls").read_text().split() == ["-10", "-5", "0", "3"]
+
+
+def test_lockrange_saves_the_figures_that_the_model_plot_reads(project, capsys):
+    from model.__main__ import transistors
+    fake_signoff(project, "lockrange", PROGRESS + EDGES.splitlines(),
+                 MET + STRETCH + UNPRINTED, 1)
+    assert makelock.main(["lockrange", "VTUNE=0.6"]) == 0
+    saved = project / "build" / "lockrange" / "typical_band8_vtune0.6.txt"
+    assert f"figures in {saved.relative_to(project)}" in capsys.readouterr().out
+    assert transistors(saved) == {-10: 197e6, -5: 334e6, 0: 492e6, 3: 563e6}
 
 
 def test_progress_is_echoed_while_the_bench_runs(project, capsys):

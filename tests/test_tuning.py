@@ -36,7 +36,22 @@ def test_nearest_band_matches_a_full_search():
 def test_nearest_band_uses_few_runs():
     runs = TableRuns()
     runs.nearest_band(5.025e9)
-    assert runs.calls <= 7
+    assert runs.calls <= 4
+
+
+class UnevenRuns(TableRuns):
+    """Steps of 0.5 to 3.5% a code, so that interpolation in log f misses."""
+
+    def frequency(self, band, vtune):
+        ratio = math.prod(1 - (0.005 + 0.03 * ((code * 7) % 11) / 10) for code in range(band))
+        return 5.4e9 * ratio * (1 + self.slope * (vtune - 0.6))
+
+
+def test_nearest_band_matches_a_full_search_with_uneven_steps():
+    runs = UnevenRuns()
+    for target in [runs.frequency(15, 0.6) * 1.001 ** k for k in range(0, 400, 7)]:
+        full = min(range(16), key=lambda band: abs(runs.frequency(band, 0.6) - target))
+        assert UnevenRuns().nearest_band(target) == full
 
 
 def test_nearest_band_ends():

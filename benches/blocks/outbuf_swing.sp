@@ -1,10 +1,11 @@
 outbuf swing: the output buffer alone, driven by a tank at the smallest locked collector swing
 
 * Tank, one parallel RLC a side to VCC, driven by a differential current
-* Each side swings 0.318 V peak at resonance: the slow corner's lock at 9.80 GHz
-* (0 dBm, extracted core) reaches Vbc,pk = 0.445 V, which is (1 + n) Ac with n = 0.4
-* and the bases at VCC. That is the smallest locked collector swing in the core's
-* design note. Rp is the core bench's 233 ohm a side, C the planned 1.1 pF a side.
+* Each side swings 0.318 V peak at resonance, below every locked collector swing:
+* Vbc,pk = (1 + n) Ac with n = 0.4 and the bases at VCC, and the smallest Vbc,pk
+* in the core's design note, the slow corner's lock at 9.80 GHz and 0 dBm, is
+* 0.494 V (Ac = 0.353 V; 0.445 V when Cc was 150 fF, which set this drive).
+* Rp is the core bench's 233 ohm a side, C the planned 1.1 pF a side.
 .param acollector=0.318 rtank=233 ctank=1.1p fdrive=5.025e9
 .param ltank={1/(39.4784176*fdrive*fdrive*ctank)}
 

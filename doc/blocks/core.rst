@@ -42,7 +42,7 @@ with its drain on E and its gate on G. Free-running, it carries what the mirror
 gives at E's own level. E sits at 0.25, 0.43 and 0.62 V in the core block bench
 (slow, typical, fast), and the tail carries 1.55, 1.60 and 1.75 mA there. Locked
 at 0 dBm, the tail rectifies part of its gate swing and its mean current rises
-to 1.83 to 1.84 mA at the slow corner, 1.90 mA at typical and 2.03 mA at the
+to 1.84 to 1.85 mA at the slow corner, 1.90 mA at typical and 2.03 mA at the
 fast corner (band bench, extracted).
 
 Cc, a 410 fF MIM (15 x 18.2 um), couples INJ from the input follower to G, and
@@ -206,13 +206,15 @@ Closing checks
 --------------
 
 The checks below were run on the extracted core unless a run is named
-schematic. The other three blocks are still their schematics.
+schematic. The soft-saturation table comes from the sign-off run with all four
+blocks drawn, and the others from runs made while the other three blocks were
+still schematics, before Cc was raised to 410 fF.
 
 Soft saturation
 ~~~~~~~~~~~~~~~
 
 The bases sit at VCC, so the base-collector junction is forward biased for part
-of each cycle (Vbc,pk up to 0.54 V at the slow corner and 0.58 V at the fast corner,
+of each cycle (Vbc,pk up to 0.55 V at the slow corner and 0.59 V at the fast corner,
 band bench, extracted). What matters is whether it conducts. The band bench
 judges that from the pair's own mean currents, which the windings carry, in each
 of its three lock runs at 0 dBm. It prints two figures.
@@ -229,28 +231,30 @@ of its three lock runs at 0 dBm. It prints two figures.
 =================  =========  ==========  ==========  =============  ================
 Corner and input   VTUNE (V)  Vbc,pk (V)  Vce,pk (V)  ib_excess (%)  ib_saturation (%)
 =================  =========  ==========  ==========  =============  ================
-slow, 9.80 GHz     0.518      0.486       1.119       7.51           0.97
-slow, 10.05 GHz    0.372      0.517       1.132       7.59           0.91
-slow, 10.30 GHz    0.873      0.543       1.144       7.61           0.81
-fast, 9.80 GHz     0.887      0.547       1.029       11.31          -1.90
-fast, 10.05 GHz    0.452      0.566       1.038       12.09          -1.34
-fast, 10.30 GHz    0.446      0.584       1.047       13.67          -0.08
+slow, 9.80 GHz     0.533      0.494       1.123       7.71           0.94
+slow, 10.05 GHz    0.388      0.524       1.136       7.75           0.87
+slow, 10.30 GHz    0.896      0.550       1.147       7.77           0.76
+fast, 9.80 GHz     0.916      0.550       1.031       11.43          -1.90
+fast, 10.05 GHz    0.471      0.569       1.040       12.45          -1.12
+fast, 10.30 GHz    0.464      0.587       1.049       14.09          0.21
 =================  =========  ==========  ==========  =============  ================
 
 The percentages come from the band bench at the slow and the fast corner, the
 hottest of the three, in the sign-off run that the README's results section
-names (extracted core). Vbc,pk and Vce,pk per run were read from the same runs'
-waveforms. ``ib_excess`` reads 7 to 14% although nothing conducts. Each half
-carries its current in pulses that peak near 1.7 mA around a mean near 0.5 mA,
-and beta falls from about 1050 at 0.1 mA to 930 at 1.3 mA at the fast corner,
-so the mean base current lies above the mean collector current over beta at
-that mean. ``ib_saturation`` takes the pulses into account and stays within 2%
-at both corners, and below zero in every fast run. A DC grid of one half (Vbe
-against Vbc), run once outside the benches along the waveforms of the earlier
-150 fF injection, put the forward base-collector current at 0.06% of the base
+names (all four blocks extracted). Vbc,pk and Vce,pk per run were read from the
+same runs' waveforms. ``ib_excess`` reads 7 to 14% although nothing conducts.
+Each half carries its current in pulses that peak near 1.7 mA around a mean
+near 0.5 mA, and beta falls from about 1050 at 0.1 mA to 930 at 1.3 mA at the
+fast corner, so the mean base current lies above the mean collector current
+over beta at that mean. ``ib_saturation`` takes the pulses into account and
+stays within 2% at both corners. At the fast corner it rises from -1.90 to
++0.21% as Vbc,pk rises by 37 mV, so in the 10.30 GHz run the base-collector
+junction may carry a few tenths of a percent of the base current. A DC grid of
+one half (Vbe against Vbc), run once outside the benches along the waveforms of
+the earlier 150 fF injection, put that forward current at 0.06% of the base
 current at the slow corner and 0.37% in the fast 10.30 GHz run. The pair
-therefore stays out of soft saturation at both corners, and the 0.4 V bound on
-Vbc,pk is no longer used.
+therefore stays at most in soft saturation, at both corners, and the 0.4 V bound
+on Vbc,pk is no longer used.
 
 Off bank bits
 ~~~~~~~~~~~~~

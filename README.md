@@ -28,38 +28,41 @@ IREF -> ilfd_bias -> VBN (mirror gate of tail and sinks), VREF (VCC/4)
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/ilfd.toml` (SIGNOFF OPEN), run by
-`.ci/run` in a clean clone on 2026-12-24, with the core extracted from its layout and the
-input buffer, bias and output buffer simulated from their schematics with estimated wire
-loads. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, resistors,
-capacitors and HBTs wcs) and fast (ff, 1.32 V, 85 C, bcs).
+Every figure below comes from one `signoff run signoff/ilfd.toml` (SIGNOFF PASS), run by
+`.ci/run` in a clean clone on 2026-12-24, with all four blocks extracted from their
+layouts (capacitance only) and the transformers and the wires between the blocks as
+their models. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, resistors,
+capacitors and HBTs wcs) and fast (ff, 1.32 V, 85 C, bcs). The datasheet
+(`doc/datasheet.rst`) gives the same rows with the blocks' own configurations.
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| Lock at 10.05 GHz, 0 dBm, VTUNE 0.6 V, nominal band (drift) | at most 5 deg | 0.062 | | | function |
-| Lock at 9.80 GHz, 0 dBm (drift) | at most 5 deg | 0.060 | 0.110 | 0.033 | band |
-| Lock at 10.05 GHz, 0 dBm (drift) | at most 5 deg | 0.065 | 0.117 | 0.038 | band |
-| Lock at 10.30 GHz, 0 dBm (drift) | at most 5 deg | 0.070 | 0.123 | 0.039 | band |
-| Lock at 10.0 GHz, -10 dBm, free-running at 5.0 GHz (drift) | at most 5 deg | 0.0015 | 0.0013 | 0.0015 | weak |
-| The same, worst of 8 mismatch samples | at most 5 deg | 0.0020 | | | weak |
-| Lock range at 0 dBm, VTUNE 0.6 V | at least 300 MHz | 519.5 | | | lockrange |
-| Lock range, stretch | at least 500 MHz | 519.5 | | | lockrange |
-| Adler model against the transistors | at most 15% | not built | | | lockrange |
-| Worst S11, 9.5 to 10.5 GHz | at most -10 dB | -18.0 | -17.3 | -17.5 | s11 |
-| Peak core collector-emitter voltage, locked at 0 dBm | at most 1.5 V, fast | | | 1.047 | band |
-| Output swing, locked at 0 dBm | at least 200 mV | 501.7 | 387.6 | 559.9 | band |
-| Supply power, locked at 0 dBm | at most 12 mW | 8.56 | | | function |
-| Free-running swing 40 ns after power-up | at least 200 mV, slow | | 258.7 | | startup |
+| Lock at 10.05 GHz, 0 dBm, VTUNE 0.6 V, nominal band (drift) | at most 5 deg | 0.114 | | | function |
+| Lock at 9.80 GHz, 0 dBm (drift) | at most 5 deg | 0.112 | 0.185 | 0.067 | band |
+| Lock at 10.05 GHz, 0 dBm (drift) | at most 5 deg | 0.114 | 0.190 | 0.070 | band |
+| Lock at 10.30 GHz, 0 dBm (drift) | at most 5 deg | 0.127 | 0.201 | 0.075 | band |
+| Lock at 10.0 GHz, -10 dBm, free-running at 5.0 GHz (drift) | at most 5 deg | 0.0018 | 0.0021 | 0.0016 | weak |
+| The same, worst of 8 mismatch samples | at most 5 deg | 0.0028 | | | weak |
+| Lock range at 0 dBm, VTUNE 0.6 V | at least 300 MHz | 507.4 | | | lockrange |
+| Lock range, stretch | at least 500 MHz | 507.4 | | | lockrange |
+| Adler model against the transistors (517.4 MHz) | at most 15% | 1.97 | | | lockrange |
+| Worst S11, 9.5 to 10.5 GHz | at most -10 dB | -17.9 | -17.3 | -17.4 | s11 |
+| Peak core collector-emitter voltage, locked at 0 dBm | at most 1.5 V, fast | | | 1.049 | band |
+| Output swing, locked at 0 dBm | at least 200 mV | 498.4 | 390.7 | 552.8 | band |
+| Supply power, locked at 0 dBm | at most 12 mW | 8.64 | | | function |
+| Free-running swing 40 ns after power-up | at least 200 mV, slow | | 255.5 | | startup |
 
-The lock range runs from 9.8482 to 10.3678 GHz (lockrange bench, typical). The same run
-prints figures that no row judges. Locked at 0 dBm, the tail gate swings 94.0 mV and the
-tail's mean current is 1.90 mA (function bench, typical). The tail is 15 mirror units, and
-locked at 0 dBm its mean current is 1.83 to 1.84 mA at the slow corner and 2.03 mA at the
-fast corner. The pair's mean base current exceeds its forward-active value at the same
-Vbe waveforms by at most 0.97% at the slow corner and not at all at typical and fast, so
-the base-collector junction does not conduct (band bench, `ib_saturation_pct`). The
-crossings of the specification's ranges are in `doc/crossings.rst`. Open items, with their
-figures, are in `signoff/pending`, which `make test` prints.
+The lock range runs from 9.8523 to 10.3597 GHz (lockrange bench, typical), on a 10 MHz
+grid anchored at the model's edges, so each edge lies within 10 MHz outside the figure.
+The same run prints figures that no row judges. Locked at 0 dBm, the tail gate swings
+94.2 mV and the tail's mean current is 1.90 mA (function bench, typical). The tail is 15
+mirror units, and locked at 0 dBm its mean current is 1.84 to 1.85 mA at the slow corner
+and 2.03 mA at the fast corner. The pair's mean base current exceeds its forward-active
+value at the same Vbe waveforms by at most 0.94% at the slow corner and 0.21% at the fast
+corner (band bench, `ib_saturation_pct`), so the pair stays at most in soft saturation.
+The crossings of the specification's ranges are in `doc/crossings.rst`. The one open item,
+a script that the project does not write and why, is in `signoff/pending`, which
+`make test` prints.
 
 ## Set-up and use
 
@@ -81,13 +84,13 @@ runs as described below. Other targets:
 
 | Target | What it does |
 |---|---|
-| `make lockrange VTUNE=0.6` | both lock edges at -10, -5, 0 and +3 dBm, in the nominal band at typical (or `CORNER`, `BAND`), beside the Adler model's lock range and its error |
+| `make lockrange VTUNE=0.6` | both lock edges at -10, -5, 0 and +3 dBm, in the nominal band at typical (or `CORNER`, `BAND`), beside the Adler model's lock range and its error; one lockrange bench run a power, with a line as each lock run finishes (21 minutes on 2026-12-24), and the figures saved for `make model-png` |
 | `make s11` | the s11 bench at the three corners |
 | `make layout` | runs the four blocks' layout scripts and writes `build/layout/BLOCK.gds` |
 | `make layout-png` | renders the layout plots in `doc/layout/` |
-| `make crossings` | the block benches, the start-up deck and one lock at the crossings of the specification's ranges (about 15 minutes on eight cores, never run by CI) |
+| `make crossings` | the block benches, the start-up deck and one lock at the crossings of the specification's ranges (about 30 minutes, never run by CI) |
 | `make model` | the Adler model's block simulations at `CORNER` (typical by default), then its lock range against input power and VTUNE and its phase-noise estimate, with plots in the run folder |
-| `make model-png` | the model's plots in `doc/model/`, from the last `make model` run |
+| `make model-png` | the model's plots in `doc/model/`, from the last `make model` run, with the transistor points of the last `make lockrange VTUNE=0.6` at the same corner where they exist |
 
 A malformed frequency, power, a VTUNE outside 0 to 1.2 V, an unknown corner or a band
 outside 0 to 15 is refused with one line before anything is installed or run.
@@ -137,6 +140,6 @@ by exactly this procedure.
 | `model/` | the phase-domain Adler model, its block simulations and plots |
 | `layout/` | one klayout.db script a drawn block, and the script that renders its plot |
 | `crossings/` | the crossings' configuration and runner behind `make crossings` |
-| `signoff/` | the configurations, the locked limits and the pending list |
+| `signoff/` | `ilfd.toml` (every row of the specification on the whole divider), one configuration for each drawn block (DRC, LVS, extraction and one row of its own), the locked limits and the pending list |
 | `tests/` | pytest tests and the planted faults |
 | `doc/` | datasheet, design review, design failures, block notes, the model's note, and `plots.py`, which makes the datasheet's curves |
