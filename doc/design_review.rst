@@ -216,7 +216,9 @@ are from the extracted core unless a run is named schematic.
        outside takes one round of lock runs, the Cc fault's edges among
        them, and a wrong prediction costs a few more rounds, never an open
        search.
-     - CI wall time at each landing; lockrange bracket tests
+     - CI wall time at each landing (22.0 minutes, with the Cc fault's
+       lockrange run 4.3 minutes, CI run of 2026-12-24 15:54); lockrange
+       bracket tests
    * - L7
      - In a single row Q1A Q2A Q2B Q1B the axis maps C1 onto C2 only by
        construction of unequal wires.

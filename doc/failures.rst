@@ -193,17 +193,21 @@ Sign-off run past half an hour
 ------------------------------
 
 With all four blocks extracted, ``.ci/run`` took 31.4 minutes (1883 s, CI run
-of 2026-12-24 09:24). The lockrange bench, the longest single bench at 11.4
-minutes, was listed late in the configuration, so signoff started it 12
-minutes into the run and the other benches had finished long before it. The Cc
-fault then reran it for 6.5 minutes, one lock run after another. ``make
-lockrange`` also passed the bench's 30-minute time-out, because it measured all
-four powers in one bench run.
+of 2026-12-24 09:24). signoff starts the bench runs in the order of the
+specification's rows (read from the start times of the run folders), so the
+lockrange bench, the longest single bench at 11.4 minutes, started 12 minutes
+into the run, once every band and weak run had started, and ran on alone at the
+end. The Cc fault then reran it for 6.5 minutes, one lock run after another.
+``make lockrange`` also passed the bench's 30-minute time-out, because it
+measured all four powers in one bench run.
 
-The lockrange bench now comes first in the configuration. Each edge starts with
-four lock runs together (20 and 10 MHz inside the prediction, the prediction and
-10 MHz outside), which settle both the nominal edges and the Cc fault's in one
-round and reach the same edges as one run at a time. The band survey
-interpolates the next code in log f instead of halving the bracket, which gives
-the same band with fewer free runs (band bench, slow: 8 surveyed codes against
-10, the same figures). ``make lockrange`` runs one bench a power.
+Each edge of the lockrange bench now starts with four lock runs together (20
+and 10 MHz inside the prediction, the prediction and 10 MHz outside), which
+settle both the nominal edges and the Cc fault's in one round and reach the
+same edges as one run at a time (lockrange bracket tests). The band survey
+interpolates the next code in log f instead of halving the bracket, which
+gives the same band with fewer free runs (band bench, slow: 8 surveyed codes
+against 10, the same figures; weak bench, typical: the same figures). ``make
+lockrange`` runs one bench a power, 21 minutes in all. In the CI run of
+2026-12-24 15:54 the lockrange bench took 5.2 minutes, the Cc fault's run 4.3
+minutes, and ``.ci/run`` 22.0 minutes (1322 s) with every figure as before.

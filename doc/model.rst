@@ -334,9 +334,10 @@ to about 2% at 0 dBm.
      -
 
 In the sign-off run that the README's results section names, the bench took
-11.4 minutes of wall time at typical, with other benches beside it: four block
+5.2 minutes of wall time at typical, with other benches beside it: four block
 simulations, one lock run at 2 f0 that gives K and shows that the centre locks,
-and the lock runs of both edges, then one at a time after the first four.
+and one round of eight lock runs, the first four of each edge, which settled
+both edges.
 
 ``make lockrange VTUNE=0.6`` runs the same bench once for each of four powers,
 with K read at each power from its own centre run. Each edge is reported at

@@ -29,11 +29,12 @@ IREF -> ilfd_bias -> VBN (mirror gate of tail and sinks), VREF (VCC/4)
 ## Results
 
 Every figure below comes from one `signoff run signoff/ilfd.toml` (SIGNOFF PASS), run by
-`.ci/run` in a clean clone on 2026-12-24, with all four blocks extracted from their
-layouts (capacitance only) and the transformers and the wires between the blocks as
-their models. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, resistors,
-capacitors and HBTs wcs) and fast (ff, 1.32 V, 85 C, bcs). The datasheet
-(`doc/datasheet.rst`) gives the same rows with the blocks' own configurations.
+`.ci/run` in a clean clone on 2026-12-24 at 15:54 (22 minutes for the whole of CI), with
+all four blocks extracted from their layouts (capacitance only) and the transformers and
+the wires between the blocks as their models. Corners are typical (tt, 1.2 V, 27 C),
+slow (ss, 1.08 V, -20 C, resistors, capacitors and HBTs wcs) and fast (ff, 1.32 V, 85 C,
+bcs). The datasheet (`doc/datasheet.rst`) gives the same rows with the blocks' own
+configurations.
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
