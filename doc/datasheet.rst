@@ -19,7 +19,7 @@ the input frequency.
 Input band, every corner               9.8 to 10.3 GHz at 0 dBm
 Lock range at one VTUNE, typical       507.4 MHz at 0 dBm (stretch 500 MHz)
 Input match                            S11 at most -17.3 dB, 9.5 to 10.5 GHz
-Output                                 at least 390 mV peak differential into 100 fF per side
+Output, locked at 0 dBm                at least 390 mV peak differential into 100 fF per side
 Supply power, typical                  8.64 mW
 Supply and temperature                 1.08 to 1.32 V, -20 to 85 C
 Area of the four blocks                45 000 um2 (core 262.8 x 140.0 um)

@@ -208,6 +208,10 @@ same edges as one run at a time (lockrange bracket tests). The band survey
 interpolates the next code in log f instead of halving the bracket, which
 gives the same band with fewer free runs (band bench, slow: 8 surveyed codes
 against 10, the same figures; weak bench, typical: the same figures). ``make
-lockrange`` runs one bench a power, 21 minutes in all. In the CI run of
+lockrange`` runs one bench a power, 21 minutes in all. Its first version failed
+at -10 dBm, because a run at one power other than 0 dBm leaves the rows that read
+the 0 dBm figures unmeasured, and make took that for a failed run; such a row is
+now a note where another of the command's runs prints its figure, and a crash
+still fails (make entry point tests). In the CI run of
 2026-12-24 15:54 the lockrange bench took 5.2 minutes, the Cc fault's run 4.3
 minutes, and ``.ci/run`` 22.0 minutes (1322 s) with every figure as before.

@@ -1,9 +1,9 @@
-outbuf swing: the output buffer alone, driven by a tank at the smallest locked collector swing
+outbuf swing: the output buffer alone, driven by a tank below the smallest collector swing locked at 0 dBm
 
 * Tank, one parallel RLC a side to VCC, driven by a differential current
-* Each side swings 0.318 V peak at resonance, below every locked collector swing:
-* Vbc,pk = (1 + n) Ac with n = 0.4 and the bases at VCC, and the smallest Vbc,pk
-* in the core's design note, the slow corner's lock at 9.80 GHz and 0 dBm, is
+* Each side swings 0.318 V peak at resonance, below every collector swing locked at
+* 0 dBm: Vbc,pk = (1 + n) Ac with n = 0.4 and the bases at VCC, and the smallest
+* Vbc,pk in the core's design note, the slow corner's lock at 9.80 GHz, is
 * 0.494 V (Ac = 0.353 V; 0.445 V when Cc was 150 fF, which set this drive).
 * Rp is the core bench's 233 ohm a side, C the planned 1.1 pF a side.
 .param acollector=0.318 rtank=233 ctank=1.1p fdrive=5.025e9
