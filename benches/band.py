@@ -13,10 +13,7 @@ def main():
     choices, curves = tuning.choose(runs, [fin / 2 for fin in TARGETS.values()])
 
     # curves, and every free run made on the way
-    with open(folder / "curves.csv", "w") as table:
-        table.write("band,vtune_v,ffree_ghz\n")
-        for (band, vtune), frequency in sorted(runs.known.items()):
-            table.write(f"{band},{vtune},{frequency / 1e9:.6f}\n")
+    tuning.write_curves(folder / "curves.csv", runs)
     for band, curve in sorted(curves.items()):
         for vtune, frequency in curve:
             print(f"ffree_b{band:02d}_v{round(vtune * 100):03d}_ghz = {frequency / 1e9:.6g}")

@@ -1,7 +1,9 @@
 """Runs of the whole divider and the figures taken from them."""
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable
 
 import numpy as np
 
@@ -41,9 +43,29 @@ ACTIVE_VBE_V = (0.0, 1.3, 0.001)
 MAX_SHIFT_V = 0.1
 
 
+@dataclass(frozen=True)
+class Circuit:
+    """A top level in its fixture, with what its runs save and how they are judged.
+
+    kick_locks says whether lock runs start with the tank kick, or from rest with the
+    input present, which the free runs of a quadrature divider need too.
+    """
+    name: str
+    top: Path
+    fixture: Path
+    divide: int
+    vectors: tuple
+    lock_figures: Callable
+    free_figures: Callable
+    f_guess_hz: float
+    kick_locks: bool = True
+    free_run_ns: float = FREE_RUN_NS
+    max_step_ps: float = MAX_STEP_PS
+
+
 @dataclass
 class Run:
-    """One transient of the whole divider: what it was and where it was run."""
+    """One transient of a whole divider: what it was and where it was run."""
     name: str
     fin_hz: float
     pin_dbm: float
@@ -51,38 +73,48 @@ class Run:
     band: int
     stop_ns: float
     rf_on: bool = True
+    circuit: Circuit = field(default=None, repr=False)
+
+    def __post_init__(self):
+        if self.circuit is None:
+            self.circuit = DIVIDER
 
     def params(self):
         # With the input off, fin only times the kick, near the expected output.
+        kick = KICK_A if self.circuit.kick_locks or not self.rf_on else 0
         return {"fin": float(self.fin_hz), "pin": float(self.pin_dbm),
                 "rfon": 1 if self.rf_on else 0, "rfac": 0, "vtune": float(self.vtune_v),
-                "band": int(self.band), "kick": KICK_A, "tkick": f"{KICK_NS}n",
+                "band": int(self.band), "kick": kick, "tkick": f"{KICK_NS}n",
                 "vstart": 1, "tramp": "1n"}
 
-    def deck(self, corner):
-        vectors = " ".join(VECTORS)
+    def deck(self, corner, extra=()):
+        vectors = " ".join(list(self.circuit.vectors) + list(extra))
         control = f"""
 save {vectors}
-tran 1p {self.stop_ns:g}n 0 {MAX_STEP_PS:g}p
+tran 1p {self.stop_ns:g}n 0 {self.circuit.max_step_ps:g}p
 set wr_singlescale
 set wr_vecnames
 wrdata {self.name}.dat {vectors}
 """
         title = f"{self.name}: {self.fin_hz / 1e9:.4f} GHz, {self.pin_dbm:g} dBm, " \
                 f"VTUNE {self.vtune_v:.4f} V, band {self.band}"
-        return spicerun.deck_text(corner, title, self.params(), control)
+        return spicerun.deck_text(corner, title, self.params(), control,
+                                  top=self.circuit.top, fixture=self.circuit.fixture)
 
     def job(self, corner, folder):
         return (folder, self.name, self.deck(corner), [f"{self.name}.dat"])
 
 
-def lock_run(name, fin_hz, pin_dbm, vtune_v, band, settle_ns):
-    return Run(name, fin_hz, pin_dbm, vtune_v, band, settle_ns + JUDGED_NS)
+def lock_run(name, fin_hz, pin_dbm, vtune_v, band, settle_ns, circuit=None):
+    return Run(name, fin_hz, pin_dbm, vtune_v, band, settle_ns + JUDGED_NS, circuit=circuit)
 
 
-def free_run(name, f_guess_hz, vtune_v, band):
-    # fin is twice the expected output so that the kick lands near the tank's frequency
-    return Run(name, 2 * f_guess_hz, 0.0, vtune_v, band, FREE_RUN_NS, rf_on=False)
+def free_run(name, f_guess_hz, vtune_v, band, circuit=None):
+    # fin is the ratio times the expected output, so that the kick lands near the tank's
+    # frequency
+    circuit = circuit or DIVIDER
+    return Run(name, circuit.divide * f_guess_hz, 0.0, vtune_v, band, circuit.free_run_ns,
+               rf_on=False, circuit=circuit)
 
 
 def read(work, run):
@@ -342,7 +374,8 @@ def measure_base_excess(corner, figures):
 def measure_locks(corner, runs):
     """Run lock runs two at a time in the corner's folder; their figures in order."""
     works = spicerun.run_all([run.job(corner, corner.folder) for run in runs])
-    return [lock_figures(read(work, run), run.fin_hz) for work, run in zip(works, runs)]
+    return [run.circuit.lock_figures(read(work, run), run.fin_hz)
+            for work, run in zip(works, runs)]
 
 
 def free_figures(wave):
@@ -365,3 +398,8 @@ def print_figures(figures, suffix=""):
         if not math.isfinite(value):
             raise lock.MeasurementError(f"{name} is not a number")
         print(f"{name}{suffix} = {value:.6g}")
+
+
+DIVIDER = Circuit(name="ilfd", top=spicerun.TOP, fixture=spicerun.FIXTURE, divide=2,
+                  vectors=tuple(VECTORS), lock_figures=lock_figures,
+                  free_figures=free_figures, f_guess_hz=5.025e9)

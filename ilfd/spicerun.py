@@ -44,8 +44,8 @@ class Corner:
                 raise SimulationError(f"{path} is missing")
 
 
-def deck_text(corner, title, params, control, elements=()):
-    """A deck of the whole divider in its fixture, with the given .param values and any
+def deck_text(corner, title, params, control, elements=(), top=TOP, fixture=FIXTURE):
+    """A deck of a whole divider in its fixture, with the given .param values and any
     further elements."""
     values = " ".join(f"{name}={value:.9g}" if isinstance(value, float) else f"{name}={value}"
                       for name, value in params.items())
@@ -53,8 +53,8 @@ def deck_text(corner, title, params, control, elements=()):
         title,
         f'.include "{corner.header}"',
         f'.include "{corner.netlist}"',
-        f'.include "{TOP}"',
-        f'.include "{FIXTURE}"',
+        f'.include "{top}"',
+        f'.include "{fixture}"',
         f".param {values}",
         *elements,
         "",

@@ -13,7 +13,7 @@ BANDS = range(16)
 NOMINAL_BAND = 8
 VTUNE_MID = 0.6
 VTUNE_POINTS = (0.0, 0.3, 0.6, 0.9, 1.2)
-F_GUESS_HZ = 5.025e9
+F_GUESS_HZ = divider.DIVIDER.f_guess_hz
 
 
 class TuningError(RuntimeError):
@@ -23,19 +23,21 @@ class TuningError(RuntimeError):
 class FreeRuns:
     """Free-running frequencies at one corner, each (band, VTUNE) simulated once."""
 
-    def __init__(self, corner, folder):
+    def __init__(self, corner, folder, circuit=None):
         self.corner = corner
         self.folder = folder
+        self.circuit = circuit or divider.DIVIDER
         self.known = {}
         self.figures = {}
 
     def measure(self, points):
         wanted = sorted(set(points) - set(self.known))
-        runs = [divider.free_run(f"free_b{band:02d}_v{vtune:.4f}", F_GUESS_HZ, vtune, band)
+        runs = [divider.free_run(f"free_b{band:02d}_v{vtune:.4f}", self.circuit.f_guess_hz,
+                                 vtune, band, self.circuit)
                 for band, vtune in wanted]
         works = spicerun.run_all([run.job(self.corner, self.folder) for run in runs])
         for point, work, run in zip(wanted, works, runs):
-            self.figures[point] = divider.free_figures(divider.read(work, run))
+            self.figures[point] = self.circuit.free_figures(divider.read(work, run))
             self.known[point] = self.figures[point]["fout_ghz"] * 1e9
         return [self.known[point] for point in points]
 
@@ -143,3 +145,11 @@ def set_free_running(runs, f_target, tolerance, steps=6):
             high = (vtune, f_found)
     raise TuningError(f"VTUNE search ended at {vtune:.4f} V, {f_found / 1e9:.5f} GHz, "
                       f"short of {f_target / 1e9:.5f} GHz within {tolerance * 100:g}%")
+
+
+def write_curves(path, runs):
+    """Every free run made at one corner, as a table."""
+    with open(path, "w") as table:
+        table.write("band,vtune_v,ffree_ghz\n")
+        for (band, vtune), frequency in sorted(runs.known.items()):
+            table.write(f"{band},{vtune},{frequency / 1e9:.6f}\n")

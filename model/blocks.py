@@ -158,17 +158,7 @@ class ProbedRun(divider.Run):
     extra = (GATE, INJECTION)
 
     def deck(self, corner):
-        vectors = " ".join(divider.VECTORS + list(self.extra))
-        control = f"""
-save {vectors}
-tran 1p {self.stop_ns:g}n 0 {divider.MAX_STEP_PS:g}p
-set wr_singlescale
-set wr_vecnames
-wrdata {self.name}.dat {vectors}
-"""
-        title = f"{self.name}: {self.fin_hz / 1e9:.4f} GHz, {self.pin_dbm:g} dBm, " \
-                f"VTUNE {self.vtune_v:.4f} V, band {self.band}"
-        return spicerun.deck_text(corner, title, self.params(), control)
+        return super().deck(corner, self.extra)
 
 
 def injection_runs(f_free_hz, vtune, band, powers, probes=(), settle_ns=None):
