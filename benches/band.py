@@ -6,11 +6,11 @@ TARGETS = {"9g80": 9.80e9, "10g05": 10.05e9, "10g30": 10.30e9}
 PIN_DBM = 0.0
 
 
-def main():
-    corner = spicerun.Corner()
+def calibrated_locks(corner, circuit=divider.DIVIDER):
+    """Each input locked at the band and VTUNE that the corner's free runs give it."""
     folder = corner.folder
-    runs = tuning.FreeRuns(corner, folder)
-    choices, curves = tuning.choose(runs, [fin / 2 for fin in TARGETS.values()])
+    runs = tuning.FreeRuns(corner, folder, circuit)
+    choices, curves = tuning.choose(runs, [fin / circuit.divide for fin in TARGETS.values()])
 
     # curves, and every free run made on the way
     tuning.write_curves(folder / "curves.csv", runs)
@@ -21,12 +21,17 @@ def main():
     # lock runs
     runs = []
     for label, fin in TARGETS.items():
-        band, vtune = choices[fin / 2]
+        band, vtune = choices[fin / circuit.divide]
         print(f"band_{label} = {band}")
         print(f"vtune_{label}_v = {vtune:.4f}")
         runs.append(divider.lock_run(f"lock_{label}", fin, PIN_DBM, vtune, band,
-                                     divider.SETTLE_0DBM_NS))
-    figures = dict(zip(TARGETS, divider.measure_locks(corner, runs)))
+                                     divider.SETTLE_0DBM_NS, circuit))
+    return dict(zip(TARGETS, divider.measure_locks(corner, runs)))
+
+
+def main():
+    corner = spicerun.Corner()
+    figures = calibrated_locks(corner)
     base = dict(zip(TARGETS, divider.measure_base_excess(corner, list(figures.values()))))
     for label in TARGETS:
         print(f"drift_{label}_deg = {figures[label]['drift_deg']:.6g}")

@@ -6,37 +6,42 @@ import sys
 from ilfd import divider, spicerun, tuning
 
 
-def main():
+def divider_report(corner, figures):
+    base, = divider.measure_base_excess(corner, [figures])
+    figures.update(base)
+    print(f"locked = {1 if figures['drift_deg'] < 5 else 0}")
+    divider.print_figures(figures)
+
+
+def main(circuit=divider.DIVIDER, report=divider_report):
     corner = spicerun.Corner()
     fin = float(os.environ["ILFD_FIN"])
     pin = float(os.environ["ILFD_PIN"])
     vtune = os.environ.get("ILFD_VTUNE", "")
     band = os.environ.get("ILFD_BAND", "")
-    runs = tuning.FreeRuns(corner, corner.folder)
+    runs = tuning.FreeRuns(corner, corner.folder, circuit)
+    target = fin / circuit.divide
 
     # Without VTUNE, band and VTUNE both come from the free-running curves, as the band
     # bench takes them; with VTUNE alone, the band is the nearest at that VTUNE.
     if vtune == "":
         if band != "":
             raise ValueError("ILFD_BAND needs ILFD_VTUNE")
-        choices, _ = tuning.choose(runs, [fin / 2])
-        band, vtune = choices[fin / 2]
+        choices, _ = tuning.choose(runs, [target])
+        band, vtune = choices[target]
     else:
         vtune = float(vtune)
         if band == "":
-            band = runs.nearest_band(fin / 2, vtune)
+            band = runs.nearest_band(target, vtune)
     band = int(band)
     print(f"# band {band}, VTUNE {vtune:.4f} V", file=sys.stderr)
 
     settle = divider.SETTLE_0DBM_NS if pin >= 0 else divider.SETTLE_WEAK_NS
-    run = divider.lock_run("lock", fin, pin, vtune, band, settle)
+    run = divider.lock_run("lock", fin, pin, vtune, band, settle, circuit)
     figures, = divider.measure_locks(corner, [run])
-    base, = divider.measure_base_excess(corner, [figures])
-    figures.update(base)
     print(f"band = {band}")
     print(f"vtune_v = {vtune:.6g}")
-    print(f"locked = {1 if figures['drift_deg'] < 5 else 0}")
-    divider.print_figures(figures)
+    report(corner, figures)
 
 
 if __name__ == "__main__":

@@ -31,8 +31,8 @@ class EdgeError(RuntimeError):
     pass
 
 
-def is_locked(corner, name, fin_hz, pin_dbm, vtune, band):
-    run = divider.lock_run(name, fin_hz, pin_dbm, vtune, band, SETTLE_NS)
+def is_locked(corner, name, fin_hz, pin_dbm, vtune, band, circuit=None):
+    run = divider.lock_run(name, fin_hz, pin_dbm, vtune, band, SETTLE_NS, circuit)
     figures, = divider.measure_locks(corner, [run])
     locked = figures["drift_deg"] < 5 and figures["drift_before_deg"] < 5
     print(f"# {name}: {fin_hz / 1e9:.4f} GHz, drift {figures['drift_deg']:.3f} deg, "
@@ -53,7 +53,8 @@ def first_runs(centre_hz, predicted_hz, direction):
             if direction * (frequency - centre_hz) > 0}
 
 
-def edge(corner, label, centre_hz, predicted_hz, direction, pin_dbm, vtune, band):
+def edge(corner, label, centre_hz, predicted_hz, direction, pin_dbm, vtune, band,
+         circuit=None):
     """Frequency of the last locked input on one side of centre_hz, bracketed from the
     predicted edge.
 
@@ -69,7 +70,7 @@ def edge(corner, label, centre_hz, predicted_hz, direction, pin_dbm, vtune, band
     def locked(name, frequency):
         if key(frequency) not in known:
             known[key(frequency)] = is_locked(corner, f"{label}_{name}", frequency, pin_dbm,
-                                              vtune, band)
+                                              vtune, band, circuit)
         return known[key(frequency)]
 
     first = first_runs(centre_hz, predicted_hz, direction)

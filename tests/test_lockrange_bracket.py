@@ -10,7 +10,7 @@ CENTRE = 10.1053e9
 def transistors(monkeypatch):
     calls = []
 
-    def is_locked(corner, name, fin_hz, pin_dbm, vtune, band):
+    def is_locked(corner, name, fin_hz, pin_dbm, vtune, band, circuit=None):
         calls.append(fin_hz)
         return LOW <= fin_hz <= HIGH
 
@@ -45,7 +45,7 @@ def test_first_runs_together_give_the_edge_of_one_run_at_a_time(transistors, mon
 
 
 def test_a_failed_first_run_fails_the_edge(monkeypatch):
-    def is_locked(corner, name, fin_hz, pin_dbm, vtune, band):
+    def is_locked(corner, name, fin_hz, pin_dbm, vtune, band, circuit=None):
         if name.endswith("_out0"):
             raise RuntimeError("ngspice exited 1")
         return LOW <= fin_hz <= HIGH
