@@ -33,10 +33,14 @@ their layouts, and block figures from ``signoff sim`` runs of the named block be
      - With K near 0.5 to 0.9 a weak-injection Adler model errs by 15 to 36%,
        and a signed error fails a lone maximum whatever its size.
      - serious
-     - Not built yet. The model will integrate the strong-injection phase
-       equation with K from a large-signal transient at each power and print
-       the magnitude of its error.
-     - ``model_agreement`` row, pending
+     - The Adler model integrates the strong-injection phase equation, with
+       K read from a locked large-signal transient at each input power, and
+       the lockrange bench prints the magnitude of its error. At 0 dBm and
+       VTUNE 0.6 V the model gives 517.4 MHz against 507.4 MHz on the
+       transistors, an error of 1.97% (lockrange bench, typical, all four
+       blocks extracted, CI run of 2026-12-24 15:54).
+     - ``model_agreement`` row; model tests with a known Adler answer
+       (weak injection) and with the strong-injection slip rate
    * - R3
      - Near the lock edges, and at -10 dBm, a short settle misreads many start
        phases as unlocked.
