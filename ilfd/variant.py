@@ -1,0 +1,111 @@
+"""Runs of the divide-by-three quadrature variant and the figures taken from them."""
+
+import numpy as np
+
+from ilfd import divider, lock, quadrature, spicerun
+
+DIVIDE = 3
+TOP = spicerun.ROOT / "spice" / "ilfd3_top.spice"
+FIXTURE = spicerun.ROOT / "benches" / "ilfd3" / "fixture.inc"
+
+OUTPUTS = {"i": ("v(outip)", "v(outin)"), "q": ("v(outqp)", "v(outqn)")}
+HALVES = {"i": "xdut.xi", "q": "xdut.xq"}
+COLLECTORS = {half: (f"v(xdut.c{half}1)", f"v(xdut.c{half}2)") for half in HALVES}
+EMITTERS = {half: f"v(xdut.e{half})" for half in HALVES}
+COUPLING_EMITTERS = {half: f"v({HALVES[half]}.ex)" for half in HALVES}
+SUPPLY = "vdd#branch"
+VECTORS = ([name for pair in OUTPUTS.values() for name in pair]
+           + [name for pair in COLLECTORS.values() for name in pair]
+           + list(EMITTERS.values()) + list(COUPLING_EMITTERS.values())
+           + ["v(vcc)", SUPPLY])
+
+# Free runs start with a kick on the I half alone, so that the coupling sets the sense,
+# and are read once it has settled.
+FREE_RUN_NS = 16.0
+FREE_WINDOW_NS = 4.0
+
+# A free run whose halves sit further than this from quadrature is in the wrong sense,
+# and its frequency is not the one that a calibration wants.
+FREE_QUADRATURE_DEG = 10.0
+
+
+def differential(wave, half):
+    plus, minus = OUTPUTS[half]
+    return wave[plus] - wave[minus]
+
+
+def _mean(time, values, start):
+    keep = time >= start
+    t, v = time[keep], values[keep]
+    return float(np.trapezoid(v, t) / (t[-1] - t[0]))
+
+
+def stress(wave, start):
+    """Peak Vce of the pairs, injection and coupling devices from start on."""
+    time = wave["time"]
+    keep = time >= start
+    peak = -np.inf
+    for half in HALVES:
+        for collector in COLLECTORS[half]:
+            for emitter in (EMITTERS[half], COUPLING_EMITTERS[half]):
+                peak = max(peak, float(np.max(wave[collector][keep] - wave[emitter][keep])))
+    return peak
+
+
+def lock_figures(wave, fin_hz):
+    """Drift of both outputs, quadrature, swing, stress and power over the judged window."""
+    time = wave["time"]
+    end = time[-1]
+    window = divider.JUDGED_NS * 1e-9
+    start = end - window
+    figures = {}
+    agreements = {}
+    for half in HALVES:
+        agreement = lock.agrees(time, differential(wave, half), fin_hz, window=window, end=end,
+                                divide=DIVIDE)
+        agreements[half] = agreement
+        figures[f"drift_{half}_deg"] = agreement.judged.drift_deg
+        figures[f"drift_before_{half}_deg"] = agreement.preceding.drift_deg
+        figures[f"fout_{half}_ghz"] = agreement.judged.f_out_hz / 1e9
+        figures[f"swing_{half}_mvpd"] = agreement.judged.swing_mvpd
+    figures["drift_deg"] = max(figures["drift_i_deg"], figures["drift_q_deg"])
+    figures["drift_before_deg"] = max(figures["drift_before_i_deg"], figures["drift_before_q_deg"])
+    figures["swing_mvpd"] = min(figures["swing_i_mvpd"], figures["swing_q_mvpd"])
+
+    quad = quadrature.measure_quadrature(time, differential(wave, "i"), differential(wave, "q"),
+                              window=window, end=end)
+    figures["phase_q_deg"] = quad.phase_deg
+    figures["quadrature_error_deg"] = quad.quadrature_error_deg
+    figures["imbalance_db"] = quad.imbalance_db
+
+    figures["vce_peak_v"] = stress(wave, start)
+    figures["power_mw"] = -1e3 * _mean(time, wave[SUPPLY] * wave["v(vcc)"], start)
+    return figures
+
+
+def free_figures(wave):
+    """Free-running frequency, swing and sense at the end of a free run."""
+    time = wave["time"]
+    end = time[-1]
+    window = FREE_WINDOW_NS * 1e-9
+    frequency = lock.free_running_frequency(time, differential(wave, "i"), window, end=end)
+    quad = quadrature.measure_quadrature(time, differential(wave, "i"), differential(wave, "q"),
+                              window=window, end=end)
+    if quad.quadrature_error_deg > FREE_QUADRATURE_DEG:
+        raise lock.MeasurementError(
+            f"free run ends {quad.quadrature_error_deg:.1f} deg from quadrature (phase of Q "
+            f"against I {quad.phase_deg:.1f} deg), so it is not in the sense with Q lagging")
+    return {"fout_ghz": frequency / 1e9, "quadrature_error_deg": quad.quadrature_error_deg}
+
+
+def print_lock(corner, figures):
+    """The figures of make lock for the variant."""
+    for half in HALVES:
+        print(f"locked_{half} = {1 if figures[f'drift_{half}_deg'] < lock.DRIFT_LIMIT_DEG else 0}")
+    divider.print_figures(figures)
+
+
+VARIANT = divider.Circuit(name="ilfd3", top=TOP, fixture=FIXTURE, divide=DIVIDE,
+                          vectors=tuple(VECTORS), lock_figures=lock_figures,
+                          free_figures=free_figures, f_guess_hz=3.35e9, kick_locks=False,
+                          free_run_ns=FREE_RUN_NS)
