@@ -10,10 +10,11 @@ DRIFT_LIMIT_DEG = 5.0
 JUDGED_WINDOW_S = 20e-9
 MIN_FREE_RUNNING_CYCLES = 10
 
-# A gap this long between rising crossings, in output periods at f_in/2, cannot
-# come from a slowly moving phase. Only then is every cycle short of the expected
-# count charged at 360 degrees, because a locked output whose phase creeps by a
-# degree can legitimately show one crossing fewer than f_in/2 times the window.
+# A gap this long between rising crossings, in output periods at f_in/divide,
+# cannot come from a slowly moving phase. Only then is every cycle short of the
+# expected count charged at 360 degrees, because a locked output whose phase
+# creeps by a degree can legitimately show one crossing fewer than f_in/divide
+# times the window.
 LOST_CYCLE_GAP = 1.5
 
 # Linear interpolation of a sine sampled at P/20 misplaces a crossing by up to
@@ -25,8 +26,8 @@ class MeasurementError(ValueError):
     pass
 
 
-# phase_deg is the output's lag behind half the input, taking the input's phase
-# as zero at t = 0.
+# phase_deg is the output's lag behind the input divided by the ratio, taking the
+# input's phase as zero at t = 0.
 @dataclass(frozen=True)
 class LockResult:
     drift_deg: float
@@ -38,6 +39,7 @@ class LockResult:
     window_start_s: float
     window_end_s: float
     note: str = ""
+    divide: int = 2
 
     @property
     def locked(self):
@@ -58,35 +60,36 @@ class Agreement:
                 f"{self.preceding.drift_deg:.3f} deg in the window before")
 
 
-def measure_lock(time, vdiff, f_in, window=JUDGED_WINDOW_S, end=None):
-    """Phase drift of vdiff against f_in/2 over [end - window, end]."""
-    time, vdiff = _checked_record(time, vdiff)
+def measure_lock(time, vdiff, f_in, window=JUDGED_WINDOW_S, end=None, *, divide=2):
+    """Phase drift of vdiff against f_in/divide over [end - window, end]."""
+    time, vdiff = checked_record(time, vdiff)
     f_in = _positive("f_in", f_in)
-    start, end = _window(time, window, end)
-    f_half = f_in / 2
-    if f_half * (end - start) < 2:
+    divide = _ratio(divide)
+    start, end = window_bounds(time, window, end)
+    f_expected = f_in / divide
+    if f_expected * (end - start) < 2:
         raise MeasurementError(
-            f"a {_ns(end - start)} ns window holds fewer than two cycles at {f_half:.6g} Hz")
-    _check_sampling(time, start, end, 1 / f_half)
+            f"a {_ns(end - start)} ns window holds fewer than two cycles at {f_expected:.6g} Hz")
+    check_sampling(time, start, end, 1 / f_expected)
 
-    crossings = _rising_crossings(time, vdiff)
+    crossings = rising_crossings(time, vdiff)
     crossings = crossings[(crossings >= start) & (crossings <= end)]
     count = len(crossings)
-    expected = f_half * (end - start)
+    expected = f_expected * (end - start)
 
     # unwrapped phase in cycles
-    phase = f_half * crossings - np.arange(count)
+    phase = f_expected * crossings - np.arange(count)
 
     # The neighbours just outside the window bound the phase from below at the
     # start and from above at the end, so a long gap at either edge is charged.
-    low = f_half * start + 1.0
-    high = f_half * end - count
+    low = f_expected * start + 1.0
+    high = f_expected * end - count
     if count:
         low = min(low, phase.min())
         high = max(high, phase.max())
     drift = 360.0 * (high - low)
 
-    gaps = np.diff(np.concatenate(([start], crossings, [end]))) * f_half
+    gaps = np.diff(np.concatenate(([start], crossings, [end]))) * f_expected
     missing = expected - count
     if missing >= 1.0 and gaps.max() > LOST_CYCLE_GAP:
         drift = max(drift, 360.0 * missing)
@@ -117,28 +120,29 @@ def measure_lock(time, vdiff, f_in, window=JUDGED_WINDOW_S, end=None):
         window_start_s=float(start),
         window_end_s=float(end),
         note=note,
+        divide=divide,
     )
 
 
-def agrees(time, vdiff, f_in, window=JUDGED_WINDOW_S, end=None):
+def agrees(time, vdiff, f_in, window=JUDGED_WINDOW_S, end=None, *, divide=2):
     """Judge the last window and the one just before it."""
-    judged = measure_lock(time, vdiff, f_in, window, end)
-    preceding = measure_lock(time, vdiff, f_in, window, judged.window_start_s)
+    judged = measure_lock(time, vdiff, f_in, window, end, divide=divide)
+    preceding = measure_lock(time, vdiff, f_in, window, judged.window_start_s, divide=divide)
     return Agreement(judged, preceding)
 
 
 def free_running_frequency(time, vdiff, window, end=None):
     """Mean frequency from the rising crossings in [end - window, end]."""
-    time, vdiff = _checked_record(time, vdiff)
-    start, end = _window(time, window, end)
-    crossings = _rising_crossings(time, vdiff)
+    time, vdiff = checked_record(time, vdiff)
+    start, end = window_bounds(time, window, end)
+    crossings = rising_crossings(time, vdiff)
     crossings = crossings[(crossings >= start) & (crossings <= end)]
     if len(crossings) - 1 < MIN_FREE_RUNNING_CYCLES:
         raise MeasurementError(
             f"{max(len(crossings) - 1, 0)} cycles in the {_ns(end - start)} ns window, "
             f"at least {MIN_FREE_RUNNING_CYCLES} are needed")
     period = (crossings[-1] - crossings[0]) / (len(crossings) - 1)
-    _check_sampling(time, start, end, period)
+    check_sampling(time, start, end, period)
     return float(1.0 / period)
 
 
@@ -157,7 +161,8 @@ def worst(values, how):
     return max(figures) if how == "max" else min(figures)
 
 
-def _rising_crossings(time, vdiff):
+def rising_crossings(time, vdiff):
+    """Linearly interpolated times at which vdiff rises through zero."""
     before = vdiff[:-1]
     after = vdiff[1:]
     index = np.nonzero((before <= 0) & (after > 0))[0]
@@ -165,17 +170,18 @@ def _rising_crossings(time, vdiff):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def _checked_record(time, vdiff):
+def checked_record(time, vdiff, name="vdiff"):
+    """time and vdiff as float arrays, or MeasurementError if the record is garbled."""
     try:
         time = np.asarray(time, dtype=float)
         vdiff = np.asarray(vdiff, dtype=float)
     except (TypeError, ValueError) as error:
         raise MeasurementError(f"record is not numeric ({error})") from error
     if time.ndim != 1 or vdiff.ndim != 1:
-        raise MeasurementError("time and vdiff must be one-dimensional")
+        raise MeasurementError(f"time and {name} must be one-dimensional")
     if time.shape != vdiff.shape:
         raise MeasurementError(
-            f"time has {time.size} points but vdiff has {vdiff.size}")
+            f"time has {time.size} points but {name} has {vdiff.size}")
     if time.size < 3:
         raise MeasurementError(f"record has {time.size} points")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vdiff))):
@@ -194,7 +200,14 @@ def _positive(name, value):
     return value
 
 
-def _window(time, window, end):
+def _ratio(divide):
+    if isinstance(divide, bool) or not isinstance(divide, numbers.Integral) or divide < 2:
+        raise MeasurementError(f"divide must be a whole number of at least 2, not {divide!r}")
+    return int(divide)
+
+
+def window_bounds(time, window, end):
+    """Start and end of [end - window, end], end defaulting to the record's last time."""
     window = _positive("window", window)
     if end is None:
         end = float(time[-1])
@@ -213,7 +226,8 @@ def _window(time, window, end):
     return max(start, float(time[0])), min(end, float(time[-1]))
 
 
-def _check_sampling(time, start, end, period):
+def check_sampling(time, start, end, period):
+    """MeasurementError if the record is too coarse for a period in [start, end]."""
     first = max(int(np.searchsorted(time, start, side="right")) - 1, 0)
     last = min(int(np.searchsorted(time, end, side="left")) + 1, time.size)
     step = float(np.max(np.diff(time[first:last])))

@@ -233,3 +233,55 @@ def test_bad_wrdata_raises(tmp_path, case, text):
 def test_missing_wrdata_raises(tmp_path):
     with pytest.raises(WaveformError):
         read_wrdata(tmp_path / "missing.txt")
+
+
+# division by three
+
+F_THIRD = F_IN / 3
+
+
+def test_divide_by_three_locked_output_reads_no_drift():
+    time, vdiff = record(frequency=F_THIRD)
+    result = measure_lock(time, vdiff, F_IN, divide=3)
+    assert result.drift_deg < 0.01
+    assert result.locked and result.divide == 3
+    assert result.f_out_hz == pytest.approx(F_THIRD, rel=1e-6)
+    assert agrees(time, vdiff, F_IN, divide=3).agree
+
+
+def test_divide_by_three_dead_injection_reads_14_4_degrees():
+    # The weak row's setting: free-running 2 MHz above 10.0 GHz / 3, the injection doing nothing
+    time, vdiff = record(frequency=F_THIRD + 2e6)
+    result = measure_lock(time, vdiff, F_IN, divide=3)
+    assert result.drift_deg == pytest.approx(14.4, abs=0.3)
+    assert not result.locked
+    assert not agrees(time, vdiff, F_IN, divide=3).agree
+
+
+@pytest.mark.parametrize("frequency", [F_OUT, F_IN], ids=["divided by two", "feedthrough"])
+def test_divide_by_three_refuses_other_outputs(frequency):
+    time, vdiff = record(frequency=frequency)
+    result = measure_lock(time, vdiff, F_IN, divide=3)
+    assert not result.locked
+    assert result.drift_deg >= 360.0
+
+
+@pytest.mark.parametrize("lag", [30.0, -30.0])
+def test_divide_by_three_phase_sign(lag):
+    time, vdiff = record(lambda t: lag + 0.0 * t, frequency=F_THIRD)
+    assert measure_lock(time, vdiff, F_IN, divide=3).phase_deg == pytest.approx(lag, abs=0.1)
+
+
+def test_default_ratio_is_two_bit_for_bit():
+    time, vdiff = record(lambda t: 1.0 * np.sin(2 * np.pi * 100e6 * t))
+    assert measure_lock(time, vdiff, F_IN) == measure_lock(time, vdiff, F_IN, divide=2)
+    assert agrees(time, vdiff, F_IN) == agrees(time, vdiff, F_IN, divide=2)
+
+
+@pytest.mark.parametrize("divide", [1, 0, -3, 3.0, True, "3", None])
+def test_ratio_must_be_a_whole_number_of_at_least_two(divide):
+    time, vdiff = record(frequency=F_THIRD, stop=30e-9)
+    with pytest.raises(MeasurementError, match="divide"):
+        measure_lock(time, vdiff, F_IN, divide=divide)
+    with pytest.raises(MeasurementError, match="divide"):
+        agrees(time, vdiff, F_IN, divide=divide)
