@@ -9,11 +9,12 @@ PIN ?= 0dBm
 VTUNE ?= 0.6
 CORNER ?= typical
 BAND ?=
+DIVIDE ?= 2
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-LOCK_ARGS = FIN=$(FIN) PIN=$(PIN) VTUNE=$(VTUNE) CORNER=$(CORNER) BAND=$(BAND)
-LOCKRANGE_ARGS = VTUNE=$(VTUNE) CORNER=$(CORNER) BAND=$(BAND)
+LOCK_ARGS = FIN=$(FIN) PIN=$(PIN) VTUNE=$(VTUNE) CORNER=$(CORNER) BAND=$(BAND) DIVIDE=$(DIVIDE)
+LOCKRANGE_ARGS = VTUNE=$(VTUNE) CORNER=$(CORNER) BAND=$(BAND) DIVIDE=$(DIVIDE)
 
 # Arguments are checked with the bare interpreter while the Makefile is read, so a
 # refused call prints one line and touches nothing.

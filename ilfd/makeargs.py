@@ -11,13 +11,15 @@ FIN_RANGE_HZ = (Decimal("1e9"), Decimal("40e9"))
 PIN_RANGE_DBM = (Decimal("-40"), Decimal("10"))
 VTUNE_RANGE_V = (Decimal("0"), Decimal("1.2"))
 BAND_RANGE = (0, 15)
+RATIOS = ("2", "3")
 
 TARGETS = {
-    "lock": {"required": ("FIN", "PIN", "VTUNE", "CORNER"), "optional": ("BAND",)},
-    "lockrange": {"required": ("VTUNE",), "optional": ("CORNER", "BAND")},
+    "lock": {"required": ("FIN", "PIN", "VTUNE", "CORNER"), "optional": ("BAND", "DIVIDE")},
+    "lockrange": {"required": ("VTUNE",), "optional": ("CORNER", "BAND", "DIVIDE")},
 }
-KNOWN = ("FIN", "PIN", "VTUNE", "CORNER", "BAND")
-EXAMPLES = {"FIN": "10.0G", "PIN": "-10dBm", "VTUNE": "0.6", "CORNER": "slow", "BAND": "7"}
+KNOWN = ("FIN", "PIN", "VTUNE", "CORNER", "BAND", "DIVIDE")
+EXAMPLES = {"FIN": "10.0G", "PIN": "-10dBm", "VTUNE": "0.6", "CORNER": "slow", "BAND": "7",
+            "DIVIDE": "3"}
 
 _NUMBER = r"[+-]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][+-]?[0-9]+)?"
 _FREQUENCY = re.compile(rf"(?P<number>{_NUMBER})(?P<prefix>[kKMG]?)(?:[Hh][Zz])?", re.ASCII)
@@ -39,6 +41,7 @@ class MakeArguments:
     band: Optional[int]
     fin_hz: Optional[float] = None
     pin_dbm: Optional[float] = None
+    divide: int = 2
 
     def describe(self):
         words = [self.target]
@@ -49,6 +52,8 @@ class MakeArguments:
         words.append(f"VTUNE={self.vtune_v:g} V")
         words.append(f"CORNER={self.corner}")
         words.append(f"BAND={'auto' if self.band is None else self.band}")
+        if self.divide != 2:
+            words.append(f"DIVIDE={self.divide}")
         return " ".join(words)
 
 
@@ -85,9 +90,12 @@ def parse(arguments):
         raise ArgumentError(
             f"{where}: CORNER={_show(corner)} is not one of {', '.join(CORNERS)}")
     band = _band(where, values.get("BAND", ""))
+    divide = values.get("DIVIDE", "") or "2"
+    if divide not in RATIOS:
+        raise ArgumentError(f"{where}: DIVIDE={_show(divide)} is not 2 or 3")
 
     return MakeArguments(target=target, vtune_v=vtune, corner=corner, band=band,
-                         fin_hz=fin, pin_dbm=pin)
+                         fin_hz=fin, pin_dbm=pin, divide=int(divide))
 
 
 def main(argv=None):

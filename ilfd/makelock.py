@@ -6,22 +6,52 @@ import subprocess
 import sys
 import tempfile
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 from ilfd import makeargs
 from ilfd.tuning import NOMINAL_BAND
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "signoff/ilfd.toml"
-NAME = "ilfd"
 LOCKRANGE_PINS = "-10 -5 0 3"
 POLL_S = 2.0
+
+
+@dataclass(frozen=True)
+class Product:
+    divide: int
+    config: str
+    name: str
+    outputs: tuple
+    model: bool
+    saved_prefix: str
+
+    @property
+    def quadrature(self):
+        return len(self.outputs) > 1
+
+    @property
+    def argument(self):
+        return "" if self.divide == 2 else f" DIVIDE={self.divide}"
+
+    def lock_figures(self, output):
+        suffix = f"_{output.lower()}" if output else ""
+        return {"locked": f"locked{suffix}", "fout": f"fout{suffix}_ghz",
+                "drift": f"drift{suffix}_deg", "swing": f"swing{suffix}_mvpd"}
+
+
+# The variant's lockrange bench prints no model figures, because its model is not built
+PRODUCTS = {
+    2: Product(divide=2, config="signoff/ilfd.toml", name="ilfd", outputs=("",),
+               model=True, saved_prefix=""),
+    3: Product(divide=3, config="signoff/ilfd3.toml", name="ilfd3", outputs=("I", "Q"),
+               model=False, saved_prefix="ilfd3_"),
+}
 
 _FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 _PROGRESS = re.compile(r"^# (.*)$")
 _ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$", re.MULTILINE)
 _UNPRINTED = re.compile(r"no line '(\w+) = number' was printed")
-_PENDING_UNBUILT = re.compile(rf"^{NAME}:spec:(\S+)\s+not built\b", re.MULTILINE)
 
 
 class LogFollower:
@@ -46,10 +76,13 @@ class LogFollower:
             self.stream.close()
 
 
-def unbuilt_rows():
-    """Rows of this configuration that the pending list gives as not built."""
+def unbuilt_rows(name="ilfd"):
+    """Rows of configuration name that the pending list gives as not built."""
     pending = ROOT / "signoff" / "pending"
-    return set(_PENDING_UNBUILT.findall(pending.read_text())) if pending.is_file() else set()
+    if not pending.is_file():
+        return set()
+    return set(re.findall(rf"^{re.escape(name)}:spec:(\S+)\s+not built\b", pending.read_text(),
+                          re.MULTILINE))
 
 
 def judge(returncode, report, unbuilt, elsewhere=frozenset()):
@@ -79,13 +112,13 @@ def judge(returncode, report, unbuilt, elsewhere=frozenset()):
     return notes, failures
 
 
-def _bench(name, corner, environ, echo=print, elsewhere=frozenset()):
-    folder = ROOT / "build" / "signoff" / f"{NAME}.sim.{name}"
+def _bench(name, corner, environ, echo=print, elsewhere=frozenset(), product=PRODUCTS[2]):
+    folder = ROOT / "build" / "signoff" / f"{product.name}.sim.{name}"
     log = folder / "spec" / name / corner / "command.log"
 
     # The last run's log goes first, so that only this run's lines are followed.
     log.unlink(missing_ok=True)
-    command = ["signoff", "sim", CONFIG, name, "--corner", corner]
+    command = ["signoff", "sim", product.config, name, "--corner", corner]
     follower = LogFollower(log)
     start = time.monotonic()
 
@@ -114,7 +147,7 @@ def _bench(name, corner, environ, echo=print, elsewhere=frozenset()):
 
     text = log.read_text(errors="replace") if log.is_file() else ""
     figures = {key: float(value) for key, value in _FIGURE.findall(text)}
-    notes, failures = judge(process.returncode, report, unbuilt_rows(), elsewhere)
+    notes, failures = judge(process.returncode, report, unbuilt_rows(product.name), elsewhere)
     for note in notes:
         echo(f"note: {note}")
     return figures, failures, report, log
@@ -131,15 +164,46 @@ def _flush_print(*args, **kwargs):
     print(*args, **kwargs, flush=True)
 
 
-def lockrange_names(pins):
+def lockrange_names(pins, model=True):
     """Figure names that the lockrange bench prints for each power."""
     names = []
     for pin in pins:
         suffix = "" if pin == 0 else f"_{pin:+g}dbm".replace("+", "p").replace("-", "m")
-        names.append((pin, f"low_edge{suffix}_ghz", f"high_edge{suffix}_ghz",
-                      f"lockrange{suffix}_mhz", f"model_lockrange{suffix}_mhz",
-                      f"model_error{suffix}_pct"))
+        row = (pin, f"low_edge{suffix}_ghz", f"high_edge{suffix}_ghz", f"lockrange{suffix}_mhz")
+        if model:
+            row += (f"model_lockrange{suffix}_mhz", f"model_error{suffix}_pct")
+        names.append(row)
     return names
+
+
+def _each(product, figures, kind, form, shared=False):
+    """One figure for each output, labelled where there are two."""
+    values = [form.format(figures[product.lock_figures(output)[kind]])
+              for output in product.outputs]
+    if len(values) == 1 or (shared and len(set(values)) == 1):
+        return values[0]
+    return ", ".join(f"{output} {value}" for output, value in zip(product.outputs, values))
+
+
+def lock_line(product, arguments, figures):
+    """The verdict of make lock and its figures, in one line."""
+    unlocked = [output for output in product.outputs
+                if figures[product.lock_figures(output)["locked"]] != 1]
+    if not product.quadrature:
+        verdict = "no lock" if unlocked else "lock"
+    elif unlocked:
+        verdict = f"no lock ({' and '.join(unlocked)})"
+    else:
+        verdict = f"lock ({' and '.join(product.outputs)})"
+
+    parts = [f"output {_each(product, figures, 'fout', '{:.5f} GHz', shared=True)}",
+             f"drift {_each(product, figures, 'drift', '{:.2f} deg')}"]
+    if product.quadrature:
+        parts.append(f"quadrature error {figures['quadrature_error_deg']:.1f} deg")
+    parts.append(f"swing {_each(product, figures, 'swing', '{:.0f} mV')}")
+    return (f"{verdict}: {arguments.fin_hz / 1e9:.4f} GHz at {arguments.pin_dbm:+g} dBm, "
+            f"{arguments.corner} corner, band {figures['band']:.0f}, "
+            f"VTUNE {arguments.vtune_v:g} V: " + ", ".join(parts))
 
 
 def main(argv=None):
@@ -149,37 +213,39 @@ def main(argv=None):
     except makeargs.ArgumentError as error:
         print(error, file=sys.stderr)
         return 2
+    product = PRODUCTS[arguments.divide]
 
     environ = dict(os.environ, ILFD_VTUNE=repr(arguments.vtune_v),
                    ILFD_BAND="" if arguments.band is None else str(arguments.band))
     if arguments.target == "lock":
         environ.update(ILFD_FIN=repr(arguments.fin_hz), ILFD_PIN=repr(arguments.pin_dbm))
         figures, failures, report, log = _bench("lock", arguments.corner, environ,
-                                                echo=_flush_print)
-        wanted = ("band", "locked", "fout_ghz", "drift_deg", "swing_mvpd")
+                                                echo=_flush_print, product=product)
+        wanted = ["band"] + [key for output in product.outputs
+                             for key in product.lock_figures(output).values()]
+        if product.quadrature:
+            wanted.append("quadrature_error_deg")
         failures += [f"the bench printed no {key}" for key in wanted if key not in figures]
         if failures:
             _failed("lock", arguments.corner, report, log, failures)
-        verdict = "lock" if figures["locked"] == 1 else "no lock"
-        print(f"{verdict}: {arguments.fin_hz / 1e9:.4f} GHz at {arguments.pin_dbm:+g} dBm, "
-              f"{arguments.corner} corner, band {figures['band']:.0f}, VTUNE {arguments.vtune_v:g} V: "
-              f"output {figures['fout_ghz']:.5f} GHz, drift {figures['drift_deg']:.2f} deg, "
-              f"swing {figures['swing_mvpd']:.0f} mV")
+        print(lock_line(product, arguments, figures))
         return 0
 
     # One bench run a power, so that each stays within the bench's time-out
     pins = [float(pin) for pin in LOCKRANGE_PINS.split()]
-    _flush_print(f"make lockrange: both lock edges at {', '.join(f'{pin:+g}' for pin in pins)} dBm, "
-                 f"{arguments.corner} corner, bracketed from the Adler model's prediction, one "
-                 "run a power; a line follows each block and lock run")
+    powers = ", ".join(f"{pin:+g}" for pin in pins)
+    bracket = ", bracketed from the Adler model's prediction" if product.model else ""
+    _flush_print(f"make lockrange: both lock edges at {powers} dBm, {arguments.corner} "
+                 f"corner{bracket}, one run a power; a line follows each block and lock run")
     figures = {}
-    every = lockrange_names(pins)
+    every = lockrange_names(pins, product.model)
     for pin, *names in every:
         environ.update(ILFD_PINS=f"{pin:g}")
         # The rows read the 0 dBm figures, which only the 0 dBm run prints
         elsewhere = {key for other, *keys in every if other != pin for key in keys}
         found, failures, report, log = _bench("lockrange", arguments.corner, environ,
-                                              echo=_flush_print, elsewhere=elsewhere)
+                                              echo=_flush_print, elsewhere=elsewhere,
+                                              product=product)
         failures += [f"the bench printed no {key}" for key in ["ffree_ghz"] + names
                      if key not in found]
         if failures:
@@ -187,18 +253,27 @@ def main(argv=None):
         figures.update(found)
 
     band = NOMINAL_BAND if arguments.band is None else arguments.band
-    saved = ROOT / "build" / "lockrange" / f"{arguments.corner}_band{band}_vtune{arguments.vtune_v:g}.txt"
+    saved = ROOT / "build" / "lockrange" / (f"{product.saved_prefix}{arguments.corner}"
+                                            f"_band{band}_vtune{arguments.vtune_v:g}.txt")
     saved.parent.mkdir(parents=True, exist_ok=True)
-    saved.write_text(f"# Written by make lockrange (ilfd.makelock): lockrange bench, "
-                     f"{arguments.corner} corner, band {band}, VTUNE {arguments.vtune_v:g} V\n"
+    saved.write_text(f"# Written by make lockrange{product.argument} (ilfd.makelock): "
+                     f"lockrange bench, {arguments.corner} corner, band {band}, "
+                     f"VTUNE {arguments.vtune_v:g} V\n"
                      + "".join(f"{key} = {value:.6g}\n" for key, value in figures.items()))
     print(f"lock edges at VTUNE {arguments.vtune_v:g} V, {arguments.corner} corner, "
           f"free-running {figures['ffree_ghz']:.4f} GHz")
-    print(f"{'PIN (dBm)':>10} {'low (GHz)':>10} {'high (GHz)':>11} {'range (MHz)':>12} "
-          f"{'model (MHz)':>12} {'error (%)':>10}")
-    for pin, low, high, span, model, error in lockrange_names(pins):
-        print(f"{pin:>10g} {figures[low]:>10.4f} {figures[high]:>11.4f} {figures[span]:>12.0f} "
-              f"{figures[model]:>12.0f} {figures[error]:>10.1f}")
+
+    # table
+    heads = [("PIN (dBm)", "g"), ("low (GHz)", ".4f"), ("high (GHz)", ".4f"),
+             ("range (MHz)", ".0f")]
+    if product.model:
+        heads += [("model (MHz)", ".0f"), ("error (%)", ".1f")]
+    widths = [10, 10, 11, 12, 12, 10]
+    print(" ".join(f"{head:>{width}}" for (head, _), width in zip(heads, widths)))
+    for pin, *names in every:
+        values = [pin] + [figures[name] for name in names]
+        print(" ".join(f"{value:>{width}{form}}"
+                       for value, (_, form), width in zip(values, heads, widths)))
     print(f"figures in {saved.relative_to(ROOT)}")
     return 0
 

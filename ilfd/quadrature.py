@@ -57,12 +57,11 @@ def measure_quadrature(time, vdiff_i, vdiff_q, window=JUDGED_WINDOW_S, end=None)
     check_sampling(time, start, end, 1 / max(f_i, f_q))
     period = 1 / f_i
 
-    first = int(np.searchsorted(every_i, inside_q[0], side="right")) - 1
-    if first < 0:
+    if every_i[0] > inside_q[0]:
         raise MeasurementError(
             f"no rising crossing of I before the crossing of Q at {_ns(inside_q[0])} ns")
 
-    # one phase a cycle of Q
+    # phase of each cycle of Q
     before = np.searchsorted(every_i, inside_q, side="right") - 1
     after = before + 1
     known = after < len(every_i)

@@ -87,6 +87,13 @@ REFUSED = {
     "lockrange fin": ["lockrange", "VTUNE=0.6", "FIN=10G"],
     "unknown target": ["lockedge", "VTUNE=0.6"],
     "no target": [],
+    "divide 4": LOCK + ["DIVIDE=4"],
+    "divide 1": LOCK + ["DIVIDE=1"],
+    "divide fraction": LOCK + ["DIVIDE=3.0"],
+    "divide text": LOCK + ["DIVIDE=three"],
+    "divide sign": LOCK + ["DIVIDE=+3"],
+    "divide twice": LOCK + ["DIVIDE=3", "DIVIDE=2"],
+    "lockrange divide": ["lockrange", "VTUNE=0.6", "DIVIDE=6"],
 }
 
 
@@ -111,3 +118,27 @@ def test_module_entry_point_refuses():
     assert completed.returncode == 2
     assert completed.stdout == ""
     assert completed.stderr == "make lock: BAND=16 is outside 0 to 15\n"
+
+
+# division ratio
+
+@pytest.mark.parametrize("target", [LOCK, ["lockrange", "VTUNE=0.6"]], ids=["lock", "lockrange"])
+@pytest.mark.parametrize("text, divide", [("", 2), ("2", 2), ("3", 3)])
+def test_divide(target, text, divide):
+    assert parse(target + [f"DIVIDE={text}"]).divide == divide
+
+
+def test_divide_defaults_to_two():
+    assert parse(LOCK).divide == 2
+    assert parse({"target": "lockrange", "VTUNE": "0.6"}).divide == 2
+
+
+def test_main_names_the_ratio_of_the_variant(capsys):
+    assert main(LOCK + ["DIVIDE=3"]) == 0
+    assert capsys.readouterr().out == \
+        "lock FIN=10 GHz PIN=-10 dBm VTUNE=0.6 V CORNER=slow BAND=auto DIVIDE=3\n"
+
+
+def test_divide_refusal_names_the_value():
+    with pytest.raises(ArgumentError, match=r"^make lockrange: DIVIDE=4 is not 2 or 3$"):
+        parse(["lockrange", "VTUNE=0.6", "DIVIDE=4"])
