@@ -215,3 +215,30 @@ now a note where another of the command's runs prints its figure, and a crash
 still fails (make entry point tests). In the CI run of
 2026-12-24 15:54 the lockrange bench took 5.2 minutes, the Cc fault's run 4.3
 minutes, and ``.ci/run`` 22.0 minutes (1322 s) with every figure as before.
+
+
+Divide-by-three input path
+--------------------------
+
+The notes below were met while the variant's input buffer and split were sized.
+
+Collectors off antiphase. The first input buffer put its collectors 158.6 degrees apart
+instead of 180 (hand run of the input path at 0 dBm, typical, with 290 ohm loads and no wire
+loads). With one base driven, the shared emitter follows the higher base, and the tail's
+capacitance draws a current at the input frequency that the pair passes to both collectors in
+phase. A 45 fF MIM from the driven base to the tail now supplies that current (38 fF before
+the wire loads were added), and the antiphase error at 0 dBm is within 0.8 degrees at every
+corner (inbuf bench). The cancellation does not hold while the pair saturates, and at +3 dBm
+the error is still -4.3 to -7.5 degrees. That part is open.
+
+Split crossover outside the sweep. The split bench first swept 9.5 to 10.5 GHz, and its
+crossover measure found nothing at the slow corner (split bench, slow), because R and C both
+sit at their worst case there and move the crossover to 8.42 GHz. The sweep now runs from 7 to
+13 GHz, which holds the fast corner's 12.12 GHz too. The I/Q amplitude error of about 1.5 dB
+at those corners is open.
+
+Drive short of the aim. The whole input path gives 100 to 105 mV on each split output at 0 dBm
+and typical (split bench), against an aim of about 0.2 V. The followers' emitters idle one Vbe
+below VCC, 0.16 V at the slow corner, and a first-order split passes at most 1/sqrt(2) at
+crossover. Raising the collector loads gained 7% and worsened the +3 dBm antiphase error. No
+fix within the block is known, and the drive is left for the feasibility run to judge.

@@ -1,0 +1,73 @@
+inbuf block bench: ilfd3_inbuf from a 50 ohm port into the split and stand-ins for the injection bases
+
+* Stand-in for one injection base of a half, until the half is sized: 150 fF in
+* series into an Nx=1 base, biased through 5 kohm from 50 mV under the supply,
+* emitter held at 0.85 V under the supply.
+.subckt stand_in VCC INJ
+XCc INJ base cap_cmim w=10u l=10u
+XRb bias base 0 rppd w=0.5u l=9.4u b=0 ps=0.18u
+Vbias bias 0 {vdd-0.05}
+Vemit emit 0 {vdd-0.85}
+XQ VCC base emit 0 npn13G2 Nx=1
+.ends stand_in
+
+* Buffer with its pad, own bias, split and stand-ins. The buffer has its own
+* supply pin, so that its current reads apart from the bias and the stand-ins.
+.subckt chain VCC VBUF RFIN INP INN
+Iref VCC iref 100u
+Xbias VCC 0 iref vbn vref ilfd_bias
+XCpad RFIN 0 cparasitic c=60f
+Xbuf VBUF 0 RFIN INP INN vbn ilfd3_inbuf
+Xsplit 0 INP INN ip in qp qn ilfd3_split
+Xip VCC ip stand_in
+Xin VCC in stand_in
+Xqp VCC qp stand_in
+Xqn VCC qn stand_in
+.ends chain
+
+Vdd vdd 0 {vdd}
+
+* S11 from a 50 ohm port
+Vsac srcac 0 dc 0 ac 1
+Rsac srcac rfac 50
+Xac vdd vdd rfac pac nac chain
+
+* 10.05 GHz at -5, 0 and +3 dBm; the 0 dBm copy starts at 2 ns for its idle current
+Vsm5 sm5 0 sin(0 0.3557 10.05g)
+Rsm5 sm5 rm5 50
+Xm5 vdd vdd rm5 pm5 nm5 chain
+Vs0 s0 0 sin(0 0.6325 10.05g 2n)
+Rs0 s0 r0 50
+Vbuf0 vdd vbuf0 0
+X0 vdd vbuf0 r0 p0 n0 chain
+Vsp3 sp3 0 sin(0 0.8934 10.05g)
+Rsp3 sp3 rp3 50
+Xp3 vdd vdd rp3 pp3 np3 chain
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+save rfac
+ac lin 41 9.5g 10.5g
+let s11 = 2*v(rfac) - 1
+let s11_max_db = vecmax(db(s11))
+let admittance = (1 - v(rfac))/(50*v(rfac))
+let cin_ff = 1e15*imag(admittance[22])/(2*pi*10.05e9)
+echo "s11_max_db = $&s11_max_db"
+echo "cin_ff = $&cin_ff"
+destroy all
+
+save vdd pm5 nm5 p0 n0 pp3 np3 vbuf0#branch
+tran 0.5p 8n
+meas tran buffer_a avg vbuf0#branch from=1n to=2n
+let buffer_ma = 1e3*abs(buffer_a)
+meas tran supply_v avg v(vdd) from=1n to=2n
+let buffer_mw = buffer_ma*supply_v
+echo "buffer_ma = $&buffer_ma"
+echo "buffer_mw = $&buffer_mw"
+meas tran out_dc_v avg v(p0) from=1n to=2n
+linearize pm5 nm5 p0 n0 pp3 np3
+wrdata inbuf_tran.dat pm5 nm5 p0 n0 pp3 np3
+.endc
+.end

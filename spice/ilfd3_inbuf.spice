@@ -1,0 +1,50 @@
+* ilfd3_inbuf: 50 ohm input match, single-ended to differential pair and followers into the split
+.subckt ilfd3_inbuf VCC GND RFIN INP INN VBN
+
+* shunt match
+XRsh RFIN GND GND rppd w=10u l=1.5u b=0 ps=0.18u $ 46 ohm as in the divider; 10 um wide for +3 dBm
+
+* coupling and base bias
+XCin RFIN B1 cap_cmim w=6u l=6u $ about 55 fF; the divider's 96 fF drove the pair deeper into saturation at +3 dBm
+XRb1 VCC B1 GND rppd w=0.5u l=20u b=0 ps=0.18u $ 10 kohm, small base current drop
+XRb2 VCC B2 GND rppd w=0.5u l=20u b=0 ps=0.18u $ equal to XRb1, so both bases sit at the same bias
+XCb2 B2 GND cap_cmim w=26u l=26u $ 1 pF, AC ground for the second base
+
+* pair and tail
+* With one base driven the tail node swings at the input frequency, and its capacitance
+* draws a common-mode current through the collectors. XCx feeds that current from the
+* driven base instead, which holds the P/N antiphase error near zero at 0 dBm.
+XCx B1 TAIL cap_cmim w=5.4u l=5.4u $ about 45 fF, a little above the tail's own capacitance
+XQ1 CN B1 TAIL GND npn13G2 Nx=1 $ smallest emitter, least load on the match
+XQ2 CP B2 TAIL GND npn13G2 Nx=1 $ matches XQ1
+XMt TAIL VBN GND GND sg13_lv_nmos w=96u l=0.2u ng=24 as=19.44p ad=18.24p ps=113.72u pd=105.12u $ 12 units, 1.2 mA
+
+* collector loads
+XRcp VCC CP GND rppd w=2u l=2.8u b=0 ps=0.18u $ about 400 ohm; longer loads gain swing but saturate the on side at +3 dBm
+XRcn VCC CN GND rppd w=2u l=2.8u b=0 ps=0.18u $ matches XRcp
+
+* followers and sinks
+* The follower bases are AC coupled and biased from VCC, so the emitters idle one Vbe
+* below VCC rather than one Vbe below the loaded collectors, which leaves the sinks
+* about 0.16 V at the slow corner instead of none.
+XCfp CP FP cap_cmim w=12u l=12u $ about 220 fF, large against the follower base
+XCfn CN FN cap_cmim w=12u l=12u $ matches XCfp
+XRfp VCC FP GND rppd w=0.5u l=20u b=0 ps=0.18u $ 10 kohm, small base current drop
+XRfn VCC FN GND rppd w=0.5u l=20u b=0 ps=0.18u $ matches XRfp
+XQfp VCC FP INP GND npn13G2 Nx=2 $ Nx=2 lowers Vbe a little and drives the split better than Nx=1
+XQfn VCC FN INN GND npn13G2 Nx=2 $ matches XQfp
+XMsp INP VBN GND GND sg13_lv_nmos w=96u l=0.2u ng=24 as=19.44p ad=18.24p ps=113.72u pd=105.12u $ 12 units, covers the split's and the drain's peak current
+XMsn INN VBN GND GND sg13_lv_nmos w=96u l=0.2u ng=24 as=19.44p ad=18.24p ps=113.72u pd=105.12u $ matches XMsp
+
+* wire loads, estimated until drawn
+XCwrfin RFIN GND cparasitic c=5f
+XCwb1 B1 GND cparasitic c=5f
+XCwtail TAIL GND cparasitic c=5f
+XCwcp CP GND cparasitic c=5f
+XCwcn CN GND cparasitic c=5f
+XCwfp FP GND cparasitic c=3f
+XCwfn FN GND cparasitic c=3f
+XCwinp INP GND cparasitic c=10f
+XCwinn INN GND cparasitic c=10f
+XCwvbn VBN GND cparasitic c=5f
+.ends ilfd3_inbuf

@@ -1,0 +1,24 @@
+* ilfd3_split: first-order RC-CR polyphase split of the differential input into I and Q
+.subckt ilfd3_split GND INP INN IP IN QP QN
+
+* Every R and every C is the same device, so V(QP)/V(IP) = j w R C with any equal
+* load on the four outputs. R = 379 ohm and C = 42 fF put the crossover at 10.05 GHz.
+
+* lagging sections to I
+XRip INP IP GND rppd w=1u l=1.21u b=0 ps=0.18u $ 379 ohm, input near 270 ohm at crossover, within the followers' drive
+XCip IP GND cap_cmim w=5.22u l=5.22u $ 42 fF, sets the crossover with R
+XRin INN IN GND rppd w=1u l=1.21u b=0 ps=0.18u $ matches XRip
+XCin IN GND cap_cmim w=5.22u l=5.22u $ matches XCip
+
+* leading sections to Q
+XCqp INP QP cap_cmim w=5.22u l=5.22u $ matches XCip
+XRqp QP GND GND rppd w=1u l=1.21u b=0 ps=0.18u $ matches XRip
+XCqn INN QN cap_cmim w=5.22u l=5.22u $ matches XCip
+XRqn QN GND GND rppd w=1u l=1.21u b=0 ps=0.18u $ matches XRip
+
+* wire loads, equal on the four outputs
+XCwip IP GND cparasitic c=5f
+XCwin IN GND cparasitic c=5f
+XCwqp QP GND cparasitic c=5f
+XCwqn QN GND cparasitic c=5f
+.ends ilfd3_split
