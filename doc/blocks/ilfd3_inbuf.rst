@@ -51,9 +51,10 @@ drawn: 5 fF on RFIN, B1, the tail, both collectors and VBN, 3 fF on each followe
 Operation
 ---------
 
-The input swings about 0.3 V peak at 0 dBm, and B1 sees most of it, so the pair is fully
-switched from about -5 dBm upwards. Its collector swing then changes little with power, which is
-what the injection wants (architecture, V5).
+RFIN swings about 0.3 V peak at 0 dBm, and B1 about 0.18 V, which switches the pair fully. At
+-5 dBm B1 swings 0.10 V and the collectors still reach three quarters of their 0 dBm swing, so
+the drive changes little with power, as the injection wants (architecture, V5). These levels
+are from a hand run of the input path at typical, copied from the bench.
 
 Driving one base leaves a common-mode part. The shared emitter follows the higher base, so it
 carries a half-wave rectified copy of the input, whose fundamental is half the input. The tail's
