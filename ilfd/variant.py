@@ -12,7 +12,7 @@ OUTPUTS = {"i": ("v(outip)", "v(outin)"), "q": ("v(outqp)", "v(outqn)")}
 HALVES = {"i": "xdut.xi", "q": "xdut.xq"}
 COLLECTORS = {half: (f"v(xdut.c{half}1)", f"v(xdut.c{half}2)") for half in HALVES}
 EMITTERS = {half: f"v(xdut.e{half})" for half in HALVES}
-COUPLING_EMITTERS = {half: f"v({HALVES[half]}.ex)" for half in HALVES}
+COUPLING_EMITTERS = {half: f"v({HALVES[half]}.ec)" for half in HALVES}
 SUPPLY = "vdd#branch"
 VECTORS = ([name for pair in OUTPUTS.values() for name in pair]
            + [name for pair in COLLECTORS.values() for name in pair]

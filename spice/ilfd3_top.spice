@@ -29,9 +29,9 @@ XCwvref VREF GND cparasitic c=20f
 XIN VCC GND RFIN INP INN VBN ilfd3_inbuf
 XSPLIT GND INP INN IP IN QP QN ilfd3_split
 
-* I half takes Q's bases straight, Q half takes I's crossed
-XI VCC GND CI1 CI2 BI1 BI2 EI BQ1 BQ2 IP IN VBN VTUNE VREF BAND3 BAND2 BAND1 BAND0 ilfd3_half
-XQ VCC GND CQ1 CQ2 BQ1 BQ2 EQ BI2 BI1 QP QN VBN VTUNE VREF BAND3 BAND2 BAND1 BAND0 ilfd3_half
+* I half takes Q's bases crossed, Q half takes I's straight
+XI VCC GND CI1 CI2 BI1 BI2 EI BQ2 BQ1 IP IN VBN VTUNE VREF BAND3 BAND2 BAND1 BAND0 ilfd3_half
+XQ VCC GND CQ1 CQ2 BQ1 BQ2 EQ BI1 BI2 QP QN VBN VTUNE VREF BAND3 BAND2 BAND1 BAND0 ilfd3_half
 XTI1 CI1 VCC BI2 VCC transformer lp=2n ls=0.5n
 XTI2 CI2 VCC BI1 VCC transformer lp=2n ls=0.5n
 XTQ1 CQ1 VCC BQ2 VCC transformer lp=2n ls=0.5n
