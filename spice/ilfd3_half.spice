@@ -1,0 +1,131 @@
+* ilfd3_half: one of the two quadrature oscillators of the divide-by-three variant
+.subckt ilfd3_half VCC GND C1 C2 B1 B2 E XB1 XB2 INJP INJN VBN VTUNE VREF BAND3 BAND2 BAND1 BAND0
+
+* switching pair, each side split in two halves for the common centroid
+XQ1A C1 B1 E GND npn13G2 Nx=2 $ half of Q1, 1 mA peak per half at the 2 mA tail
+XQ1B C1 B1 E GND npn13G2 Nx=2 $ other half of Q1
+XQ2A C2 B2 E GND npn13G2 Nx=2 $ half of Q2
+XQ2B C2 B2 E GND npn13G2 Nx=2 $ other half of Q2
+
+* core tail
+XRG G VBN GND rppd w=0.5u l=2.0u $ about 1 kohm, keeps E's 2 f0 off the shared VBN line
+XMT E G GND GND sg13_lv_nmos w=160u l=0.2u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u $ 20 units of the mirror, 2.0 mA
+
+* injection devices beside the pair, sharing its tail
+XQI1 C1 BI1 E GND npn13G2 Nx=2 $ the same size as a pair half; Nx=4 took too much of the tail
+XQI2 C2 BI2 E GND npn13G2 Nx=2
+XCI1 INJP BI1 cap_cmim w=11.5u l=11.5u $ 200 fF, several times the base, so the base sees nearly all of INJP
+XCI2 INJN BI2 cap_cmim w=11.5u l=11.5u
+XRB1 BI1 OFF GND rppd w=0.5u l=7.7u $ 4 kohm, far above the MIM's reactance at 10 GHz
+XRB2 BI2 OFF GND rppd w=0.5u l=7.7u
+
+* injection base offset below VCC
+* The unit sits at VCC - 65 mV and carries about 130 uA there. The offset rises at the
+* slow corner with the rppd and the unit's current, where the pair needs the most of its tail.
+XROFF VCC OFF GND rppd w=2u l=3.1u $ about 400 ohm, 65 mV at typical
+XMOFF OFF VBN GND GND sg13_lv_nmos w=8u l=0.2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ one mirror unit
+
+* coupling pair, driven from the other half's bases through a lag
+* The lag puts the coupling current behind the other half's voltage, which favours the
+* sense with Q lagging I for the wiring of the top level (the I half takes the Q half's
+* bases crossed, the Q half takes the I half's straight).
+XQC1 C1 XC1 EC GND npn13G2 Nx=1 $ 0.7 mA tail, under half the pair's current density
+XQC2 C2 XC2 EC GND npn13G2 Nx=1
+XRC1 XB1 XC1 GND rppd w=0.5u l=1.9u $ about 1 kohm, with the shunt MIM and the base a lag near 35 degrees
+XRC2 XB2 XC2 GND rppd w=0.5u l=1.9u
+XCC1 XC1 VCC cap_cmim w=6.3u l=6.3u $ 60 fF to VCC, holds the lag against the base's own capacitance
+XCC2 XC2 VCC cap_cmim w=6.3u l=6.3u
+XRGC GC VBN GND rppd w=0.5u l=2.0u
+XMTC EC GC GND GND sg13_lv_nmos w=56u l=0.2u ng=14 as=11.84p ad=10.64p ps=69.92u pd=61.32u $ 7 units, 0.7 mA, 0.35 of the core tail
+
+* varactors: base at VREF, emitter and collector at VTUNE
+XCS1 C1 VA1 cap_cmim w=42u l=42u $ 2.6 pF, four times the junction, keeps most of its tuning
+XRV1 VA1 VREF GND rppd w=0.5u l=15.4u $ 8 kohm, far above the junction's reactance
+XV1_1 VT VA1 VT GND npn13G2 Nx=10 $ twenty Nx=10 junctions, about 0.64 pF at zero bias
+XV1_2 VT VA1 VT GND npn13G2 Nx=10
+XV1_3 VT VA1 VT GND npn13G2 Nx=10
+XV1_4 VT VA1 VT GND npn13G2 Nx=10
+XV1_5 VT VA1 VT GND npn13G2 Nx=10
+XV1_6 VT VA1 VT GND npn13G2 Nx=10
+XV1_7 VT VA1 VT GND npn13G2 Nx=10
+XV1_8 VT VA1 VT GND npn13G2 Nx=10
+XV1_9 VT VA1 VT GND npn13G2 Nx=10
+XV1_10 VT VA1 VT GND npn13G2 Nx=10
+XV1_11 VT VA1 VT GND npn13G2 Nx=10
+XV1_12 VT VA1 VT GND npn13G2 Nx=10
+XV1_13 VT VA1 VT GND npn13G2 Nx=10
+XV1_14 VT VA1 VT GND npn13G2 Nx=10
+XV1_15 VT VA1 VT GND npn13G2 Nx=10
+XV1_16 VT VA1 VT GND npn13G2 Nx=10
+XV1_17 VT VA1 VT GND npn13G2 Nx=10
+XV1_18 VT VA1 VT GND npn13G2 Nx=10
+XV1_19 VT VA1 VT GND npn13G2 Nx=10
+XV1_20 VT VA1 VT GND npn13G2 Nx=10
+XCS2 C2 VA2 cap_cmim w=42u l=42u $ 2.6 pF, four times the junction, keeps most of its tuning
+XRV2 VA2 VREF GND rppd w=0.5u l=15.4u $ 8 kohm, far above the junction's reactance
+XV2_1 VT VA2 VT GND npn13G2 Nx=10 $ twenty Nx=10 junctions, about 0.64 pF at zero bias
+XV2_2 VT VA2 VT GND npn13G2 Nx=10
+XV2_3 VT VA2 VT GND npn13G2 Nx=10
+XV2_4 VT VA2 VT GND npn13G2 Nx=10
+XV2_5 VT VA2 VT GND npn13G2 Nx=10
+XV2_6 VT VA2 VT GND npn13G2 Nx=10
+XV2_7 VT VA2 VT GND npn13G2 Nx=10
+XV2_8 VT VA2 VT GND npn13G2 Nx=10
+XV2_9 VT VA2 VT GND npn13G2 Nx=10
+XV2_10 VT VA2 VT GND npn13G2 Nx=10
+XV2_11 VT VA2 VT GND npn13G2 Nx=10
+XV2_12 VT VA2 VT GND npn13G2 Nx=10
+XV2_13 VT VA2 VT GND npn13G2 Nx=10
+XV2_14 VT VA2 VT GND npn13G2 Nx=10
+XV2_15 VT VA2 VT GND npn13G2 Nx=10
+XV2_16 VT VA2 VT GND npn13G2 Nx=10
+XV2_17 VT VA2 VT GND npn13G2 Nx=10
+XV2_18 VT VA2 VT GND npn13G2 Nx=10
+XV2_19 VT VA2 VT GND npn13G2 Nx=10
+XV2_20 VT VA2 VT GND npn13G2 Nx=10
+XRT VTUNE VT GND rppd w=0.5u l=3.9u $ 2 kohm isolates the common point from the pin
+XCT VT GND cap_cmim w=26u l=26u $ 1 pF holds the common point quiet at 2 f0
+
+* switched MIM bank, binary weighted, differential switch in the middle
+XCB0P C1 X0 cap_cmim w=5.2u l=5.2u $ 41 fF, bit 0
+XCB0N C2 Y0 cap_cmim w=5.2u l=5.2u
+XSW0 X0 SG0 Y0 GND sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ Ron well below the caps' reactance
+XRG0 BAND0 SG0 GND rppd w=0.5u l=19.2u $ 10 kohm gate feed
+XRX0 X0 GND GND rppd w=0.5u l=38.5u $ 20 kohm holds the plate at ground
+XRY0 Y0 GND GND rppd w=0.5u l=38.5u
+XCB1P C1 X1 cap_cmim w=7.4u l=7.4u $ 82 fF, bit 1
+XCB1N C2 Y1 cap_cmim w=7.4u l=7.4u
+XSW1 X1 SG1 Y1 GND sg13_lv_nmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u $ Ron well below the caps' reactance
+XRG1 BAND1 SG1 GND rppd w=0.5u l=19.2u $ 10 kohm gate feed
+XRX1 X1 GND GND rppd w=0.5u l=38.5u $ 20 kohm holds the plate at ground
+XRY1 Y1 GND GND rppd w=0.5u l=38.5u
+XCB2P C1 X2 cap_cmim w=10.5u l=10.5u $ 165 fF, bit 2
+XCB2N C2 Y2 cap_cmim w=10.5u l=10.5u
+XSW2 X2 SG2 Y2 GND sg13_lv_nmos w=48u l=0.13u ng=16 as=10.02p ad=9.12p ps=60.68u pd=54.08u $ Ron well below the caps' reactance
+XRG2 BAND2 SG2 GND rppd w=0.5u l=19.2u $ 10 kohm gate feed
+XRX2 X2 GND GND rppd w=0.5u l=38.5u $ 20 kohm holds the plate at ground
+XRY2 Y2 GND GND rppd w=0.5u l=38.5u
+XCB3P C1 X3 cap_cmim w=14.8u l=14.8u $ 329 fF, bit 3
+XCB3N C2 Y3 cap_cmim w=14.8u l=14.8u
+XSW3 X3 SG3 Y3 GND sg13_lv_nmos w=96u l=0.13u ng=32 as=19.14p ad=18.24p ps=114.8u pd=108.2u $ Ron well below the caps' reactance
+XRG3 BAND3 SG3 GND rppd w=0.5u l=19.2u $ 10 kohm gate feed
+XRX3 X3 GND GND rppd w=0.5u l=38.5u $ 20 kohm holds the plate at ground
+XRY3 Y3 GND GND rppd w=0.5u l=38.5u
+
+* fixed tank capacitance
+XCF1 C1 GND cap_cmim w=7.6u l=7.6u $ 87 fF, puts band 8 at VTUNE 0.6 V near 3.35 GHz
+XCF2 C2 GND cap_cmim w=7.6u l=7.6u
+
+* estimated wire loads until drawn
+XWC1 C1 GND cparasitic c=35f $ collector trunks, as the drawn divider core measured
+XWC2 C2 GND cparasitic c=35f
+XWB1 B1 GND cparasitic c=6f
+XWB2 B2 GND cparasitic c=6f
+XWXB1 XB1 GND cparasitic c=10f $ coupling inputs, up to the half's edge
+XWXB2 XB2 GND cparasitic c=10f
+XWE E GND cparasitic c=30f
+XWEC EC GND cparasitic c=10f
+XWBI1 BI1 GND cparasitic c=5f
+XWBI2 BI2 GND cparasitic c=5f
+
+.ends ilfd3_half
