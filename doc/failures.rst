@@ -215,3 +215,71 @@ now a note where another of the command's runs prints its figure, and a crash
 still fails (make entry point tests). In the CI run of
 2026-12-24 15:54 the lockrange bench took 5.2 minutes, the Cc fault's run 4.3
 minutes, and ``.ci/run`` 22.0 minutes (1322 s) with every figure as before.
+
+
+Divide-by-three half
+--------------------
+
+The notes below come from the first cut of the variant's half, ``ilfd3_half``,
+and from its injection feasibility bench. Every figure is from ``signoff sim
+signoff/ilfd3.toml`` at typical unless a corner is named.
+
+Injection lock range below the estimate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan expected an input lock range of 340 to 450 MHz in antiphase and about
+190 MHz with the drive on QI1 alone, from K near 0.16 to 0.21 (0.09 on QI1) at a
+loaded Q of 4.7. The feasibility bench locked 9.92 to 10.12 GHz in antiphase
+(200 MHz) and 9.98 to 10.08 GHz on QI1 alone (100 MHz), at 0.2 V on each
+injection base. The tank's loaded Q is near 7, not 4.7, because the winding is
+the only loss of consequence (its own Q is 6.7 at 3.35 GHz), and K is near 0.14
+in antiphase and 0.07 on QI1 alone. The ratio of two between the drives is as
+the plan expected.
+
+We then tried to widen the range. Each attempt is the feasibility bench in
+antiphase at 0.2 V on a 20 MHz grid from 9.76 to 10.30 GHz, with ``--at`` for
+the device size (``nxi``) and the offset rppd (``loff``), or a copy of the deck
+for the tail and the shunt.
+
+1. QI1 and QI2 at Nx=4, offset 65 mV: 9.92 to 10.04 GHz with 10.02 GHz unlocked.
+   The injection devices take too much of the tail and the locked swing falls
+   to 467 mV.
+2. Offset 35 mV at Nx=2: 9.96 to 10.06 GHz with holes. Offset 94 mV: 9.94 to
+   10.12 GHz. Offset 123 mV: 9.96 to 10.10 GHz.
+3. Nx=1 at 65 mV and at 34 mV: 9.96 to 10.12 and 9.94 to 10.12 GHz.
+4. Nx=4 at 95 mV and at 123 mV: 9.90 to 10.10 and 9.92 to 10.10 GHz.
+5. A tail of 14 units: 9.98 to 10.00 GHz with 244 mV locked, and 9.98 to
+   10.04 GHz on QI1 alone.
+6. A shunt rppd across the tank to bring the loaded Q down to the plan's value,
+   1.2 kohm and 0.9 kohm: 10.00 to 10.06 GHz (237 mV) and 10.04 to 10.06 GHz
+   (99 mV).
+
+At 0.2 V the input is several thermal voltages, so at its peaks an injection
+device takes the tail whatever E does, and the lock holds only while the
+oscillation is strong against it. A smaller tail or a lossier tank therefore
+narrows the range instead of widening it. We kept Nx=2 at 65 mV and the 20-unit
+tail. The range meets the variant's row of 150 MHz and the stretch of 300 MHz
+stays open.
+
+Collector swing above the plan
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan set the 2.0 mA core tail for Rp near 195 ohm and 0.25 V of collector
+swing. With Rp near 290 ohm (the loaded Q above) the half swings about 0.44 V a
+side free-running, and Vbc,pk of the pair reaches 0.575, 0.629 and 0.647 V at
+the slow, typical and fast corners (half bench, band 8, VTUNE 0.6 V). Vce,pk
+stays at or below 1.23 V. Lowering the tail or loading the tank would bring the
+swing back, but both cost most of the lock range (attempts 5 and 6 above). The
+tail stays at 20 units, and whether the base-collector junction conducts at the
+fast corner is still to be judged from the base currents.
+
+First half ran 4% high
+~~~~~~~~~~~~~~~~~~~~~~
+
+The first half, with the divider core's varactors and bank unchanged at 2 nH,
+ran band 8 at 3.485 GHz in quadrature (half bench, VTUNE 0.6 V). The coupling
+current is not in phase with the tank voltage, so the two halves settle off the
+tank's own resonance by a few percent. The control without the lag shows it, with
+its two senses at 3.221 and 3.413 GHz on either side of the resonance. We had
+sized the tank from the feasibility bench, which has no coupling. A fixed 87 fF
+MIM from each collector to ground put band 8 at 3.351 GHz.

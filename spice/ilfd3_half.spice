@@ -20,7 +20,7 @@ XRB1 BI1 OFF GND rppd w=0.5u l=7.7u $ 4 kohm, far above the MIM's reactance at 1
 XRB2 BI2 OFF GND rppd w=0.5u l=7.7u
 
 * injection base offset below VCC
-* The unit sits at VCC - 65 mV and carries about 130 uA there. The offset rises at the
+* The unit sits at VCC - 65 mV and carries about 150 uA there. The offset rises at the
 * slow corner with the rppd and the unit's current, where the pair needs the most of its tail.
 XROFF VCC OFF GND rppd w=2u l=3.1u $ about 400 ohm, 65 mV at typical
 XMOFF OFF VBN GND GND sg13_lv_nmos w=8u l=0.2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ one mirror unit
@@ -31,7 +31,7 @@ XMOFF OFF VBN GND GND sg13_lv_nmos w=8u l=0.2u ng=2 as=2.72p ad=1.52p ps=17.36u 
 * bases crossed, the Q half takes the I half's straight).
 XQC1 C1 XC1 EC GND npn13G2 Nx=1 $ 0.7 mA tail, under half the pair's current density
 XQC2 C2 XC2 EC GND npn13G2 Nx=1
-XRC1 XB1 XC1 GND rppd w=0.5u l=1.9u $ about 1 kohm, with the shunt MIM and the base a lag near 35 degrees
+XRC1 XB1 XC1 GND rppd w=0.5u l=1.9u $ about 1 kohm into the shunt MIM, 52 degrees of lag at 3.35 GHz before the base adds its own
 XRC2 XB2 XC2 GND rppd w=0.5u l=1.9u
 XCC1 XC1 VCC cap_cmim w=6.3u l=6.3u $ 60 fF to VCC, holds the lag against the base's own capacitance
 XCC2 XC2 VCC cap_cmim w=6.3u l=6.3u

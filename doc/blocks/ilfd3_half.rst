@@ -1,0 +1,257 @@
+ilfd3_half
+==========
+
+The half is one of the two oscillators of the divide-by-three variant. It keeps
+the divider core's technique: a cross-coupled npn13G2 pair on two lumped
+transformers, npn13G2 base-emitter varactors behind series MIMs, a four-bit MIM
+bank and an NMOS tail from the shared mirror. Two injection devices beside the
+pair take the input in antiphase and lock the half at one third of it, and a
+coupling pair driven from the other half's bases holds the two halves in
+quadrature. The variant places the half twice, as I and Q.
+
+The block is a schematic with estimated wire loads until it is drawn. Every
+figure below comes from ``signoff sim signoff/ilfd3.toml BENCH`` on that
+schematic, with the configuration's extracted ``ilfd_bias`` where a bench uses
+it, unless a run is named a scratch copy.
+
+Pair, tank and tail
+-------------------
+
+The pair is four npn13G2 halves (Nx=2) for the common centroid, as in the
+divider core. Each collector feeds a transformer primary (Lp = 2 nH) whose
+secondary (Ls = 0.5 nH) drives the opposite base, so the bases swing n = 0.4
+times the collectors. The windings are the divider's transformer model and stay
+outside the block, four instances for the two halves.
+
+The tank is the divider core's varactors and bank unchanged (twenty Nx=10
+junctions a side behind 2.6 pF, bits of 41 to 329 fF a side) with a fixed 87 fF
+MIM from each collector to ground. At 2 nH this puts band 8 at VTUNE 0.6 V at
+3.351 GHz in the half bench at typical. Without the fixed MIMs the same bench
+ran at 3.485 GHz.
+
+The core tail MT is 20 mirror units (sg13_lv_nmos w=160u l=0.2u ng=40). It is
+fed from VBN through about 1 kohm so that E's 2 f0 stays off the shared VBN
+line. The tail must stay at 20 units, because the injection only locks against
+a strong oscillation (see Injection below). The transformer winding is the only
+loss of consequence, so Rp is near 290 ohm and not the 195 ohm that the plan
+assumed, and the collectors swing about 0.44 V a side free-running at typical.
+Vce stays well inside its limit, and Vbc,pk reaches 0.65 V (fast, free-running).
+That is 0.06 V above the divider core's worst case and is the half's main open
+point (Design failures, "Collector swing above the plan").
+
+Injection
+---------
+
+QI1 (collector C1) and QI2 (collector C2) are npn13G2 Nx=2, in parallel with the
+pair on E. Each base takes its input through a 200 fF MIM and sits at OFF
+through 4 kohm. OFF is held below VCC by one mirror unit pulling about 150 uA
+through a 400 ohm rppd, so the injection bases sit 65 mV below the pair's bases
+at typical. The offset grows at the slow corner, with the rppd and the unit's
+current, where the pair needs most of its tail. At rest each injection device
+carries 54 uA of the 2.06 mA tail.
+
+E dips at every zero crossing of the pair, so the injection devices conduct in
+pulses at 2 f0 whose sign follows the input at 3 f0, and the product at f0 enters
+the tank where the phase is most sensitive. The drive goes in antiphase, +v on
+QI1 and -v on QI2, because a drive on QI1 alone is half common mode and that half
+does not lock.
+
+Feasibility
+~~~~~~~~~~~
+
+Bench ``feasibility`` runs one half without coupling: the pair, QI1 and QI2 and
+their offset as above, the 20-unit tail, the divider's transformer model at
+2 nH and a fixed 27 x 27 um MIM a side in place of the varactors and the bank,
+with 12 fF a side for the output followers. Ideal sources sit directly behind
+the injection MIMs at 0.2 V peak, the level that the input path gives at 0 dBm.
+Every run starts from its operating point with the input present and no kick,
+runs 40 ns, and is judged with the divider's lock rule (5 degrees over the last
+20 ns) against one third of the input. Free-running (``--at amp=0 --at
+kick=100u``) it runs at 3.348 GHz with 822 mV peak differential.
+
+We swept the input in 100 MHz steps from 9.5 to 10.6 GHz and then in 10 MHz
+steps across each edge (``--at fin=...``, typical).
+
+==============================  ====================  ==========  ===============
+Drive                           Locked inputs (GHz)   Lock range  First unlocked
+==============================  ====================  ==========  ===============
+antiphase, 0.2 V                9.92 to 10.12         200 MHz     9.91 and 10.13
+QI1 alone, INJN at 0 V, 0.2 V   9.98 to 10.08         100 MHz     9.97 and 10.09
+==============================  ====================  ==========  ===============
+
+At 0.15 V, the level at -5 dBm, a 20 MHz grid locks 9.94 to 10.12 GHz in
+antiphase and 10.00 to 10.08 GHz on QI1 alone, so the range hardly depends on the
+drive. With the tank's loaded Q near 7, the antiphase range gives K near 0.14
+and QI1 alone about half of that. The antiphase drive meets the variant's row of
+150 MHz with 50 MHz to spare. The stretch of 300 MHz is not met. None of the
+device sizes, offsets, tail currents or tank losses that we tried widened the
+range by more than one 20 MHz step (Design failures, "Injection lock range below
+the estimate").
+
+Coupling and sense
+------------------
+
+The coupling pair QC1 (collector C1) and QC2 (collector C2) are npn13G2 Nx=1 on
+their own 7-unit tail (0.71 mA at rest, 0.35 of the core tail). Their bases take
+XB1 and XB2, the other half's bases, each through about 1 kohm of rppd into a
+60 fF MIM to VCC. The rppd and the MIM alone lag by 52 degrees at 3.35 GHz,
+and the base's own capacitance adds to that, so the coupling current runs well
+behind the other half's voltage.
+
+Without a phase shift both senses grow with equal amplitude, each on its own
+side of resonance, and the sense follows the start. With the lag only the sense
+with Q lagging I survives, for this wiring:
+
+- The I half takes the Q half's bases crossed (XI's XB1, XB2 on BQ2, BQ1).
+- The Q half takes the I half's bases straight (XQ's XB1, XB2 on BI1, BI2).
+
+With the other wiring the same lag would favour Q leading, so the wiring and the
+network must change together.
+
+Bench ``half`` places two halves with their four transformers, the extracted
+bias block and 12 fF on every collector. Each injection input goes to ground
+through 200 ohm, standing for the split's source. A 5 uA differential burst at
+3.35 GHz goes into each tank for 1.2 ns, Q's a quarter period ahead of I's
+(``lead=1``) or behind (``lead=-1``), and the halves then run free to 40 ns. The
+post script reads the figures over the last 4 ns. ``settled_ns`` is the end of the
+last three-cycle window whose phase stands more than 10 degrees from -90, and
+``lead_peak_mvpd`` is the largest amplitude of the leading sense seen in any
+window. Band 8, VTUNE 0.6 V.
+
+==================  ===========  ===========  ===========  ===========  ===========  ===========
+Figure              slow, lead   slow, lag    typ., lead   typ., lag    fast, lead   fast, lag
+==================  ===========  ===========  ===========  ===========  ===========  ===========
+f_ghz               3.191        3.191        3.351        3.351        3.534        3.534
+swing_i_mvpd        795          795          871          871          893          893
+swing_q_mvpd        795          795          871          871          893          893
+phase_deg           -91.25       -89.70       -90.07       -89.58       -90.20       -90.45
+settled_ns          5.4          0            2.9          0.9          4.15         1.15
+lead_peak_mvpd      207.5        33.2         157.6        14.2         188.5        42.4
+vce_pk (V)          1.125        1.125        1.098        1.098        1.050        1.050
+vbc_pk (V)          0.575        0.575        0.629        0.629        0.647        0.647
+vce_coupling_pk     1.224        1.224        1.203        1.203        1.152        1.152
+vbc_coupling_pk     0.479        0.479        0.529        0.529        0.547        0.547
+supply_ma           6.11         6.10         6.24         6.24         6.77         6.77
+==================  ===========  ===========  ===========  ===========  ===========  ===========
+
+A leading start turns over within 3 to 5.5 ns, while the leading sense is still
+below a quarter of the final swing. As a control we ran a scratch copy of the
+typical decks with the 60 fF MIMs removed and the series rppd replaced by
+1 ohm. The leading start then stayed leading (+90.5 degrees at 3.221 GHz,
+719 mV) and the lagging start stayed lagging (-91.0 degrees at 3.413 GHz,
+697 mV), which is the bimodal behaviour that the lag removes. With the series
+rppd halved (about 500 ohm, 32 degrees from the rppd and the MIM) a leading start
+still turned over, by 4.65 ns at the slow corner and 4.15 ns at typical (scratch
+copies of the half bench), so the lag as drawn has about a factor of two in
+hand. ``supply_ma`` holds
+both halves and the bias block.
+
+One 40 ns run of the half bench at typical takes 43.4 CPU seconds (ngspice
+alone, one thread).
+
+Locked in quadrature
+~~~~~~~~~~~~~~~~~~~~
+
+A scratch copy of the half bench drove every injection input with 0.2 V at
+three times the free-running frequency: INJP of I at -45 degrees, INJP of Q at
++45 degrees and each INJN in antiphase to its INJP. The seed was zero, so both
+halves started from rest with the input present.
+
+==============================  ============  ============
+Figure                          typical       fast
+==============================  ============  ============
+input (GHz)                     10.054        10.602
+drift of I, Q (deg)             0.107, 0.106  0.039, 0.042
+phase of Q against I (deg)      -89.99        -90.09
+swing, each half (mVpd)         814.5         853.0
+Vce,pk of the pair and QI (V)   1.073         1.028
+Vce,pk of the coupling (V)      1.181         1.136
+Vbc,pk of the pair (V)          0.588         0.617
+CPU time (s)                    157           44
+==============================  ============  ============
+
+Both halves lock in quadrature with Q lagging, and Vce stays below 1.2 V against
+the 1.5 V limit at the fast corner. QI1 and QI2 share the pair's collectors and
+emitter, so their Vce is the pair's.
+
+Band coverage
+-------------
+
+The corners move band 8 at VTUNE 0.6 V from 3.191 GHz (slow) to 3.534 GHz
+(fast). The bank and VTUNE must reach 3.267 to 3.433 GHz at every corner.
+
+===================  ===========  ================
+Corner               Band, VTUNE  f_ghz
+===================  ===========  ================
+typical              0, 1.2 V     3.884
+typical              0, 0 V       3.741
+typical              15, 1.2 V    3.073
+typical              15, 0 V      3.004
+slow                 0, 1.2 V     3.705
+fast                 15, 0 V      3.157
+===================  ===========  ================
+
+The slow corner reaches 3.705 GHz and the fast corner 3.157 GHz, so the range is
+covered at both ends with 270 and 110 MHz to spare.
+
+VTUNE moves band 8 from 3.287 GHz (0 V) to 3.381 GHz (1.2 V) at typical, 2.9%.
+Neighbouring bands overlap at both ends of the code. Band 1 at 1.2 V runs at
+3.812 GHz, above band 0 at 0 V (3.741 GHz), and band 15 at 1.2 V runs at
+3.073 GHz, above band 14 at 0 V (3.038 GHz). The overlap at the low end is the
+narrower one, 35 MHz at typical. It has not been checked at the slow and fast
+corners.
+
+DC operating point
+------------------
+
+An operating point of the half bench at typical (scratch copy with zero-volt
+probes in series) gives the currents of one half at rest. Oscillating, the tails
+rectify part of E's swing and one half draws about 3.06 mA.
+
+==========================  ==========
+Branch                      Current
+==========================  ==========
+core tail MT                2.059 mA
+each pair half (Q1A)        0.487 mA
+each injection device       54 uA
+coupling tail MTC           0.713 mA
+offset unit MOFF            148 uA
+==========================  ==========
+
+E sits at 0.382 V and EC at 0.368 V, OFF at 1.1355 V and VBN at 0.495 V.
+
+Ports
+-----
+
+=====  =========  ================================================================
+Port   Direction  Function
+=====  =========  ================================================================
+VCC    supply     1.08 to 1.32 V, transformer centre taps and the offset rppd
+GND    supply     ground and substrate
+C1     tank       collectors of Q1, QI1 and QC1, primary of one transformer
+C2     tank       collectors of Q2, QI2 and QC2, primary of the other transformer
+B1     input      bases of Q1, from the secondary driven by C2
+B2     input      bases of Q2, from the secondary driven by C1
+E      output     common emitter of the pair and the injection devices, a probe
+XB1    input      the other half's B1 or B2, into the lag of QC1
+XB2    input      the other half's B2 or B1, into the lag of QC2
+INJP   input      injection into QI1 through 200 fF
+INJN   input      injection into QI2 through 200 fF, in antiphase to INJP
+VBN    input      mirror gate from ilfd_bias
+VTUNE  input      0 to 1.2 V, static
+VREF   input      varactor reference, VCC/4 from ilfd_bias
+BAND3  input      bank bit 3 (329 fF), 0 or VCC
+BAND2  input      bank bit 2 (165 fF), 0 or VCC
+BAND1  input      bank bit 1 (82 fF), 0 or VCC
+BAND0  input      bank bit 0 (41 fF), 0 or VCC
+=====  =========  ================================================================
+
+Open points
+-----------
+
+- The stretch lock range (300 MHz) is not met.
+- Vbc,pk of the pair reaches 0.65 V free-running at the fast corner. Whether the
+  base-collector junction conducts must be judged from the base currents, as
+  for the divider core, once the variant's band bench runs.
+- The lock range was found on the feasibility bench's fixed tank. On the half it
+  comes from the variant's lockrange bench.
