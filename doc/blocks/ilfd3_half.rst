@@ -174,6 +174,17 @@ Both halves lock in quadrature with Q lagging, and Vce stays below 1.2 V against
 the 1.5 V limit at the fast corner. QI1 and QI2 share the pair's collectors and
 emitter, so their Vce is the pair's.
 
+Start-up
+~~~~~~~~
+
+A scratch copy of the half bench at the slow corner ramped VCC and IREF from
+zero in 1 ns, with the input off and a seeded 10 nA random current (new every
+20 ps, as in the divider's startup bench) into each tank in place of the bursts.
+The halves swing 0.2 mV at 20 ns, 661 mV at 30 ns and 690 mV peak differential at
+39 to 40 ns, with Q lagging I by 90.6 degrees. The frequency at 36 to 40 ns is
+3.159 GHz, 1% below the seeded bench, because the varactor bias (8 kohm into the
+2.6 pF series MIM) is still settling.
+
 Band coverage
 -------------
 
