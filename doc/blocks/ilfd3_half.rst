@@ -171,7 +171,13 @@ CPU time (s)                    157           44
 ==============================  ============  ============
 
 Both halves lock in quadrature with Q lagging, and Vce stays below 1.2 V against
-the 1.5 V limit at the fast corner. QI1 and QI2 share the pair's collectors and
+the 1.5 V limit at the fast corner.
+
+The same typical deck at other inputs brackets the lock range of the two halves
+on their own tanks. Both halves lock from 9.95 to 10.14 GHz (drift at most
+0.133 degrees, Q at -89.77 to -90.08 degrees against I), and neither locks at
+9.925 or 10.15 GHz, so the range lies between 190 and 225 MHz. That agrees with
+the feasibility bench. Each run took 123 to 161 CPU seconds. QI1 and QI2 share the pair's collectors and
 emitter, so their Vce is the pair's.
 
 Start-up
@@ -264,5 +270,6 @@ Open points
 - Vbc,pk of the pair reaches 0.65 V free-running at the fast corner. Whether the
   base-collector junction conducts must be judged from the base currents, as
   for the divider core, once the variant's band bench runs.
-- The lock range was found on the feasibility bench's fixed tank. On the half it
-  comes from the variant's lockrange bench.
+- The lock range on the half was bracketed only at typical, with ideal sources at
+  the injection inputs. With the input path it comes from the variant's
+  lockrange bench.
