@@ -29,7 +29,7 @@ XMOFF OFF VBN GND GND sg13_lv_nmos w=8u l=0.2u ng=2 as=2.72p ad=1.52p ps=17.36u 
 * The lag puts the coupling current behind the other half's voltage, which favours the
 * sense with Q lagging I for the wiring of the top level (the I half takes the Q half's
 * bases crossed, the Q half takes the I half's straight).
-XQC1 C1 XC1 EC GND npn13G2 Nx=1 $ 0.7 mA tail, under half the pair's current density
+XQC1 C1 XC1 EC GND npn13G2 Nx=1 $ one Nx a side keeps its collector load on the tank small
 XQC2 C2 XC2 EC GND npn13G2 Nx=1
 XRC1 XB1 XC1 GND rppd w=0.5u l=1.9u $ about 1 kohm into the shunt MIM, 52 degrees of lag at 3.35 GHz before the base adds its own
 XRC2 XB2 XC2 GND rppd w=0.5u l=1.9u

@@ -47,7 +47,8 @@ pair on E. Each base takes its input through a 200 fF MIM and sits at OFF
 through 4 kohm. OFF is held below VCC by one mirror unit pulling about 150 uA
 through a 400 ohm rppd, so the injection bases sit 65 mV below the pair's bases
 at typical. The offset grows at the slow corner, with the rppd and the unit's
-current, where the pair needs most of its tail. At rest each injection device
+current, where the pair needs most of its tail. The feasibility bench reads
+73.6, 64.7 and 59.6 mV at the slow, typical and fast corners. At rest each injection device
 carries 54 uA of the 2.06 mA tail.
 
 E dips at every zero crossing of the pair, so the injection devices conduct in
