@@ -25,7 +25,7 @@ def calibrated_locks(corner, circuit=divider.DIVIDER):
         print(f"band_{label} = {band}")
         print(f"vtune_{label}_v = {vtune:.4f}")
         runs.append(divider.lock_run(f"lock_{label}", fin, PIN_DBM, vtune, band,
-                                     divider.SETTLE_0DBM_NS, circuit))
+                                     circuit.settle_ns, circuit))
     return dict(zip(TARGETS, divider.measure_locks(corner, runs)))
 
 

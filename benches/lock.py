@@ -36,7 +36,7 @@ def main(circuit=divider.DIVIDER, report=divider_report):
     band = int(band)
     print(f"# band {band}, VTUNE {vtune:.4f} V", file=sys.stderr)
 
-    settle = divider.SETTLE_0DBM_NS if pin >= 0 else divider.SETTLE_WEAK_NS
+    settle = circuit.settle_ns if pin >= 0 else circuit.settle_weak_ns
     run = divider.lock_run("lock", fin, pin, vtune, band, settle, circuit)
     figures, = divider.measure_locks(corner, [run])
     print(f"band = {band}")

@@ -23,7 +23,8 @@ MARGIN_HZ = RESOLUTION_HZ
 MAX_MOVES = 8
 MAX_BISECTIONS = 8
 
-# The preceding window must agree, so each edge run settles for 20 ns before it.
+# The preceding window must agree, so each edge run settles for the circuit's own
+# settling time before it.
 SETTLE_NS = divider.SETTLE_0DBM_NS + divider.JUDGED_NS
 
 
@@ -32,7 +33,9 @@ class EdgeError(RuntimeError):
 
 
 def is_locked(corner, name, fin_hz, pin_dbm, vtune, band, circuit=None):
-    run = divider.lock_run(name, fin_hz, pin_dbm, vtune, band, SETTLE_NS, circuit)
+    circuit = circuit or divider.DIVIDER
+    settle = circuit.settle_ns + divider.JUDGED_NS
+    run = divider.lock_run(name, fin_hz, pin_dbm, vtune, band, settle, circuit)
     figures, = divider.measure_locks(corner, [run])
     locked = figures["drift_deg"] < 5 and figures["drift_before_deg"] < 5
     print(f"# {name}: {fin_hz / 1e9:.4f} GHz, drift {figures['drift_deg']:.3f} deg, "

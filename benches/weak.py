@@ -11,12 +11,11 @@ F_FREE_HZ = 5.002e9
 TOLERANCE = 0.0002
 
 
-def main(circuit=divider.DIVIDER, fin_hz=FIN_HZ, pin_dbm=PIN_DBM, f_free_hz=F_FREE_HZ,
-         settle_ns=divider.SETTLE_WEAK_NS):
+def main():
     corner = spicerun.Corner()
-    runs = tuning.FreeRuns(corner, corner.folder, circuit)
-    band, vtune, f_free = tuning.set_free_running(runs, f_free_hz, TOLERANCE)
-    run = divider.lock_run("weak", fin_hz, pin_dbm, vtune, band, settle_ns, circuit)
+    runs = tuning.FreeRuns(corner, corner.folder)
+    band, vtune, f_free = tuning.set_free_running(runs, F_FREE_HZ, TOLERANCE)
+    run = divider.lock_run("weak", FIN_HZ, PIN_DBM, vtune, band, divider.SETTLE_WEAK_NS)
     figures, = divider.measure_locks(corner, [run])
     print(f"band = {band}")
     print(f"vtune_v = {vtune:.6g}")

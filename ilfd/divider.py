@@ -48,7 +48,8 @@ class Circuit:
     """A top level in its fixture, with what its runs save and how they are judged.
 
     kick_locks says whether lock runs start with the tank kick, or from rest with the
-    input present, which the free runs of a quadrature divider need too.
+    input present, which the free runs of a quadrature divider need too. settle_ns and
+    settle_weak_ns are the settling times of lock runs at 0 dBm and below it.
     """
     name: str
     top: Path
@@ -59,6 +60,8 @@ class Circuit:
     free_figures: Callable
     f_guess_hz: float
     kick_locks: bool = True
+    settle_ns: float = SETTLE_0DBM_NS
+    settle_weak_ns: float = SETTLE_WEAK_NS
     free_run_ns: float = FREE_RUN_NS
     max_step_ps: float = MAX_STEP_PS
 

@@ -131,6 +131,54 @@ def agrees(time, vdiff, f_in, window=JUDGED_WINDOW_S, end=None, *, divide=2):
     return Agreement(judged, preceding)
 
 
+# Time constants tried when fitting a settling phase, 1% apart
+TAU_GRID_S = np.geomspace(0.1e-9, 1e-6, 926)
+
+
+@dataclass(frozen=True)
+class Settling:
+    tau_s: float
+    step_deg: float
+    final_deg: float
+    residual_deg: float
+
+
+def settling(time, vdiff, f_in, start, end=None, *, divide=2):
+    """Time constant of the phase's approach to lock over [start, end].
+
+    The cycle-by-cycle phase against f_in/divide is fitted to final + step exp(-t/tau),
+    tau from a 1% grid and the other two by least squares, with the step at start. A
+    phase that slips reads as a time constant far longer than the window.
+    """
+    time, vdiff = checked_record(time, vdiff)
+    f_in = _positive("f_in", f_in)
+    divide = _ratio(divide)
+    if end is None:
+        end = float(time[-1])
+    first, last = window_bounds(time, end - start, end)
+    f_expected = f_in / divide
+    check_sampling(time, first, last, 1 / f_expected)
+    crossings = rising_crossings(time, vdiff)
+    crossings = crossings[(crossings >= first) & (crossings <= last)]
+    if len(crossings) < 10:
+        raise MeasurementError(f"{len(crossings)} rising crossings from {_ns(first)} to "
+                               f"{_ns(last)} ns, at least 10 are needed")
+    phase = 360.0 * (f_expected * crossings - np.arange(len(crossings)))
+    phase -= 360.0 * np.round((phase[-1]) / 360.0)
+    elapsed = crossings - first
+
+    best = None
+    for tau in TAU_GRID_S:
+        basis = np.column_stack([np.ones_like(elapsed), np.exp(-elapsed / tau)])
+        coefficients, *_ = np.linalg.lstsq(basis, phase, rcond=None)
+        residual = float(np.sqrt(np.mean((basis @ coefficients - phase) ** 2)))
+        if best is None or residual < best[0]:
+            best = (residual, float(tau), coefficients)
+    residual, tau, (final, step) = best
+    return Settling(tau_s=tau, step_deg=float(step), final_deg=float(final),
+                    residual_deg=residual)
+
+
 def free_running_frequency(time, vdiff, window, end=None):
     """Mean frequency from the rising crossings in [end - window, end]."""
     time, vdiff = checked_record(time, vdiff)

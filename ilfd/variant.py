@@ -19,6 +19,13 @@ VECTORS = ([name for pair in OUTPUTS.values() for name in pair]
            + list(EMITTERS.values()) + list(COUPLING_EMITTERS.values())
            + ["v(vcc)", SUPPLY])
 
+# Lock runs start from rest. The oscillation builds up within about 5 ns and the phase
+# then pulls in with a time constant near 10 ns at 0 dBm and the centre of the band
+# (function bench, typical), so a run settles for 40 ns before its judged window.
+SETTLE_NS = 40.0
+SETTLE_WEAK_NS = 60.0
+BUILD_UP_NS = 5.0
+
 # Free runs start with a kick on the I half alone, so that the coupling sets the sense,
 # and are read once it has settled.
 FREE_RUN_NS = 16.0
@@ -68,9 +75,14 @@ def lock_figures(wave, fin_hz):
         figures[f"drift_before_{half}_deg"] = agreement.preceding.drift_deg
         figures[f"fout_{half}_ghz"] = agreement.judged.f_out_hz / 1e9
         figures[f"swing_{half}_mvpd"] = agreement.judged.swing_mvpd
+        pull_in = lock.settling(time, differential(wave, half), fin_hz, BUILD_UP_NS * 1e-9,
+                                end=start, divide=DIVIDE)
+        figures[f"tau_{half}_ns"] = pull_in.tau_s * 1e9
     figures["drift_deg"] = max(figures["drift_i_deg"], figures["drift_q_deg"])
     figures["drift_before_deg"] = max(figures["drift_before_i_deg"], figures["drift_before_q_deg"])
     figures["swing_mvpd"] = min(figures["swing_i_mvpd"], figures["swing_q_mvpd"])
+    figures["tau_ns"] = max(figures["tau_i_ns"], figures["tau_q_ns"])
+    figures["settled_tau"] = (start * 1e9 - BUILD_UP_NS) / figures["tau_ns"]
 
     quad = quadrature.measure_quadrature(time, differential(wave, "i"), differential(wave, "q"),
                               window=window, end=end)
@@ -108,4 +120,5 @@ def print_lock(corner, figures):
 VARIANT = divider.Circuit(name="ilfd3", top=TOP, fixture=FIXTURE, divide=DIVIDE,
                           vectors=tuple(VECTORS), lock_figures=lock_figures,
                           free_figures=free_figures, f_guess_hz=3.35e9, kick_locks=False,
+                          settle_ns=SETTLE_NS, settle_weak_ns=SETTLE_WEAK_NS,
                           free_run_ns=FREE_RUN_NS)

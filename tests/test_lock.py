@@ -285,3 +285,34 @@ def test_ratio_must_be_a_whole_number_of_at_least_two(divide):
         measure_lock(time, vdiff, F_IN, divide=divide)
     with pytest.raises(MeasurementError, match="divide"):
         agrees(time, vdiff, F_IN, divide=divide)
+
+
+# settling of the locked phase
+
+from ilfd.lock import settling  # noqa: E402
+
+
+@pytest.mark.parametrize("tau, step", [(8e-9, 40.0), (3e-9, -25.0), (20e-9, 60.0)])
+def test_settling_reads_the_time_constant(tau, step):
+    time = np.arange(0.0, 60e-9, 2e-12)
+    phase = lambda t: 12.0 + step * np.exp(-t / tau)
+    vdiff = 0.3 * np.sin(2 * np.pi * (F_IN / 3) * time - np.radians(phase(time)))
+    found = settling(time, vdiff, F_IN, start=0.0, divide=3)
+    assert found.tau_s == pytest.approx(tau, rel=0.02)
+    assert found.step_deg == pytest.approx(step, rel=0.02)
+    assert found.residual_deg < 0.1
+
+
+def test_settling_of_a_slipping_output_reads_longer_than_its_window():
+    time = np.arange(0.0, 60e-9, 2e-12)
+    vdiff = 0.3 * np.sin(2 * np.pi * (F_IN / 3 + 2e6) * time)
+    assert settling(time, vdiff, F_IN, start=10e-9, divide=3).tau_s > 50e-9
+
+
+def test_settling_needs_a_covered_window():
+    time = np.arange(0.0, 20e-9, 2e-12)
+    vdiff = 0.3 * np.sin(2 * np.pi * (F_IN / 3) * time)
+    with pytest.raises(MeasurementError):
+        settling(time, vdiff, F_IN, start=-5e-9, divide=3)
+    with pytest.raises(MeasurementError):
+        settling(time, np.zeros_like(time), F_IN, start=0.0, divide=3)
