@@ -74,9 +74,21 @@ model-png: deps
 	  $(VENV)/bin/python -m model $(MODEL_RUN) $(CORNER) --doc doc/model; \
 	fi
 
+# The two whole dividers' sign-off runs go side by side, each with its own log, because
+# each spends most of its time in one long serial bench; the drawn blocks follow.
+WHOLE := signoff/ilfd.toml signoff/ilfd3.toml
+BLOCK_CONFIGS := $(filter-out $(WHOLE),$(CONFIGS))
+
 test: deps layout
 	$(VENV)/bin/python -m pytest -q tests
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(WHOLE); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(WHOLE); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
+	@for config in $(BLOCK_CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 
 deps: $(VENV)/.installed
