@@ -310,3 +310,22 @@ tank's own resonance by a few percent. The control without the lag shows it, wit
 its two senses at 3.221 and 3.413 GHz on either side of the resonance. We had
 sized the tank from the feasibility bench, which has no coupling. A fixed 87 fF
 MIM from each collector to ground put band 8 at 3.351 GHz.
+
+
+Divide-by-three whole variant
+-----------------------------
+
+Lock runs too short from rest. The first function deck of the variant ran 40 ns from
+rest with the input present and read 6.45 degrees of drift on both outputs (function
+bench, typical, schematic). The oscillation builds up within 3 ns, but the phase then
+pulls in with a time constant near 10 ns, so the judged window from 20 to 40 ns still
+held the end of the pull-in. Without a kick nothing shortens that, so the variant's
+lock runs now settle 40 ns at 0 dBm and 60 ns below it, and every run reads its own
+pull-in time constant. The weak bench makes its run once more, longer, when it has
+settled for fewer than three of them.
+
+Lock range far below the feasibility run. With the input path's own drive, about
+0.10 V at each split output at 0 dBm, the whole variant locked only from 10.0233 to
+10.0671 GHz, 43.75 MHz (lockrange bench, typical, schematic), against 200 MHz for one
+half driven by ideal 0.2 V sources (feasibility bench) and the variant's row of 150
+MHz. The lock range falls much faster than the drive below about 0.15 V.
