@@ -243,6 +243,36 @@ below VCC, 0.16 V at the slow corner, and a first-order split passes at most 1/s
 crossover. Raising the collector loads gained 7% and worsened the +3 dBm antiphase error. No
 fix within the block is known, and the drive is left for the feasibility run to judge.
 
+Drive at the injection bases. The whole variant locked at 10.05 GHz with a pull-in time
+constant near 10 ns (function bench, typical, schematic), which points at an input lock range
+near 100 MHz against the variant's row of 150 MHz. With the half's real injection input in the
+split bench (200 fF into an Nx=2 base, about 31 fF an output with its wiring), the bases saw
+only 76 mV at 0 dBm and 62 mV at -5 dBm (typical), against 0.15 to 0.2 V in the feasibility
+bench. Each split output passes about half of INP, because its load is comparable to the split's
+own 42 fF, and the followers pass about 0.7 of the collector swing, because their output
+impedance at 10 GHz is the 400 ohm collector divided by the current gain there. Every attempt
+below is the lock bench at 0 dBm, band 8 and VTUNE 0.6 V, typical, schematic, unless named.
+
+1. Input tail 1.2 to 2.0 mA, followers Nx=2 to Nx=4, sinks 12 to 20 units, split 379 ohm and
+   42 fF to 253 ohm and 63 fF. Hand runs of the split bench with these scaled put the bases at
+   105 mV at 0 dBm and 84 mV at -5 dBm. The function bench read a time constant of 7.8 ns and
+   19.0 mW. Nothing locked at 9.975, 10.10 or 10.125 GHz (drift over the judged window 112,
+   108 and 152 degrees on I), so the range stayed near 100 MHz. With that buffer, a
+   split of 190 or 379 ohm gave 2 to 4% less at the bases and 632 ohm 17% less. More current
+   than this does not fit the 20 mW row.
+2. As 1, with the injection base offset lowered from 65 to 40 mV (XROFF about 270 ohm): locked
+   at 10.05 GHz with a time constant of 4.4 ns. At 0.2 V of drive the feasibility bench had
+   preferred 65 mV, but at half of that drive a smaller offset injects more.
+3. As 1, with the offset at 25 mV (XROFF about 170 ohm): 2.3 ns at 10.05 GHz, and both outputs
+   lock from 9.95 to 10.1125 GHz (9.95, 9.975, 10.05, 10.075, 10.10 and 10.1125 GHz locked;
+   9.90, 9.925 and 10.125 GHz not). The range is therefore between 162.5 and 200 MHz, which
+   meets the variant's row. The stretch of 300 MHz is not met. The figures of each point are in
+   the half's note.
+
+A larger XCx in the input buffer (52 fF, for the 20-unit tail) brought the antiphase error at
+0 dBm to 0.03 degrees at typical (inbuf bench), but the lock bench at 10.1125 GHz then drifted
+4.6 degrees against 1.05 with 45 fF, so XCx stays at 45 fF.
+
 
 Divide-by-three half
 --------------------

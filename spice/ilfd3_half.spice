@@ -20,9 +20,11 @@ XRB1 BI1 OFF GND rppd w=0.5u l=7.7u $ 4 kohm, far above the MIM's reactance at 1
 XRB2 BI2 OFF GND rppd w=0.5u l=7.7u
 
 * injection base offset below VCC
-* The unit sits at VCC - 65 mV and carries about 150 uA there. The offset rises at the
+* The unit sits at VCC - 25 mV and carries about 150 uA there. The offset rises at the
 * slow corner with the rppd and the unit's current, where the pair needs the most of its tail.
-XROFF VCC OFF GND rppd w=2u l=3.1u $ about 400 ohm, 65 mV at typical
+* The input path gives about half of the feasibility bench's 0.2 V, and at that drive
+* 25 mV locks over a wider range than the feasibility bench's 65 mV.
+XROFF VCC OFF GND rppd w=2u l=1.28u $ about 170 ohm, 25 mV at typical
 XMOFF OFF VBN GND GND sg13_lv_nmos w=8u l=0.2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ one mirror unit
 
 * coupling pair, driven from the other half's bases through a lag

@@ -17,7 +17,7 @@ XCb2 B2 GND cap_cmim w=26u l=26u $ 1 pF, AC ground for the second base
 XCx B1 TAIL cap_cmim w=5.4u l=5.4u $ about 45 fF, a little above the tail's own capacitance
 XQ1 CN B1 TAIL GND npn13G2 Nx=1 $ smallest emitter, least load on the match
 XQ2 CP B2 TAIL GND npn13G2 Nx=1 $ matches XQ1
-XMt TAIL VBN GND GND sg13_lv_nmos w=96u l=0.2u ng=24 as=19.44p ad=18.24p ps=113.72u pd=105.12u $ 12 units, 1.2 mA
+XMt TAIL VBN GND GND sg13_lv_nmos w=160u l=0.2u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u $ 20 units, 2.0 mA for collector swing
 
 * collector loads
 XRcp VCC CP GND rppd w=2u l=2.8u b=0 ps=0.18u $ about 400 ohm; longer loads gain swing but saturate the on side at +3 dBm
@@ -31,10 +31,10 @@ XCfp CP FP cap_cmim w=12u l=12u $ about 220 fF, large against the follower base
 XCfn CN FN cap_cmim w=12u l=12u $ matches XCfp
 XRfp VCC FP GND rppd w=0.5u l=20u b=0 ps=0.18u $ 10 kohm, small base current drop
 XRfn VCC FN GND rppd w=0.5u l=20u b=0 ps=0.18u $ matches XRfp
-XQfp VCC FP INP GND npn13G2 Nx=2 $ Nx=2 lowers Vbe a little and drives the split better than Nx=1
-XQfn VCC FN INN GND npn13G2 Nx=2 $ matches XQfp
-XMsp INP VBN GND GND sg13_lv_nmos w=96u l=0.2u ng=24 as=19.44p ad=18.24p ps=113.72u pd=105.12u $ 12 units, covers the split's and the drain's peak current
-XMsn INN VBN GND GND sg13_lv_nmos w=96u l=0.2u ng=24 as=19.44p ad=18.24p ps=113.72u pd=105.12u $ matches XMsp
+XQfp VCC FP INP GND npn13G2 Nx=4 $ Nx=4 lowers Vbe and drives the split better than Nx=2
+XQfn VCC FN INN GND npn13G2 Nx=4 $ matches XQfp
+XMsp INP VBN GND GND sg13_lv_nmos w=160u l=0.2u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u $ 20 units, covers the split's and the drain's peak current
+XMsn INN VBN GND GND sg13_lv_nmos w=160u l=0.2u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u $ matches XMsp
 
 * wire loads, estimated until drawn
 XCwrfin RFIN GND cparasitic c=5f

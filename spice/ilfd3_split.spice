@@ -2,19 +2,21 @@
 .subckt ilfd3_split GND INP INN IP IN QP QN
 
 * Every R and every C is the same device, so V(QP)/V(IP) = j w R C with any equal
-* load on the four outputs. R = 379 ohm and C = 42 fF put the crossover at 10.05 GHz.
+* load on the four outputs. R = 253 ohm and C = 63 fF put the crossover at 10.05 GHz.
+* The impedance is set against the injection input, about 31 fF an output with its
+* wiring, which costs less amplitude against a larger C.
 
 * lagging sections to I
-XRip INP IP GND rppd w=1u l=1.21u b=0 ps=0.18u $ 379 ohm, input near 270 ohm at crossover, within the followers' drive
-XCip IP GND cap_cmim w=5.22u l=5.22u $ 42 fF, sets the crossover with R
-XRin INN IN GND rppd w=1u l=1.21u b=0 ps=0.18u $ matches XRip
-XCin IN GND cap_cmim w=5.22u l=5.22u $ matches XCip
+XRip INP IP GND rppd w=1.5u l=1.21u b=0 ps=0.18u $ 253 ohm, input near 180 ohm at crossover
+XCip IP GND cap_cmim w=6.39u l=6.39u $ 63 fF, sets the crossover with R
+XRin INN IN GND rppd w=1.5u l=1.21u b=0 ps=0.18u $ matches XRip
+XCin IN GND cap_cmim w=6.39u l=6.39u $ matches XCip
 
 * leading sections to Q
-XCqp INP QP cap_cmim w=5.22u l=5.22u $ matches XCip
-XRqp QP GND GND rppd w=1u l=1.21u b=0 ps=0.18u $ matches XRip
-XCqn INN QN cap_cmim w=5.22u l=5.22u $ matches XCip
-XRqn QN GND GND rppd w=1u l=1.21u b=0 ps=0.18u $ matches XRip
+XCqp INP QP cap_cmim w=6.39u l=6.39u $ matches XCip
+XRqp QP GND GND rppd w=1.5u l=1.21u b=0 ps=0.18u $ matches XRip
+XCqn INN QN cap_cmim w=6.39u l=6.39u $ matches XCip
+XRqn QN GND GND rppd w=1.5u l=1.21u b=0 ps=0.18u $ matches XRip
 
 * wire loads, equal on the four outputs
 XCwip IP GND cparasitic c=5f

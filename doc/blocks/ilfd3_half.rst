@@ -45,11 +45,16 @@ Injection
 QI1 (collector C1) and QI2 (collector C2) are npn13G2 Nx=2, in parallel with the
 pair on E. Each base takes its input through a 200 fF MIM and sits at OFF
 through 4 kohm. OFF is held below VCC by one mirror unit pulling about 150 uA
-through a 400 ohm rppd, so the injection bases sit 65 mV below the pair's bases
-at typical. The offset grows at the slow corner, with the rppd and the unit's
-current, where the pair needs most of its tail. The feasibility bench reads
-73.6, 64.7 and 59.6 mV at the slow, typical and fast corners. At rest each injection device
-carries 54 uA of the 2.06 mA tail.
+through a 170 ohm rppd, so the injection bases sit about 25 mV below the pair's
+bases at typical. The offset grows at the slow corner, with the rppd and the
+unit's current, where the pair needs most of its tail.
+
+The first cut had 400 ohm and 65 mV, the best offset of the feasibility bench at
+0.2 V of drive (73.6, 64.7 and 59.6 mV at the slow, typical and fast corners,
+and 54 uA in each injection device at rest). The input path gives about half of
+that drive, and at that level a smaller offset locks over a wider range (see
+Lock range of the variant below). The operating point at 25 mV has not been
+read again, so the currents in "DC operating point" are those of the first cut.
 
 E dips at every zero crossing of the pair, so the injection devices conduct in
 pulses at 2 f0 whose sign follows the input at 3 f0, and the product at f0 enters
@@ -64,7 +69,8 @@ Bench ``feasibility`` runs one half without coupling: the pair, QI1 and QI2 and
 their offset as above, the 20-unit tail, the divider's transformer model at
 2 nH and a fixed 27 x 27 um MIM a side in place of the varactors and the bank,
 with 12 fF a side for the output followers. Ideal sources sit directly behind
-the injection MIMs at 0.2 V peak, the level that the input path gives at 0 dBm.
+the injection MIMs at 0.2 V peak, the level that the plan expected from the input
+path at 0 dBm. The bench keeps its own offset rppd (``loff``), 65 mV by default.
 Every run starts from its operating point with the input present and no kick,
 runs 40 ns, and is judged with the divider's lock rule (5 degrees over the last
 20 ns) against one third of the input. Free-running (``--at amp=0 --at
@@ -88,6 +94,43 @@ and QI1 alone about half of that. The antiphase drive meets the variant's row of
 device sizes, offsets, tail currents or tank losses that we tried widened the
 range by more than one 20 MHz step (Design failures, "Injection lock range below
 the estimate").
+
+Lock range of the variant
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole variant takes its drive from ``ilfd3_inbuf`` and ``ilfd3_split``. At 0 dBm
+and typical each injection base sees about 0.1 V (``ilfd3_split``'s results), and
+with the 65 mV offset the variant locked at 10.05 GHz with a pull-in time constant
+near 10 ns, a range near 100 MHz. With the stronger input path and the offset at
+25 mV, the lock bench brackets the range at typical, band 8 and VTUNE 0.6 V, 0 dBm,
+each run 60 ns from rest (``ILFD_FIN=... ILFD_PIN=0 ILFD_VTUNE=0.6 ILFD_BAND=8
+signoff sim signoff/ilfd3.toml lock --corner typical``). The drift is over the
+judged window and the one before it, on I and Q. At 9.90 GHz the time constant
+could not be read.
+
+=============  ======  ==================  ==================  ===========
+Input (GHz)    Locked  Drift I (deg)       Drift Q (deg)       tau I (ns)
+=============  ======  ==================  ==================  ===========
+9.900          no      246.0, 251.2        247.7, 248.5        --
+9.925          no      191.1, 156.6        188.6, 159.1        99
+9.950          yes     0.012, 0.465        0.011, 0.460        4.6
+9.975          yes     0.009, 0.078        0.008, 0.074        2.2
+10.050         yes     0.015, 0.119        0.015, 0.116        2.3
+10.075         yes     0.012, 0.178        0.010, 0.165        6.1
+10.100         yes     0.017, 0.301        0.015, 0.271        5.1
+10.1125        yes     1.05, 2.22          0.97, 2.03          9.8
+10.125         no      108.7, 113.1        107.5, 109.4        92
+=============  ======  ==================  ==================  ===========
+
+The range lies between 162.5 and 200 MHz, against the variant's row of 150 MHz.
+Its middle lies near 10.03 GHz. The stretch of 300 MHz is not met. Every run in
+the table, and the two below, has the input path and the offset as committed.
+
+At -5 dBm the variant locks at 10.0 GHz, 50 MHz of input below 10.05 GHz (drift 0.005 degrees, tau 3.1 ns, typical, lock bench, band 8, VTUNE 0.6 V),
+which is harder than the weak row's 2 MHz. At the slow corner, band 5 and VTUNE
+0.6 V, it locks at 10.05 GHz and 0 dBm with a drift of 0.022 degrees and a time
+constant of 6.2 ns (lock bench). The weak bench, the start-up and the other rows
+have not been run again with the new offset.
 
 Coupling and sense
 ------------------

@@ -1,28 +1,38 @@
-inbuf block bench: ilfd3_inbuf from a 50 ohm port into the split and stand-ins for the injection bases
+inbuf block bench: ilfd3_inbuf from a 50 ohm port into the split and the injection inputs of two halves
 
-* Stand-in for one injection base of a half, until the half is sized: 150 fF in
-* series into an Nx=1 base, biased through 5 kohm from 50 mV under the supply,
-* emitter held at 0.85 V under the supply.
-.subckt stand_in VCC INJ
-XCc INJ base cap_cmim w=10u l=10u
-XRb bias base 0 rppd w=0.5u l=9.4u b=0 ps=0.18u
-Vbias bias 0 {vdd-0.05}
+* The injection input of one half, as in ilfd3_half: 200 fF MIMs into two Nx=2
+* bases at OFF through 4 kohm. OFF and the shared emitter are held by sources
+* at 25 mV and 0.85 V under the supply, and the half's own wire loads are kept.
+.subckt injection VCC INJP INJN
+XCI1 INJP BP cap_cmim w=11.5u l=11.5u
+XCI2 INJN BN cap_cmim w=11.5u l=11.5u
+XRB1 BP off 0 rppd w=0.5u l=7.7u
+XRB2 BN off 0 rppd w=0.5u l=7.7u
+XWBI1 BP 0 cparasitic c=5f
+XWBI2 BN 0 cparasitic c=5f
+Voff off 0 {vdd-0.025}
 Vemit emit 0 {vdd-0.85}
-XQ VCC base emit 0 npn13G2 Nx=1
-.ends stand_in
+XQI1 VCC BP emit 0 npn13G2 Nx=2
+XQI2 VCC BN emit 0 npn13G2 Nx=2
+.ends injection
 
-* Buffer with its pad, own bias, split and stand-ins. The buffer has its own
-* supply pin, so that its current reads apart from the bias and the stand-ins.
+* Buffer with its pad, own bias, split, the top level's wire loads and the two
+* halves' injection inputs. The buffer has its own supply pin, so that its
+* current reads apart from the bias.
 .subckt chain VCC VBUF RFIN INP INN
 Iref VCC iref 100u
 Xbias VCC 0 iref vbn vref ilfd_bias
 XCpad RFIN 0 cparasitic c=60f
 Xbuf VBUF 0 RFIN INP INN vbn ilfd3_inbuf
+XCwinp INP 0 cparasitic c=5f
+XCwinn INN 0 cparasitic c=5f
 Xsplit 0 INP INN ip in qp qn ilfd3_split
-Xip VCC ip stand_in
-Xin VCC in stand_in
-Xqp VCC qp stand_in
-Xqn VCC qn stand_in
+XCwip ip 0 cparasitic c=10f
+XCwin in 0 cparasitic c=10f
+XCwqp qp 0 cparasitic c=10f
+XCwqn qn 0 cparasitic c=10f
+Xi VCC ip in injection
+Xq VCC qp qn injection
 .ends chain
 
 Vdd vdd 0 {vdd}

@@ -46,4 +46,13 @@ for case, frequency in CASES.items():
     figures[f"antiphase_err_{case}_deg"] = max(antiphase, key=abs)
     figures[f"imbalance_{case}_db"] = max(imbalance, key=abs)
 
+# injection bases and the buffer's outputs
+for case in ("m5dbm", "0dbm", "p3dbm"):
+    suffix = SUFFIX[case]
+    bases = [abs(phasor(time, wave[f"{name}{suffix}"], CASES[case]))
+             for name in ("bip", "bin", "bqp", "bqn")]
+    figures[f"base_min_{case}_mv"] = 1e3 * min(bases)
+for name in ("inp", "inn"):
+    figures[f"buffer_{name}_0dbm_mv"] = 1e3 * abs(phasor(time, wave[f"x0.{name}"], CASES["0dbm"]))
+
 divider.print_figures(figures)
