@@ -129,7 +129,10 @@ the table, and the two below, has the input path and the offset as committed.
 At -5 dBm the variant locks at 10.0 GHz, 50 MHz of input below 10.05 GHz (drift 0.005 degrees, tau 3.1 ns, typical, lock bench, band 8, VTUNE 0.6 V),
 which is harder than the weak row's 2 MHz. At the slow corner, band 5 and VTUNE
 0.6 V, it locks at 10.05 GHz and 0 dBm with a drift of 0.022 degrees and a time
-constant of 6.2 ns (lock bench). The weak bench, the start-up and the other rows
+constant of 6.2 ns (lock bench). At +3 dBm it locks at 10.10 GHz with a drift of
+0.016 degrees and a time constant of 4.5 ns (lock bench, typical), so the drive
+does not collapse there. The start-up bench at the slow corner reads 362 mV peak
+differential against the row's 200 mV. The band, sense, quadrature and Vce rows
 have not been run again with the new offset.
 
 Coupling and sense

@@ -81,18 +81,19 @@ that frequency, which is not small against the split. In hand runs of the split 
 typical, the collectors swung about 290 mV and INP about 210 mV at 0 dBm. The first cut ran
 the pair at 1.2 mA with Nx=2 followers on 12-unit sinks, and its followers touched zero
 current at the trough of each cycle at 0 dBm. A 20-unit tail, Nx=4 followers and 20-unit sinks
-raised the injection bases from 76 to 103 mV at 0 dBm (``split`` bench, typical) (Design failures, "Drive at the
-injection bases"). Lower collector loads lost more swing than they gained in bandwidth. We
-did not go further, because the whole variant's supply power is then 19.0 mW against 20 mW.
+raised the injection bases from 76 to 103 mV at 0 dBm in the ``split`` bench at typical (Design
+failures, "Drive at the injection bases"). Lower collector loads lost more swing than they
+gained in bandwidth. We did not go further, because the whole variant then draws 19.0 mW
+(function bench, typical) against its row of 20 mW.
 
 Testbench
 ---------
 
 The ``inbuf`` bench (``benches/ilfd3/blocks/inbuf.sp``) loads the block with ``ilfd3_split``, the
 top level's wire loads and a copy of the injection input of each half: the 200 fF MIMs, the
-4 kohm rppd and the 5 fF base wires of ``ilfd3_half``, into npn13G2 Nx=2 bases. Sources hold OFF
-at VCC - 0.025 V and the shared emitter at VCC - 0.85 V, and the collectors sit on VCC. Every copy of the block has its own
-``ilfd_bias`` on 100 uA and its own 60 fF pad. S11 is read from an AC run behind a 50 ohm port,
+4 kohm rppd and the 5 fF base wires of ``ilfd3_half``, into npn13G2 Nx=2 bases. Sources hold
+OFF at VCC - 0.025 V and the shared emitter at VCC - 0.85 V, and the collectors sit on VCC.
+Every copy of the block has its own ``ilfd_bias`` on 100 uA and its own 60 fF pad. S11 is read from an AC run behind a 50 ohm port,
 and ``cin_ff`` is the input capacitance at 10.05 GHz with the pad. A transient at 10.05 GHz
 drives three copies at -5, 0 and +3 dBm (0.356, 0.632 and 0.893 V open circuit behind 50 ohm).
 The post script fits the fundamental of INP and INN over 6 to 8 ns. ``buffer_ma`` is the

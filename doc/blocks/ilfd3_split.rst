@@ -101,8 +101,8 @@ outputs (``amp_min``), and the errors:
 =============================== ======= ======= ======= ========================
 Figure                          typical slow    fast    Aim
 =============================== ======= ======= ======= ========================
-base_min_m5dbm_mv               82.0    62.2    71.4    about 0.15 V
-base_min_0dbm_mv                103.2   76.7    93.4    about 0.2 V
+base_min_m5dbm_mv               82.0    62.2    71.4    about 150
+base_min_0dbm_mv                103.2   76.7    93.4    about 200
 base_min_p3dbm_mv               105.6   81.4    102.2   no collapse
 amp_min_m5dbm_mv, 10.05 GHz     89.5    67.2    79.7
 amp_min_0dbm_mv, 10.05 GHz      112.7   82.8    104.4
