@@ -132,8 +132,10 @@ which is harder than the weak row's 2 MHz. At the slow corner, band 5 and VTUNE
 constant of 6.2 ns (lock bench). At +3 dBm it locks at 10.10 GHz with a drift of
 0.016 degrees and a time constant of 4.5 ns (lock bench, typical), so the drive
 does not collapse there. The start-up bench at the slow corner reads 362 mV peak
-differential against the row's 200 mV. The band, sense, quadrature and Vce rows
-have not been run again with the new offset.
+differential against the row's 200 mV. The weak bench at typical (band 8, VTUNE
+0.414 V, free-running 3.3354 GHz) locks at -5 dBm with a drift of 0.010 degrees
+and a time constant of 4.4 ns, settled for 12.5 of them. The band, sense,
+quadrature and Vce rows have not been run again with the new offset.
 
 Coupling and sense
 ------------------
