@@ -134,8 +134,10 @@ constant of 6.2 ns (lock bench). At +3 dBm it locks at 10.10 GHz with a drift of
 does not collapse there. The start-up bench at the slow corner reads 362 mV peak
 differential against the row's 200 mV. The weak bench at typical (band 8, VTUNE
 0.414 V, free-running 3.3354 GHz) locks at -5 dBm with a drift of 0.010 degrees
-and a time constant of 4.4 ns, settled for 12.5 of them. The band, sense,
-quadrature and Vce rows have not been run again with the new offset.
+and a time constant of 4.4 ns, settled for 12.5 of them. The sense bench at typical settles with Q lagging I
+from all three seeded starts (quadrature error 0.065 degrees). The band,
+quadrature and Vce rows, and the sense row at the slow and fast corners, have
+not been run again with the new offset.
 
 Coupling and sense
 ------------------
