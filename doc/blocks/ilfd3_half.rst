@@ -273,8 +273,11 @@ DC operating point
 ------------------
 
 An operating point of the half bench at typical (scratch copy with zero-volt
-probes in series) gives the currents of one half at rest. Oscillating, the tails
-rectify part of E's swing and one half draws about 3.06 mA.
+probes in series) gave the currents of one half at rest, with the first cut's
+65 mV injection offset. Oscillating, the tails rectify part of E's swing and one
+half draws about 3.06 mA. This table was not run again at the 25 mV offset. There
+the exponential share of the tail puts about 0.16 mA in each injection device and
+0.43 mA in each pair half, an estimate from the 25 mV difference in Vbe.
 
 ==========================  ==========
 Branch                      Current
