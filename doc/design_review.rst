@@ -282,3 +282,78 @@ are from the extracted core unless a run is named schematic.
        they passed the bench's 30-minute time-out once all four blocks were
        extracted.
      - make entry point tests (fake sign-off runs)
+
+Divide-by-three variant review
+------------------------------
+
+The variant's plan was read by a reviewer with no part in it, by hand calculation
+and without simulation, and each finding was checked before the plan was fixed.
+Figures are from the schematic with estimated wire loads, from the ``signoff run
+signoff/ilfd3.toml`` that the README's variant section names unless a bench run is
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - VR1
+     - The coupling pair and the core pair take their drive from base nodes
+       through identical transformers, so both senses (Q lagging and Q
+       leading) grow with equal amplitude and the sense follows the start. A
+       kicked lock run would choose the sense and hide this.
+     - serious
+     - Each coupling base takes the other half's base through 1 kohm of rppd
+       into 60 fF to VCC, a lag near 52 degrees at 3.35 GHz. With the I half
+       taking Q's bases crossed and the Q half taking I's straight, only the
+       lagging sense grows. Without the lag both senses held (+90.5 degrees at
+       3.221 GHz, -91.0 degrees at 3.413 GHz, scratch copy of the half bench,
+       typical). With it a start with Q leading turns over within 3 to 5.5 ns
+       (half bench, every corner). Lock runs start from rest with no kick, and
+       a calibration free run kicks the I tank alone and is refused if it ends
+       more than 10 degrees from quadrature.
+     - ``sense`` row at every corner (@SENSE@); band and quadrature rows,
+       run from rest
+   * - VR2
+     - With the input on QI1 alone, K is about half of the antiphase drive's.
+     - serious
+     - QI1 and QI2 take the input in antiphase through the input buffer's
+       pair and a four-output split. One half driven by ideal 0.2 V sources
+       locks over 200 MHz in antiphase and 100 MHz on QI1 alone (feasibility
+       bench, typical). The input path gives about 0.1 V at the injection
+       bases, where the whole variant first locked over only 43.75 MHz
+       (lockrange bench, typical). A stronger input path and an injection
+       offset of 25 mV instead of 65 mV bring it to @LOCKRANGE@.
+     - feasibility bench (by hand); ``lockrange`` row
+   * - VR3
+     - A transformer with Q = 10 at 3.35 GHz has less loss than the
+       specification's model, and with the specification's loss 1.3 nH
+       starves the slow corner of swing.
+     - serious
+     - The transformer is the divider's model (Q = 10 at 5 GHz, so 6.7 at
+       3.35 GHz) at Lp = 2 nH. The winding is the only loss of consequence, so
+       Rp is near 290 ohm and the swing is larger than planned. The slow
+       corner starts at @STARTUP@ and swings @SWINGSLOW@ locked.
+     - ``startup`` and ``swing`` rows at the slow corner
+   * - VR4
+     - Free-running at 3.3333 GHz is 33 kHz from 10.0 GHz / 3, so a dead
+       injection drifts 0.24 degrees in 20 ns and passes the weak row.
+     - serious
+     - The weak bench sets the free-running frequency to 3.3353 GHz within
+       0.02%, and the run settles for at least three of its own pull-in time
+       constants. An output 2 MHz above 10.0 GHz / 3 reads 14.25 degrees over
+       20 ns in the lock measurement's test and fails.
+     - lock measurement test (dead injection); ``weak`` row at every corner
+       (@WEAK@)
+   * - VR5
+     - The split loads the input followers, and a 1.3 mA follower leaves
+       class A at +3 dBm.
+     - minor
+     - The followers are Nx=4 on 20-unit sinks (2.0 mA each). A lock run at
+       +3 dBm and 10.10 GHz locks (lock bench, typical, band 8). The lock
+       range at +3 dBm with ``make lockrange DIVIDE=3`` has not been run.
+     - ``make lockrange DIVIDE=3`` (not run, pending)
