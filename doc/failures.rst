@@ -359,3 +359,16 @@ Lock range far below the feasibility run. With the input path's own drive, about
 10.0671 GHz, 43.75 MHz (lockrange bench, typical, schematic), against 200 MHz for one
 half driven by ideal 0.2 V sources (feasibility bench) and the variant's row of 150
 MHz. The lock range falls much faster than the drive below about 0.15 V.
+
+Mismatch samples off quadrature. In the first sign-off run of the whole variant, seven
+of the eight mismatch samples of the function run locked at 10.05 GHz with 1.29 to 4.52
+degrees of quadrature error, and sample 7 did not lock (21.5 degrees of drift on I, 8.73
+degrees of quadrature error) against the row's 5 degrees (function bench, typical,
+schematic, CI run of 2026-12-25 00:16). The lock range is 151.25 MHz at the input, only
+about 25 MHz either side at the output, so a half whose mismatch moves its tank by a few
+tenths of a percent is pulled far from its own centre, and the coupling then holds the
+two halves off quadrature. The function run also keeps the nominal band and VTUNE 0.6 V
+for every sample, where a die would be calibrated. Not fixed yet. A wider lock range, a
+stronger coupling pair (a larger coupling current holds the halves closer to quadrature
+against a given detuning) and a calibrated mismatch run are the candidates, and the row
+stays pending with its figure.

@@ -3,7 +3,8 @@
 abide-lock is hard IP for the first prescaler of a 10 GHz synthesizer. It divides a
 9.8 to 10.3 GHz input by two with an injection-locked LC oscillator and delivers a
 differential 4.9 to 5.15 GHz output to the next CML divider. It runs from 1.08 to
-1.32 V over -20 to 85 C.
+1.32 V over -20 to 85 C. Its divide-by-three variant with quadrature outputs has a
+section of its own below.
 
 A cross-coupled npn13G2 pair oscillates near 5 GHz in a tank made of two lumped
 transformers, npn13G2 base-emitter varactors and a four-bit switched MIM bank. Each
@@ -61,9 +62,11 @@ mirror units, and locked at 0 dBm its mean current is 1.84 to 1.85 mA at the slo
 and 2.03 mA at the fast corner. The pair's mean base current exceeds its forward-active
 value at the same Vbe waveforms by at most 0.94% at the slow corner and 0.21% at the fast
 corner (band bench, `ib_saturation_pct`), so the pair stays at most in soft saturation.
-The crossings of the specification's ranges are in `doc/crossings.rst`. The one open item,
-a script that the project does not write and why, is in `signoff/pending`, which
-`make test` prints.
+The crossings of the specification's ranges are in `doc/crossings.rst`. The divider's one
+open item, a script that the project does not write and why, is in `signoff/pending`, which
+`make test` prints with the variant's open items. The clean-clone CI run of 2026-12-25
+00:16, with the divide-by-three variant added, printed every figure of this table again
+unchanged.
 
 ## Set-up and use
 
@@ -135,12 +138,12 @@ by exactly this procedure.
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one subcircuit a block (`ilfd_inbuf`, `ilfd_core`, `ilfd_bias`, `ilfd_outbuf`), the transformer model and the top level |
-| `benches/` | plain ngspice decks, the command benches in Python, the shared fixture and the block benches |
+| `spice/` | one subcircuit a block (`ilfd_inbuf`, `ilfd_core`, `ilfd_bias`, `ilfd_outbuf`, and the variant's `ilfd3_inbuf`, `ilfd3_split`, `ilfd3_half`, `ilfd3_outbuf`), the transformer model and both top levels |
+| `benches/` | plain ngspice decks, the command benches in Python, the shared fixture and the block benches; the variant's in `benches/ilfd3/` |
 | `ilfd/` | lock measurement, band and VTUNE choice, deck runner and make entry points |
 | `model/` | the phase-domain Adler model, its block simulations and plots |
 | `layout/` | one klayout.db script a drawn block, and the script that renders its plot |
 | `crossings/` | the crossings' configuration and runner behind `make crossings` |
-| `signoff/` | `ilfd.toml` (every row of the specification on the whole divider), one configuration for each drawn block (DRC, LVS, extraction and one row of its own), the locked limits and the pending list |
+| `signoff/` | `ilfd.toml` (every row of the specification on the whole divider), `ilfd3.toml` and `ilfd3.limits.toml` (the variant's rows), one configuration for each drawn block (DRC, LVS, extraction and one row of its own), the locked limits and the pending list |
 | `tests/` | pytest tests and the planted faults |
 | `doc/` | datasheet, design review, design failures, block notes, the model's note, and `plots.py`, which makes the datasheet's curves |
