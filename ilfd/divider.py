@@ -124,7 +124,7 @@ def read(work, run):
     return waves.read_wrdata(work / f"{run.name}.dat")
 
 
-def _mean(time, values, start):
+def mean_after(time, values, start):
     keep = time >= start
     t, v = time[keep], values[keep]
     return float(np.trapezoid(v, t) / (t[-1] - t[0]))
@@ -148,8 +148,8 @@ def lock_figures(wave, fin_hz):
 
     # Collector and base currents of the pair come from VCC through the windings.
     windings = sum(wave[name] for name in WINDINGS)
-    tail = -_mean(time, windings, start)
-    power = -_mean(time, wave[SUPPLY] * wave["v(vcc)"], start)
+    tail = -mean_after(time, windings, start)
+    power = -mean_after(time, wave[SUPPLY] * wave["v(vcc)"], start)
 
     pair = pair_currents(wave, start)
 
@@ -177,8 +177,8 @@ def pair_currents(wave, start):
     followers' base current, about 0.2% of the pair's collector current.
     """
     time = wave["time"]
-    collector = -sum(_mean(time, wave[name], start) for name in PRIMARIES)
-    base = -sum(_mean(time, wave[name], start) for name in SECONDARIES)
+    collector = -sum(mean_after(time, wave[name], start) for name in PRIMARIES)
+    base = -sum(mean_after(time, wave[name], start) for name in SECONDARIES)
     if not (collector > 0 and base > 0):
         raise lock.MeasurementError(
             f"pair currents read {collector:.4g} A (collector) and {base:.4g} A (base); "

@@ -41,12 +41,6 @@ def differential(wave, half):
     return wave[plus] - wave[minus]
 
 
-def _mean(time, values, start):
-    keep = time >= start
-    t, v = time[keep], values[keep]
-    return float(np.trapezoid(v, t) / (t[-1] - t[0]))
-
-
 def stress(wave, start):
     """Peak Vce of the pairs, injection and coupling devices from start on."""
     time = wave["time"]
@@ -91,7 +85,7 @@ def lock_figures(wave, fin_hz):
     figures["imbalance_db"] = quad.imbalance_db
 
     figures["vce_peak_v"] = stress(wave, start)
-    figures["power_mw"] = -1e3 * _mean(time, wave[SUPPLY] * wave["v(vcc)"], start)
+    figures["power_mw"] = -1e3 * divider.mean_after(time, wave[SUPPLY] * wave["v(vcc)"], start)
     return figures
 
 

@@ -71,3 +71,15 @@ def read_wrdata(path):
 
 def _is_non_finite(field):
     return field.lower().lstrip("+-") in ("nan", "inf", "infinity")
+
+
+def phasor(time, value, frequency):
+    """Fundamental of one node by a least-squares fit of DC, cosine and sine."""
+    omega = 2 * np.pi * frequency
+    basis = np.column_stack([np.ones_like(time), np.cos(omega * time), np.sin(omega * time)])
+    (_, cosine, sine), *_ = np.linalg.lstsq(basis, value, rcond=None)
+    return complex(cosine, -sine)
+
+
+def wrapped_deg(angle):
+    return (np.degrees(angle) + 180) % 360 - 180

@@ -73,3 +73,22 @@ def test_missing_output_fails():
     del record["v(outqn)"]
     with pytest.raises(KeyError):
         variant.lock_figures(record, F_IN)
+
+
+# fundamentals of the block benches
+
+from ilfd.waves import phasor, wrapped_deg  # noqa: E402
+
+
+@pytest.mark.parametrize("phase_deg", [30.0, -120.0])
+def test_phasor_reads_amplitude_and_phase(phase_deg):
+    time = np.arange(0.0, 2e-9, 1e-12)
+    value = 0.4 + 0.15 * np.cos(2 * np.pi * 10.05e9 * time + np.radians(phase_deg))
+    found = phasor(time, value, 10.05e9)
+    assert abs(found) == pytest.approx(0.15, rel=1e-3)
+    assert np.degrees(np.angle(found)) == pytest.approx(phase_deg, abs=0.05)
+
+
+@pytest.mark.parametrize("angle, expected", [(np.radians(190.0), -170.0), (np.radians(-10.0), -10.0)])
+def test_wrapped_deg(angle, expected):
+    assert wrapped_deg(angle) == pytest.approx(expected)

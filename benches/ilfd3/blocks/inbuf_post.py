@@ -6,21 +6,10 @@ from pathlib import Path
 import numpy as np
 
 from ilfd import divider, waves
+from ilfd.waves import phasor, wrapped_deg
 
 FIN_HZ = 10.05e9
 WINDOW_NS = (6.0, 8.0)
-
-
-def phasor(time, value, frequency):
-    """Fundamental of one node by a least-squares fit of DC, cosine and sine."""
-    omega = 2 * np.pi * frequency
-    basis = np.column_stack([np.ones_like(time), np.cos(omega * time), np.sin(omega * time)])
-    (_, cosine, sine), *_ = np.linalg.lstsq(basis, value, rcond=None)
-    return complex(cosine, -sine)
-
-
-def wrapped_deg(angle):
-    return (np.degrees(angle) + 180) % 360 - 180
 
 
 wave = waves.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "inbuf_tran.dat")

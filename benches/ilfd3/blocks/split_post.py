@@ -6,21 +6,10 @@ from pathlib import Path
 import numpy as np
 
 from ilfd import divider, waves
+from ilfd.waves import phasor, wrapped_deg
 
 CASES = {"m5dbm": 10.05e9, "0dbm": 10.05e9, "p3dbm": 10.05e9, "9g80": 9.80e9, "10g30": 10.30e9}
 SUFFIX = {"m5dbm": "m5", "0dbm": "0", "p3dbm": "p3", "9g80": "lo", "10g30": "hi"}
-
-
-def phasor(time, value, frequency):
-    """Fundamental of one node by a least-squares fit of DC, cosine and sine."""
-    omega = 2 * np.pi * frequency
-    basis = np.column_stack([np.ones_like(time), np.cos(omega * time), np.sin(omega * time)])
-    (_, cosine, sine), *_ = np.linalg.lstsq(basis, value, rcond=None)
-    return complex(cosine, -sine)
-
-
-def wrapped_deg(angle):
-    return (np.degrees(angle) + 180) % 360 - 180
 
 
 wave = waves.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "split_tran.dat")
