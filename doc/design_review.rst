@@ -289,8 +289,8 @@ Divide-by-three variant review
 The variant's plan was read by a reviewer with no part in it, by hand calculation
 and without simulation, and each finding was checked before the plan was fixed.
 Figures are from the schematic with estimated wire loads, from the ``signoff run
-signoff/ilfd3.toml`` that the README's variant section names unless a bench run is
-named.
+signoff/ilfd3.toml`` of 2026-12-25 00:59 that the README's variant section names,
+unless a bench run is named.
 
 .. list-table::
    :header-rows: 1
@@ -316,7 +316,7 @@ named.
        (half bench, every corner). Lock runs start from rest with no kick, and
        a calibration free run kicks the I tank alone and is refused if it ends
        more than 10 degrees from quadrature.
-     - ``sense`` row at every corner (@SENSE@); band and quadrature rows,
+     - ``sense`` row at every corner (0.043 to 0.066 degrees of quadrature error); band and quadrature rows,
        run from rest
    * - VR2
      - With the input on QI1 alone, K is about half of the antiphase drive's.
@@ -327,7 +327,7 @@ named.
        bench, typical). The input path gives about 0.1 V at the injection
        bases, where the whole variant first locked over only 43.75 MHz
        (lockrange bench, typical). A stronger input path and an injection
-       offset of 25 mV instead of 65 mV bring it to @LOCKRANGE@.
+       offset of 25 mV instead of 65 mV bring it to 151.25 MHz (lockrange bench, typical).
      - feasibility bench (by hand); ``lockrange`` row
    * - VR3
      - A transformer with Q = 10 at 3.35 GHz has less loss than the
@@ -337,7 +337,7 @@ named.
      - The transformer is the divider's model (Q = 10 at 5 GHz, so 6.7 at
        3.35 GHz) at Lp = 2 nH. The winding is the only loss of consequence, so
        Rp is near 290 ohm and the swing is larger than planned. The slow
-       corner starts at @STARTUP@ and swings @SWINGSLOW@ locked.
+       corner starts at 361.7 mV at 40 ns (startup deck) and swings 427.7 mV (band bench) locked.
      - ``startup`` and ``swing`` rows at the slow corner
    * - VR4
      - Free-running at 3.3333 GHz is 33 kHz from 10.0 GHz / 3, so a dead
@@ -348,7 +348,7 @@ named.
        constants. An output 2 MHz above 10.0 GHz / 3 reads 14.25 degrees over
        20 ns in the lock measurement's test and fails.
      - lock measurement test (dead injection); ``weak`` row at every corner
-       (@WEAK@)
+       (at most 0.011 degrees, settled for 8.2 to 12.5 time constants)
    * - VR5
      - The split loads the input followers, and a 1.3 mA follower leaves
        class A at +3 dBm.

@@ -134,6 +134,93 @@ the output by about 9 MHz. We recalibrate after power-up and after the die tempe
 has moved by more than 40 K. The band, weak and lock benches choose their band and VTUNE
 by exactly this procedure.
 
+## Divide-by-three quadrature variant (ilfd3)
+
+The variant divides the same 9.8 to 10.3 GHz input by three and delivers I and Q
+outputs at 3.267 to 3.433 GHz, a quadrature local oscillator for a receiver in the 3.3
+to 3.4 GHz band. It keeps the divider's technique: transformer-coupled npn13G2 pairs,
+npn13G2 base-emitter varactors, a four-bit MIM bank, NMOS tails from the shared mirror
+and the same lock rule, judged against one third of the input. Its blocks are
+schematics with estimated wire loads until they are drawn.
+
+A tail current cannot lock a divide-by-three, because a circuit that is symmetric
+under C1 and C2 exchanged and driven in common mode has no locking term at an odd
+ratio. Each half therefore has two injection devices beside its pair, QI1 on C1 and
+QI2 on C2, which share the pair's tail and take the input in antiphase. E dips at
+every zero crossing of the pair, so they conduct in pulses at 2 f0 whose sign follows
+the input, and the product at f0 enters the tank. Two such halves, I and Q, are
+coupled through a coupling pair in each half, driven from the other half's bases.
+The coupling lags by about 50 degrees (1 kohm into 60 fF), so only the sense with Q
+lagging I can grow. The input is split into four phases by a first-order polyphase
+network, and the leading (CR) outputs drive the Q half, because Q's third harmonic
+must lead I's by 90 degrees.
+
+```
+RFIN --+-- ilfd3_inbuf -- INP, INN --> ilfd3_split --+-- IP, IN (RC, lagging) --> XI INJP, INJN
+  pad  |  (50 ohm shunt, pair,                       +-- QP, QN (CR, leading) --> XQ INJP, INJN
+  60f     followers)
+
+XI: CI1, CI2 <- transformers (2 nH, n = 0.4) -> BI2, BI1     coupling bases from BQ2, BQ1 (crossed)
+XQ: CQ1, CQ2 <- transformers (2 nH, n = 0.4) -> BQ2, BQ1     coupling bases from BI1, BI2 (straight)
+CI1, CI2 -> ilfd3_outbuf -> OUTIP, OUTIN        CQ1, CQ2 -> ilfd3_outbuf -> OUTQP, OUTQN
+IREF -> ilfd_bias (the divider's drawn block) -> VBN, VREF
+```
+
+### Results
+
+Every figure below comes from one `signoff run signoff/ilfd3.toml` (SIGNOFF OPEN, its one
+failing row pending), run in a clean clone on 2026-12-25 at 00:59 (21 minutes for its
+rows, alone on 8 cores), on the schematics with estimated wire loads and the divider's
+extracted bias block. The whole `.ci/run` of 00:16 before it printed the same figures
+and failed on the planted fault, which then aimed at the pending mismatch row and was
+moved to the quadrature row. The corners are the divider's.
+
+| Row | Limit | Typical | Slow | Fast | Bench |
+|---|---|---|---|---|---|
+| Lock at 10.05 GHz, 0 dBm, VTUNE 0.6 V, nominal band, OUTI (drift) | at most 5 deg | 0.015 |  |  | function |
+| The same, OUTQ (drift) | at most 5 deg | 0.015 |  |  | function |
+| Lock at 9.80 GHz, 0 dBm, worse of I and Q (drift) | at most 5 deg | 0.011 | 0.034 | 0.006 | band |
+| Lock at 10.05 GHz, 0 dBm (drift) | at most 5 deg | 0.016 | 0.028 | 0.007 | band |
+| Lock at 10.30 GHz, 0 dBm (drift) | at most 5 deg | 0.023 | 0.058 | 0.007 | band |
+| Quadrature error, worst of the three band inputs | at most 3 deg | 0.144 | 0.181 | 0.077 | band |
+| Quadrature error, 10.05 GHz, worst of 8 mismatch samples | at most 5 deg | 8.73 |  |  | function |
+| Amplitude imbalance of I and Q | at most 0.5 dB | 0.039 | 0.083 | 0.111 | band |
+| Sense: quadrature error after three seeded free-running starts | at most 3 deg | 0.065 | 0.043 | 0.066 | sense |
+| Lock at 10.0 GHz, -5 dBm, free-running 3.3353 GHz (drift) | at most 5 deg | 0.0096 | 0.0108 | 0.0095 | weak |
+| Lock range at 0 dBm, VTUNE 0.6 V | at least 150 MHz | 151.25 |  |  | lockrange |
+| Lock range, stretch | at least 300 MHz | 151.25 |  |  | lockrange |
+| Worst S11, 9.5 to 10.5 GHz | at most -10 dB | -16.7 | -15.9 | -16.5 | s11 |
+| Peak Vce of the pairs, coupling and injection devices | at most 1.5 V, fast |  |  | 1.144 | band |
+| Output swing, smaller of I and Q, locked at 0 dBm | at least 200 mV | 528.1 | 427.7 | 605.5 | band |
+| Supply power, locked at 0 dBm | at most 20 mW | 19.00 |  |  | function |
+| Swing of both halves 40 ns after power-up | at least 200 mV, slow |  | 361.7 |  | startup |
+
+The lock range runs from 9.9561 to 10.1073 GHz (lockrange bench, typical, free-running
+at 3.3487 GHz), on a 10 MHz grid, and meets its row with little to spare. The mismatch
+row is not met. Sample 7 of the eight does not lock at the nominal band and VTUNE 0.6 V,
+and the other seven read 1.29 to 4.52 degrees. It stands in `signoff/pending`, and the
+design failure notes give the cause and the candidates. Every other row is met at every
+corner it names. The function run at typical pulls in with a time constant of 2.35 ns and the weak
+runs settle for at least 8.2 of their own time constants. The open items of the
+variant, its stretch lock range, layout and model among them, are in `signoff/pending`.
+
+### Use
+
+`make lock` and `make lockrange` take `DIVIDE=3` for the variant, for example
+`make lock FIN=10.05G PIN=0dBm VTUNE=0.6 CORNER=typical DIVIDE=3`, which prints lock or
+no lock for each of I and Q, the output frequency and the quadrature error. Every lock
+run of the variant starts from rest with the input present, because a kick would
+choose the quadrature sense. The band is calibrated as for the divider, with the
+output frequency read on OUTI. A free
+run whose halves end more than 10 degrees from quadrature is refused, because its
+frequency belongs to the wrong sense.
+
+| Pin | Direction | Range |
+|---|---|---|
+| VCC, GND, RFIN, VTUNE, BAND3..0, IREF | as for the divider | one VTUNE and one band code for both halves |
+| OUTIP, OUTIN | output | I, 3.267 to 3.433 GHz, AC coupled through 0.5 pF, into 100 fF per side |
+| OUTQP, OUTQN | output | Q, lagging I by 90 degrees, the same levels |
+
 ## Repository
 
 | Folder | Contents |
