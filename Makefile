@@ -74,21 +74,32 @@ model-png: deps
 	  $(VENV)/bin/python -m model $(MODEL_RUN) $(CORNER) --doc doc/model; \
 	fi
 
-# The two whole dividers' sign-off runs go side by side, each with its own log, because
-# each spends most of its time in one long serial bench; the drawn blocks follow.
+# The two whole dividers' sign-off runs go side by side, each starting all its bench runs
+# at once; the benches' own ngspice runs then wait at one gate for a free core, the
+# lockrange and band benches first (ilfd/gate.py). The drawn blocks follow.
 WHOLE := signoff/ilfd.toml signoff/ilfd3.toml
 BLOCK_CONFIGS := $(filter-out $(WHOLE),$(CONFIGS))
+CORES := $(shell nproc)
+RUNS := $(shell echo $$((3 * $(CORES))))
 
 test: deps layout
 	$(VENV)/bin/python -m pytest -q tests
-	@mkdir -p build/logs; status=0; pids=""; \
+	@rm -rf build/logs; mkdir -p build/logs; status=0; pids=""; \
 	for config in $(WHOLE); do \
-	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	  name=$$(basename $$config .toml); \
+	  ( start=$$(date +%s); signoff run -j $(RUNS) $$config > build/logs/$$name.log 2>&1; code=$$?; \
+	    echo "$$name: $$(( $$(date +%s) - start )) s" > build/logs/$$name.wall; exit $$code ) & \
+	  pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(WHOLE); do cat build/logs/$$(basename $$config .toml).log; done; \
+	echo "Wall time of the whole dividers' sign-off runs, side by side:"; cat build/logs/*.wall; \
+	$(VENV)/bin/python -m ilfd.runtimes $(foreach config,$(WHOLE),build/signoff/$(basename $(notdir $(config)))) || status=1; \
 	exit $$status
-	@for config in $(BLOCK_CONFIGS); do signoff run $$config || exit 1; done
+	@for config in $(BLOCK_CONFIGS); do \
+	  start=$$(date +%s); signoff run $$config || exit 1; \
+	  echo "Wall time of $$(basename $$config .toml): $$(( $$(date +%s) - start )) s"; \
+	done
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 
 deps: $(VENV)/.installed

@@ -22,6 +22,7 @@ RESOLUTION_HZ = 10e6
 MARGIN_HZ = RESOLUTION_HZ
 MAX_MOVES = 8
 MAX_BISECTIONS = 8
+GUESSED_RUNS = 4
 
 # The preceding window must agree, so each edge run settles for the circuit's own
 # settling time before it.
@@ -34,7 +35,7 @@ class EdgeError(RuntimeError):
 
 def is_locked(corner, name, fin_hz, pin_dbm, vtune, band, circuit=None):
     circuit = circuit or divider.DIVIDER
-    settle = circuit.settle_ns + divider.JUDGED_NS
+    settle = circuit.edge_settle_ns + divider.JUDGED_NS
     run = divider.lock_run(name, fin_hz, pin_dbm, vtune, band, settle, circuit)
     figures, = divider.measure_locks(corner, [run])
     locked = figures["drift_deg"] < 5 and figures["drift_before_deg"] < 5
@@ -44,26 +45,34 @@ def is_locked(corner, name, fin_hz, pin_dbm, vtune, band, circuit=None):
     return locked
 
 
-def first_runs(centre_hz, predicted_hz, direction):
-    """The runs that the search below starts with, by name: both ends of the first
-    bracket, its middle (the prediction) and the next inner end, on the edge's side of
-    the centre."""
-    runs = {"in0": predicted_hz - direction * MARGIN_HZ,
-            "out0": predicted_hz + direction * MARGIN_HZ,
-            "mid": predicted_hz,
-            "in1": predicted_hz - direction * 2 * MARGIN_HZ}
+def first_runs(centre_hz, predicted_hz, direction, guessed=False):
+    """The runs that the search below starts with, by name, on the edge's side of the centre.
+
+    From a model's prediction they are both ends of the first bracket and its middle (the
+    prediction), which settle an edge within one resolution of it. From a guess, which
+    lies outside the lock range, they are the first four inner ends that the search moves
+    through on its way in.
+    """
+    if guessed:
+        runs, inner = {}, predicted_hz - direction * MARGIN_HZ
+        for move in range(GUESSED_RUNS):
+            runs[f"in{move}"] = inner
+            inner -= direction * MARGIN_HZ * 2 ** move
+    else:
+        runs = {"in0": predicted_hz - direction * MARGIN_HZ,
+                "out0": predicted_hz + direction * MARGIN_HZ,
+                "mid": predicted_hz}
     return {name: frequency for name, frequency in runs.items()
             if direction * (frequency - centre_hz) > 0}
 
 
 def edge(corner, label, centre_hz, predicted_hz, direction, pin_dbm, vtune, band,
-         circuit=None):
+         circuit=None, guessed=False):
     """Frequency of the last locked input on one side of centre_hz, bracketed from the
     predicted edge.
 
-    The first runs go together, so that an edge between two resolutions inside and one
-    outside the prediction is settled in one round; the search then reads them as it
-    reaches them, and reaches the same edge as one run at a time would.
+    The first runs go together; the search then reads them as it reaches them, and
+    reaches the same edge as one run at a time would.
     """
     known = {}
 
@@ -76,7 +85,7 @@ def edge(corner, label, centre_hz, predicted_hz, direction, pin_dbm, vtune, band
                                               vtune, band, circuit)
         return known[key(frequency)]
 
-    first = first_runs(centre_hz, predicted_hz, direction)
+    first = first_runs(centre_hz, predicted_hz, direction, guessed)
     with ThreadPoolExecutor(max_workers=len(first) or 1) as pool:
         started = [pool.submit(locked, name, frequency) for name, frequency in first.items()]
         for run in started:

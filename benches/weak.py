@@ -1,6 +1,6 @@
 """Weak bench: free-running set to 5.000 GHz plus 2 MHz, then locked at 10.0 GHz and -10 dBm."""
 
-from ilfd import divider, spicerun, tuning
+from ilfd import divider, lock, spicerun, tuning
 
 FIN_HZ = 10.0e9
 PIN_DBM = -10.0
@@ -10,16 +10,26 @@ PIN_DBM = -10.0
 F_FREE_HZ = 5.002e9
 TOLERANCE = 0.0002
 
+# The phase pulls in with a time constant near 1.4 ns after the kick (weak bench, typical
+# and its mismatch samples), so 20 ns of settling is about fourteen of them.
+SETTLE_NS = 20.0
+KICK_END_NS = 1.0
+
 
 def main():
     corner = spicerun.Corner()
     runs = tuning.FreeRuns(corner, corner.folder)
     band, vtune, f_free = tuning.set_free_running(runs, F_FREE_HZ, TOLERANCE)
-    run = divider.lock_run("weak", FIN_HZ, PIN_DBM, vtune, band, divider.SETTLE_WEAK_NS)
+    run = divider.lock_run("weak", FIN_HZ, PIN_DBM, vtune, band, SETTLE_NS)
     figures, = divider.measure_locks(corner, [run])
+    wave = divider.read(corner.folder / run.name, run)
+    pull_in = lock.settling(wave["time"], wave["v(outp)"] - wave["v(outn)"], FIN_HZ,
+                            KICK_END_NS * 1e-9)
     print(f"band = {band}")
     print(f"vtune_v = {vtune:.6g}")
     print(f"ffree_ghz = {f_free / 1e9:.6g}")
+    print(f"tau_ns = {pull_in.tau_s * 1e9:.6g}")
+    print(f"settled_tau = {(SETTLE_NS - KICK_END_NS) * 1e-9 / pull_in.tau_s:.6g}")
     divider.print_figures(figures)
 
 

@@ -21,8 +21,10 @@ VECTORS = VOLTAGES + WINDINGS + [SUPPLY]
 JUDGED_NS = 20.0
 SETTLE_0DBM_NS = 20.0
 SETTLE_WEAK_NS = 40.0
-FREE_RUN_NS = 8.0
-FREE_WINDOW_NS = 4.0
+# A free run's frequency, read from 2 to 5 ns after the kick, lies within 20 kHz of that
+# read from 4 to 8 ns in the bands that the calibration picks (band bench, typical).
+FREE_RUN_NS = 5.0
+FREE_WINDOW_NS = 3.0
 
 # A 1 mA burst over two output cycles puts about 0.2 V on the tank.
 KICK_A = 1e-3
@@ -49,7 +51,8 @@ class Circuit:
 
     kick_locks says whether lock runs start with the tank kick, or from rest with the
     input present, which the free runs of a quadrature divider need too. settle_ns and
-    settle_weak_ns are the settling times of lock runs at 0 dBm and below it.
+    settle_weak_ns are the settling times of lock runs at 0 dBm and below it, and
+    edge_settle_ns that of the lockrange bench's runs, whose pull-in slows near an edge.
     """
     name: str
     top: Path
@@ -62,6 +65,7 @@ class Circuit:
     kick_locks: bool = True
     settle_ns: float = SETTLE_0DBM_NS
     settle_weak_ns: float = SETTLE_WEAK_NS
+    edge_settle_ns: float = SETTLE_0DBM_NS
     free_run_ns: float = FREE_RUN_NS
     max_step_ps: float = MAX_STEP_PS
 
@@ -381,11 +385,11 @@ def measure_locks(corner, runs):
             for work, run in zip(works, runs)]
 
 
-def free_figures(wave):
+def free_figures(wave, window_ns=FREE_WINDOW_NS):
     """Free-running frequency and collector swing at the end of a free run."""
     time = wave["time"]
     end = time[-1]
-    window = FREE_WINDOW_NS * 1e-9
+    window = window_ns * 1e-9
     vdiff = wave["v(outp)"] - wave["v(outn)"]
     frequency = lock.free_running_frequency(time, vdiff, window, end=end)
     keep = time >= end - window

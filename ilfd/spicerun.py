@@ -4,8 +4,11 @@ import os
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from ilfd import gate
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "ilfd_top.spice"
@@ -13,6 +16,9 @@ FIXTURE = ROOT / "benches" / "fixture.inc"
 
 # Two ngspice processes at a time, one thread each.
 WORKERS = 2
+
+# CPU and wall time of each ngspice run, beside its log
+USAGE = "usage.txt"
 
 # ngspice reports most failures on a line of its own and still exits 0.
 _FAILED = re.compile(r"^\s*(Error|ERROR)\b|timestep too small|Simulation interrupted|"
@@ -74,12 +80,22 @@ def run(folder, name, text, outputs=()):
     deck.write_text(text)
     for output in outputs:
         (work / output).unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True,
-                            text=True, stdin=subprocess.DEVNULL)
-    log = result.stdout + result.stderr
-    (work / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise SimulationError(f"{deck}: ngspice exited {result.returncode}")
+    log_path = work / f"{name}.log"
+    asked = time.monotonic()
+    with open(log_path, "w") as stream:
+        with gate.admitted():
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=work, stdout=stream,
+                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        started = time.monotonic()
+        # wait4 rather than wait, for the CPU time of this ngspice alone
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    (work / USAGE).write_text(f"cpu_s = {usage.ru_utime + usage.ru_stime:.3f}\n"
+                              f"wall_s = {time.monotonic() - started:.3f}\n"
+                              f"waited_s = {started - asked:.3f}\n")
+    log = log_path.read_text(errors="replace")
+    if process.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exited {process.returncode}")
     failure = _FAILED.search(log)
     if failure:
         raise SimulationError(f"{deck}: {failure.group(0).strip()} (see {name}.log)")
@@ -98,6 +114,7 @@ def run_all(jobs):
 
 def command(name, main):
     """Run a command bench's main; a failed simulation or measurement exits 1 with one line."""
+    gate.priority = gate.PRIORITIES.get(name, gate.LAST)
     try:
         main()
     except (RuntimeError, ValueError, KeyError) as error:

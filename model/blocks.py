@@ -4,6 +4,8 @@ Only ports and top-level elements are probed, because the core is extracted: the
 gate is reached as v(xdut.xcore.g), a net name that the extracted core keeps.
 """
 
+import dataclasses
+import functools
 import os
 import sys
 
@@ -20,6 +22,12 @@ SWEEP_POINTS = 801
 # IREF is moved by this much either way to move the tail gate for its transconductance.
 IREF_A = 100e-6
 IREF_STEP_A = 5e-6
+
+# The model takes the tank's amplitude as well as its frequency from a free run, so its
+# run settles for 4 ns after the kick, twice a calibration's.
+FREE_RUN = dataclasses.replace(
+    divider.DIVIDER, free_run_ns=8.0,
+    free_figures=functools.partial(divider.free_figures, window_ns=4.0))
 
 GATE = "v(xdut.xcore.g)"
 INJECTION = "v(xdut.inj)"
@@ -208,7 +216,7 @@ def measure(corner, band, powers, vtunes, nominal_vtune=0.6, probes=(), settle_n
     Returns the figures and the injection runs' results, whose waveforms the lockrange
     bench and the schematic check read again.
     """
-    runs = tuning.FreeRuns(corner, corner.folder)
+    runs = tuning.FreeRuns(corner, corner.folder, FREE_RUN)
     runs.measure([(band, vtune) for vtune in vtunes])
     figures = {"temperature_k": temperature_k()}
     for vtune in vtunes:

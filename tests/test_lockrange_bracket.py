@@ -26,7 +26,7 @@ def test_edges_found_from_a_prediction(transistors, error_hz):
                                direction, 0.0, 0.6, 8)
         assert direction * (true_edge - found) >= 0
         assert abs(true_edge - found) <= lockrange.RESOLUTION_HZ
-        if -2 * lockrange.MARGIN_HZ < error_hz < lockrange.MARGIN_HZ:
+        if -lockrange.MARGIN_HZ < error_hz < lockrange.MARGIN_HZ:
             # settled by the first runs, which go together
             first = lockrange.first_runs(CENTRE, true_edge + direction * error_hz, direction)
             assert sorted(transistors) == sorted(first.values())
@@ -41,7 +41,26 @@ def test_first_runs_together_give_the_edge_of_one_run_at_a_time(transistors, mon
         with monkeypatch.context() as serial:
             serial.setattr(lockrange, "first_runs", lambda *arguments: {})
             alone = lockrange.edge(None, "edge", CENTRE, predicted, direction, 0.0, 0.6, 8)
-        assert together == alone
+        inward = lockrange.edge(None, "edge", CENTRE, predicted, direction, 0.0, 0.6, 8,
+                                guessed=True)
+        assert together == alone == inward
+
+
+@pytest.mark.parametrize("guess_hz", [150e6, 300e6])
+def test_first_runs_from_a_guess_are_the_search_path_inwards(transistors, guess_hz):
+    # the lock range (512 MHz) lies inside a guess of twice its width less guess_hz
+    for direction, true_edge in ((-1, LOW), (+1, HIGH)):
+        transistors.clear()
+        predicted = true_edge + direction * guess_hz
+        first = lockrange.first_runs(CENTRE, predicted, direction, True)
+        assert len(first) == lockrange.GUESSED_RUNS
+        found = lockrange.edge(None, "edge", CENTRE, predicted, direction, 0.0, 0.6, 8,
+                               guessed=True)
+        assert abs(true_edge - found) <= lockrange.RESOLUTION_HZ
+        # every first run lies on the way in, so the search needs it or stops before it
+        inner = sorted(first.values(), key=lambda frequency: -direction * frequency)
+        assert inner == list(first.values())
+        assert set(first.values()) <= set(transistors)
 
 
 def test_a_failed_first_run_fails_the_edge(monkeypatch):

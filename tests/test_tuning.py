@@ -39,6 +39,63 @@ def test_nearest_band_uses_few_runs():
     assert runs.calls <= 4
 
 
+def full_curve_choice(runs, target):
+    """Band and VTUNE from every band at mid tuning and the whole curve of the chosen band."""
+    band = min(tuning.BANDS, key=lambda code: abs(runs.frequency(code, 0.6) - target))
+    curve = [(vtune, runs.frequency(band, vtune)) for vtune in tuning.VTUNE_POINTS]
+    vtune = tuning.vtune_on_curve(curve, target)
+    if vtune is None:
+        neighbour = band + (1 if target < curve[0][1] else -1)
+        other = [(v, runs.frequency(neighbour, v)) for v in tuning.VTUNE_POINTS]
+        if neighbour in tuning.BANDS and tuning.vtune_on_curve(other, target) is not None:
+            return neighbour, tuning.vtune_on_curve(other, target)
+        return band, (curve[0][0] if target < curve[0][1] else curve[-1][0])
+    return band, vtune
+
+
+@pytest.mark.parametrize("slope", [0.004, 0.025])
+@pytest.mark.parametrize("step", [0.012, 0.016, 0.022])
+def test_choose_matches_whole_curves(step, slope):
+    targets = [4.90e9, 5.025e9, 5.15e9, 4.62e9, 5.39e9]
+    runs = TableRuns(step=step, slope=slope)
+    choices, _ = tuning.choose(runs, targets)
+    for target in targets:
+        band, vtune = full_curve_choice(TableRuns(step=step, slope=slope), target)
+        assert choices[target][0] == band
+        assert choices[target][1] == pytest.approx(vtune, abs=1e-12)
+
+
+def test_choose_runs_fewer_points_than_whole_curves():
+    runs = TableRuns()
+    choices, curves = tuning.choose(runs, [4.90e9, 5.025e9, 5.15e9])
+    assert runs.calls <= 10
+    for band, curve in curves.items():
+        assert len(curve) < len(tuning.VTUNE_POINTS)
+
+
+def test_walk_brackets_the_target_between_neighbouring_points():
+    runs = TableRuns()
+    band = runs.nearest_band(5.10e9)
+    (curve,) = runs.bracket([(band, 5.10e9)]).values()
+    below = [point for point in curve if point[1] <= 5.10e9]
+    above = [point for point in curve if point[1] >= 5.10e9]
+    assert below and above
+    assert tuning.VTUNE_POINTS.index(above[0][0]) - tuning.VTUNE_POINTS.index(below[-1][0]) == 1
+
+
+def test_walk_stops_at_the_end_of_the_grid():
+    # a target far above band 0 walks to 1.2 V and no further
+    runs = TableRuns()
+    (curve,) = runs.bracket([(0, 6.0e9)]).values()
+    assert [vtune for vtune, _ in curve] == [0.6, 0.9, 1.2]
+
+
+def test_walk_refuses_a_falling_curve():
+    runs = TableRuns(slope=-0.025)
+    with pytest.raises(tuning.TuningError):
+        runs.bracket([(8, runs.frequency(8, 0.0))])
+
+
 class UnevenRuns(TableRuns):
     """Steps of 0.5 to 3.5% a code, so that interpolation in log f misses."""
 

@@ -35,9 +35,11 @@ def main():
         tag = lockrange.suffix_of(pin_dbm).lstrip("_") or "0dbm"
         with ThreadPoolExecutor(max_workers=2) as pool:
             low = pool.submit(lockrange.edge, corner, f"{tag}_low", centre,
-                              centre - GUESS_HZ / 2, -1, pin_dbm, vtune, band, variant.VARIANT)
+                              centre - GUESS_HZ / 2, -1, pin_dbm, vtune, band, variant.VARIANT,
+                              guessed=True)
             high = pool.submit(lockrange.edge, corner, f"{tag}_high", centre,
-                               centre + GUESS_HZ / 2, +1, pin_dbm, vtune, band, variant.VARIANT)
+                               centre + GUESS_HZ / 2, +1, pin_dbm, vtune, band, variant.VARIANT,
+                               guessed=True)
             low, high = low.result(), high.result()
         suffix = lockrange.suffix_of(pin_dbm)
         print(f"low_edge{suffix}_ghz = {low / 1e9:.6g}")
