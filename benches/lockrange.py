@@ -35,7 +35,7 @@ class EdgeError(RuntimeError):
 
 def is_locked(corner, name, fin_hz, pin_dbm, vtune, band, circuit=None):
     circuit = circuit or divider.DIVIDER
-    settle = circuit.edge_settle_ns + divider.JUDGED_NS
+    settle = circuit.settle_ns + divider.JUDGED_NS
     run = divider.lock_run(name, fin_hz, pin_dbm, vtune, band, settle, circuit)
     figures, = divider.measure_locks(corner, [run])
     locked = figures["drift_deg"] < 5 and figures["drift_before_deg"] < 5
@@ -48,8 +48,9 @@ def is_locked(corner, name, fin_hz, pin_dbm, vtune, band, circuit=None):
 def first_runs(centre_hz, predicted_hz, direction, guessed=False):
     """The runs that the search below starts with, by name, on the edge's side of the centre.
 
-    From a model's prediction they are both ends of the first bracket and its middle (the
-    prediction), which settle an edge within one resolution of it. From a guess, which
+    From a model's prediction they are both ends of the first bracket, its middle (the
+    prediction) and the next inner end, which settle an edge from two resolutions inside
+    the prediction to one outside, the Cc fault's edges among them. From a guess, which
     lies outside the lock range, they are the first four inner ends that the search moves
     through on its way in.
     """
@@ -61,7 +62,8 @@ def first_runs(centre_hz, predicted_hz, direction, guessed=False):
     else:
         runs = {"in0": predicted_hz - direction * MARGIN_HZ,
                 "out0": predicted_hz + direction * MARGIN_HZ,
-                "mid": predicted_hz}
+                "mid": predicted_hz,
+                "in1": predicted_hz - direction * 2 * MARGIN_HZ}
     return {name: frequency for name, frequency in runs.items()
             if direction * (frequency - centre_hz) > 0}
 

@@ -108,7 +108,7 @@ locks from 9.60 to 10.38 GHz over its tuning voltage. We moved it to SG13G2 at
 - **Four-bit bank.** The base-emitter varactor has a grading coefficient of
   0.12 and tunes the tank by only about 3% from 0 to 1.2 V. A binary MIM bank of
   four bits, 41 to 329 fF a side, covers the process, supply and temperature
-  spread in 1.6 to 1.8% steps.
+  spread in steps of 1.1 to 1.6% (band bench, typical).
 - **Varactor reference.** The reference design biases its varactors from the
   tuning voltage alone, over 0 to 5 V. Here the varactors sit behind 2.6 pF
   series MIMs, and each junction lies between VTUNE and VREF, a divider at
@@ -392,12 +392,16 @@ Calibration
 A locked output hides the free-running frequency, so each die is calibrated with
 the input off:
 
-1. Turn RFIN off, set VTUNE to 0.6 V and measure the output frequency of a band.
-2. Find the band nearest half the wanted input frequency. The frequency falls as
-   the code rises, by 1.6 to 1.8% a step, so a bisection over the code takes four
-   or five measurements.
-3. In that band, measure at VTUNE 0, 0.3, 0.9 and 1.2 V and read VTUNE off the
-   curve. Where the target lies beyond the curve, take the next band towards it.
+1. Turn RFIN off, set VTUNE to 0.6 V and measure the output frequency of the nominal
+   band, code 8.
+2. The frequency falls as the code rises, by about 1.4% a code (1.1 to 1.6% between
+   neighbouring codes, band bench, typical). Estimate the code of the wanted output
+   frequency from that step, measure the two codes either side of the estimate, and
+   refine it from the measured step until two neighbouring codes bracket the target.
+   The nearer of the two is the band. Two or three measurements usually do.
+3. In that band, step VTUNE from 0.6 V towards the target by 0.3 V until two
+   neighbouring points bracket it, and read VTUNE off the straight line between them.
+   Where the target lies beyond 0 or 1.2 V, take the next band towards it.
 4. Turn RFIN on.
 
 The free-running frequency moves by about -0.2 MHz per kelvin, so we recalibrate

@@ -51,8 +51,7 @@ class Circuit:
 
     kick_locks says whether lock runs start with the tank kick, or from rest with the
     input present, which the free runs of a quadrature divider need too. settle_ns and
-    settle_weak_ns are the settling times of lock runs at 0 dBm and below it, and
-    edge_settle_ns that of the lockrange bench's runs, whose pull-in slows near an edge.
+    settle_weak_ns are the settling times of lock runs at 0 dBm and below it.
     """
     name: str
     top: Path
@@ -65,7 +64,6 @@ class Circuit:
     kick_locks: bool = True
     settle_ns: float = SETTLE_0DBM_NS
     settle_weak_ns: float = SETTLE_WEAK_NS
-    edge_settle_ns: float = SETTLE_0DBM_NS
     free_run_ns: float = FREE_RUN_NS
     max_step_ps: float = MAX_STEP_PS
 

@@ -21,12 +21,12 @@ VECTORS = ([name for pair in OUTPUTS.values() for name in pair]
 
 # Lock runs start from rest. The oscillation builds up within about 5 ns and the phase
 # then pulls in with a time constant of 2.3 to 2.6 ns at 0 dBm (band bench, typical), so
-# a run settles for 20 ns before its judged window. Below 0 dBm the weak bench reads its
-# own time constant and runs again, longer, when it settled for too few. Near a lock
-# edge the pull-in slows without bound, so the lockrange bench's runs settle for 40 ns.
+# a run settles for 20 ns before its judged window. Every run of the lockrange bench's
+# search at typical reads the same lock or no lock after 20 ns of settling as after 40.
+# Below 0 dBm the weak bench reads its own time constant and runs again, longer, when it
+# settled for too few.
 SETTLE_NS = 20.0
 SETTLE_WEAK_NS = 40.0
-EDGE_SETTLE_NS = 40.0
 BUILD_UP_NS = 5.0
 
 # Free runs start with a kick on the I half alone, so that the coupling sets the sense,
@@ -119,4 +119,4 @@ VARIANT = divider.Circuit(name="ilfd3", top=TOP, fixture=FIXTURE, divide=DIVIDE,
                           vectors=tuple(VECTORS), lock_figures=lock_figures,
                           free_figures=free_figures, f_guess_hz=3.35e9, kick_locks=False,
                           settle_ns=SETTLE_NS, settle_weak_ns=SETTLE_WEAK_NS,
-                          edge_settle_ns=EDGE_SETTLE_NS, free_run_ns=FREE_RUN_NS)
+                          free_run_ns=FREE_RUN_NS)

@@ -26,7 +26,7 @@ def test_edges_found_from_a_prediction(transistors, error_hz):
                                direction, 0.0, 0.6, 8)
         assert direction * (true_edge - found) >= 0
         assert abs(true_edge - found) <= lockrange.RESOLUTION_HZ
-        if -lockrange.MARGIN_HZ < error_hz < lockrange.MARGIN_HZ:
+        if -2 * lockrange.MARGIN_HZ < error_hz < lockrange.MARGIN_HZ:
             # settled by the first runs, which go together
             first = lockrange.first_runs(CENTRE, true_edge + direction * error_hz, direction)
             assert sorted(transistors) == sorted(first.values())

@@ -5,7 +5,9 @@ import numpy as np
 
 from ilfd import divider, lock, quadrature, spicerun, variant, waves
 
-STOP_NS = 40.0
+# The quadrature error read over 10 to 20 ns lies within 0.03 deg of that over 30 to
+# 40 ns at every corner and start (sense bench), so the runs stop at 30 ns.
+STOP_NS = 30.0
 JUDGED_NS = 10.0
 
 # Each start is a burst of differential current into each tank at the expected
