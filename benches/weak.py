@@ -11,8 +11,9 @@ F_FREE_HZ = 5.002e9
 TOLERANCE = 0.0002
 
 # The phase pulls in with a time constant of 1.4 to 1.6 ns after the kick at every corner
-# and mismatch sample (weak bench), so 10 ns of settling is about six of them.
-SETTLE_NS = 10.0
+# and mismatch sample (weak bench). A run settles 20 ns, the window before the judged one
+# that every lock run reads.
+SETTLE_NS = 20.0
 KICK_END_NS = 1.0
 
 

@@ -46,9 +46,10 @@ their layouts, and block figures from ``signoff sim`` runs of the named block be
        phases as unlocked.
      - serious
      - Each lock run starts with a 0.4 ns burst into the tank in phase with
-       half the input. Runs settle 20 ns at 0 dBm and 40 ns at -10 dBm, and the
-       lock-edge search also requires the 20 ns window before the judged one to
-       be locked.
+       half the input. Runs settle 20 ns, the weak runs at -10 dBm too, about
+       twelve of their pull-in time constants of 1.4 to 1.6 ns (weak bench,
+       every corner and sample). The lock-edge search also requires the 20 ns
+       window before the judged one to be locked.
      - ``weak_corners``, ``weak_mismatch``, ``lockrange``; lock test with a
        slowly settling phase
    * - R4
@@ -56,7 +57,7 @@ their layouts, and block figures from ``signoff sim`` runs of the named block be
        free-running output within 0.7 MHz of f_in/2 drifts under 5 degrees.
      - moderate
      - Phase from OUTP - OUTN cycle by cycle, unwrapped by counting cycles.
-       The weak bench sets the free-running output to 5.002 GHz within 0.05%.
+       The weak bench sets the free-running output to 5.002 GHz within 0.02%.
      - lock tests (feedthrough, 1 MHz off, locked); the planted reversed
        secondary fails ``startup`` (under 0.01 mV against 200 mV)
    * - R5

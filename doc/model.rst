@@ -51,7 +51,7 @@ decks probe ports and top-level elements only. The tail gate is read as
      - Block simulation
      - Value
    * - f0
-     - free run, input off, 8 ns (the tuning code's own run)
+     - free run, input off, 8 ns, read over its last 4 ns (longer than a calibration's run)
      - 5.0505 GHz
    * - Q, Rp
      - AC, loop broken at the secondaries

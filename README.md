@@ -80,7 +80,7 @@ it needs from the pinned list in `requirements.txt` into `build/venv`.
 
 ```
 make lock FIN=10.0G PIN=-10dBm VTUNE=0.6 CORNER=slow        # lock or no lock, output frequency
-make test                                                   # tests, then signoff run on every configuration
+make test                                                   # tests, signoff run on every configuration, run times
 ```
 
 `make lock` also takes `BAND=0..15`; without it the band is chosen from free-running
@@ -231,7 +231,7 @@ frequency belongs to the wrong sense.
 |---|---|
 | `spice/` | one subcircuit a block (`ilfd_inbuf`, `ilfd_core`, `ilfd_bias`, `ilfd_outbuf`, and the variant's `ilfd3_inbuf`, `ilfd3_split`, `ilfd3_half`, `ilfd3_outbuf`), the transformer model and both top levels |
 | `benches/` | plain ngspice decks, the command benches in Python, the shared fixture and the block benches; the variant's in `benches/ilfd3/` |
-| `ilfd/` | lock measurement, band and VTUNE choice, deck runner and make entry points |
+| `ilfd/` | lock measurement, band and VTUNE choice, deck runner with its gate on the machine's cores, run-time report and make entry points |
 | `model/` | the phase-domain Adler model, its block simulations and plots |
 | `layout/` | one klayout.db script a drawn block, and the script that renders its plot |
 | `crossings/` | the crossings' configuration and runner behind `make crossings` |
