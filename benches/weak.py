@@ -14,7 +14,9 @@ TOLERANCE = 0.0002
 # and mismatch sample (weak bench). A run settles 20 ns, the window before the judged one
 # that every lock run reads.
 SETTLE_NS = 20.0
-KICK_END_NS = 1.0
+
+# pull-in fitted from here on, after the 0.4 ns kick
+FIT_START_NS = 1.0
 
 
 def main():
@@ -25,12 +27,12 @@ def main():
     figures, = divider.measure_locks(corner, [run])
     wave = divider.read(corner.folder / run.name, run)
     pull_in = lock.settling(wave["time"], wave["v(outp)"] - wave["v(outn)"], FIN_HZ,
-                            KICK_END_NS * 1e-9)
+                            FIT_START_NS * 1e-9)
     print(f"band = {band}")
     print(f"vtune_v = {vtune:.6g}")
     print(f"ffree_ghz = {f_free / 1e9:.6g}")
     print(f"tau_ns = {pull_in.tau_s * 1e9:.6g}")
-    print(f"settled_tau = {(SETTLE_NS - KICK_END_NS) * 1e-9 / pull_in.tau_s:.6g}")
+    print(f"settled_tau = {(SETTLE_NS - FIT_START_NS) * 1e-9 / pull_in.tau_s:.6g}")
     divider.print_figures(figures)
 
 

@@ -108,7 +108,8 @@ locks from 9.60 to 10.38 GHz over its tuning voltage. We moved it to SG13G2 at
 - **Four-bit bank.** The base-emitter varactor has a grading coefficient of
   0.12 and tunes the tank by only about 3% from 0 to 1.2 V. A binary MIM bank of
   four bits, 41 to 329 fF a side, covers the process, supply and temperature
-  spread in steps of 1.1 to 1.6% (band bench, typical).
+  spread in steps of 1.1 to 1.6% (free runs of every code at typical,
+  2026-12-25).
 - **Varactor reference.** The reference design biases its varactors from the
   tuning voltage alone, over 0 to 5 V. Here the varactors sit behind 2.6 pF
   series MIMs, and each junction lies between VTUNE and VREF, a divider at
@@ -124,7 +125,7 @@ locks from 9.60 to 10.38 GHz over its tuning voltage. We moved it to SG13G2 at
 Results
 -------
 
-Every figure below comes from the sign-off run of 2026-12-24 that the README's
+Every figure below comes from the sign-off run of 2026-12-25 that the README's
 results section names: ``signoff run`` on each configuration in ``signoff/``, by
 ``.ci/run`` in a clean clone. Each is the worst of its bench's runs at that
 corner. All transistor figures are on the extracted layout of all four blocks.
@@ -156,14 +157,14 @@ corner. All transistor figures are on the extracted layout of all four blocks.
      - band
    * - Lock at 10.0 GHz, -10 dBm, free-running at 5.0 GHz (drift, deg)
      - at most 5
-     - 0.0018
-     - 0.0021
-     - 0.0016
+     - 0.020
+     - 0.036
+     - 0.016
      - extracted
      - weak
    * - The same, worst of 8 mismatch samples (drift, deg)
      - at most 5
-     - 0.0028
+     - 0.022
      -
      -
      - extracted
@@ -395,10 +396,11 @@ the input off:
 1. Turn RFIN off, set VTUNE to 0.6 V and measure the output frequency of the nominal
    band, code 8.
 2. The frequency falls as the code rises, by about 1.4% a code (1.1 to 1.6% between
-   neighbouring codes, band bench, typical). Estimate the code of the wanted output
-   frequency from that step, measure the two codes either side of the estimate, and
-   refine it from the measured step until two neighbouring codes bracket the target.
-   The nearer of the two is the band. Two or three measurements usually do.
+   neighbouring codes, free runs of every code at typical, 2026-12-25). Estimate the
+   code of the wanted output frequency from that step, measure the two codes either
+   side of the estimate, and refine it from the measured step until two neighbouring
+   codes bracket the target. The nearer of the two is the band. Two or three
+   measurements usually do.
 3. In that band, step VTUNE from 0.6 V towards the target by 0.3 V until two
    neighbouring points bracket it, and read VTUNE off the straight line between them.
    Where the target lies beyond 0 or 1.2 V, take the next band towards it.

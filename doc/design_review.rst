@@ -46,8 +46,8 @@ their layouts, and block figures from ``signoff sim`` runs of the named block be
        phases as unlocked.
      - serious
      - Each lock run starts with a 0.4 ns burst into the tank in phase with
-       half the input. Runs settle 20 ns, the weak runs at -10 dBm too, about
-       twelve of their pull-in time constants of 1.4 to 1.6 ns (weak bench,
+       half the input. Runs settle 20 ns, the weak runs at -10 dBm too, 12.9
+       to 14.0 of their pull-in time constants of 1.36 to 1.59 ns (weak bench,
        every corner and sample). The lock-edge search also requires the 20 ns
        window before the judged one to be locked.
      - ``weak_corners``, ``weak_mismatch``, ``lockrange``; lock test with a
@@ -220,10 +220,11 @@ are from the extracted core unless a run is named schematic.
        prediction, 10 MHz outside), so an edge from 20 MHz inside to 10 MHz
        outside takes one round of lock runs, the Cc fault's edges among
        them, and a wrong prediction costs a few more rounds, never an open
-       search.
-     - CI wall time at each landing (22.0 minutes, with the Cc fault's
-       lockrange run 4.3 minutes, CI run of 2026-12-24 15:54); lockrange
-       bracket tests
+       search. The lockrange runs go first at the gate on the machine's
+       cores.
+     - CI wall time at each landing (the Cc fault's lockrange run 13.8
+       minutes with four busy processes beside CI, CI run of 2026-12-25
+       08:18); lockrange bracket tests
    * - L7
      - In a single row Q1A Q2A Q2B Q1B the axis maps C1 onto C2 only by
        construction of unequal wires.
@@ -317,8 +318,8 @@ unless a bench run is named.
        (half bench, every corner). Lock runs start from rest with no kick, and
        a calibration free run kicks the I tank alone and is refused if it ends
        more than 10 degrees from quadrature.
-     - ``sense`` row at every corner (0.043 to 0.066 degrees of quadrature error); band and quadrature rows,
-       run from rest
+     - ``sense`` row at every corner (0.043 to 0.066 degrees of quadrature error, CI run of
+       2026-12-25 08:18); band and quadrature rows, run from rest
    * - VR2
      - With the input on QI1 alone, K is about half of the antiphase drive's.
      - serious
@@ -349,7 +350,8 @@ unless a bench run is named.
        constants. An output 2 MHz above 10.0 GHz / 3 reads 14.25 degrees over
        20 ns in the lock measurement's test and fails.
      - lock measurement test (dead injection); ``weak`` row at every corner
-       (at most 0.011 degrees, settled for 8.2 to 12.5 time constants)
+       (at most 0.033 degrees, settled for 5.1 to 7.9 time constants, CI run
+       of 2026-12-25 08:18)
    * - VR5
      - The split loads the input followers, and a 1.3 mA follower leaves
        class A at +3 dBm.

@@ -372,3 +372,52 @@ for every sample, where a die would be calibrated. Not fixed yet. A wider lock r
 stronger coupling pair (a larger coupling current holds the halves closer to quadrature
 against a given detuning) and a calibrated mismatch run are the candidates, and the row
 stays pending with its figure.
+
+
+Sign-off past its time-outs on a busy machine
+---------------------------------------------
+
+The ``.ci/run`` of the variant's first landing failed twice on a clean clone with
+8 cores, after 62 and 74 minutes, where it had passed in 42 minutes elsewhere. The
+two whole configurations ran side by side with signoff's default cores each, every
+command bench added two ngspice workers of its own and each lockrange search eight,
+so the load average stayed near 26. The band bench calibrated with about twenty
+free runs in a chain, each got a third of a core, and the band benches at typical
+passed their 30-minute time-out, which left their rows without a value.
+
+The runs are now counted, and there are fewer of them. Every ngspice that a command
+bench starts waits at one gate until fewer ngspice processes run on the machine
+than it has cores, signoff's own deck runs included, and the lockrange and band
+benches are served first. Both configurations start all their bench runs at once,
+and each command bench has a 90-minute time-out. The calibration starts from the
+nominal band and the measured step between codes, and walks VTUNE on its 0.3 V
+grid only until two points bracket the target. It picks the same bands and VTUNE
+as a survey of every band and whole curves (tuning tests), with 8 to 11 free runs
+a corner instead of about 20 (band bench). The divider's free runs stop at 5 ns,
+whose frequency lies within 20 kHz of the 8 ns run's, and the variant's at 12 ns
+(0.06 MHz). The variant's lock runs settle 20 ns, against pull-in time constants of
+2.3 to 2.9 ns at the centre of the band (band and function benches, typical), and every run of its lockrange search reads the same lock or no
+lock after 20 ns of settling as after 40 (lockrange bench, typical). Its sense runs
+stop at 30 ns, and the divider's weak runs settle 20 ns instead of 40, about twelve
+of their pull-in time constants. The variant's lockrange bench has no model, so
+each edge starts with the four inner ends of its search rather than a bracket round
+a prediction.
+
+A first cut let the divider's weak runs settle only 10 ns. Every lock run of the
+divider reads the 20 ns window before the judged one too, which such a run does
+not hold, so the weak rows gave no value (CI run of 2026-12-25 07:38). They settle
+20 ns.
+
+The whole ``.ci/run`` took 42.4 minutes and 288 CPU-minutes on 8 cores with the
+first cut of these changes (CI run of 2026-12-25 06:52, GNU time), and 54.9 minutes
+and 278 CPU-minutes with all of them and four busy processes beside it (CI run of
+08:18), against about 400 CPU-minutes before. The bench run that came nearest its
+time-out took 37.5 of its 90 minutes. This is still above the aims of 30 minutes and
+200 CPU-minutes. Each run of the extracted divider costs about 4.7 times its
+schematic's (15.0 against 3.2 CPU seconds for one 5 ns free run at typical), because
+the extraction gives every MOS finger a device of its own, 204 PSP instances against
+ten in the schematic. Turning self-heating off in the 40 varactor junctions saves
+nothing (17.3 CPU seconds). A netlist of the project's own for the extracted blocks,
+with each multi-finger device as one instance, would change every figure of the
+divider, its lock range too, so it is left for later and the aims stay open in
+``signoff/pending``.

@@ -56,9 +56,6 @@ class FreeRuns:
             self.known[point] = self.figures[point]["fout_ghz"] * 1e9
         return [self.known[point] for point in points]
 
-    def curve(self, band, vtunes=VTUNE_POINTS):
-        return list(zip(vtunes, self.measure([(band, vtune) for vtune in vtunes])))
-
     def nearest_band(self, f_target, vtune=VTUNE_MID):
         return self.nearest_bands([f_target], vtune)[f_target]
 
@@ -117,8 +114,8 @@ class FreeRuns:
             if band == BANDS[0]:
                 return band, ()
             first, last = BANDS[0], band - 1
-        guess = band + math.log(f / target) / log_step(run)
-        codes = {min(max(code, first), last) for code in (math.floor(guess), math.floor(guess) + 1)}
+        guess = math.floor(band + math.log(f / target) / log_step(run))
+        codes = {min(max(code, first), last) for code in (guess, guess + 1)}
         return None, tuple(sorted(codes))
 
     def bracket(self, requests):
@@ -214,6 +211,8 @@ def choose(runs, targets):
         choices[target] = (band, vtune)
     curves = {band: runs.points(band) for band in sorted({band for band, _ in walked})}
     return choices, curves
+
+
 def set_free_running(runs, f_target, tolerance, steps=6):
     """Band and VTUNE that put the free-running output within tolerance of f_target.
 

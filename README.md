@@ -30,7 +30,7 @@ IREF -> ilfd_bias -> VBN (mirror gate of tail and sinks), VREF (VCC/4)
 ## Results
 
 Every figure below comes from one `signoff run signoff/ilfd.toml` (SIGNOFF PASS), run by
-`.ci/run` in a clean clone on 2026-12-24 at 15:54 (22 minutes for the whole of CI), with
+`.ci/run` in a clean clone on 2026-12-25 at 08:18, with
 all four blocks extracted from their layouts (capacitance only) and the transformers and
 the wires between the blocks as their models. Corners are typical (tt, 1.2 V, 27 C),
 slow (ss, 1.08 V, -20 C, resistors, capacitors and HBTs wcs) and fast (ff, 1.32 V, 85 C,
@@ -43,8 +43,8 @@ configurations.
 | Lock at 9.80 GHz, 0 dBm (drift) | at most 5 deg | 0.112 | 0.185 | 0.067 | band |
 | Lock at 10.05 GHz, 0 dBm (drift) | at most 5 deg | 0.114 | 0.190 | 0.070 | band |
 | Lock at 10.30 GHz, 0 dBm (drift) | at most 5 deg | 0.127 | 0.201 | 0.075 | band |
-| Lock at 10.0 GHz, -10 dBm, free-running at 5.0 GHz (drift) | at most 5 deg | 0.0018 | 0.0021 | 0.0016 | weak |
-| The same, worst of 8 mismatch samples | at most 5 deg | 0.0028 | | | weak |
+| Lock at 10.0 GHz, -10 dBm, free-running at 5.0 GHz (drift) | at most 5 deg | 0.020 | 0.036 | 0.016 | weak |
+| The same, worst of 8 mismatch samples | at most 5 deg | 0.022 | | | weak |
 | Lock range at 0 dBm, VTUNE 0.6 V | at least 300 MHz | 507.4 | | | lockrange |
 | Lock range, stretch | at least 500 MHz | 507.4 | | | lockrange |
 | Adler model against the transistors (517.4 MHz) | at most 15% | 1.97 | | | lockrange |
@@ -62,11 +62,12 @@ mirror units, and locked at 0 dBm its mean current is 1.84 to 1.85 mA at the slo
 and 2.03 mA at the fast corner. The pair's mean base current exceeds its forward-active
 value at the same Vbe waveforms by at most 0.94% at the slow corner and 0.21% at the fast
 corner (band bench, `ib_saturation_pct`), so the pair stays at most in soft saturation.
-The crossings of the specification's ranges are in `doc/crossings.rst`. The divider's one
-open item, a script that the project does not write and why, is in `signoff/pending`, which
-`make test` prints with the variant's open items. The clean-clone CI run of 2026-12-25
-00:16, with the divide-by-three variant added, printed every figure of this table again
-unchanged.
+The crossings of the specification's ranges are in `doc/crossings.rst`. The divider's open
+items, a script that the project does not write and why, and the run time of CI, are in
+`signoff/pending`, which `make test` prints with the variant's open items. The weak runs settle 20 ns after the
+kick, 12.9 to 14.0 of their pull-in time constants. Until the run of 2026-12-24 15:54
+they settled 40 ns and read 0.0016 to 0.0028 degrees, and every other figure of this
+table is the same in both runs.
 
 ## Set-up and use
 
@@ -123,10 +124,11 @@ input off:
 1. Turn RFIN off, set VTUNE to 0.6 V and measure the output frequency of the nominal
    band, code 8.
 2. The frequency falls as the code rises, by about 1.4% a code (1.1 to 1.6% between
-   neighbouring codes, band bench, typical). Estimate the code of the wanted output
-   frequency from that step, measure the two codes either side of the estimate, and
-   refine it from the measured step until two neighbouring codes bracket the target.
-   The nearer of the two is the band. Two or three measurements usually do.
+   neighbouring codes, free runs of every code at typical, 2026-12-25). Estimate the
+   code of the wanted output frequency from that step, measure the two codes either
+   side of the estimate, and refine it from the measured step until two neighbouring
+   codes bracket the target. The nearer of the two is the band. Two or three
+   measurements usually do.
 3. In that band, step VTUNE from 0.6 V towards the target by 0.3 V until two
    neighbouring points bracket it, and read VTUNE off the straight line between them.
    Where the target lies beyond 0 or 1.2 V, take the next band towards it.
@@ -173,40 +175,40 @@ IREF -> ilfd_bias (the divider's drawn block) -> VBN, VREF
 ### Results
 
 Every figure below comes from one `signoff run signoff/ilfd3.toml` (SIGNOFF OPEN, its one
-failing row pending), run in a clean clone on 2026-12-25 at 00:59 (21 minutes for its
-rows, alone on 8 cores), on the schematics with estimated wire loads and the divider's
-extracted bias block. The whole `.ci/run` of 00:16 before it printed the same figures
-and failed on the planted fault, which then aimed at the pending mismatch row and was
-moved to the quadrature row. The corners are the divider's.
+failing row pending), run by `.ci/run` in a clean clone on 2026-12-25 at 08:18, on the
+schematics with estimated wire loads and the divider's extracted bias block. The corners
+are the divider's.
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| Lock at 10.05 GHz, 0 dBm, VTUNE 0.6 V, nominal band, OUTI (drift) | at most 5 deg | 0.015 |  |  | function |
-| The same, OUTQ (drift) | at most 5 deg | 0.015 |  |  | function |
-| Lock at 9.80 GHz, 0 dBm, worse of I and Q (drift) | at most 5 deg | 0.011 | 0.034 | 0.006 | band |
-| Lock at 10.05 GHz, 0 dBm (drift) | at most 5 deg | 0.016 | 0.028 | 0.007 | band |
-| Lock at 10.30 GHz, 0 dBm (drift) | at most 5 deg | 0.023 | 0.058 | 0.007 | band |
-| Quadrature error, worst of the three band inputs | at most 3 deg | 0.144 | 0.181 | 0.077 | band |
-| Quadrature error, 10.05 GHz, worst of 8 mismatch samples | at most 5 deg | 8.73 |  |  | function |
-| Amplitude imbalance of I and Q | at most 0.5 dB | 0.039 | 0.083 | 0.111 | band |
-| Sense: quadrature error after three seeded free-running starts | at most 3 deg | 0.065 | 0.043 | 0.066 | sense |
-| Lock at 10.0 GHz, -5 dBm, free-running 3.3353 GHz (drift) | at most 5 deg | 0.0096 | 0.0108 | 0.0095 | weak |
+| Lock at 10.05 GHz, 0 dBm, VTUNE 0.6 V, nominal band, OUTI (drift) | at most 5 deg | 0.119 |  |  | function |
+| The same, OUTQ (drift) | at most 5 deg | 0.116 |  |  | function |
+| Lock at 9.80 GHz, 0 dBm, worse of I and Q (drift) | at most 5 deg | 0.097 | 0.088 | 0.136 | band |
+| Lock at 10.05 GHz, 0 dBm (drift) | at most 5 deg | 0.108 | 0.055 | 0.065 | band |
+| Lock at 10.30 GHz, 0 dBm (drift) | at most 5 deg | 0.112 | 0.075 | 0.025 | band |
+| Quadrature error, worst of the three band inputs | at most 3 deg | 0.142 | 0.179 | 0.073 | band |
+| Quadrature error, 10.05 GHz, worst of 8 mismatch samples | at most 5 deg | 17.73 |  |  | function |
+| Amplitude imbalance of I and Q | at most 0.5 dB | 0.039 | 0.081 | 0.110 | band |
+| Sense: quadrature error after three seeded free-running starts | at most 3 deg | 0.064 | 0.043 | 0.066 | sense |
+| Lock at 10.0 GHz, -5 dBm, free-running 3.3353 GHz (drift) | at most 5 deg | 0.017 | 0.033 | 0.011 | weak |
 | Lock range at 0 dBm, VTUNE 0.6 V | at least 150 MHz | 151.25 |  |  | lockrange |
 | Lock range, stretch | at least 300 MHz | 151.25 |  |  | lockrange |
 | Worst S11, 9.5 to 10.5 GHz | at most -10 dB | -16.7 | -15.9 | -16.5 | s11 |
 | Peak Vce of the pairs, coupling and injection devices | at most 1.5 V, fast |  |  | 1.144 | band |
-| Output swing, smaller of I and Q, locked at 0 dBm | at least 200 mV | 528.1 | 427.7 | 605.5 | band |
-| Supply power, locked at 0 dBm | at most 20 mW | 19.00 |  |  | function |
+| Output swing, smaller of I and Q, locked at 0 dBm | at least 200 mV | 529.4 | 429.6 | 607.0 | band |
+| Supply power, locked at 0 dBm | at most 20 mW | 19.02 |  |  | function |
 | Swing of both halves 40 ns after power-up | at least 200 mV, slow |  | 361.7 |  | startup |
 
-The lock range runs from 9.9561 to 10.1073 GHz (lockrange bench, typical, free-running
-at 3.3487 GHz), on a 10 MHz grid, and meets its row with little to spare. The mismatch
+The lock range runs from 9.9563 to 10.1075 GHz (lockrange bench, typical, free-running
+at 3.3488 GHz), on a 10 MHz grid, and meets its row with little to spare. The mismatch
 row is not met. Sample 7 of the eight does not lock at the nominal band and VTUNE 0.6 V,
-and the other seven read 1.29 to 4.52 degrees. It stands in `signoff/pending`, and the
+and the other seven read 1.31 to 4.52 degrees. It stands in `signoff/pending`, and the
 design failure notes give the cause and the candidates. Every other row is met at every
-corner it names. The function run at typical pulls in with a time constant of 2.35 ns and the weak
-runs settle for at least 8.2 of their own time constants. The open items of the
-variant, its stretch lock range, layout and model among them, are in `signoff/pending`.
+corner it names. Lock runs settle 20 ns from rest before their judged window. The
+function run at typical pulls in with a time constant of 2.87 ns, so it settles for 5.2
+of them after the oscillation has built up, and the weak runs (40 ns of settling at
+-5 dBm) for 5.1 to 7.9 of their own. The open items of the variant, its stretch lock
+range, layout and model among them, are in `signoff/pending`.
 
 ### Use
 
@@ -224,6 +226,50 @@ frequency belongs to the wrong sense.
 | VCC, GND, RFIN, VTUNE, BAND3..0, IREF | as for the divider | one VTUNE and one band code for both halves |
 | OUTIP, OUTIN | output | I, 3.267 to 3.433 GHz, AC coupled through 0.5 pF, into 100 fF per side |
 | OUTQP, OUTQN | output | Q, lagging I by 90 degrees, the same levels |
+
+## Run time of the sign-off
+
+`make test` runs the two whole dividers' sign-off side by side, each starting all its
+bench runs at once, and then the four drawn blocks' configurations one after another.
+Every ngspice that a command bench starts waits at one gate until fewer ngspice
+processes run on the machine than it has cores, signoff's own deck runs included. The
+lockrange benches are served first and the band benches second, because theirs are the
+longest chains of runs that depend on each other. Every command bench of a row has a
+time-out of 90 minutes. `make test` ends with the wall time of each configuration and
+a table of each bench's CPU time, read from its run folders (`python3 -m ilfd.runtimes`).
+A deck bench's run is charged its wall time.
+
+The table below is from the CI run of 2026-12-25 08:18, a clean clone with an empty
+HOME on 8 cores with four busy processes (`yes`) beside it. A fault's line is its rerun of
+the row that it fails.
+
+| Configuration | Bench | Runs | ngspice runs | CPU min | Longest run, min | Time-out, min |
+|---|---|---|---|---|---|---|
+| ilfd | band | 3 | 41 | 31.6 | 27.9 | 90 |
+| ilfd | function | 1 | 1 | 3.8 (wall) | 3.8 | 30 |
+| ilfd | lockrange | 1 | 12 | 29.1 | 18.1 | 90 |
+| ilfd | s11 | 3 | 3 | 0.2 (wall) | 0.1 | 30 |
+| ilfd | startup | 1 | 1 | 4.0 (wall) | 4.0 | 30 |
+| ilfd | weak | 11 | 61 | 48.4 | 37.5 | 90 |
+| ilfd | cc_tenth: lockrange | 1 | 12 | 37.8 | 13.8 | 90 |
+| ilfd | secondary_reversed: startup | 1 | 1 | 3.8 (wall) | 3.8 | 30 |
+| ilfd3 | band | 3 | 37 | 21.3 | 24.3 | 90 |
+| ilfd3 | function | 9 | 9 | 24.8 (wall) | 3.0 | 30 |
+| ilfd3 | lockrange | 1 | 14 | 25.4 | 19.6 | 90 |
+| ilfd3 | s11 | 3 | 3 | 0.1 (wall) | 0.0 | 30 |
+| ilfd3 | sense | 3 | 9 | 7.9 | 28.0 | 90 |
+| ilfd3 | startup | 1 | 1 | 2.3 (wall) | 2.3 | 30 |
+| ilfd3 | weak | 3 | 21 | 13.2 | 37.4 | 90 |
+| ilfd3 | split_iq_exchanged: band | 3 | 37 | 26.6 | 9.3 | 90 |
+
+That run took 54.9 minutes and 278 CPU-minutes (GNU time around `.ci/run`), with the
+whole dividers' sign-off runs at 52.0 (ilfd) and 46.8 minutes (ilfd3) and every bench
+run within 38 minutes of its 90. On the same machine alone, an earlier cut of these
+changes took 42.4 minutes and 288 CPU-minutes (CI run of 2026-12-25 06:52). Both miss
+the aims of 30 minutes and 200 CPU-minutes. Each run of the extracted divider costs
+about 4.7 times its schematic's, because the extraction gives every MOS finger a device
+of its own. The design failure notes give the measurements, and the aims stay open in
+`signoff/pending`.
 
 ## Repository
 
