@@ -409,11 +409,14 @@ not hold, so the weak rows gave no value (CI run of 2026-12-25 07:38). They sett
 20 ns.
 
 The whole ``.ci/run`` took 42.4 minutes and 288 CPU-minutes on 8 cores with the
-first cut of these changes (CI run of 2026-12-25 06:52, GNU time), and 54.9 minutes
-and 278 CPU-minutes with all of them and four busy processes beside it (CI run of
-08:18), against about 400 CPU-minutes before. The bench run that came nearest its
-time-out took 37.5 of its 90 minutes. This is still above the aims of 30 minutes and
-200 CPU-minutes. Each run of the extracted divider costs about 4.7 times its
+first cut of these changes (CI run of 2026-12-25 06:52, GNU time), 54.9 minutes and
+278 CPU-minutes with all of them and four busy processes beside it (CI run of 08:18),
+and 47.4 minutes and 342 CPU-minutes with all of them alone (CI run of 09:16), against
+about 400 CPU-minutes before. The bench run that came nearest its time-out took 37.5
+of its 90 minutes. The same simulations cost about a fifth more CPU time with eight of
+them on the 8 MB cache than with the busy processes taking some of the cores, so a
+gate below the core count may cost little wall time, which is not measured yet. This
+is still above the aims of 30 minutes and 200 CPU-minutes. Each run of the extracted divider costs about 4.7 times its
 schematic's (15.0 against 3.2 CPU seconds for one 5 ns free run at typical), because
 the extraction gives every MOS finger a device of its own, 204 PSP instances against
 ten in the schematic. Turning self-heating off in the 40 varactor junctions saves

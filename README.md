@@ -62,12 +62,12 @@ mirror units, and locked at 0 dBm its mean current is 1.84 to 1.85 mA at the slo
 and 2.03 mA at the fast corner. The pair's mean base current exceeds its forward-active
 value at the same Vbe waveforms by at most 0.94% at the slow corner and 0.21% at the fast
 corner (band bench, `ib_saturation_pct`), so the pair stays at most in soft saturation.
-The crossings of the specification's ranges are in `doc/crossings.rst`. The divider's open
-items, a script that the project does not write and why, and the run time of CI, are in
-`signoff/pending`, which `make test` prints with the variant's open items. The weak runs settle 20 ns after the
-kick, 12.9 to 14.0 of their pull-in time constants. Until the run of 2026-12-24 15:54
-they settled 40 ns and read 0.0016 to 0.0028 degrees, and every other figure of this
-table is the same in both runs.
+The weak runs settle 20 ns after the kick, 12.9 to 14.0 of their pull-in time
+constants. In the CI run of 2026-12-24 15:54 they settled 40 ns and read 0.0016 to
+0.0028 degrees. Every other figure of this table is the same in both runs. The crossings
+of the specification's ranges are in `doc/crossings.rst`. The divider's open items, a
+script that the project does not write and why, and the run time of CI, are in
+`signoff/pending`, which `make test` prints with the variant's open items.
 
 ## Set-up and use
 
@@ -263,12 +263,15 @@ the row that it fails.
 | ilfd3 | split_iq_exchanged: band | 3 | 37 | 26.6 | 9.3 | 90 |
 
 That run took 54.9 minutes and 278 CPU-minutes (GNU time around `.ci/run`), with the
-whole dividers' sign-off runs at 52.0 (ilfd) and 46.8 minutes (ilfd3) and every bench
-run within 38 minutes of its 90. On the same machine alone, an earlier cut of these
-changes took 42.4 minutes and 288 CPU-minutes (CI run of 2026-12-25 06:52). Both miss
-the aims of 30 minutes and 200 CPU-minutes. Each run of the extracted divider costs
-about 4.7 times its schematic's, because the extraction gives every MOS finger a device
-of its own. The design failure notes give the measurements, and the aims stay open in
+whole dividers' sign-off runs at 52.0 (ilfd) and 46.8 minutes (ilfd3), and no bench run
+took more than 38 of its 90 minutes. On the same machine alone, the next commit, which
+adds only tests of the report, took 47.4 minutes and 342 CPU-minutes (CI run of
+2026-12-25 09:16), with no bench run longer than 35 minutes. The same simulations cost
+about a fifth more CPU time when eight of them share the processor's 8 MB cache than
+when the busy processes leave room for fewer. Both runs miss the aims of 30 minutes and
+200 CPU-minutes. Each run of the extracted divider costs about 4.7 times its
+schematic's, because the extraction gives every MOS finger a device of its own. The
+design failure notes give the measurements, and the aims stay open in
 `signoff/pending`.
 
 ## Repository
