@@ -424,3 +424,14 @@ nothing (17.3 CPU seconds). A netlist of the project's own for the extracted blo
 with each multi-finger device as one instance, would change every figure of the
 divider, its lock range too, so it is left for later and the aims stay open in
 ``signoff/pending``.
+
+We then measured that lever on a scratch copy of the band bench's extracted
+netlists at typical, with every group of parallel fingers merged into one device of
+the same total width and summed junction areas (204 PSP instances down to 10). One
+5 ns free run in band 10 at VTUNE 0.6 V took 3.7 CPU seconds against 18.1 for
+Magic's netlist, 4.9 times less, and ran at 4.9191 GHz against 4.9162 GHz. The
+2.9 MHz (0.06%) comes from the finger-by-finger model's larger gate capacitance.
+So the merged netlist would bring the divider's runs near its schematic's cost, but
+it moves every figure of the divider that is signed off, and the aims stay open.
+Three attempts are recorded here: the calibration search with the gate, the shorter
+runs, and the merged netlist.
