@@ -41,7 +41,7 @@ s11: deps
 
 # Every crossing bench, one at a time; never part of make test or CI
 crossings: deps layout
-	@$(VENV)/bin/python -m crossings.run
+	@$(VENV)/bin/python -m crossings.run --divide $(DIVIDE)
 
 PDK_ROOT ?= /opt/pdk
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz

@@ -7,7 +7,8 @@ PIN_DBM = 0.0
 
 
 def calibrated_locks(corner, circuit=divider.DIVIDER):
-    """Each input locked at the band and VTUNE that the corner's free runs give it."""
+    """Each input locked at the band and VTUNE that the corner's free runs give it, and
+    those settings."""
     folder = corner.folder
     runs = tuning.FreeRuns(corner, folder, circuit)
     choices, curves = tuning.choose(runs, [fin / circuit.divide for fin in TARGETS.values()])
@@ -20,18 +21,19 @@ def calibrated_locks(corner, circuit=divider.DIVIDER):
 
     # lock runs
     runs = []
+    settings = {}
     for label, fin in TARGETS.items():
-        band, vtune = choices[fin / circuit.divide]
+        band, vtune = settings[label] = choices[fin / circuit.divide]
         print(f"band_{label} = {band}")
         print(f"vtune_{label}_v = {vtune:.4f}")
         runs.append(divider.lock_run(f"lock_{label}", fin, PIN_DBM, vtune, band,
                                      circuit.settle_ns, circuit))
-    return dict(zip(TARGETS, divider.measure_locks(corner, runs)))
+    return dict(zip(TARGETS, divider.measure_locks(corner, runs))), settings
 
 
 def main():
     corner = spicerun.Corner()
-    figures = calibrated_locks(corner)
+    figures, _ = calibrated_locks(corner)
     base = dict(zip(TARGETS, divider.measure_base_excess(corner, list(figures.values()))))
     for label in TARGETS:
         print(f"drift_{label}_deg = {figures[label]['drift_deg']:.6g}")

@@ -7,15 +7,29 @@ import re
 import shutil
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "crossings/crossings.toml"
-NAME = "crossings"
 CORNERS = ("slow_cold_high", "fast_hot_low", "slow_passives_fast", "fast_passives_slow")
-BENCHES = ("bias", "inbuf", "outbuf", "core", "startup", "lock")
-COMMANDS = ("lock",)
 OUTPUT = ROOT / "build" / "crossings"
+
+
+@dataclass(frozen=True)
+class Setup:
+    """One product's crossing configuration, its benches and its output folder's name."""
+    config: str
+    name: str
+    benches: tuple
+    commands: tuple = ("lock",)
+
+
+SETUPS = {
+    2: Setup("crossings/crossings.toml", "crossings",
+             ("bias", "inbuf", "outbuf", "core", "startup", "lock")),
+    3: Setup("crossings/crossings3.toml", "crossings3",
+             ("inbuf", "split", "half", "outbuf", "startup", "lock")),
+}
 
 # The lock takes its band and VTUNE from the free-running curves, as the band bench does.
 LOCK_ENVIRON = {"ILFD_FIN": "10.05e9", "ILFD_PIN": "0", "ILFD_VTUNE": "", "ILFD_BAND": ""}
@@ -35,22 +49,26 @@ def figures_of(text):
     return figures
 
 
-def run_folder(bench, corner):
-    return ROOT / "build" / "signoff" / f"{NAME}.sim.{bench}" / "spec" / bench / corner
+def output_of(setup):
+    return OUTPUT.with_name(setup.name)
 
 
-def run(bench, corner):
+def run_folder(setup, bench, corner):
+    return ROOT / "build" / "signoff" / f"{setup.name}.sim.{bench}" / "spec" / bench / corner
+
+
+def run(setup, bench, corner):
     environ = dict(os.environ)
     if bench == "lock":
         environ.update(LOCK_ENVIRON)
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
+    command = ["signoff", "sim", setup.config, bench, "--corner", corner]
     result = subprocess.run(command, cwd=ROOT, env=environ, capture_output=True, text=True)
-    folder = run_folder(bench, corner)
-    log = folder / ("command.log" if bench in COMMANDS else "run.log")
+    folder = run_folder(setup, bench, corner)
+    log = folder / ("command.log" if bench in setup.commands else "run.log")
     printed = result.stdout + result.stderr
 
     # signoff sim empties its folder at every start, so each run is kept here
-    kept = keep(folder, OUTPUT / corner, bench, printed)
+    kept = keep(folder, output_of(setup) / corner, bench, printed)
     if result.returncode != 0 or not log.is_file():
         raise BenchFailed(f"{bench} at {corner}: signoff sim exited {result.returncode}, "
                           f"logs in {kept.relative_to(ROOT)}\n" + printed)
@@ -70,19 +88,19 @@ def keep(folder, corner_folder, bench, printed):
     return kept
 
 
-def kept_results():
+def kept_results(setup):
     results = {}
     for corner in CORNERS:
-        for bench in BENCHES:
-            log = OUTPUT / corner / f"{bench}.log"
+        for bench in setup.benches:
+            log = output_of(setup) / corner / f"{bench}.log"
             if log.is_file():
                 results[(bench, corner)] = figures_of(log.read_text(errors="replace"))
     return results
 
 
-def table(results, corners):
+def table(results, corners, benches):
     rows = []
-    for bench in BENCHES:
+    for bench in benches:
         names = []
         for corner in corners:
             for name in results.get((bench, corner), {}):
@@ -97,20 +115,23 @@ def table(results, corners):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="make crossings")
-    parser.add_argument("benches", nargs="*", default=list(BENCHES))
+    parser.add_argument("benches", nargs="*")
     parser.add_argument("--corner", default=",".join(CORNERS))
+    parser.add_argument("--divide", type=int, choices=sorted(SETUPS), default=2)
     args = parser.parse_args(argv)
+    setup = SETUPS[args.divide]
+    benches = args.benches or list(setup.benches)
     corners = args.corner.split(",")
-    unknown = [name for name in args.benches if name not in BENCHES] + \
+    unknown = [name for name in benches if name not in setup.benches] + \
               [name for name in corners if name not in CORNERS]
     if unknown:
         print(f"make crossings: unknown bench or crossing {', '.join(unknown)}", file=sys.stderr)
         return 2
 
     for corner in corners:
-        for bench in args.benches:
+        for bench in benches:
             try:
-                figures = run(bench, corner)
+                figures = run(setup, bench, corner)
             except BenchFailed as error:
                 print(f"make crossings: {error}", file=sys.stderr)
                 return 1
@@ -119,9 +140,10 @@ def main(argv=None):
 
     # The table reads every kept log, so a bench rerun alone after a failure still
     # leaves the other benches' figures in it.
-    rows = table(kept_results(), CORNERS)
-    OUTPUT.mkdir(parents=True, exist_ok=True)
-    with open(OUTPUT / "figures.csv", "w", newline="") as stream:
+    output = output_of(setup)
+    rows = table(kept_results(setup), CORNERS, setup.benches)
+    output.mkdir(parents=True, exist_ok=True)
+    with open(output / "figures.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(["figure"] + list(CORNERS))
         writer.writerows(rows)
@@ -130,7 +152,7 @@ def main(argv=None):
     print(f"{'figure':<{width}} " + " ".join(f"{corner:>18}" for corner in CORNERS))
     for row in rows:
         print(f"{row[0]:<{width}} " + " ".join(f"{value:>18}" for value in row[1:]))
-    print(f"figures in {OUTPUT.relative_to(ROOT)}/figures.csv, logs beside it")
+    print(f"figures in {output.relative_to(ROOT)}/figures.csv, logs beside it")
     return 0
 
 

@@ -262,3 +262,33 @@ hottest, fast_passives_slow at 0.563 V, reads -1.34%.
 
 Not run at the crossings: the band edges (9.80 and 10.30 GHz), the -10 dBm lock,
 the whole divider's S11, the lock range and any mismatch sample.
+
+Divide-by-three variant
+-----------------------
+
+The variant has its own crossing configuration (``crossings/crossings3.toml``)
+on the same four crossings, which both configurations take from
+``crossings/corners.toml``. ``make crossings DIVIDE=3`` runs its shortest benches
+there, one bench at one crossing at a time, and keeps their logs and figures in
+``build/crossings3/`` as above.
+
+- The block benches ``inbuf``, ``split``, ``half`` and ``outbuf``. The bias block
+  is the divider's and is run by the divider's crossings.
+- The start-up deck, which reads the swing of both halves 40 ns after power-up.
+- One lock at 10.05 GHz and 0 dBm (``lock`` bench), with band and VTUNE from the
+  crossing's free-running curves. It prints lock for I and Q, the quadrature
+  error and ``ib_saturation_pct`` of the worse half.
+
+A single bench at one crossing is run with
+``build/venv/bin/python -m crossings.run BENCH --corner CROSSING --divide 3``.
+The variant's blocks are schematics with estimated wire loads, and the whole
+run waits until the circuit has settled.
+
+To show the mechanism we ran the variant's lock alone at fast_hot_low
+(``build/venv/bin/python -m crossings.run lock --corner fast_hot_low --divide 3``,
+2026-12-25,
+committed schematic). The calibration chose band 12 and VTUNE 0.639 V, and
+both outputs locked at 3.35 GHz with 0.136 degrees of drift and 0.103 degrees
+of quadrature error. The smaller output swing was 467 mV, the peak Vce 1.101 V,
+the peak Vbc 0.569 V and ``ib_saturation_pct`` -1.26%, at 16.5 mW. The run
+settled for 3.3 of its 4.5 ns pull-in time constants.

@@ -360,3 +360,25 @@ unless a bench run is named.
        +3 dBm and 10.10 GHz locks (lock bench, typical, band 8). The lock
        range at +3 dBm with ``make lockrange DIVIDE=3`` has not been run.
      - ``make lockrange DIVIDE=3`` (not run, pending)
+   * - VR8
+     - With base injection the 3f0 drive adds to the bases' peak at the lock
+       edges, so Vbc,pk at the fast corner reaches about 0.665 V at the
+       terminals, and at 85 C the model carries 0.13 to 0.25 mA of reverse
+       transport. Judged only at the calibrated band centre, this is missed.
+     - serious
+     - The band bench reads ``ib_saturation_pct`` of both halves at every
+       corner with the divider core's method (base current against
+       forward-active operation at the same Vbe waveforms and mean collector
+       current), and at the fast corner also at the last locked input near
+       each lock edge of the 10.05 GHz setting (``ib_saturation_edge_pct``).
+       With the injection devices beside the pair it reads 6.39 to 9.07% at
+       the three calibrated inputs (Vbc,pk 0.635 V) and 1.74% and 0.12% at
+       9.9673 and 10.1327 GHz (Vbc,pk 0.613 and 0.597 V), band bench, fast,
+       schematic. The edges are milder there because the swing falls. A
+       device held at Vbc = 0.7 V at 85 C reads far above 100% and one at
+       Vbc = 0 within 1% of zero, so the method sees reverse transport.
+       Base injection is to be judged by the same runs.
+     - band bench (``ib_saturation_pct`` at every corner,
+       ``ib_saturation_edge_pct`` at fast); ``tests/test_saturation_ngspice.py``
+       (known answer on the kit's models), ``tests/test_variant_saturation.py``
+       (probes, coupling bases, edge search) and ``tests/test_base_excess.py``

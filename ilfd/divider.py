@@ -36,6 +36,34 @@ MAX_STEP_PS = 2.0
 PAIR_DEVICES = 4
 PAIR_NX = 2
 
+
+@dataclass(frozen=True)
+class Pair:
+    """Where a run reads one switching pair, and the devices it is made of.
+
+    collector and base list (vector, sign) terms whose signed means add up to the pair's
+    mean collector and base current. bases, collectors and emitter are node voltages, one
+    side of the pair a base and a collector.
+    """
+    collector: tuple
+    base: tuple
+    bases: tuple
+    collectors: tuple
+    emitter: str
+    devices: int = PAIR_DEVICES
+    nx: int = PAIR_NX
+
+    def vectors(self):
+        return ([name for name, _ in self.collector + self.base]
+                + list(self.bases + self.collectors) + [self.emitter])
+
+
+# Collector and base currents come from VCC through the windings.
+PAIR = Pair(collector=tuple((name, -1) for name in PRIMARIES),
+            base=tuple((name, -1) for name in SECONDARIES),
+            bases=("v(xdut.b1)", "v(xdut.b2)"), collectors=("v(xdut.c1)", "v(xdut.c2)"),
+            emitter="v(xdut.e)")
+
 # DC sweep of Vbe for the beta of one pair device
 BETA_VBE_V = (0.5, 1.1, 0.001)
 
@@ -171,33 +199,34 @@ def lock_figures(wave, fin_hz):
     }
 
 
-def pair_currents(wave, start):
+def pair_currents(wave, start, pair=PAIR):
     """Mean collector and base current of the whole pair, and its mean Vce, from start on.
 
     A winding's branch current is positive from its dotted end towards VCC, so the DC
-    that VCC feeds into the pair reads negative. The primaries also carry the output
-    followers' base current, about 0.2% of the pair's collector current.
+    that VCC feeds into the pair reads negative. The divider's primaries also carry the
+    output followers' base current, about 0.2% of the pair's collector current.
     """
     time = wave["time"]
-    collector = -sum(mean_after(time, wave[name], start) for name in PRIMARIES)
-    base = -sum(mean_after(time, wave[name], start) for name in SECONDARIES)
+    collector = sum(sign * mean_after(time, wave[name], start) for name, sign in pair.collector)
+    base = sum(sign * mean_after(time, wave[name], start) for name, sign in pair.base)
     if not (collector > 0 and base > 0):
         raise lock.MeasurementError(
             f"pair currents read {collector:.4g} A (collector) and {base:.4g} A (base); "
             "both must flow into the pair")
     keep = time >= start
-    emitter = wave["v(xdut.e)"][keep]
-    vce = float(np.mean((wave["v(xdut.c1)"][keep] + wave["v(xdut.c2)"][keep]) / 2 - emitter))
-    vbe = [wave[name][keep] - emitter for name in ("v(xdut.b1)", "v(xdut.b2)")]
+    emitter = wave[pair.emitter][keep]
+    first, second = (wave[name][keep] for name in pair.collectors)
+    vce = float(np.mean((first + second) / 2 - emitter))
+    vbe = [wave[name][keep] - emitter for name in pair.bases]
     return {"ic": collector, "ib": base, "vce": vce,
-            "vbe_weights": vbe_weights(time[keep], vbe)}
+            "vbe_weights": vbe_weights(time[keep], vbe, pair.devices)}
 
 
-def vbe_weights(time, sides):
+def vbe_weights(time, sides, devices=PAIR_DEVICES):
     """Weights on the ACTIVE_VBE_V grid that turn a device sweep into the pair's mean current.
 
     A current i(Vbe) tabulated on the grid gives the pair's time-averaged current as
-    sum(weights * i), with PAIR_DEVICES / 2 devices on each side's Vbe waveform. Each sample
+    sum(weights * i), with devices / len(sides) devices on each side's Vbe waveform. Each sample
     is shared between its two neighbouring grid points, so this is the trapezoidal mean of
     the linearly interpolated current.
     """
@@ -218,7 +247,7 @@ def vbe_weights(time, sides):
         fraction = position - low
         np.add.at(weights, low, share * (1 - fraction))
         np.add.at(weights, low + 1, share * fraction)
-    return weights * PAIR_DEVICES / 2
+    return weights * devices / len(sides)
 
 
 def _positive(name, value):
@@ -243,7 +272,7 @@ def saturation_pct(base, forward):
     return 100 * (base / forward - 1)
 
 
-def beta_deck(header, points):
+def beta_deck(header, points, nx=PAIR_NX):
     """DC deck that sweeps Vbe of one pair device for each (collector current, Vce) point.
 
     A second sweep holds one more device at Vbc = 0, without self-heating, for its
@@ -255,12 +284,12 @@ def beta_deck(header, points):
              "Vactive active 0 0.8",
              "Vca active ca 0",
              "Vba active ba 0",
-             f"XQA ca ba 0 0 npn13G2 Nx={PAIR_NX} selft=0"]
+             f"XQA ca ba 0 0 npn13G2 Nx={nx} selft=0"]
     vectors = []
     for index, (_, vce) in enumerate(points):
         lines += [f"Vc{index} c{index} 0 {vce:.6g}",
                   f"Vb{index} base b{index} 0",
-                  f"XQ{index} c{index} b{index} 0 0 npn13G2 Nx={PAIR_NX}"]
+                  f"XQ{index} c{index} b{index} 0 0 npn13G2 Nx={nx}"]
         vectors += [f"vc{index}#branch", f"vb{index}#branch"]
     start, stop, step = BETA_VBE_V
     active_start, active_stop, active_step = ACTIVE_VBE_V
@@ -349,7 +378,7 @@ def active_base_current(sweep, weights, collector):
     return mean(ib, (low + high) / 2)
 
 
-def measure_base_excess(corner, figures):
+def measure_base_excess(corner, figures, devices=PAIR_DEVICES, nx=PAIR_NX):
     """Base current of each lock run against Ic/beta and against forward-active operation.
 
     ib_excess_pct compares the mean base current with the mean collector current over
@@ -357,10 +386,10 @@ def measure_base_excess(corner, figures):
     several percent high with no base-collector conduction at all. ib_saturation_pct
     compares it with the base current that the same Vbe waveforms draw at Vbc = 0 and
     the same mean collector current, which leaves out only the forward base-collector
-    current.
+    current. Each figure is one pair of that many npn13G2 devices of that nx.
     """
-    points = [(f["ic_ma"] * 1e-3 / PAIR_DEVICES, f["vce_mean_v"]) for f in figures]
-    work = spicerun.run(corner.folder, "beta", beta_deck(corner.header, points),
+    points = [(f["ic_ma"] * 1e-3 / devices, f["vce_mean_v"]) for f in figures]
+    work = spicerun.run(corner.folder, "beta", beta_deck(corner.header, points, nx),
                         ["beta.dat", "active.dat"])
     sweep = read_sweep(work / "beta.dat")
     active = read_sweep(work / "active.dat")
@@ -398,7 +427,7 @@ def free_figures(wave, window_ns=FREE_WINDOW_NS):
 
 def print_figures(figures, suffix=""):
     for name, value in figures.items():
-        if name == "vbe_weights":
+        if name.startswith("vbe_weights"):
             continue
         if not math.isfinite(value):
             raise lock.MeasurementError(f"{name} is not a number")

@@ -14,10 +14,45 @@ COLLECTORS = {half: (f"v(xdut.c{half}1)", f"v(xdut.c{half}2)") for half in HALVE
 EMITTERS = {half: f"v(xdut.e{half})" for half in HALVES}
 COUPLING_EMITTERS = {half: f"v({HALVES[half]}.ec)" for half in HALVES}
 SUPPLY = "vdd#branch"
+
+# Each half's pair is four npn13G2 devices, as the divider's.
+PAIR_DEVICES = ("xq1a", "xq1b", "xq2a", "xq2b")
+PAIR_NX = 2
+COUPLING_DEVICES = ("xqc1", "xqc2")
+TRANSFORMERS = {"i": ("xti1", "xti2"), "q": ("xtq1", "xtq2")}
+OTHER = {"i": "q", "q": "i"}
+
+
+def device_current(instance, terminal):
+    return f"@q.{instance}.qnpn13g2[{terminal}]"
+
+
+def pair(half):
+    """Where a lock run reads one half's pair.
+
+    The primaries also feed the injection and coupling collectors, so the collector
+    current is the sum of the pair's own devices. The secondaries also feed the other
+    half's coupling bases (about 40% of the pair's base current, fast corner), so their
+    base currents are taken off.
+    """
+    other = OTHER[half]
+    secondaries = [f"l.xdut.{name}.lsec#branch" for name in TRANSFORMERS[half]]
+    coupling = [device_current(f"{HALVES[other]}.{name}", "ib") for name in COUPLING_DEVICES]
+    return divider.Pair(
+        collector=tuple((device_current(f"{HALVES[half]}.{name}", "ic"), 1)
+                        for name in PAIR_DEVICES),
+        base=tuple((name, -1) for name in secondaries + coupling),
+        bases=(f"v(xdut.b{half}1)", f"v(xdut.b{half}2)"), collectors=COLLECTORS[half],
+        emitter=EMITTERS[half], devices=len(PAIR_DEVICES), nx=PAIR_NX)
+
+
+PAIRS = {half: pair(half) for half in HALVES}
+
 VECTORS = ([name for pair in OUTPUTS.values() for name in pair]
            + [name for pair in COLLECTORS.values() for name in pair]
            + list(EMITTERS.values()) + list(COUPLING_EMITTERS.values())
            + ["v(vcc)", SUPPLY])
+VECTORS += [name for half in HALVES for name in PAIRS[half].vectors() if name not in VECTORS]
 
 # Lock runs start from rest. The oscillation builds up within about 5 ns and the phase
 # then pulls in with a time constant of 2.3 to 2.6 ns at 0 dBm (band bench, typical), so
@@ -57,7 +92,7 @@ def stress(wave, start):
     return peak
 
 
-def lock_figures(wave, fin_hz):
+def output_figures(wave, fin_hz):
     """Drift of both outputs, quadrature, swing, stress and power over the judged window."""
     time = wave["time"]
     end = time[-1]
@@ -93,6 +128,42 @@ def lock_figures(wave, fin_hz):
     return figures
 
 
+def lock_figures(wave, fin_hz):
+    """The output figures, and each half's pair currents, mean Vce and peak Vbc."""
+    figures = output_figures(wave, fin_hz)
+    start = wave["time"][-1] - divider.JUDGED_NS * 1e-9
+    keep = wave["time"] >= start
+    for half, where in PAIRS.items():
+        currents = divider.pair_currents(wave, start, where)
+        figures[f"ic_{half}_ma"] = currents["ic"] * 1e3
+        figures[f"ib_{half}_ua"] = currents["ib"] * 1e6
+        figures[f"vce_mean_{half}_v"] = currents["vce"]
+        figures[f"vbe_weights_{half}"] = currents["vbe_weights"]
+        figures[f"vbc_peak_{half}_v"] = max(
+            float(np.max(wave[base][keep] - wave[collector][keep]))
+            for base, collector in zip(where.bases, where.collectors))
+    figures["vbc_peak_v"] = max(figures["vbc_peak_i_v"], figures["vbc_peak_q_v"])
+    return figures
+
+
+def pair_points(figures):
+    """Each half's pair figures of a lock run, as the divider's base current measurement
+    takes them."""
+    return [{"ic_ma": figures[f"ic_{half}_ma"], "ib_ua": figures[f"ib_{half}_ua"],
+             "vce_mean_v": figures[f"vce_mean_{half}_v"],
+             "vbe_weights": figures[f"vbe_weights_{half}"]} for half in HALVES]
+
+
+def measure_saturation(corner, runs):
+    """ib_saturation_pct of each lock run's figures, the worse of its two halves."""
+    points = [point for figures in runs for point in pair_points(figures)]
+    results = divider.measure_base_excess(corner, points, devices=len(PAIR_DEVICES),
+                                          nx=PAIR_NX)
+    halves = len(HALVES)
+    return [max(result["ib_saturation_pct"] for result in results[index:index + halves])
+            for index in range(0, len(results), halves)]
+
+
 def free_figures(wave):
     """Free-running frequency, swing and sense at the end of a free run."""
     time = wave["time"]
@@ -110,6 +181,7 @@ def free_figures(wave):
 
 def print_lock(corner, figures):
     """The figures of make lock for the variant."""
+    figures["ib_saturation_pct"], = measure_saturation(corner, [figures])
     for half in HALVES:
         print(f"locked_{half} = {1 if figures[f'drift_{half}_deg'] < lock.DRIFT_LIMIT_DEG else 0}")
     divider.print_figures(figures)

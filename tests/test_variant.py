@@ -29,7 +29,7 @@ def wave(q_lag_deg=90.0, frequency_q=F_OUT, amplitude_q=0.2, stop=40e-9, vce=1.1
 
 
 def test_quadrature_lock_reads_locked_in_quadrature():
-    figures = variant.lock_figures(wave(), F_IN)
+    figures = variant.output_figures(wave(), F_IN)
     assert figures["drift_i_deg"] < 0.01 and figures["drift_q_deg"] < 0.01
     assert figures["quadrature_error_deg"] == pytest.approx(0.0, abs=0.05)
     assert figures["phase_q_deg"] == pytest.approx(-90.0, abs=0.05)
@@ -38,24 +38,24 @@ def test_quadrature_lock_reads_locked_in_quadrature():
 
 
 def test_peak_vce_is_read_against_the_pair_emitter():
-    assert variant.lock_figures(wave(vce=1.1), F_IN)["vce_peak_v"] == pytest.approx(1.1, abs=1e-3)
+    assert variant.output_figures(wave(vce=1.1), F_IN)["vce_peak_v"] == pytest.approx(1.1, abs=1e-3)
 
 
 def test_leading_q_reads_180():
-    figures = variant.lock_figures(wave(q_lag_deg=-90.0), F_IN)
+    figures = variant.output_figures(wave(q_lag_deg=-90.0), F_IN)
     assert figures["quadrature_error_deg"] == pytest.approx(180.0, abs=0.05)
 
 
 @pytest.mark.parametrize("amplitude, sign", [(0.18, -1), (0.22, +1)])
 def test_imbalance_in_both_orders(amplitude, sign):
-    figures = variant.lock_figures(wave(amplitude_q=amplitude), F_IN)
+    figures = variant.output_figures(wave(amplitude_q=amplitude), F_IN)
     assert figures["imbalance_db"] == pytest.approx(20 * np.log10(amplitude / 0.2), abs=1e-3)
     assert np.sign(figures["imbalance_db"]) == sign
     assert figures["swing_mvpd"] == pytest.approx(min(amplitude, 0.2) * 1e3, abs=0.1)
 
 
 def test_q_two_megahertz_off_fails_its_lock():
-    figures = variant.lock_figures(wave(frequency_q=F_OUT + 2e6), F_IN)
+    figures = variant.output_figures(wave(frequency_q=F_OUT + 2e6), F_IN)
     assert figures["drift_i_deg"] < 0.01
     assert figures["drift_q_deg"] > lock.DRIFT_LIMIT_DEG
     assert figures["drift_deg"] == figures["drift_q_deg"]
@@ -72,7 +72,7 @@ def test_missing_output_fails():
     record = wave()
     del record["v(outqn)"]
     with pytest.raises(KeyError):
-        variant.lock_figures(record, F_IN)
+        variant.output_figures(record, F_IN)
 
 
 # fundamentals of the block benches

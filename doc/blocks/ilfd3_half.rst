@@ -291,6 +291,122 @@ offset unit MOFF            148 uA
 
 E sits at 0.382 V and EC at 0.368 V, OFF at 1.1355 V and VBN at 0.495 V.
 
+Soft saturation
+---------------
+
+The pair's bases swing above its collectors at the peaks, most at the fast
+corner, and at 85 C the base-collector junction then carries reverse transport.
+We judge it as for the divider core. The band bench reads each half's mean base
+current over the judged window of every lock run, and compares it with the base
+current that the same Vbe waveforms draw from one device held at Vbc = 0 (no
+self-heating), shifted in Vbe until its mean collector current matches the
+run's. The excess is ``ib_saturation_pct``. It leaves out the fall of beta over
+the current pulses and keeps what the forward base-collector junction and the
+reverse transport add. The worse half is printed.
+
+The half needs two changes to the divider's reading, both made by the probe
+list alone.
+
+- The primaries also feed the injection and coupling collectors, so the pair's
+  collector current is the sum of its four devices' own collector currents
+  (XQ1A, XQ1B, XQ2A, XQ2B).
+- The secondaries also feed the other half's coupling bases, so those two base
+  currents are taken off the winding currents. In a 16 ns scratch lock run at
+  the fast corner (band 8, VTUNE 0.6 V, 10.05 GHz) the I half's secondaries
+  carried 2.95 uA, the Q half's coupling bases 0.86 uA and the pair's own
+  devices 2.10 uA, which the difference matches within 0.5%.
+
+At the fast corner the bench also runs the input near both lock edges of its
+10.05 GHz setting. Each side starts 0.4 times the Adler half range that the
+calibrated run's pull-in time constant gives, moves out by a factor of 1.5
+while it locks and back while it does not, and then halves its bracket to
+20 MHz, at most five runs a side, the two sides together. The last locked
+input on each side is kept. A known-answer test runs one npn13G2 (Nx=2) on the
+kit's fast models at 85 C with its base at 0.8 V plus 30 mV at 5 GHz. With the
+collector held 0.7 V below the base it reads 821%, and at Vbc = 0 it reads
+-0.27% (a scratch run of the deck of ``tests/test_saturation_ngspice.py``,
+which asserts more than 100% and within 1% of zero).
+
+We ran the band bench once at the fast corner on the committed schematic
+(``signoff sim signoff/ilfd3.toml band --corner fast``, 2026-12-25). The 10.05
+GHz setting is band 12 at VTUNE 0.709 V, and its edges lie between 9.9569 and
+9.9673 GHz and between 10.1327 and 10.1431 GHz.
+
+=========================  ===========  ==================  ===========  ===========
+Lock run                   Input (GHz)  ib_saturation_pct   Vbc,pk (V)   Vce,pk (V)
+=========================  ===========  ==================  ===========  ===========
+calibrated                 9.80         7.52
+calibrated                 10.05        6.39
+calibrated                 10.30        9.07
+worst of the three                      9.07                0.635        1.144
+low edge                   9.9673       1.74                0.613        1.134
+high edge                  10.1327      0.12                0.597        1.125
+=========================  ===========  ==================  ===========  ===========
+
+Locked at the calibrated inputs the pair sits in soft saturation, with 6 to 9%
+more base current than forward-active operation gives, against 0.21% for the
+divider core at the same corner. At the lock edges the swing falls (585 to 593
+mV against 611 mV on I), Vbc,pk falls with it and so does the excess. That holds
+for the injection devices beside the pair. With base injection the drive adds
+to the bases' peak at the edges (design review, VR8), and the same runs will
+show it. The typical and slow corners print the same figures but have not been
+run since the bench was changed.
+
+Mismatch samples
+----------------
+
+The quadrature row's eight mismatch samples lock at 10.05 GHz and 0 dBm at band
+8 and VTUNE 0.6 V, typical, with no calibration. To see why a sample misses, the
+``mismatch`` bench runs each sample free at that band and VTUNE twice in one
+deck. The first run is coupled and kicked on the I tank, as a calibration runs.
+The second ties each coupling pair's two bases together for AC with 1 nF in the
+bench deck and kicks both tanks, so each half runs at its own frequency with its
+coupling pair's DC current and load still on the tank. Both runs stop at 12 ns
+and are read over the last 4 ns. A sample keeps its draw across the two runs
+(``alterparam`` and ``reset``), and sample k is drawn with the same seed as the
+function bench's sample k. Sample 7 free-runs 21.6 MHz below nominal and 7.6
+degrees off quadrature here, as in the first sign-off run.
+
+We ran ``signoff sim signoff/ilfd3.toml mismatch --corner typical --samples 8``
+and the same bench without samples for the nominal row, and the function bench
+with ``--samples 8`` for the locked quadrature error, on the committed schematic
+(2026-12-25). The function bench reproduces the CI run's figures (1.31 to 4.52
+degrees, 17.73 at sample 7). Detuning is the I half's own frequency minus the Q
+half's.
+
+=======  ==========  ==========  ==========  ==========  =========  =========  ==========  ==========
+Sample   Coupled     Against     I alone     Q alone     Detuning   Detuning   Free-run    Locked
+         (GHz)       nominal     (GHz)       (GHz)       (MHz)      (%)        quadrature  quadrature
+                     (MHz)                                                     error       error
+                                                                               (deg)       (deg)
+=======  ==========  ==========  ==========  ==========  =========  =========  ==========  ==========
+nominal  3.3487      0           3.3086      3.3090      -0.37      -0.011     0.10
+1        3.3529      +4.20       3.3155      3.3141      +1.40      +0.042     1.81        1.47
+2        3.3546      +5.89       3.3090      3.3191      -10.10     -0.304     3.89        3.00
+3        3.3403      -8.42       3.3008      3.2981      +2.70      +0.082     1.83        1.31
+4        3.3450      -3.73       3.3011      3.3112      -10.06     -0.304     5.40        4.52
+5        3.3508      +2.02       3.3069      3.3150      -8.15      -0.246     3.11        2.60
+6        3.3393      -9.49       3.3054      3.2933      +12.04     +0.366     4.89        3.05
+7        3.3271      -21.61      3.2778      3.2975      -19.64     -0.596     7.58        17.73
+8        3.3423      -6.49       3.2944      3.3104      -15.98     -0.483     5.52        3.67
+=======  ==========  ==========  ==========  ==========  =========  =========  ==========  ==========
+
+Alone, the halves run about 40 MHz below the coupled pair, because the lagging
+coupling current moves the pair off its tanks' resonance (Design failures,
+"First half ran 4% high"). The detuning of the two halves spans -19.6 to +12.0
+MHz (-0.60 to +0.37%), against -0.37 MHz for the nominal run, which is the floor
+of the reading. The quadrature error follows it, free-running and locked, and
+its sign follows the detuning's. Q lags I by less than 90 degrees wherever the
+I half runs below the Q half.
+
+Sample 7 misses for both reasons at once. Its I half alone runs 30.8 MHz below
+the nominal I half and its Q half 11.5 MHz below, against an output half lock
+range near 25 MHz (151.25 MHz at the input, lockrange bench, typical). A
+calibration of band and VTUNE would take out the common offset of 21.6 MHz, but
+not the 19.6 MHz between the halves, which is most of the lock window by itself.
+The row therefore needs a wider lock range or less mismatch between the halves'
+tanks (architecture, V9).
+
 Ports
 -----
 
@@ -321,9 +437,9 @@ Open points
 -----------
 
 - The stretch lock range (300 MHz) is not met.
-- Vbc,pk of the pair reaches 0.65 V free-running at the fast corner. Whether the
-  base-collector junction conducts must be judged from the base currents, as
-  for the divider core, once the variant's band bench runs.
+- Locked at the fast corner the pair reads 6 to 9% of soft saturation (see Soft
+  saturation above). The specification gives no number for it, and the turns
+  ratio is the margin that the design review names.
 - The lock range on the half was bracketed only at typical, with ideal sources at
   the injection inputs. With the input path it comes from the variant's
   lockrange bench.

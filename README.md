@@ -93,7 +93,7 @@ runs as described below. Other targets:
 | `make s11` | the s11 bench at the three corners |
 | `make layout` | runs the four blocks' layout scripts and writes `build/layout/BLOCK.gds` |
 | `make layout-png` | renders the layout plots in `doc/layout/` |
-| `make crossings` | the block benches, the start-up deck and one lock at the crossings of the specification's ranges (about 30 minutes, never run by CI) |
+| `make crossings` | the block benches, the start-up deck and one lock at the crossings of the specification's ranges (about 30 minutes, never run by CI); `DIVIDE=3` runs the variant's |
 | `make model` | the Adler model's block simulations at `CORNER` (typical by default), then its lock range against input power and VTUNE and its phase-noise estimate, with plots in the run folder |
 | `make model-png` | the model's plots in `doc/model/`, from the last `make model` run, with the transistor points of the last `make lockrange VTUNE=0.6` at the same corner where they exist |
 
@@ -210,6 +210,17 @@ of them after the oscillation has built up, and the weak runs (40 ns of settling
 -5 dBm) for 5.1 to 7.9 of their own. The open items of the variant, its stretch lock
 range, layout and model among them, are in `signoff/pending`.
 
+The band bench also reads soft saturation of the pairs by the divider's method, with
+each half's collector current taken from its four pair devices and the other half's
+coupling bases taken off its secondaries' current. At the fast corner it also locks
+near both lock edges of the 10.05 GHz setting. In one run at the fast corner after the
+CI run above (band bench, schematic), the worse half's base current lies 6.39 to 9.07%
+above forward-active operation at the three calibrated inputs (`ib_saturation_pct`,
+against 0.21% for the divider), and 1.74 and 0.12% at the last locked inputs near the
+edges, 9.9673 and 10.1327 GHz (`ib_saturation_edge_pct`). The half's design note gives
+the method and the figures. It also gives, for each of the eight mismatch samples, the
+free-running frequency and the detuning of the two halves (`mismatch` bench, typical).
+
 ### Use
 
 `make lock` and `make lockrange` take `DIVIDE=3` for the variant, for example
@@ -283,7 +294,7 @@ design failure notes give the measurements, and the aims stay open in
 | `ilfd/` | lock measurement, band and VTUNE choice, deck runner with its gate on the machine's cores, run-time report and make entry points |
 | `model/` | the phase-domain Adler model, its block simulations and plots |
 | `layout/` | one klayout.db script a drawn block, and the script that renders its plot |
-| `crossings/` | the crossings' configuration and runner behind `make crossings` |
+| `crossings/` | the crossings' corners, the divider's and the variant's configurations, and the runner behind `make crossings` |
 | `signoff/` | `ilfd.toml` (every row of the specification on the whole divider), `ilfd3.toml` and `ilfd3.limits.toml` (the variant's rows), one configuration for each drawn block (DRC, LVS, extraction and one row of its own), the locked limits and the pending list |
 | `tests/` | pytest tests and the planted faults |
 | `doc/` | datasheet, design review, design failures, block notes, the model's note, and `plots.py`, which makes the datasheet's curves |
