@@ -284,11 +284,11 @@ A single bench at one crossing is run with
 The variant's blocks are schematics with estimated wire loads, and the whole
 run waits until the circuit has settled.
 
-To show the mechanism we ran the variant's lock alone at fast_hot_low
-(``build/venv/bin/python -m crossings.run lock --corner fast_hot_low --divide 3``,
-2026-12-25,
-committed schematic). The calibration chose band 12 and VTUNE 0.639 V, and
-both outputs locked at 3.35 GHz with 0.136 degrees of drift and 0.103 degrees
-of quadrature error. The smaller output swing was 467 mV, the peak Vce 1.101 V,
-the peak Vbc 0.569 V and ``ib_saturation_pct`` -1.26%, at 16.5 mW. The run
-settled for 3.3 of its 4.5 ns pull-in time constants.
+To show the mechanism we ran the variant's lock alone at fast_hot_low on the
+committed schematic on 2026-12-25
+(``build/venv/bin/python -m crossings.run lock --corner fast_hot_low --divide 3``).
+The calibration chose band 12 and VTUNE 0.639 V, and both outputs locked at
+3.35 GHz with 0.136 degrees of drift and 0.103 degrees of quadrature error. The
+smaller output swing was 467 mV, the peak Vce 1.101 V, the peak Vbc 0.569 V and
+``ib_saturation_pct`` -1.26%, at 16.5 mW. The run settled for 3.3 of its 4.5 ns
+pull-in time constants.

@@ -372,8 +372,8 @@ unless a bench run is named.
        current), and at the fast corner also at the last locked input near
        each lock edge of the 10.05 GHz setting (``ib_saturation_edge_pct``).
        With the injection devices beside the pair it reads 6.39 to 9.07% at
-       the three calibrated inputs (Vbc,pk 0.635 V) and 1.74% and 0.12% at
-       9.9673 and 10.1327 GHz (Vbc,pk 0.613 and 0.597 V), band bench, fast,
+       the three calibrated inputs (Vbc,pk 0.635 V) and 3.64% and 1.83% at
+       9.9742 and 10.1258 GHz (Vbc,pk 0.620 and 0.605 V), band bench, fast,
        schematic. The edges are milder there because the swing falls. A
        device held at Vbc = 0.7 V at 85 C reads far above 100% and one at
        Vbc = 0 within 1% of zero, so the method sees reverse transport.

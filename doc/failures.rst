@@ -373,6 +373,13 @@ stronger coupling pair (a larger coupling current holds the halves closer to qua
 against a given detuning) and a calibrated mismatch run are the candidates, and the row
 stays pending with its figure.
 
+The mismatch bench later ran each sample free with its coupling held off in the
+bench deck (typical, schematic). The two halves of a sample differ by -19.6 to
++12.0 MHz, and the quadrature error of every sample follows that detuning.
+Sample 7's I half alone runs 30.8 MHz below the nominal half, beyond the output
+half lock range of about 25 MHz. A calibration would take out the common offset
+but still leave 19.6 MHz between its halves (ilfd3_half, "Mismatch samples").
+
 
 Sign-off past its time-outs on a busy machine
 ---------------------------------------------

@@ -317,20 +317,26 @@ list alone.
   devices 2.10 uA, which the difference matches within 0.5%.
 
 At the fast corner the bench also runs the input near both lock edges of its
-10.05 GHz setting. Each side starts 0.4 times the Adler half range that the
+10.05 GHz setting. Each side starts at 0.55 of the Adler half range that the
 calibrated run's pull-in time constant gives, moves out by a factor of 1.5
 while it locks and back while it does not, and then halves its bracket to
 20 MHz, at most five runs a side, the two sides together. The last locked
-input on each side is kept. A known-answer test runs one npn13G2 (Nx=2) on the
-kit's fast models at 85 C with its base at 0.8 V plus 30 mV at 5 GHz. With the
-collector held 0.7 V below the base it reads 821%, and at Vbc = 0 it reads
--0.27% (a scratch run of the deck of ``tests/test_saturation_ngspice.py``,
-which asserts more than 100% and within 1% of zero).
+input on each side is kept. The measured half range is 0.36 to 0.64 of the
+Adler one at typical and fast, so most sides close in three or four runs. A
+first cut started at 0.4 and took five runs a side at the fast corner (edges
+at 9.9673 and 10.1327 GHz, within 10.3 MHz, reading 1.74 and 0.12%), which
+added about 5.5 minutes to the bench against 2.5 minutes now.
+
+A known-answer test runs one npn13G2 (Nx=2) on the kit's fast models at 85 C
+with its base at 0.8 V plus 30 mV at 5 GHz. With the collector held 0.7 V below
+the base it reads 821%, and at Vbc = 0 it reads -0.27% (a scratch run of the
+deck of ``tests/test_saturation_ngspice.py``, which asserts more than 100% and
+within 1% of zero).
 
 We ran the band bench once at the fast corner on the committed schematic
 (``signoff sim signoff/ilfd3.toml band --corner fast``, 2026-12-25). The 10.05
-GHz setting is band 12 at VTUNE 0.709 V, and its edges lie between 9.9569 and
-9.9673 GHz and between 10.1327 and 10.1431 GHz.
+GHz setting is band 12 at VTUNE 0.709 V. The low edge lies between 9.9552 and
+9.9742 GHz and the high edge between 10.1258 and 10.1448 GHz.
 
 =========================  ===========  ==================  ===========  ===========
 Lock run                   Input (GHz)  ib_saturation_pct   Vbc,pk (V)   Vce,pk (V)
@@ -339,18 +345,19 @@ calibrated                 9.80         7.52
 calibrated                 10.05        6.39
 calibrated                 10.30        9.07
 worst of the three                      9.07                0.635        1.144
-low edge                   9.9673       1.74                0.613        1.134
-high edge                  10.1327      0.12                0.597        1.125
+low edge                   9.9742       3.64                0.620        1.137
+high edge                  10.1258      1.83                0.605        1.129
 =========================  ===========  ==================  ===========  ===========
 
 Locked at the calibrated inputs the pair sits in soft saturation, with 6 to 9%
 more base current than forward-active operation gives, against 0.21% for the
-divider core at the same corner. At the lock edges the swing falls (585 to 593
-mV against 611 mV on I), Vbc,pk falls with it and so does the excess. That holds
-for the injection devices beside the pair. With base injection the drive adds
-to the bases' peak at the edges (design review, VR8), and the same runs will
-show it. The typical and slow corners print the same figures but have not been
-run since the bench was changed.
+divider core at the same corner. At the lock edges the I output swings 599 and
+592 mV against 611 mV at 10.05 GHz (read from the same runs' waveforms), and
+Vbc,pk and the excess fall with it. That holds for injection devices beside
+the pair. With base injection the drive adds to the bases' peak at the edges
+(design review, VR8), and the same runs will show it. The typical and slow
+corners print the same figures but have not been run since the bench was
+changed.
 
 Mismatch samples
 ----------------

@@ -216,8 +216,8 @@ coupling bases taken off its secondaries' current. At the fast corner it also lo
 near both lock edges of the 10.05 GHz setting. In one run at the fast corner after the
 CI run above (band bench, schematic), the worse half's base current lies 6.39 to 9.07%
 above forward-active operation at the three calibrated inputs (`ib_saturation_pct`,
-against 0.21% for the divider), and 1.74 and 0.12% at the last locked inputs near the
-edges, 9.9673 and 10.1327 GHz (`ib_saturation_edge_pct`). The half's design note gives
+against 0.21% for the divider), and 3.64 and 1.83% at the last locked inputs near the
+edges, 9.9742 and 10.1258 GHz (`ib_saturation_edge_pct`). The half's design note gives
 the method and the figures. It also gives, for each of the eight mismatch samples, the
 free-running frequency and the detuning of the two halves (`mismatch` bench, typical).
 
