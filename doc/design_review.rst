@@ -374,7 +374,8 @@ unless a bench run is named.
        With the injection devices beside the pair it reads 6.39 to 9.07% at
        the three calibrated inputs (Vbc,pk 0.635 V) and 3.64% and 1.83% at
        9.9742 and 10.1258 GHz (Vbc,pk 0.620 and 0.605 V), band bench, fast,
-       schematic. The edges are milder there because the swing falls. A
+       schematic. The edges are milder there because the swing falls. At
+       typical and slow the calibrated inputs read at most 3.86 and 5.46%. A
        device held at Vbc = 0.7 V at 85 C reads far above 100% and one at
        Vbc = 0 within 1% of zero, so the method sees reverse transport.
        Base injection is to be judged by the same runs.

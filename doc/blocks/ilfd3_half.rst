@@ -333,31 +333,41 @@ the base it reads 821%, and at Vbc = 0 it reads -0.27% (a scratch run of the
 deck of ``tests/test_saturation_ngspice.py``, which asserts more than 100% and
 within 1% of zero).
 
-We ran the band bench once at the fast corner on the committed schematic
-(``signoff sim signoff/ilfd3.toml band --corner fast``, 2026-12-25). The 10.05
-GHz setting is band 12 at VTUNE 0.709 V. The low edge lies between 9.9552 and
-9.9742 GHz and the high edge between 10.1258 and 10.1448 GHz.
+We ran the band bench at each corner on the committed schematic
+(``signoff sim signoff/ilfd3.toml band --corner CORNER``, 2026-12-25). Its rows
+read as in the README's results. The table gives the worse half's
+``ib_saturation_pct`` at each calibrated input, and the peak Vbc and Vce of the
+three runs.
 
-=========================  ===========  ==================  ===========  ===========
-Lock run                   Input (GHz)  ib_saturation_pct   Vbc,pk (V)   Vce,pk (V)
-=========================  ===========  ==================  ===========  ===========
-calibrated                 9.80         7.52
-calibrated                 10.05        6.39
-calibrated                 10.30        9.07
-worst of the three                      9.07                0.635        1.144
-low edge                   9.9742       3.64                0.620        1.137
-high edge                  10.1258      1.83                0.605        1.129
-=========================  ===========  ==================  ===========  ===========
+===========================  =======  =======  =======
+Figure                       Typical  Slow     Fast
+===========================  =======  =======  =======
+ib_saturation_pct, 9.80 GHz  1.20     3.17     7.52
+ib_saturation_pct, 10.05     0.44     1.42     6.39
+ib_saturation_pct, 10.30     3.86     5.46     9.07
+Vbc,pk (V)                   0.653    0.703    0.635
+Vce,pk (V)                   1.221    1.309    1.144
+===========================  =======  =======  =======
 
-Locked at the calibrated inputs the pair sits in soft saturation, with 6 to 9%
-more base current than forward-active operation gives, against 0.21% for the
-divider core at the same corner. At the lock edges the I output swings 599 and
+At the fast corner the 10.05 GHz setting is band 12 at VTUNE 0.709 V. The low
+edge lies between 9.9552 and 9.9742 GHz and the high edge between 10.1258 and
+10.1448 GHz.
+
+==========  ===========  ==================  ===========  ===========
+Edge run    Input (GHz)  ib_saturation_pct   Vbc,pk (V)   Vce,pk (V)
+==========  ===========  ==================  ===========  ===========
+low         9.9742       3.64                0.620        1.137
+high        10.1258      1.83                0.605        1.129
+==========  ===========  ==================  ===========  ===========
+
+Locked at the calibrated inputs the pair sits in soft saturation at the fast
+corner, with 6 to 9% more base current than forward-active operation gives,
+against 0.21% for the divider core at the same corner. The slow corner has the
+highest Vbc,pk and still reads less than the fast corner. At the lock edges the I output swings 599 and
 592 mV against 611 mV at 10.05 GHz (read from the same runs' waveforms), and
 Vbc,pk and the excess fall with it. That holds for injection devices beside
 the pair. With base injection the drive adds to the bases' peak at the edges
-(design review, VR8), and the same runs will show it. The typical and slow
-corners print the same figures but have not been run since the bench was
-changed.
+(design review, VR8), and the same runs will show it.
 
 Mismatch samples
 ----------------

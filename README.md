@@ -213,11 +213,12 @@ range, layout and model among them, are in `signoff/pending`.
 The band bench also reads soft saturation of the pairs by the divider's method, with
 each half's collector current taken from its four pair devices and the other half's
 coupling bases taken off its secondaries' current. At the fast corner it also locks
-near both lock edges of the 10.05 GHz setting. In one run at the fast corner after the
-CI run above (band bench, schematic), the worse half's base current lies 6.39 to 9.07%
-above forward-active operation at the three calibrated inputs (`ib_saturation_pct`,
-against 0.21% for the divider), and 3.64 and 1.83% at the last locked inputs near the
-edges, 9.9742 and 10.1258 GHz (`ib_saturation_edge_pct`). The half's design note gives
+near both lock edges of the 10.05 GHz setting. In one run at each corner after the CI
+run above (band bench, schematic, 2026-12-25), whose rows read as in the table, the
+worse half's base current lies 6.39 to 9.07% above forward-active operation at the
+three calibrated inputs at the fast corner (`ib_saturation_pct`, against 0.21% for the
+divider), at most 3.86% at typical and 5.46% at slow, and 3.64 and 1.83% at the last
+locked inputs near the edges, 9.9742 and 10.1258 GHz (`ib_saturation_edge_pct`, fast). The half's design note gives
 the method and the figures. It also gives, for each of the eight mismatch samples, the
 free-running frequency and the detuning of the two halves (`mismatch` bench, typical).
 
