@@ -31,7 +31,7 @@ Vb bsrc 0 sin({VBE_V} {SWING_V} {FREQUENCY_HZ:g})
 Vib bsrc b 0
 Vbc bsrc cs {vbc}
 Vic cs c 0
-XQ c b 0 0 npn13G2 Nx={divider.PAIR_NX}
+XQ c b 0 0 npn13G2 Nx={divider.PAIR_NX} $ one of the pair's devices
 .control
 set num_threads=1
 save vib#branch vic#branch v(b) v(c)

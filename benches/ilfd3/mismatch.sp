@@ -10,7 +10,7 @@ Choldi xdut.xi.xc1 xdut.xi.xc2 {hold} $ 1 nF in the second run, 0.05 ohm at 3.35
 Choldq xdut.xq.xc1 xdut.xq.xc2 {hold} $ the same for the Q half
 
 * Without coupling the Q tank needs a kick of its own, as the fixture gives the I tank.
-Bkickq xdut.cq2 xdut.cq1 I = {kickq}*sin(2*pi*fin/3*time)*(time < {tkick} ? 1 : 0)
+Bkickq xdut.cq2 xdut.cq1 I = {kickq}*sin(2*pi*fin/3*time)*(time < {tkick} ? 1 : 0) $ 1 mA in the second run, the fixture's kick
 
 .control
 save v(outip) v(outin) v(outqp) v(outqn)
