@@ -274,6 +274,81 @@ A larger XCx in the input buffer (52 fF, for the 20-unit tail) brought the antip
 4.6 degrees against 1.05 with 45 fF, so XCx stays at 45 fF.
 
 
+The notes below were met while the input path was fitted to base injection (architecture, V9).
+The ``split`` and ``inbuf`` benches carry a copy of one side of a half under base injection on
+each output (0.5 pF MIM, 2 kohm rppd to VCC, the transformer, two Nx=2 bases at 0.5 mA). Scratch
+runs are one chain of the ``split`` bench at 0 dBm and 10.05 GHz unless named, and quote the
+smallest of the four bases.
+
+Drive under base injection. The sizes of the first base injection runs gave 96.3 mV at
+typical (scratch), the ``split`` bench 96.8 mV once the follower coupling MIM was 400 fF. Each
+attempt below kept the power within the variant's budget.
+
+1. Split impedance with a 10.05 GHz crossover: 150, 190 and 320 ohm gave 93.2, 96.8 and 92.5 mV
+   against 96.3 mV at 253 ohm. The load is about 40 fF an output, a little above the first
+   cut's, which does not move the best impedance.
+2. Follower and pair currents traded within about 6 mA (tail 16 to 28 units, sinks 16 to 24,
+   Nx=2 to Nx=6, loads 2.0 to 3.2 um): 83.9 to 99.0 mV. The follower's output impedance at
+   10 GHz and the slow corner's 0.16 V of emitter headroom set the drive, not the pair.
+3. Push-pull sinks, each sink's gate AC coupled from the opposite collector (20 units on
+   500 fF, 10 units on 300 fF beside 10 fixed, 6 units on 200 fF beside 14 fixed): 32.2, 47.1
+   and 60.3 mV. The sink's gate capacitance loads the collector, and the collectors fell from
+   287 to 59 to 143 mV. Coupled from the opposite output instead: 74.3 mV, and the buffer drew
+   9.6 mA instead of 6.2 mA.
+4. A second-order polyphase split (an all-pass first stage, then a four-phase ring), which
+   passes 0.62 to 0.78 of an ideal antiphase source to the bases against 0.45 for the
+   first-order split: 67.9 to 97.6 mV, because the ring loads INP several times harder and INP
+   fell from 207 mV to 88 to 148 mV. Its I outputs also take their R from the first stage and its
+   Q outputs from INP, so at 3.35 GHz they differ by 60 to 140 ohm (design review, VR7).
+
+The 400 fF coupling MIM is kept. A larger drive needs the split ahead of two gain stages, which
+gave 165 mV at 3.9 mA in a scratch copy of the chain but needs four buffer outputs and new ports
+(``ilfd3_inbuf``, "Operation").
+
+Split balance over corners. The first-order split's crossover follows the rppd and MIM corners
+(8.43 GHz slow, 12.14 GHz fast, ``split`` bench), so the I/Q amplitude error at the bases is
+1.55 and -1.60 dB at 10.05 GHz, 0 dBm. Attempts, each at typical, slow and fast:
+
+1. The all-pass and ring split of the note above (250 ohm, 63 fF in both stages), ideal
+   antiphase drive: -0.49 and +0.57 dB and 0.58 degrees at 10.05 GHz (slow, fast). It holds the
+   balance but not the drive or the impedances at f0.
+2. An RC-CR stage followed by a four-phase ring (100 ohm and 158 fF, then 250 ohm and 63 fF),
+   whole chain: within 0.19 dB and 0.13 degrees at every corner, but the bases fell to 68.7,
+   57.3 and 76.6 mV (typical, slow, fast) against 96.8, 67.2 and 94.3 mV, because the first
+   stage loads the followers. With 150 and 200 ohm stages or 200 and 150 ohm, 70.6 and 63.7 mV
+   at typical.
+3. The split ahead of two limiting pairs (scratch copy of the chain): 1.19 and -1.04 dB at
+   0 dBm (slow, fast), because a 300 ohm split at RFIN leaves the pairs short of full switching
+   at those corners.
+
+This is open. A second-order split closes the balance at the cost of 15 to 29% of the drive,
+and the drive is worth more to the lock range than 1.5 dB of I/Q balance.
+
+Antiphase error of the input buffer. The buffer's P/N error is 7.2 to 7.5 degrees at -5 dBm
+and -8.0 degrees at +3 dBm (slow, ``inbuf`` bench). Scratch runs at -5 and +3 dBm, typical and
+slow (the present buffer read 7.2 and -3.1 degrees at typical, 7.3 and -8.2 at slow in the same
+runs):
+
+1. XCx 35 fF: 9.1 and -1.0 degrees at typical, 9.4 and -5.7 at slow.
+2. XCx 55 fF: 5.4 and -5.1 at typical, 5.2 and -10.3 at slow.
+3. A neutralizing capacitor from B1 to CP, 4 fF and 8 fF: 8.9 and -3.3, 10.2 and -3.8 at
+   typical, 8.8 and -8.9, 9.8 and -10.0 at slow.
+
+XCx moves the error from one end of the power range to the other, and the span between -5 and
++3 dBm stays near 15 degrees at the slow corner. The neutralizing capacitor adds common mode
+instead of removing it, because B2 is held at AC ground and no antiphase node exists to feed
+it from. This is open. Under base injection the error is common mode at the pair's bases, and
+the differential quadrature at the bases stays within 0.3 degrees at every power and corner
+(``split`` bench). A second differential stage would reject it, at the cost of its own current.
+
+Split outputs unequal at f0. The four split outputs read 230.9 - j102.7 ohm (IP) and
+215.8 - j88.9 ohm (QP) at 3.35 GHz and typical, 20.5 ohm apart (``split`` bench), and 20.2 to
+20.3 ohm apart at slow and fast. They are equal with an ideal source (222.9 - j80.7 ohm, scratch),
+so the spread comes from the followers' output impedance, about 19 - j15 ohm at f0. Attempts at
+typical, scratch: 24-unit sinks 19.0 ohm, 24-unit sinks with Nx=6 followers 16.9 ohm, the
+RC-CR and ring split 16.4 ohm, the all-pass and ring split 138.5 ohm. This is open (design
+review, VR7). The split ahead of two gain stages would make the four outputs equal by symmetry.
+
 Divide-by-three half
 --------------------
 

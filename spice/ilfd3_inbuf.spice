@@ -27,8 +27,8 @@ XRcn VCC CN GND rppd w=2u l=2.8u b=0 ps=0.18u $ matches XRcp
 * The follower bases are AC coupled and biased from VCC, so the emitters idle one Vbe
 * below VCC rather than one Vbe below the loaded collectors, which leaves the sinks
 * about 0.16 V at the slow corner instead of none.
-XCfp CP FP cap_cmim w=12u l=12u $ about 220 fF, large against the follower base
-XCfn CN FN cap_cmim w=12u l=12u $ matches XCfp
+XCfp CP FP cap_cmim w=16.3u l=16.3u $ about 400 fF, keeps more of the collector swing than 220 fF
+XCfn CN FN cap_cmim w=16.3u l=16.3u $ matches XCfp
 XRfp VCC FP GND rppd w=0.5u l=20u b=0 ps=0.18u $ 10 kohm, small base current drop
 XRfn VCC FN GND rppd w=0.5u l=20u b=0 ps=0.18u $ matches XRfp
 XQfp VCC FP INP GND npn13G2 Nx=4 $ Nx=4 lowers Vbe and drives the split better than Nx=2

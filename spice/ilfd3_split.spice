@@ -3,8 +3,8 @@
 
 * Every R and every C is the same device, so V(QP)/V(IP) = j w R C with any equal
 * load on the four outputs. R = 253 ohm and C = 63 fF put the crossover at 10.05 GHz.
-* The impedance is set against the injection input, about 31 fF an output with its
-* wiring, which costs less amplitude against a larger C.
+* The impedance is set against the base injection load, a little over 40 fF an output
+* with its wiring. A lower R keeps more at the outputs but loses it again in the followers.
 
 * lagging sections to I
 XRip INP IP GND rppd w=1.5u l=1.21u b=0 ps=0.18u $ 253 ohm, input near 180 ohm at crossover

@@ -6,8 +6,8 @@ turns the single-ended 10 GHz input into the differential drive that the polypha
 (``ilfd3_split``) needs. The match is the divider's 46 ohm rppd shunt. A 55 fF MIM couples RFIN
 to one base of an npn13G2 pair (Nx=1). The other base sits at the same bias and is held at AC
 ground by 1 pF. A 20-unit NMOS tail on VBN gives the pair 2.0 mA, and 400 ohm rppd loads take
-its collectors to VCC. Each collector drives an npn13G2 follower (Nx=4) through a MIM, and each
-follower has a 20-unit NMOS sink. The emitters are INP and INN. The 60 fF pad is not part of the
+its collectors to VCC. Each collector drives an npn13G2 follower (Nx=4) through a 400 fF MIM,
+and each follower has a 20-unit NMOS sink. The emitters are INP and INN. The 60 fF pad is not part of the
 block. ``ilfd3_top`` carries it as ``cparasitic`` on RFIN, as ``ilfd_top`` does.
 
 Ports
@@ -38,7 +38,7 @@ XCx        cap_cmim 5.4 x 5.4 um (45 fF)     B1 to tail, common-mode cancel
 XQ1, XQ2   npn13G2 Nx=1                      pair
 XMt        sg13_lv_nmos w=160u l=0.2u ng=40  tail, 20 units, 2.0 mA
 XRcp, XRcn rppd w=2u l=2.8u (about 400 ohm)  collector loads
-XCfp, XCfn cap_cmim 12 x 12 um (220 fF)      collector to follower base
+XCfp, XCfn cap_cmim 16.3 x 16.3 um (400 fF)  collector to follower base
 XRfp, XRfn rppd w=0.5u l=20u (10 kohm)       follower base bias from VCC
 XQfp, XQfn npn13G2 Nx=4                      followers
 XMsp, XMsn sg13_lv_nmos w=160u l=0.2u ng=40  sinks, 20 units, 2.0 mA each
@@ -77,27 +77,77 @@ bench at typical, a 450 ohm load gave 7% more output but pushed the +3 dBm antip
 The followers drive the split's input, about 180 ohm at crossover, and their sinks' own
 drains. The follower sets the drive more than the pair does. Its output impedance at 10 GHz is
 the source behind its base (the 400 ohm collector) divided by the device's current gain at
-that frequency, which is not small against the split. In hand runs of the split bench at
-typical, the collectors swung about 290 mV and INP about 210 mV at 0 dBm. The first cut ran
-the pair at 1.2 mA with Nx=2 followers on 12-unit sinks, and its followers touched zero
-current at the trough of each cycle at 0 dBm. A 20-unit tail, Nx=4 followers and 20-unit sinks
-raised the injection bases from 76 to 103 mV at 0 dBm in the ``split`` bench at typical (Design
-failures, "Drive at the injection bases"). Lower collector loads lost more swing than they
-gained in bandwidth. We did not go further, because the whole variant then draws 19.0 mW
-(function bench, typical) against its row of 20 mW.
+that frequency, which is not small against the split. The first cut ran the pair at 1.2 mA with
+Nx=2 followers on 12-unit sinks, and its followers touched zero current at the trough of each
+cycle at 0 dBm. A 20-unit tail, Nx=4 followers and 20-unit sinks raised the drive by about a
+third (Design failures, "Drive at the injection bases").
+
+Under base injection (architecture, V9) the split's outputs drive the cold ends of the
+secondaries, and every millivolt at the pair's bases widens the lock range. We swept the
+buffer against that load in a scratch copy of the ``split`` bench (one chain, 0 dBm,
+10.05 GHz, typical), reading the smallest of the four bases. The sizes of the first base
+injection runs gave 96.3 mV, and no change within the power budget gained more than 3%, as the
+table shows. The buffer is at a plateau set by the followers' output impedance and the supply.
+
+==================================================== ============ ==========
+Change from the first cut                            base (mV)    buffer mA
+==================================================== ============ ==========
+none                                                 96.3         6.16
+follower coupling MIM 220 to 400 fF                  97.7         6.17
+400 fF and collector loads 2.8 to 3.0 um             99.0         6.17
+collector loads 2.8 to 3.2 um (450 ohm)              98.6         6.14
+sinks 20 to 24 units                                 98.4         6.87
+sinks 24 units and Nx=6 followers                    97.8         6.94
+Nx=6 followers                                       95.6         6.20
+Nx=2 followers                                       92.0         6.03
+tail 24 units, loads 2.3 um, sinks 18 units          90.4         6.13
+tail 28 units, loads 2.0 um, sinks 16 units          83.9         6.08
+tail 16 units, sinks 24 units                        93.4         6.53
+==================================================== ============ ==========
+
+The buffer current in this table includes the bias block's share on the same supply. We took
+the 400 fF coupling MIM, which costs area only and gains 1.5% at 0 dBm and 3% at -5 dBm. Longer
+collector loads gain a little more but saturate the on side at +3 dBm. The whole variant draws
+19.0 mW (function bench, typical, before this change, which leaves the DC point alone), and
+24-unit sinks would add about 0.85 mW for 2% more drive, which leaves too little margin on the
+20 mW row.
+
+A larger gain needs the split ahead of the gain stage. With an RC-CR split of 300 ohm and
+53 fF at RFIN behind the shunt match, and two pairs (2.0 mA each, 400 ohm loads) whose
+collectors drive the cold ends directly through 200 fF into their bases, a scratch copy of the
+chain gave the following, with the same base injection load. It draws 3.9 mA at typical
+against 5.9 mA here.
+
+============================== ======= ======= =======
+Figure (scratch copy)          typical slow    fast
+============================== ======= ======= =======
+base, smallest, 0 dBm (mV)     165.1   126.7   164.8
+base, smallest, -5 dBm (mV)    101.4   74.5    102.1
+base, smallest, +3 dBm (mV)    200.9   158.9   202.6
+I/Q imbalance, 0 dBm (dB)      0.05    1.19    -1.04
+base quadrature, 0 dBm (deg)   0.66    0.83    0.25
+S11, 9.5 to 10.5 GHz (dB)      -13.8   -14.1   -13.3
+buffer current (mA)            3.90    3.59    4.33
+============================== ======= ======= =======
+
+Because the two pairs are alike, the four outputs also show equal impedances at f0 (design
+review, VR7). This form needs four outputs from the buffer and the split at RFIN, so it cannot
+be built behind the present ports of ``ilfd3_inbuf`` and ``ilfd3_split``. Its P/N phase error
+is 5 to 17 degrees with the present XCx, and it would need its own sizing.
 
 Testbench
 ---------
 
 The ``inbuf`` bench (``benches/ilfd3/blocks/inbuf.sp``) loads the block with ``ilfd3_split``, the
-top level's wire loads and a copy of the injection input of each half: the 200 fF MIMs, the
-4 kohm rppd and the 5 fF base wires of ``ilfd3_half``, into npn13G2 Nx=2 bases. Sources hold
-OFF at VCC - 0.025 V and the shared emitter at VCC - 0.85 V, and the collectors sit on VCC.
-Every copy of the block has its own ``ilfd_bias`` on 100 uA and its own 60 fF pad. S11 is read from an AC run behind a 50 ohm port,
-and ``cin_ff`` is the input capacitance at 10.05 GHz with the pad. A transient at 10.05 GHz
-drives three copies at -5, 0 and +3 dBm (0.356, 0.632 and 0.893 V open circuit behind 50 ohm).
-The post script fits the fundamental of INP and INN over 6 to 8 ns. ``buffer_ma`` is the
-block's own supply current before the 0 dBm input starts at 2 ns.
+top level's wire loads and the base injection of each half, as in the ``split`` bench: on each
+output a 0.5 pF MIM (``cold_c``) to the cold end, 2 kohm of rppd (``cold_r``) to VCC, the
+``transformer`` model with its primary on VCC, and two npn13G2 Nx=2 on the hot end whose shared
+emitters carry 2 mA. Every copy of the block has its own ``ilfd_bias`` on 100 uA and its own
+60 fF pad. S11 is read from an AC run behind a 50 ohm port, and ``cin_ff`` is the input
+capacitance at 10.05 GHz with the pad. A transient at 10.05 GHz drives three copies at -5, 0
+and +3 dBm (0.356, 0.632 and 0.893 V open circuit behind 50 ohm). The post script fits the
+fundamental of INP and INN over 6 to 8 ns. ``buffer_ma`` is the block's own supply current
+before the 0 dBm input starts at 2 ns.
 
 Run it with ``signoff sim signoff/ilfd3.toml inbuf --corner typical`` (or ``slow``, ``fast``).
 
@@ -105,7 +155,7 @@ Results
 -------
 
 Every figure is from the ``inbuf`` bench (``signoff/ilfd3.toml``) at the corner of its column,
-schematic with estimated wire loads.
+schematic with estimated wire loads and the base injection load.
 
 ============================ ======= ======= ======= ====================
 Figure                       typical slow    fast    Row or aim
@@ -114,21 +164,30 @@ s11_max_db, 9.5 to 10.5 GHz  -16.68  -15.91  -16.52  -10 or better
 cin_ff with pad (fF)         89.7    98.7    81.3
 buffer_ma (mA)               5.89    5.51    6.56
 buffer_mw (mW)               7.07    5.95    8.66
-out_dc_v (V)                 0.329   0.157   0.510
-amp_p_0dbm_mv (mV)           209.2   171.0   212.9
-amp_n_0dbm_mv (mV)           217.9   196.4   230.4
-amp_p_m5dbm_mv (mV)          165.9   138.8   162.5
-amp_p_p3dbm_mv (mV)          223.4   183.6   234.5
-antiphase_err_m5dbm_deg      7.24    7.18    7.30    a degree or two
-antiphase_err_0dbm_deg       1.70    -1.07   3.40    a degree or two
-antiphase_err_p3dbm_deg      -3.05   -8.08   -0.65   a degree or two
-pn_imbalance_0dbm_db         0.35    1.20    0.68
+out_dc_v (V)                 0.329   0.157   0.511
+amp_p_0dbm_mv (mV)           211.1   168.6   218.4
+amp_n_0dbm_mv (mV)           217.9   199.3   231.3
+amp_p_m5dbm_mv (mV)          168.9   139.8   166.4
+amp_p_p3dbm_mv (mV)          224.5   181.0   238.9
+antiphase_err_m5dbm_deg      7.25    7.21    7.46    a degree or two
+antiphase_err_0dbm_deg       1.98    -0.73   3.50    a degree or two
+antiphase_err_p3dbm_deg      -2.86   -7.96   -0.40   a degree or two
+pn_imbalance_0dbm_db         0.28    1.45    0.50
 ============================ ======= ======= ======= ====================
 
-The antiphase error is the phase of INN against INP less 180 degrees. XCx was sized for the
-12-unit tail, and with 20 units the error is 3.4 degrees at 0 dBm (fast), 7.3 degrees at -5 dBm
-and -8.1 degrees at +3 dBm (slow), all open. A 52 fF XCx brought 0 dBm to 0.03 degrees at
-typical and -5 dBm to 5.7 degrees, but cost lock range (Design failures, "Drive at the
-injection bases"), so XCx stays at 45 fF. INN is 0.4 to 1.2 dB larger than INP at 0 dBm. We have not traced this,
-and XQ1's base-collector capacitance, which feeds the input forward into its own collector, is
-the likely cause.
+The ``s11`` deck of the whole variant (``signoff/ilfd3.toml``, schematic, with the half as
+committed) reads -16.68, -15.91 and -16.52 dB at typical, slow and fast, the same as the block's
+own match.
+
+The antiphase error is the phase of INN against INP less 180 degrees. It is 7.2 to 7.5 degrees
+at -5 dBm and reaches -8.0 degrees at +3 dBm (slow), which is still open. XCx trades the
+small-signal end against the saturated end. In scratch runs of the chain at -5 and +3 dBm, a
+35 fF XCx gave 9.1 and -1.0 degrees at typical (9.4 and -5.7 slow), 55 fF gave 5.4 and -5.1
+(5.2 and -10.3 slow), and a 4 fF neutralizing capacitor from B1 to CP made both ends worse
+(Design failures, "Antiphase error of the input buffer"). Under base injection the error does
+less harm than the figure suggests. It is a common-mode part of INP and INN, the split passes
+it as common mode, and the pair responds only to the difference of its two bases. The
+``split`` bench's differential quadrature at the bases stays within 0.3 degrees at every power
+and corner. INN is 0.3 to 1.8 dB larger than INP. We have not traced this, and XQ1's
+base-collector capacitance, which feeds the input forward into its own collector, is the likely
+cause.

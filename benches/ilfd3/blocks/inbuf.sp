@@ -1,24 +1,38 @@
-inbuf block bench: ilfd3_inbuf from a 50 ohm port into the split and the injection inputs of two halves
+inbuf block bench: ilfd3_inbuf from a 50 ohm port into the split and the base injection of two halves
 
-* The injection input of one half, as in ilfd3_half: 200 fF MIMs into two Nx=2
-* bases at OFF through 4 kohm. OFF and the shared emitter are held by sources
-* at 25 mV and 0.85 V under the supply, and the half's own wire loads are kept.
-.subckt injection VCC INJP INJN
-XCI1 INJP BP cap_cmim w=11.5u l=11.5u
-XCI2 INJN BN cap_cmim w=11.5u l=11.5u
-XRB1 BP off 0 rppd w=0.5u l=7.7u
-XRB2 BN off 0 rppd w=0.5u l=7.7u
-XWBI1 BP 0 cparasitic c=5f
-XWBI2 BN 0 cparasitic c=5f
-Voff off 0 {vdd-0.025}
-Vemit emit 0 {vdd-0.85}
-XQI1 VCC BP emit 0 npn13G2 Nx=2
-XQI2 VCC BN emit 0 npn13G2 Nx=2
-.ends injection
+.param cold_c=0.5p cold_r=2k
 
-* Buffer with its pad, own bias, split, the top level's wire loads and the two
-* halves' injection inputs. The buffer has its own supply pin, so that its
-* current reads apart from the bias.
+* MIM side from 1.5 fF/um2 and 40 aF/um of edge, rppd length from 260 ohm/sq and 70 ohm
+* of heads, both at typical
+.param cold_cap={cold_c} cold_res={cold_r}
+.param cold_side={1e-6*(sqrt(0.0256 + 6e15*cold_cap) - 0.16)/3}
+.param cold_length={(cold_res - 140)*0.506e-6/260}
+
+* One side of a half's pair under base injection: the split output drives the cold end
+* of a secondary through the MIM, the cold end sits on VCC through the rppd, and the
+* hot end is the base of two Nx=2 devices. The primary is shorted to VCC, so the base
+* sees the secondary's leakage inductance only.
+.subckt base_side VCC INJ COLD HOT EMIT
+XCcold INJ COLD cap_cmim w={cold_side} l={cold_side} $ cold_c, at least 0.5 pF so the cold end keeps the drive
+XRcold VCC COLD 0 rppd w=0.5u l={cold_length} $ cold_r, far above the base's reactance at 10 GHz
+Xtr VCC VCC HOT COLD transformer lp=2n ls=0.5n $ the half's winding pair
+XQa VCC HOT EMIT 0 npn13G2 Nx=2 $ as XQ1A of the half
+XQb VCC HOT EMIT 0 npn13G2 Nx=2 $ as XQ1B
+XWcold COLD 0 cparasitic c=5f $ estimated cold-end wire
+XWhot HOT 0 cparasitic c=6f $ the half's base wire
+.ends base_side
+
+* Both sides of one half on a shared emitter, 0.5 mA a device as in the core tail
+.subckt base_half VCC INJP INJN COLDP COLDN HOTP HOTN
+Xp VCC INJP COLDP HOTP emit base_side
+Xn VCC INJN COLDN HOTN emit base_side
+Itail emit 0 2m $ the half's core tail
+XWemit emit 0 cparasitic c=10f $ estimated emitter wire
+.ends base_half
+
+* Buffer with its pad, own bias, split, the top level's wire loads and the base
+* injection of both halves. The buffer has its own supply pin, so that its
+* current reads apart from the bias and the loads.
 .subckt chain VCC VBUF RFIN INP INN
 Iref VCC iref 100u
 Xbias VCC 0 iref vbn vref ilfd_bias
@@ -31,8 +45,8 @@ XCwip ip 0 cparasitic c=10f
 XCwin in 0 cparasitic c=10f
 XCwqp qp 0 cparasitic c=10f
 XCwqn qn 0 cparasitic c=10f
-Xi VCC ip in injection
-Xq VCC qp qn injection
+Xi VCC ip in cip cin hip hin base_half
+Xq VCC qp qn cqp cqn hqp hqn base_half
 .ends chain
 
 Vdd vdd 0 {vdd}

@@ -1,24 +1,36 @@
-split block bench: ilfd3_split behind ilfd3_inbuf, into the injection inputs of two halves
+split block bench: ilfd3_split behind ilfd3_inbuf, into the base injection of two halves
+.param cold_c=0.5p cold_r=2k
 
-* The injection input of one half, as in ilfd3_half: 200 fF MIMs into two Nx=2
-* bases at OFF through 4 kohm. OFF and the shared emitter are held by sources
-* at 25 mV and 0.85 V under the supply, and the half's own wire loads are kept.
-.subckt injection VCC INJP INJN BP BN
-XCI1 INJP BP cap_cmim w=11.5u l=11.5u
-XCI2 INJN BN cap_cmim w=11.5u l=11.5u
-XRB1 BP off 0 rppd w=0.5u l=7.7u
-XRB2 BN off 0 rppd w=0.5u l=7.7u
-XWBI1 BP 0 cparasitic c=5f
-XWBI2 BN 0 cparasitic c=5f
-Voff off 0 {vdd-0.025}
-Vemit emit 0 {vdd-0.85}
-XQI1 VCC BP emit 0 npn13G2 Nx=2
-XQI2 VCC BN emit 0 npn13G2 Nx=2
-.ends injection
+* MIM side from 1.5 fF/um2 and 40 aF/um of edge, rppd length from 260 ohm/sq and 70 ohm
+* of heads, both at typical
+.param cold_cap={cold_c} cold_res={cold_r}
+.param cold_side={1e-6*(sqrt(0.0256 + 6e15*cold_cap) - 0.16)/3}
+.param cold_length={(cold_res - 140)*0.506e-6/260}
 
-* Input buffer, split and the two halves' injection inputs, with their own bias,
-* pad and the top level's wire loads
-.subckt chain VCC RFIN IP IN QP QN BIP BIN BQP BQN
+* One side of a half's pair under base injection: the split output drives the cold end
+* of a secondary through the MIM, the cold end sits on VCC through the rppd, and the
+* hot end is the base of two Nx=2 devices. The primary is shorted to VCC, so the base
+* sees the secondary's leakage inductance only.
+.subckt base_side VCC INJ COLD HOT EMIT
+XCcold INJ COLD cap_cmim w={cold_side} l={cold_side} $ cold_c, at least 0.5 pF so the cold end keeps the drive
+XRcold VCC COLD 0 rppd w=0.5u l={cold_length} $ cold_r, far above the base's reactance at 10 GHz
+Xtr VCC VCC HOT COLD transformer lp=2n ls=0.5n $ the half's winding pair
+XQa VCC HOT EMIT 0 npn13G2 Nx=2 $ as XQ1A of the half
+XQb VCC HOT EMIT 0 npn13G2 Nx=2 $ as XQ1B
+XWcold COLD 0 cparasitic c=5f $ estimated cold-end wire
+XWhot HOT 0 cparasitic c=6f $ the half's base wire
+.ends base_side
+
+* Both sides of one half on a shared emitter, 0.5 mA a device as in the core tail
+.subckt base_half VCC INJP INJN COLDP COLDN HOTP HOTN
+Xp VCC INJP COLDP HOTP emit base_side
+Xn VCC INJN COLDN HOTN emit base_side
+Itail emit 0 2m $ the half's core tail
+XWemit emit 0 cparasitic c=10f $ estimated emitter wire
+.ends base_half
+
+* Input buffer and split with their own bias, pad and the top level's wire loads
+.subckt chain VCC RFIN IP IN QP QN
 Iref VCC iref 100u
 Xbias VCC 0 iref vbn vref ilfd_bias
 XCpad RFIN 0 cparasitic c=60f
@@ -30,8 +42,6 @@ XCwip IP 0 cparasitic c=10f
 XCwin IN 0 cparasitic c=10f
 XCwqp QP 0 cparasitic c=10f
 XCwqn QN 0 cparasitic c=10f
-Xi VCC IP IN BIP BIN injection
-Xq VCC QP QN BQP BQN injection
 .ends chain
 
 Vdd vdd 0 {vdd}
@@ -44,25 +54,54 @@ XCwaip aip 0 cparasitic c=10f
 XCwain ain 0 cparasitic c=10f
 XCwaqp aqp 0 cparasitic c=10f
 XCwaqn aqn 0 cparasitic c=10f
-Xai vdd aip ain abip abin injection
-Xaq vdd aqp aqn abqp abqn injection
+Xai vdd aip ain acip acin ahip ahin base_half
+Xaq vdd aqp aqn acqp acqn ahqp ahqn base_half
 
-* Whole input path from 50 ohm: 10.05 GHz at -5, 0 and +3 dBm, 9.80 and 10.30 GHz at 0 dBm
-Vsm5 sm5 0 sin(0 0.3557 10.05g)
-Rsm5 sm5 rm5 50
-Xm5 vdd rm5 ipm5 inm5 qpm5 qnm5 bipm5 binm5 bqpm5 bqnm5 chain
-Vs0 s0 0 sin(0 0.6325 10.05g)
-Rs0 s0 r0 50
-X0 vdd r0 ip0 in0 qp0 qn0 bip0 bin0 bqp0 bqn0 chain
-Vsp3 sp3 0 sin(0 0.8934 10.05g)
-Rsp3 sp3 rp3 50
-Xp3 vdd rp3 ipp3 inp3 qpp3 qnp3 bipp3 binp3 bqpp3 bqnp3 chain
-Vslo slo 0 sin(0 0.6325 9.8g)
-Rslo slo rlo 50
-Xlo vdd rlo iplo inlo qplo qnlo biplo binlo bqplo bqnlo chain
-Vshi shi 0 sin(0 0.6325 10.3g)
-Rshi shi rhi 50
-Xhi vdd rhi iphi inhi qphi qnhi biphi binhi bqphi bqnhi chain
+* Output impedance of each split output near f0, input off and the other three loaded.
+* The half's side that the tested output would drive hangs on a quiet node instead.
+Rzip0 rzip 0 50
+Xzip vdd rzip zip zipn zipq zipqn chain
+Xzipi vdd zip1 zipn zc1 zc2 zh1 zh2 base_half
+Xzipq vdd zipq zipqn zc3 zc4 zh3 zh4 base_half
+Vzip1 zip1 0 dc {vdd}
+Izip 0 zip dc 0 ac 1
+Rzin0 rzin 0 50
+Xzin vdd rzin zinp zin zinq zinqn chain
+Xzini vdd zinp zin2 zc5 zc6 zh5 zh6 base_half
+Xzinq vdd zinq zinqn zc7 zc8 zh7 zh8 base_half
+Vzin2 zin2 0 dc {vdd}
+Izin 0 zin dc 0 ac 1
+Rzqp0 rzqp 0 50
+Xzqp vdd rzqp zqpi zqpin zqp zqpn chain
+Xzqpi vdd zqpi zqpin zc9 zc10 zh9 zh10 base_half
+Xzqpq vdd zqp1 zqpn zc11 zc12 zh11 zh12 base_half
+Vzqp1 zqp1 0 dc {vdd}
+Izqp 0 zqp dc 0 ac 1
+Rzqn0 rzqn 0 50
+Xzqn vdd rzqn zqni zqnin zqnp zqn chain
+Xzqni vdd zqni zqnin zc13 zc14 zh13 zh14 base_half
+Xzqnq vdd zqnp zqn2 zc15 zc16 zh15 zh16 base_half
+Vzqn2 zqn2 0 dc {vdd}
+Izqn 0 zqn dc 0 ac 1
+
+* Whole input path from 50 ohm at -5, 0 and +3 dBm (0.356, 0.632 and 0.893 V open
+* circuit), each at 9.80, 10.05 and 10.30 GHz
+.subckt driven VCC fin=10.05g vopen=0.6325
+Vs s 0 sin(0 {vopen} {fin})
+Rs s rfin 50
+Xchain VCC rfin ip in qp qn chain
+Xi VCC ip in cip cin hip hin base_half
+Xq VCC qp qn cqp cqn hqp hqn base_half
+.ends driven
+Xm5lo vdd driven fin=9.80g vopen=0.3557
+Xm5mid vdd driven fin=10.05g vopen=0.3557
+Xm5hi vdd driven fin=10.30g vopen=0.3557
+X0lo vdd driven fin=9.80g vopen=0.6325
+X0mid vdd driven fin=10.05g vopen=0.6325
+X0hi vdd driven fin=10.30g vopen=0.6325
+Xp3lo vdd driven fin=9.80g vopen=0.8934
+Xp3mid vdd driven fin=10.05g vopen=0.8934
+Xp3hi vdd driven fin=10.30g vopen=0.8934
 
 .control
 set wr_singlescale
@@ -96,9 +135,42 @@ echo "split_imbalance_10g30_db = $&imbalance_10g30_db"
 echo "split_crossover_ghz = $&crossover_ghz"
 destroy all
 
-save ipm5 inm5 qpm5 qnm5 ip0 in0 qp0 qn0 ipp3 inp3 qpp3 qnp3 iplo inlo qplo qnlo iphi inhi qphi qnhi bipm5 binm5 bqpm5 bqnm5 bip0 bin0 bqp0 bqn0 bipp3 binp3 bqpp3 bqnp3 x0.inp x0.inn
+* output impedances at f0
+save zip zin zqp zqn
+ac lin 1 3.35g 3.35g
+let zip_re = real(v(zip))
+let zip_im = imag(v(zip))
+let zin_re = real(v(zin))
+let zin_im = imag(v(zin))
+let zqp_re = real(v(zqp))
+let zqp_im = imag(v(zqp))
+let zqn_re = real(v(zqn))
+let zqn_im = imag(v(zqn))
+let z_spread = vecmax(mag(v(zqp) - v(zip)))
+echo "zout_ip_re_ohm = $&zip_re"
+echo "zout_ip_im_ohm = $&zip_im"
+echo "zout_in_re_ohm = $&zin_re"
+echo "zout_in_im_ohm = $&zin_im"
+echo "zout_qp_re_ohm = $&zqp_re"
+echo "zout_qp_im_ohm = $&zqp_im"
+echo "zout_qn_re_ohm = $&zqn_re"
+echo "zout_qn_im_ohm = $&zqn_im"
+echo "zout_iq_diff_ohm = $&z_spread"
+destroy all
+
+* outputs, cold ends and bases of every case
+save xm5lo.ip xm5lo.in xm5lo.qp xm5lo.qn xm5lo.cip xm5lo.cin xm5lo.cqp xm5lo.cqn xm5lo.hip xm5lo.hin xm5lo.hqp xm5lo.hqn
+save xm5mid.ip xm5mid.in xm5mid.qp xm5mid.qn xm5mid.cip xm5mid.cin xm5mid.cqp xm5mid.cqn xm5mid.hip xm5mid.hin xm5mid.hqp xm5mid.hqn
+save xm5hi.ip xm5hi.in xm5hi.qp xm5hi.qn xm5hi.cip xm5hi.cin xm5hi.cqp xm5hi.cqn xm5hi.hip xm5hi.hin xm5hi.hqp xm5hi.hqn
+save x0lo.ip x0lo.in x0lo.qp x0lo.qn x0lo.cip x0lo.cin x0lo.cqp x0lo.cqn x0lo.hip x0lo.hin x0lo.hqp x0lo.hqn
+save x0mid.ip x0mid.in x0mid.qp x0mid.qn x0mid.cip x0mid.cin x0mid.cqp x0mid.cqn x0mid.hip x0mid.hin x0mid.hqp x0mid.hqn
+save x0hi.ip x0hi.in x0hi.qp x0hi.qn x0hi.cip x0hi.cin x0hi.cqp x0hi.cqn x0hi.hip x0hi.hin x0hi.hqp x0hi.hqn
+save xp3lo.ip xp3lo.in xp3lo.qp xp3lo.qn xp3lo.cip xp3lo.cin xp3lo.cqp xp3lo.cqn xp3lo.hip xp3lo.hin xp3lo.hqp xp3lo.hqn
+save xp3mid.ip xp3mid.in xp3mid.qp xp3mid.qn xp3mid.cip xp3mid.cin xp3mid.cqp xp3mid.cqn xp3mid.hip xp3mid.hin xp3mid.hqp xp3mid.hqn
+save xp3hi.ip xp3hi.in xp3hi.qp xp3hi.qn xp3hi.cip xp3hi.cin xp3hi.cqp xp3hi.cqn xp3hi.hip xp3hi.hin xp3hi.hqp xp3hi.hqn
+save x0mid.xchain.inp x0mid.xchain.inn
 tran 0.5p 6n 4n 0.5p
 linearize
-wrdata split_tran.dat ipm5 inm5 qpm5 qnm5 ip0 in0 qp0 qn0 ipp3 inp3 qpp3 qnp3 iplo inlo qplo qnlo iphi inhi qphi qnhi bipm5 binm5 bqpm5 bqnm5 bip0 bin0 bqp0 bqn0 bipp3 binp3 bqpp3 bqnp3 x0.inp x0.inn
+wrdata split_tran.dat xm5lo.ip xm5lo.in xm5lo.qp xm5lo.qn xm5lo.cip xm5lo.cin xm5lo.cqp xm5lo.cqn xm5lo.hip xm5lo.hin xm5lo.hqp xm5lo.hqn xm5mid.ip xm5mid.in xm5mid.qp xm5mid.qn xm5mid.cip xm5mid.cin xm5mid.cqp xm5mid.cqn xm5mid.hip xm5mid.hin xm5mid.hqp xm5mid.hqn xm5hi.ip xm5hi.in xm5hi.qp xm5hi.qn xm5hi.cip xm5hi.cin xm5hi.cqp xm5hi.cqn xm5hi.hip xm5hi.hin xm5hi.hqp xm5hi.hqn x0lo.ip x0lo.in x0lo.qp x0lo.qn x0lo.cip x0lo.cin x0lo.cqp x0lo.cqn x0lo.hip x0lo.hin x0lo.hqp x0lo.hqn x0mid.ip x0mid.in x0mid.qp x0mid.qn x0mid.cip x0mid.cin x0mid.cqp x0mid.cqn x0mid.hip x0mid.hin x0mid.hqp x0mid.hqn x0hi.ip x0hi.in x0hi.qp x0hi.qn x0hi.cip x0hi.cin x0hi.cqp x0hi.cqn x0hi.hip x0hi.hin x0hi.hqp x0hi.hqn xp3lo.ip xp3lo.in xp3lo.qp xp3lo.qn xp3lo.cip xp3lo.cin xp3lo.cqp xp3lo.cqn xp3lo.hip xp3lo.hin xp3lo.hqp xp3lo.hqn xp3mid.ip xp3mid.in xp3mid.qp xp3mid.qn xp3mid.cip xp3mid.cin xp3mid.cqp xp3mid.cqn xp3mid.hip xp3mid.hin xp3mid.hqp xp3mid.hqn xp3hi.ip xp3hi.in xp3hi.qp xp3hi.qn xp3hi.cip xp3hi.cin xp3hi.cqp xp3hi.cqn xp3hi.hip xp3hi.hin xp3hi.hqp xp3hi.hqn x0mid.xchain.inp x0mid.xchain.inn
 .endc
 .end
