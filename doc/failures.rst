@@ -347,7 +347,8 @@ Split outputs unequal at f0. The four split outputs read 230.9 - j102.7 ohm (IP)
 so the spread comes from the followers' output impedance, about 19 - j15 ohm at f0. Attempts at
 typical, scratch: 24-unit sinks 19.0 ohm, 24-unit sinks with Nx=6 followers 16.9 ohm, the
 RC-CR and ring split 16.4 ohm, the all-pass and ring split 138.5 ohm. This is open (design
-review, VR7). The split ahead of two gain stages would make the four outputs equal by symmetry.
+review, VR7). The split ahead of two gain stages makes the I and Q outputs equal by symmetry (IP and QP
+both 388.9 - j46.0 ohm, scratch, typical), but needs new ports.
 
 Divide-by-three half
 --------------------

@@ -112,10 +112,11 @@ collector loads gain a little more but saturate the on side at +3 dBm. The whole
 24-unit sinks would add about 0.85 mW for 2% more drive, which leaves too little margin on the
 20 mW row.
 
-A larger gain needs the split ahead of the gain stage. With an RC-CR split of 300 ohm and
-53 fF at RFIN behind the shunt match, and two pairs (2.0 mA each, 400 ohm loads) whose
-collectors drive the cold ends directly through 200 fF into their bases, a scratch copy of the
-chain gave the following, with the same base injection load. It draws 3.9 mA at typical
+A larger gain needs the split ahead of the gain stage. We tried an RC-CR split of 300 ohm
+and 53 fF at RFIN behind the shunt match, and two pairs (2.0 mA each, 400 ohm loads, XCx as
+here), each fed from one split output through 200 fF into its driven base, with each collector
+driving a cold end directly. A scratch copy of the chain gave the following, with the same base
+injection load. It draws 3.9 mA at typical
 against 5.9 mA here.
 
 ============================== ======= ======= =======
@@ -130,8 +131,11 @@ S11, 9.5 to 10.5 GHz (dB)      -13.8   -14.1   -13.3
 buffer current (mA)            3.90    3.59    4.33
 ============================== ======= ======= =======
 
-Because the two pairs are alike, the four outputs also show equal impedances at f0 (design
-review, VR7). This form needs four outputs from the buffer and the split at RFIN, so it cannot
+Because the two pairs are alike, the I and Q outputs also show equal impedances at f0
+(design review, VR7). In the same scratch copy at 3.35 GHz and typical, IP and QP read
+388.9 - j46.0 ohm and IN and QN 372.9 - j52.4 and 373.6 - j52.2 ohm. That level is higher than
+the present split's (about 220 ohm), so the pair's base current at f0 would drop more across
+the cold end, which the half's benches would have to show. This form needs four outputs from the buffer and the split at RFIN, so it cannot
 be built behind the present ports of ``ilfd3_inbuf`` and ``ilfd3_split``. Its P/N phase error
 is 5 to 17 degrees with the present XCx, and it would need its own sizing.
 

@@ -170,6 +170,19 @@ buffer_inp_0dbm_mv             211.0   168.4   218.6
 buffer_inn_0dbm_mv             217.6   199.1   231.0
 ============================== ======= ======= =======
 
+The cold-end values belong to the half and are still to be set. Runs of the same bench at
+typical with ``--at`` show how little they move the drive:
+
+============================== ============ ============ ============
+Smallest base, 10.05 GHz (mV)  0.5 pF, 2 k  1 pF, 2 k    0.5 pF, 3 k
+============================== ============ ============ ============
+-5 dBm                         77.3         78.8         78.2
+0 dBm                          96.8         98.5         97.3
++3 dBm                         96.8         98.7         97.8
+============================== ============ ============ ============
+
+The output impedances at f0 do not depend on them (``zout_iq_diff_ohm`` 20.5 ohm in all three).
+
 The four nodes at 0 dBm and 10.05 GHz, in mV:
 
 ====== ======================= ======================= =======================
