@@ -341,6 +341,58 @@ its two senses at 3.221 and 3.413 GHz on either side of the resonance. We had
 sized the tank from the feasibility bench, which has no coupling. A fixed 87 fF
 MIM from each collector to ground put band 8 at 3.351 GHz.
 
+Base injection stalled the halves
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first base injection followed the plan, with each secondary's cold end held
+at VCC through 2 kohm and driven through 0.5 pF. In the feasibility bench it
+locked over 355 MHz with 0.1 V behind 250 ohm, but with 0.1 V or 0.2 V straight
+from the sources (96 and 192 mV on the cold ends) the half never started, even
+with a 100 uA kick, and 0.2 V behind 250 ohm (161 mV) stalled it too (feasibility
+bench, typical). Behind the real input path at 0 dBm the two halves stayed at
+rest at 10.05 GHz with 80 mV at 3 f0 on the cold ends, even with the seed bursts,
+and with 1 kohm as well (half bench, typical). The input switches the pair at
+3 f0 before any f0 builds up, which leaves little loop gain, and the cold end's
+impedance at f0 (about 270 ohm with 2 kohm, AC scratch deck) sits in series with
+the bases and takes more of it. With 500 ohm the impedance falls to about 190 ohm,
+and both halves start from rest and lock with 75 mV on the cold ends. The cold
+ends now carry 500 ohm.
+
+Base injection pulled the half low
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the cold-end network (2 kohm, 0.5 pF) and the first cut's 87 fF fixed MIMs,
+band 8 ran at 3.301 GHz at VTUNE 0.6 V instead of 3.351 GHz (half bench,
+typical, free-running), and the halves stood 1.2 to 2.0 degrees from quadrature.
+The cold end's impedance at f0 is partly capacitive and sits in series with the
+secondary, which lowers the frequency. A 53 fF fixed MIM put band 8 at 3.3515 GHz,
+and 3.3518 GHz with the final 500 ohm and 1 pF.
+
+Lock range of the halves short of the feasibility bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 500 ohm and 0.5 pF the two halves behind the real input path locked from
+9.95 to 10.19 GHz and not at 9.90 or 10.20 GHz (half bench, typical, from rest),
+against 355 MHz for one half with ideal sources behind 250 ohm. A 1 pF MIM locked
+9.925 to 10.20 GHz. A 2 pF MIM and a 700 ohm resistor locked at neither 9.90 nor
+10.25 GHz, with 118 and 238 degrees of drift at 9.90 GHz against 124 degrees for
+1 pF, so neither helped. The half bench's halves carry the varactors' loss and
+the coupling pair, and the 500 ohm that lets them start also shunts part of the
+drive. We kept 1 pF.
+
+Cold ends unequal at f0
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The I half's cold ends see the split's RC outputs and the Q half's the CR
+outputs. At 3.35 GHz they look like 222 - j160 and 207 - j151 ohm with 2 kohm and
+0.5 pF, and 177 - j73 and 168 - j69 ohm with 500 ohm and 1 pF (AC scratch deck,
+typical). The followers' output impedance reaches the RC outputs through their
+resistor, so it adds more to the I side. In the half bench the cold ends carry
+47.0 and 43.6 mV at f0 (typical, free-running). A shunt capacitance large enough
+to dominate at f0 would short the input at 3 f0 three times as well, so we left
+the difference and measured what it costs in the quadrature figures (half note,
+"Cold ends at f0"). Not fixed.
+
 
 Divide-by-three whole variant
 -----------------------------
@@ -372,6 +424,18 @@ for every sample, where a die would be calibrated. Not fixed yet. A wider lock r
 stronger coupling pair (a larger coupling current holds the halves closer to quadrature
 against a given detuning) and a calibrated mismatch run are the candidates, and the row
 stays pending with its figure.
+
+Mismatch samples still off quadrature with base injection. With the input on the
+secondaries' cold ends the lock range grew to 300 MHz (lockrange bench, typical,
+schematic), and all eight mismatch samples lock at 10.05 GHz, sample 7 among them.
+Their quadrature errors are 0.15 to 7.09 degrees, and samples 4 and 7 read 7.09 and
+5.18 degrees against the row's 5 (function bench, typical, schematic). As an attempt
+we raised the coupling tail from 7 to 10 mirror units in a scratch copy. Sample 4
+then read 6.10 degrees and sample 7 4.32 degrees, the others 0.004 to 3.44 degrees,
+with 19.34 mW at the nominal sample and 20.26 mW on sample 3 (function bench,
+typical, scratch copy). One sample still misses, the supply rises by about 0.74 mW,
+and its lock range and sense were not run, so the coupling tail stays at 7 units.
+Not fixed.
 
 
 Sign-off past its time-outs on a busy machine

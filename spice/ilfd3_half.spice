@@ -1,5 +1,5 @@
 * ilfd3_half: one of the two quadrature oscillators of the divide-by-three variant
-.subckt ilfd3_half VCC GND C1 C2 B1 B2 E XB1 XB2 INJP INJN VBN VTUNE VREF BAND3 BAND2 BAND1 BAND0
+.subckt ilfd3_half VCC GND C1 C2 B1 B2 E XB1 XB2 INJP INJN COLD1 COLD2 VBN VTUNE VREF BAND3 BAND2 BAND1 BAND0
 
 * switching pair, each side split in two halves for the common centroid
 XQ1A C1 B1 E GND npn13G2 Nx=2 $ half of Q1, 1 mA peak per half at the 2 mA tail
@@ -11,21 +11,16 @@ XQ2B C2 B2 E GND npn13G2 Nx=2 $ other half of Q2
 XRG G VBN GND rppd w=0.5u l=2.0u $ about 1 kohm, keeps E's 2 f0 off the shared VBN line
 XMT E G GND GND sg13_lv_nmos w=160u l=0.2u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u $ 20 units of the mirror, 2.0 mA
 
-* injection devices beside the pair, sharing its tail
-XQI1 C1 BI1 E GND npn13G2 Nx=2 $ the same size as a pair half; Nx=4 took too much of the tail
-XQI2 C2 BI2 E GND npn13G2 Nx=2
-XCI1 INJP BI1 cap_cmim w=11.5u l=11.5u $ 200 fF, several times the base, so the base sees nearly all of INJP
-XCI2 INJN BI2 cap_cmim w=11.5u l=11.5u
-XRB1 BI1 OFF GND rppd w=0.5u l=7.7u $ 4 kohm, far above the MIM's reactance at 10 GHz
-XRB2 BI2 OFF GND rppd w=0.5u l=7.7u
-
-* injection base offset below VCC
-* The unit sits at VCC - 25 mV and carries about 150 uA there. The offset rises at the
-* slow corner with the rppd and the unit's current, where the pair needs the most of its tail.
-* The input path gives about half of the feasibility bench's 0.2 V, and at that drive
-* 25 mV locks over a wider range than the feasibility bench's 65 mV.
-XROFF VCC OFF GND rppd w=2u l=1.28u $ about 170 ohm, 25 mV at typical
-XMOFF OFF VBN GND GND sg13_lv_nmos w=8u l=0.2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ one mirror unit
+* base injection at the secondaries' cold ends
+* INJP drives COLD1, the cold end of the secondary that feeds B1, so the input reaches
+* the Q1 side (collector C1) and INJN the Q2 side. The pair then mixes the input with
+* its own switching. Keep the resistor near 500 ohm. The cold end's impedance at f0
+* sits in series with the bases, and with 1 kohm or more the halves did not start from
+* rest with the input present at 0 dBm.
+XRK1 COLD1 VCC GND rppd w=1u l=1.9u $ 500 ohm, little impedance at f0 in series with the base
+XRK2 COLD2 VCC GND rppd w=1u l=1.9u
+XCK1 INJP COLD1 cap_cmim w=25.8u l=25.8u $ 1 pF locked wider than 0.5 pF, and 2 pF no wider
+XCK2 INJN COLD2 cap_cmim w=25.8u l=25.8u
 
 * coupling pair, driven from the other half's bases through a lag
 * The lag puts the coupling current behind the other half's voltage, which favours the
@@ -115,8 +110,8 @@ XRX3 X3 GND GND rppd w=0.5u l=38.5u $ 20 kohm holds the plate at ground
 XRY3 Y3 GND GND rppd w=0.5u l=38.5u
 
 * fixed tank capacitance
-XCF1 C1 GND cap_cmim w=7.6u l=7.6u $ 87 fF, puts band 8 at VTUNE 0.6 V near 3.35 GHz
-XCF2 C2 GND cap_cmim w=7.6u l=7.6u
+XCF1 C1 GND cap_cmim w=5.9u l=5.9u $ 53 fF, puts band 8 at VTUNE 0.6 V near 3.35 GHz
+XCF2 C2 GND cap_cmim w=5.9u l=5.9u
 
 * estimated wire loads until drawn
 XWC1 C1 GND cparasitic c=35f $ collector trunks, as the drawn divider core measured
@@ -127,7 +122,7 @@ XWXB1 XB1 GND cparasitic c=10f $ coupling inputs, up to the half's edge
 XWXB2 XB2 GND cparasitic c=10f
 XWE E GND cparasitic c=30f
 XWEC EC GND cparasitic c=10f
-XWBI1 BI1 GND cparasitic c=5f
-XWBI2 BI2 GND cparasitic c=5f
+XWK1 COLD1 GND cparasitic c=5f $ cold-end stubs to the transformers
+XWK2 COLD2 GND cparasitic c=5f
 
 .ends ilfd3_half

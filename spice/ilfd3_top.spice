@@ -30,12 +30,14 @@ XIN VCC GND RFIN INP INN VBN ilfd3_inbuf
 XSPLIT GND INP INN IP IN QP QN ilfd3_split
 
 * I half takes Q's bases crossed, Q half takes I's straight
-XI VCC GND CI1 CI2 BI1 BI2 EI BQ2 BQ1 IP IN VBN VTUNE VREF BAND3 BAND2 BAND1 BAND0 ilfd3_half
-XQ VCC GND CQ1 CQ2 BQ1 BQ2 EQ BI1 BI2 QP QN VBN VTUNE VREF BAND3 BAND2 BAND1 BAND0 ilfd3_half
-XTI1 CI1 VCC BI2 VCC transformer lp=2n ls=0.5n
-XTI2 CI2 VCC BI1 VCC transformer lp=2n ls=0.5n
-XTQ1 CQ1 VCC BQ2 VCC transformer lp=2n ls=0.5n
-XTQ2 CQ2 VCC BQ1 VCC transformer lp=2n ls=0.5n
+XI VCC GND CI1 CI2 BI1 BI2 EI BQ2 BQ1 IP IN COLDI1 COLDI2 VBN VTUNE VREF BAND3 BAND2 BAND1 BAND0 ilfd3_half
+XQ VCC GND CQ1 CQ2 BQ1 BQ2 EQ BI1 BI2 QP QN COLDQ1 COLDQ2 VBN VTUNE VREF BAND3 BAND2 BAND1 BAND0 ilfd3_half
+
+* The secondary driven from C1 feeds B2, so its cold end is the half's COLD2.
+XTI1 CI1 VCC BI2 COLDI2 transformer lp=2n ls=0.5n
+XTI2 CI2 VCC BI1 COLDI1 transformer lp=2n ls=0.5n
+XTQ1 CQ1 VCC BQ2 COLDQ2 transformer lp=2n ls=0.5n
+XTQ2 CQ2 VCC BQ1 COLDQ1 transformer lp=2n ls=0.5n
 
 * bias and outputs
 XBIAS VCC GND IREF VBN VREF ilfd_bias

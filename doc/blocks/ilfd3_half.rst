@@ -4,15 +4,17 @@ ilfd3_half
 The half is one of the two oscillators of the divide-by-three variant. It keeps
 the divider core's technique: a cross-coupled npn13G2 pair on two lumped
 transformers, npn13G2 base-emitter varactors behind series MIMs, a four-bit MIM
-bank and an NMOS tail from the shared mirror. Two injection devices beside the
-pair take the input in antiphase and lock the half at one third of it, and a
-coupling pair driven from the other half's bases holds the two halves in
-quadrature. The variant places the half twice, as I and Q.
+bank and an NMOS tail from the shared mirror. The input reaches the pair's bases
+through the cold ends of the two secondaries, in antiphase, and the pair mixes
+it with its own switching to lock at one third of the input. A coupling pair
+driven from the other half's bases holds the two halves in quadrature. The
+variant places the half twice, as I and Q.
 
 The block is a schematic with estimated wire loads until it is drawn. Every
 figure below comes from ``signoff sim signoff/ilfd3.toml BENCH`` on that
 schematic, with the configuration's extracted ``ilfd_bias`` where a bench uses
-it, unless a run is named a scratch copy.
+it, unless a run is named a scratch copy. Figures marked "first cut" were taken
+with the earlier injection devices QI1 and QI2 and have not been run again.
 
 Pair, tank and tail
 -------------------
@@ -21,123 +23,236 @@ The pair is four npn13G2 halves (Nx=2) for the common centroid, as in the
 divider core. Each collector feeds a transformer primary (Lp = 2 nH) whose
 secondary (Ls = 0.5 nH) drives the opposite base, so the bases swing n = 0.4
 times the collectors. The windings are the divider's transformer model and stay
-outside the block, four instances for the two halves.
+outside the block, four instances for the two halves. The secondaries' cold
+ends come back into the half as COLD1 and COLD2 (see Injection).
 
 The tank is the divider core's varactors and bank unchanged (twenty Nx=10
-junctions a side behind 2.6 pF, bits of 41 to 329 fF a side) with a fixed 87 fF
-MIM from each collector to ground. At 2 nH this puts band 8 at VTUNE 0.6 V at
-3.351 GHz in the half bench at typical. Without the fixed MIMs the same bench
-ran at 3.485 GHz.
+junctions a side behind 2.6 pF, bits of 41 to 329 fF a side) with a fixed 53 fF
+MIM from each collector to ground. This puts band 8 at VTUNE 0.6 V at 3.352 GHz
+in the half bench at typical, free-running. With the first cut's 87 fF the new
+injection network ran at 3.301 GHz, because the cold ends' impedance at f0 sits
+in series with the bases (Design failures, "Base injection pulled the half
+low").
 
 The core tail MT is 20 mirror units (sg13_lv_nmos w=160u l=0.2u ng=40). It is
 fed from VBN through about 1 kohm so that E's 2 f0 stays off the shared VBN
-line. The tail must stay at 20 units, because the injection only locks against
-a strong oscillation (see Injection below). The transformer winding is the only
-loss of consequence, so Rp is near 290 ohm and not the 195 ohm that the plan
-assumed, and the collectors swing about 0.44 V a side free-running at typical.
-Vce stays well inside its limit, and Vbc,pk reaches 0.65 V (fast, free-running).
-That is 0.06 V above the divider core's worst case and is the half's main open
-point (Design failures, "Collector swing above the plan").
+line. The transformer winding is the only loss of consequence, so Rp is near
+290 ohm and the collectors swing about 0.43 V a side free-running at typical
+(866 mV peak differential, half bench). Vce stays well inside its limit, and
+Vbc,pk reaches 0.59 V free-running at typical. It reached 0.65 V at the fast
+corner in the first cut, which is the half's main open point (Design failures,
+"Collector swing above the plan").
 
 Injection
 ---------
 
-QI1 (collector C1) and QI2 (collector C2) are npn13G2 Nx=2, in parallel with the
-pair on E. Each base takes its input through a 200 fF MIM and sits at OFF
-through 4 kohm. OFF is held below VCC by one mirror unit pulling about 150 uA
-through a 170 ohm rppd, so the injection bases sit about 25 mV below the pair's
-bases at typical. The offset grows at the slow corner, with the rppd and the
-unit's current, where the pair needs most of its tail.
+Each secondary's cold end, which was tied to VCC, is held at VCC through
+500 ohm of rppd and driven from the split through a 1 pF MIM. INJP drives
+COLD1, the cold end of the secondary that feeds B1, and INJN drives COLD2. Note
+the sign: the secondary driven from C1 feeds B2, so INJP acts on the Q1 side
+(collector C1), as it did through QI1 in the first cut. The pair then sees the
+input at 3 f0 on top of its own base swing at f0. While it switches, the input
+moves the edges of its square-wave current, and the current at f0 that this
+adds is about v/Vb of the pair's fundamental (design review, VR9). The input
+costs the half no current of its own. QI1, QI2, their bias resistors and the
+offset unit are gone.
 
-The first cut had 400 ohm and 65 mV, the best offset of the feasibility bench at
-0.2 V of drive (73.6, 64.7 and 59.6 mV at the slow, typical and fast corners,
-and 54 uA in each injection device at rest). The input path gives about half of
-that drive, and at that level a smaller offset locks over a wider range (see
-Lock range of the variant below). The operating point at 25 mV has not been
-read again, so the currents in "DC operating point" are those of the first cut.
+=====  ==========================  ====================================================
+Part   Size                        Why
+=====  ==========================  ====================================================
+XRK1   rppd w=1u l=1.9u, 500 ohm   holds the cold end at VCC, and with 1 kohm or more
+                                   the halves did not start from rest at 0 dBm
+XCK1   cap_cmim 25.8 um, 1 pF      locks wider than 0.5 pF, and 2 pF is no wider
+=====  ==========================  ====================================================
 
-E dips at every zero crossing of the pair, so the injection devices conduct in
-pulses at 2 f0 whose sign follows the input at 3 f0, and the product at f0 enters
-the tank where the phase is most sensitive. The drive goes in antiphase, +v on
-QI1 and -v on QI2, because a drive on QI1 alone is half common mode and that half
-does not lock.
+XRK2 and XCK2 match them on COLD2.
 
-Feasibility
-~~~~~~~~~~~
+Comparison of the schemes
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Bench ``feasibility`` runs one half without coupling: the pair, QI1 and QI2 and
-their offset as above, the 20-unit tail, the divider's transformer model at
-2 nH and a fixed 27 x 27 um MIM a side in place of the varactors and the bank,
-with 12 fF a side for the output followers. Ideal sources sit directly behind
-the injection MIMs at 0.2 V peak, the level that the plan expected from the input
-path at 0 dBm. The bench keeps its own offset rppd (``loff``), 65 mV by default.
-Every run starts from its operating point with the input present and no kick,
-runs 40 ns, and is judged with the divider's lock rule (5 degrees over the last
-20 ns) against one third of the input. Free-running (``--at amp=0 --at
-kick=100u``) it runs at 3.348 GHz with 822 mV peak differential.
+Bench ``feasibility`` runs one half without coupling: the pair, the 20-unit
+tail, the divider's transformer model at 2 nH and a fixed 27 x 27 um MIM a side
+in place of the varactors and the bank, with 12 fF a side for the output
+followers. Deck parameter ``base`` selects the scheme. With ``base=0`` the
+cold ends sit on VCC and the input goes to QI1 and QI2 through 200 fF, with
+their offset rppd (``loff``, 1.28 um for the first cut's 25 mV). With
+``base=1`` the input goes to the cold ends through ``wcold`` of MIM, each held at
+VCC through ``lcold`` of rppd (w=0.5u). Two ideal sources drive in antiphase,
+each behind ``rsrc``, which we set to 250 ohm to stand for the split's output.
+The defaults are the half's own cold end (500 ohm, 1 pF) and 0.1 V behind 250
+ohm. Every run starts from its operating point with the input present and no
+kick, runs 40 ns and is judged with the lock rule (5 degrees over the last 20
+ns) against one third of the input. We bisected each edge to 5 to 10 MHz at
+typical. The drive is the input's amplitude at the injection point (the QI1 base
+or COLD1), the supply current holds the half and its bias reference, and the
+drive power is what the two sources deliver, all read at 9.86 GHz or the nearest
+locked input.
 
-We swept the input in 100 MHz steps from 9.5 to 10.6 GHz and then in 10 MHz
-steps across each edge (``--at fin=...``, typical).
+============================  ===========  =================  ======  =========  ======  ======
+Scheme                        Source       Locked (GHz)       Range   Drive      Supply  Drive
+                                                              (MHz)   (mV)       (mA)    (uW)
+============================  ===========  =================  ======  =========  ======  ======
+QI1, QI2, 25 mV offset        0.1 V, 250   9.935 to 10.090    155     89         2.42    3.1
+QI1, QI2, 25 mV offset        0.2 V, 0     9.955 only         < 105   190        2.39    10.3
+cold ends, 500 ohm, 1 pF      0.1 V, 250   9.780 to 10.110    330     67         2.27    13.3
+cold ends, 2 kohm, 0.5 pF     0.1 V, 250   9.750 to 10.105    355     81         2.27    7.4
+cold ends, 2 kohm, 1 pF       0.1 V, 250   9.750 to 10.105    355     82         2.28    7.6
+cold ends, 1 kohm, 0.5 pF     0.1 V, 250   9.760 to 10.110    350     75         2.27    9.8
+cold ends, 3 kohm, 0.5 pF     0.1 V, 250   9.760 to 10.100    >= 340  83         2.27    6.6
+cold ends, 2 kohm, 0.5 pF     0.05 V, 0    9.930 to 10.190    260     48         2.26    1.4
+cold ends, 2 kohm, 0.5 pF     0.1 V, 0     no oscillation     --      96         2.21    6.8
+cold ends, 2 kohm, 0.5 pF     0.2 V, 250   no oscillation     --      161        2.28    31
+============================  ===========  =================  ======  =========  ======  ======
 
-==============================  ====================  ==========  ===============
-Drive                           Locked inputs (GHz)   Lock range  First unlocked
-==============================  ====================  ==========  ===============
-antiphase, 0.2 V                9.92 to 10.12         200 MHz     9.91 and 10.13
-QI1 alone, INJN at 0 V, 0.2 V   9.98 to 10.08         100 MHz     9.97 and 10.09
-==============================  ====================  ==========  ===============
+The first unlocked inputs lie 5 to 10 MHz outside every range, except on the
+3 kohm row, whose upper edge lies between 10.100 and 10.145 GHz, and the second
+row, which did not lock at 9.95 or 10.055 GHz. With 0.2 V the first cut's
+offset lets QI1 and QI2 take most of the tail, and the half swings only 230 to
+310 mV. Base injection also saves the offset unit's 0.15 mA a half.
 
-At 0.15 V, the level at -5 dBm, a 20 MHz grid locks 9.94 to 10.12 GHz in
-antiphase and 10.00 to 10.08 GHz on QI1 alone, so the range hardly depends on the
-drive. With the tank's loaded Q near 7, the antiphase range gives K near 0.14
-and QI1 alone about half of that. The antiphase drive meets the variant's row of
-150 MHz with 50 MHz to spare. The stretch of 300 MHz is not met. None of the
-device sizes, offsets, tail currents or tank losses that we tried widened the
-range by more than one 20 MHz step (Design failures, "Injection lock range below
-the estimate").
+At the split's level base injection more than doubles the range. The cold-end
+resistor and MIM matter little in this bench, but too much drive stops the
+oscillation altogether. With about 0.1 V or more on the cold ends and no source
+resistance, the input switches the pair at 3 f0 before any f0 builds up, and the
+half never starts, not even with a 100 uA kick. Free-running (``--at amp=0
+--at kick=100u``) the half runs at 3.355 GHz with 816 mV peak differential with
+``base=1`` (2 kohm, 0.5 pF) and at 3.348 GHz with 822 mV with ``base=0`` and a
+65 mV offset (``loff=3.1u``).
+
+Behind the real input path
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the half bench (below) the two halves take their drive from ``ilfd3_inbuf``
+and ``ilfd3_split`` at 0 dBm and start from rest (``--at rfon=1 --at seed=0``).
+There the margin against that stall is smaller than in the feasibility bench,
+presumably because the varactors load the tank and the cold end's impedance at f0 sits in
+series with the bases. With 2 kohm and 0.5 pF the halves stayed at rest at
+10.05 GHz, even with the seed bursts, with 80 mV at 3 f0 on the cold ends. With
+1 kohm they stayed at rest too (78 mV). With 500 ohm they start and lock, with about
+75 mV at 3 f0 on the cold ends. The lock range of the two halves then depends on
+the MIM:
+
+===============  ==========================  =========================
+Cold end         Locked (GHz)                Not locked (GHz)
+===============  ==========================  =========================
+500 ohm, 0.5 pF  9.95, 10.05, 10.175, 10.19  9.85, 9.90, 10.20 (12.6 deg)
+500 ohm, 1 pF    9.925 (3.3 deg), 10.20      9.90, 10.25
+500 ohm, 2 pF    --                          9.90, 10.25
+700 ohm, 1 pF    --                          9.90, 10.25
+===============  ==========================  =========================
+
+Drift is given where it lies within a few degrees of the rule. With 2 pF and
+with 700 ohm the drift at 9.90 GHz was 118 and 238 degrees, against 124 degrees
+with 1 pF, so neither widens the range. We kept 500 ohm and 1 pF.
 
 Lock range of the variant
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The whole variant takes its drive from ``ilfd3_inbuf`` and ``ilfd3_split``. At 0 dBm
-and typical each injection base sees about 0.1 V (``ilfd3_split``'s results), and
-with the 65 mV offset the variant locked at 10.05 GHz with a pull-in time constant
-near 10 ns, a range near 100 MHz. With the stronger input path and the offset at
-25 mV, the lock bench brackets the range at typical, band 8 and VTUNE 0.6 V, 0 dBm,
-each run 60 ns from rest (``ILFD_FIN=... ILFD_PIN=0 ILFD_VTUNE=0.6 ILFD_BAND=8
-signoff sim signoff/ilfd3.toml lock --corner typical``). The drift is over the
-judged window and the one before it, on I and Q. At 9.90 GHz the time constant
-could not be read.
+The lockrange bench brackets the range of the whole variant to 10 MHz, with the
+input path as committed and the output buffers in place (``signoff sim
+signoff/ilfd3.toml lockrange --corner typical``, band 8, VTUNE 0.6 V, 0 dBm).
+The variant free-runs at 3.3430 GHz there, and every run starts from rest with
+the input present.
 
-=============  ======  ==================  ==================  ===========
-Input (GHz)    Locked  Drift I (deg)       Drift Q (deg)       tau I (ns)
-=============  ======  ==================  ==================  ===========
-9.900          no      246.0, 251.2        247.7, 248.5        --
-9.925          no      191.1, 156.6        188.6, 159.1        99
-9.950          yes     0.012, 0.465        0.011, 0.460        4.6
-9.975          yes     0.009, 0.078        0.008, 0.074        2.2
-10.050         yes     0.015, 0.119        0.015, 0.116        2.3
-10.075         yes     0.012, 0.178        0.010, 0.165        6.1
-10.100         yes     0.017, 0.301        0.015, 0.271        5.1
-10.1125        yes     1.05, 2.22          0.97, 2.03          9.8
-10.125         no      108.7, 113.1        107.5, 109.4        92
-=============  ======  ==================  ==================  ===========
+=============  ======  ===============  ================
+Input (GHz)    Locked  Drift (deg)      Drift before
+=============  ======  ===============  ================
+9.869          no      144.3            207.2
+9.879          yes     0.006            0.884
+9.889          yes     0.005            0.088
+9.959          yes     0.006            0.129
+10.099         yes     0.009            0.259
+10.169         yes     0.007            0.174
+10.179         yes     0.020            0.494
+10.189         no      119.1            118.9
+=============  ======  ===============  ================
 
-The range lies between 162.5 and 200 MHz, against the variant's row of 150 MHz.
-Its middle lies near 10.03 GHz. The stretch of 300 MHz is not met. Every run in
-the table, and the two below, has the input path and the offset as committed.
+The variant locks from 9.879 to 10.179 GHz, 300 MHz, against 151.25 MHz for the
+first cut in the same bench. The range is centred on three times the
+free-running frequency (10.029 GHz). It meets the variant's stretch of 300 MHz
+with nothing to spare at the bench's resolution, and the aim of 500 MHz, the
+whole input band at one VTUNE, is not met.
 
-At -5 dBm the variant locks at 10.0 GHz, 50 MHz of input below 10.05 GHz (drift 0.005 degrees, tau 3.1 ns, typical, lock bench, band 8, VTUNE 0.6 V),
-which is harder than the weak row's 2 MHz. At the slow corner, band 5 and VTUNE
-0.6 V, it locks at 10.05 GHz and 0 dBm with a drift of 0.022 degrees and a time
-constant of 6.2 ns (lock bench). At +3 dBm it locks at 10.10 GHz with a drift of
-0.016 degrees and a time constant of 4.5 ns (lock bench, typical), so the drive
-does not collapse there. The start-up bench at the slow corner reads 362 mV peak
-differential against the row's 200 mV. The weak bench at typical (band 8, VTUNE
-0.414 V, free-running 3.3354 GHz) locks at -5 dBm with a drift of 0.010 degrees
-and a time constant of 4.4 ns, settled for 12.5 of them. The sense bench at typical settles with Q lagging I
-from all three seeded starts (quadrature error 0.065 degrees). The band,
-quadrature and Vce rows, and the sense row at the slow and fast corners, have
-not been run again with the new offset.
+Earlier lock bench runs at 0 dBm with 0.5 pF on the cold ends (``ILFD_FIN=...
+ILFD_PIN=0 ILFD_VTUNE=0.6 ILFD_BAND=... signoff sim signoff/ilfd3.toml lock``)
+read:
+
+- typical, band 8, 10.05 GHz: locked (drift 0.086 and 0.087 degrees on I and
+  Q, time constants 3.0 and 3.2 ns), quadrature error 0.26 degrees, Vce,pk 1.222 V,
+  18.58 mW
+- typical, band 8, 9.80 GHz: not locked (drift 421 degrees)
+- slow, band 5, 10.05 GHz: locked (drift 0.133 and 0.124 degrees, time
+  constants 2.7 and 2.8 ns), quadrature error 0.20 degrees, 453 mV peak
+  differential at the outputs
+
+With 1 pF the same bench reads:
+
+- slow, band 5, 10.05 GHz: locked (drift 0.129 and 0.121 degrees, time
+  constants 2.7 and 2.8 ns), quadrature error 0.16 degrees, 456 mV peak
+  differential, Vce,pk 1.290 V, 15.33 mW
+- fast, band 11, 10.05 GHz: locked (drift 0.033 and 0.003 degrees), quadrature
+  error 0.36 degrees, 606 and 616 mV peak differential, Vce,pk 1.142 V against
+  the 1.5 V limit, 22.86 mW
+- fast, band 8, 10.05 GHz: not locked, free-running near 3.524 GHz
+
+Function and mismatch
+~~~~~~~~~~~~~~~~~~~~~
+
+The function bench (``signoff sim signoff/ilfd3.toml function --corner
+typical``: 10.05 GHz, 0 dBm, band 8, VTUNE 0.6 V, from rest) locks both
+outputs with 0.084 degrees of drift and time constants of 2.7 and 2.8 ns. Q
+stands at -89.70 degrees against I (0.31 degrees of quadrature error), the
+outputs swing 562 mV peak differential, Vce,pk is 1.224 V and the supply takes
+18.60 mW, against 19.0 mW for the first cut. All eight mismatch samples lock:
+
+======  ===========  ======================  ==========
+Sample  Drift (deg)  Quadrature error (deg)  Power (mW)
+======  ===========  ======================  ==========
+1       0.835        3.59                    17.91
+2       0.087        1.09                    18.98
+3       0.056        2.98                    19.47
+4       0.096        7.09                    18.15
+5       0.084        3.55                    18.58
+6       0.118        0.15                    18.92
+7       0.378        5.18                    18.16
+8       0.105        1.56                    18.28
+======  ===========  ======================  ==========
+
+The drift is the worse of I and Q. Sample 7, which free-ran 21.6 MHz low and did
+not lock in the first cut, now locks. Samples 4 and 7 stand 7.09 and 5.18
+degrees from quadrature, so the mismatch row (5 degrees) is still missed. In
+samples 1 and 7 the post script could not read a pull-in time constant, although
+both drift less than one degree over the judged window. Vce,pk lies between
+1.210 and 1.247 V on every sample. A coupling tail of 10 units in a scratch copy
+brought the worst sample to 6.10 degrees for 0.74 mW more (Design failures,
+"Mismatch samples still off quadrature with base injection").
+
+Cold ends at f0
+~~~~~~~~~~~~~~~
+
+The pair's f0 base current returns through the cold ends, which see the
+split's outputs through the MIMs (design review, VR7). The I half takes the RC
+outputs and the Q half the CR outputs. Both look like 253 ohm in parallel with
+63 fF as long as the followers are ideal, but the RC outputs reach the
+followers through their resistor, so the followers' own output impedance shows
+more at the I half. An AC scratch deck (typical, input path biased, cold-end
+resistor and MIM in place, halves absent) gives these impedances at 3.35 GHz:
+
+=================  ==================  ==================
+Cold end           I half (ohm)        Q half (ohm)
+=================  ==================  ==================
+2 kohm, 0.5 pF     222 - j160          207 - j151
+500 ohm, 1 pF      177 - j73           168 - j69
+=================  ==================  ==================
+
+With 500 ohm and 1 pF the difference falls from 6.7% to 5.7% of the
+magnitude, and the transimpedance from one half's cold end to the other's is
+below 3.2 ohm. In the half bench the f0 amplitude on COLD1 is 47.0 mV for I and
+43.6 mV for Q free-running at typical. We did not find an RC network that
+makes the four cold ends equal at f0 without giving up the drive at 3 f0,
+because any shunt capacitance large enough to dominate at f0 shorts the input
+three times as well. The free-running and locked quadrature figures below show
+what the difference costs.
 
 Coupling and sense
 ------------------
@@ -160,136 +275,121 @@ With the other wiring the same lag would favour Q leading, so the wiring and the
 network must change together.
 
 Bench ``half`` places two halves with their four transformers, the extracted
-bias block and 12 fF on every collector. Each injection input goes to ground
-through 200 ohm, standing for the split's source. A 5 uA differential burst at
-3.35 GHz goes into each tank for 1.2 ns, Q's a quarter period ahead of I's
-(``lead=1``) or behind (``lead=-1``), and the halves then run free to 40 ns. The
-post script reads the figures over the last 4 ns. ``settled_ns`` is the end of the
-last three-cycle window whose phase stands more than 10 degrees from -90, and
-``lead_peak_mvpd`` is the largest amplitude of the leading sense seen in any
-window. Band 8, VTUNE 0.6 V.
+bias block and 12 fF on every collector, behind the real input path:
+``ilfd3_inbuf`` and ``ilfd3_split`` with the pad's 60 fF, a 50 ohm source
+(``rfon=1``, ``pin`` dBm at ``fin``) and 10 fF of wire on every split output, as
+at the top level. With ``rfon=0`` the input path is biased and idle, so the
+cold ends see the real split. A 5 uA differential burst at 3.35 GHz goes into
+each tank for 1.2 ns, Q's a quarter period ahead of I's (``lead=1``) or behind
+(``lead=-1``), and the halves then run to 40 ns (``seed=0`` turns the bursts
+off). The post script reads the figures over the last 4 ns. ``settled_ns`` is
+the end of the last three-cycle window whose phase stands more than 10 degrees
+from -90, ``lead_peak_mvpd`` is the largest amplitude of the leading sense seen
+in any window, and ``cold_i_f0_mv`` and ``cold_q_f0_mv`` are the f0 amplitudes
+on COLD1 of each half. With the input on, the post script adds each half's drift
+against one third of the input and the 3 f0 amplitude on COLD1. ``supply_ma``
+holds both halves, the input path and the bias block. Band 8, VTUNE 0.6 V.
 
-==================  ===========  ===========  ===========  ===========  ===========  ===========
-Figure              slow, lead   slow, lag    typ., lead   typ., lag    fast, lead   fast, lag
-==================  ===========  ===========  ===========  ===========  ===========  ===========
-f_ghz               3.191        3.191        3.351        3.351        3.534        3.534
-swing_i_mvpd        795          795          871          871          893          893
-swing_q_mvpd        795          795          871          871          893          893
-phase_deg           -91.25       -89.70       -90.07       -89.58       -90.20       -90.45
-settled_ns          5.4          0            2.9          0.9          4.15         1.15
-lead_peak_mvpd      207.5        33.2         157.6        14.2         188.5        42.4
-vce_pk (V)          1.125        1.125        1.098        1.098        1.050        1.050
-vbc_pk (V)          0.575        0.575        0.629        0.629        0.647        0.647
-vce_coupling_pk     1.224        1.224        1.203        1.203        1.152        1.152
-vbc_coupling_pk     0.479        0.479        0.529        0.529        0.547        0.547
-supply_ma           6.11         6.10         6.24         6.24         6.77         6.77
-==================  ===========  ===========  ===========  ===========  ===========  ===========
+Free-running at typical, 500 ohm and 1 pF:
 
-A leading start turns over within 3 to 5.5 ns, while the leading sense is still
-below a quarter of the final swing. As a control we ran a scratch copy of the
-typical decks with the 60 fF MIMs removed and the series rppd replaced by
-1 ohm. The leading start then stayed leading (+90.5 degrees at 3.221 GHz,
-719 mV) and the lagging start stayed lagging (-91.0 degrees at 3.413 GHz,
-697 mV), which is the bimodal behaviour that the lag removes. With the series
-rppd halved (about 500 ohm, 32 degrees from the rppd and the MIM) a leading start
-still turned over, by 4.65 ns at the slow corner and 4.15 ns at typical (scratch
-copies of the half bench), so the lag as drawn has about a factor of two in
-hand. ``supply_ma`` holds
-both halves and the bias block.
+==================  ===========  ===========
+Figure              lead start   lag start
+==================  ===========  ===========
+f_ghz               3.3518       3.3518
+swing_i_mvpd        866          866
+swing_q_mvpd        871          871
+phase_deg           -89.12       -89.80
+settled_ns          4.65         0.9
+lead_peak_mvpd      119.7        15.5
+vce_pk (V)          1.137        1.137
+vbc_pk (V)          0.588        0.588
+vce_coupling_pk     1.217        1.217
+vbc_coupling_pk     0.510        0.510
+cold_i_f0_mv        47.0         47.0
+cold_q_f0_mv        43.6         43.7
+supply_ma           11.75        11.75
+==================  ===========  ===========
 
-One 40 ns run of the half bench at typical takes 43.4 CPU seconds (ngspice
-alone, one thread).
+Q lags I from both starts and lies within 0.9 degrees of quadrature, against the
+sense row's 3 degrees. The lead start has not quite settled by 40 ns, which
+the 0.7 degree difference between the two starts shows. The first cut, with the
+input path replaced by 200 ohm on every injection input, read -89.58 to -91.25
+degrees at the three corners, and its leading starts turned over within 3 to
+5.5 ns. The sense bench has not been run with base injection, nor the half
+bench at the slow and fast corners.
+
+As a control in the first cut we ran a scratch copy of the typical decks with
+the 60 fF MIMs removed and the series rppd replaced by 1 ohm. The leading start
+then stayed leading (+90.5 degrees at 3.221 GHz, 719 mV) and the lagging start
+stayed lagging (-91.0 degrees at 3.413 GHz, 697 mV), which is the bimodal
+behaviour that the lag removes. With the series rppd halved (about 500 ohm, 32
+degrees from the rppd and the MIM) a leading start still turned over, by 4.65 ns
+at the slow corner and 4.15 ns at typical (scratch copies of the half bench), so
+the lag as drawn had about a factor of two in hand then.
 
 Locked in quadrature
 ~~~~~~~~~~~~~~~~~~~~
 
-A scratch copy of the half bench drove every injection input with 0.2 V at
-three times the free-running frequency: INJP of I at -45 degrees, INJP of Q at
-+45 degrees and each INJN in antiphase to its INJP. The seed was zero, so both
-halves started from rest with the input present.
+With the input on at 0 dBm and no seed, both halves start from rest and lock
+(half bench, typical, 500 ohm and 1 pF):
 
-==============================  ============  ============
-Figure                          typical       fast
-==============================  ============  ============
-input (GHz)                     10.054        10.602
-drift of I, Q (deg)             0.107, 0.106  0.039, 0.042
-phase of Q against I (deg)      -89.99        -90.09
-swing, each half (mVpd)         814.5         853.0
-Vce,pk of the pair and QI (V)   1.073         1.028
-Vce,pk of the coupling (V)      1.181         1.136
-Vbc,pk of the pair (V)          0.588         0.617
-CPU time (s)                    157           44
-==============================  ============  ============
+=============  ================  ==================  ============
+Input (GHz)    Drift I, Q (deg)  Q against I (deg)   Swing (mVpd)
+=============  ================  ==================  ============
+9.925          3.34, 2.42        -92.56              768, 785
+10.20          0.127, 0.111      -88.39              816, 825
+=============  ================  ==================  ============
 
-Both halves lock in quadrature with Q lagging, and Vce stays below 1.2 V against
-the 1.5 V limit at the fast corner.
-
-The same typical deck at other inputs brackets the lock range of the two halves
-on their own tanks. Both halves lock from 9.95 to 10.14 GHz (drift at most
-0.133 degrees, Q at -89.77 to -90.08 degrees against I), and neither locks at
-9.925 or 10.15 GHz, so the range lies between 190 and 225 MHz. That agrees with
-the feasibility bench. Each run took 123 to 161 CPU seconds. QI1 and QI2 share the pair's collectors and
-emitter, so their Vce is the pair's.
+Near the edges the two halves stand 1.6 to 2.6 degrees from quadrature. With
+0.5 pF, the same bench at 10.05 GHz read 0.07 degrees of drift
+on both halves and Q at -90.54 degrees against I.
 
 Start-up
 ~~~~~~~~
 
-A scratch copy of the half bench at the slow corner ramped VCC and IREF from
-zero in 1 ns, with the input off and a seeded 10 nA random current (new every
-20 ps, as in the divider's startup bench) into each tank in place of the bursts.
-The halves swing 0.2 mV at 20 ns, 661 mV at 30 ns and 690 mV peak differential at
-39 to 40 ns, with Q lagging I by 90.6 degrees. The frequency at 36 to 40 ns is
-3.159 GHz, 1% below the seeded bench, because the varactor bias (8 kohm into the
-2.6 pF series MIM) is still settling.
+The startup bench at the slow corner (input off, 40 ns after power-up) reads
+356.8 mV peak differential on I and 357.5 mV on Q, against the row's 200 mV
+(``signoff sim signoff/ilfd3.toml startup --corner slow``). The first cut read
+362 mV. With the input present every lock run above starts from rest and locks,
+which is the case of design review, VR10, at 0 dBm. A start-up run at the slow
+corner and +3 dBm with the input present has not been made.
 
 Band coverage
 -------------
 
-The corners move band 8 at VTUNE 0.6 V from 3.191 GHz (slow) to 3.534 GHz
-(fast). The bank and VTUNE must reach 3.267 to 3.433 GHz at every corner.
+The corners move band 8 at VTUNE 0.6 V by about plus and minus 5%. The bank and
+VTUNE must reach 3.267 to 3.433 GHz at every corner. Free-running in the half
+bench, with 500 ohm and 0.5 pF on the cold ends (1 pF moves typical band 8 by
+0.3 MHz):
 
 ===================  ===========  ================
 Corner               Band, VTUNE  f_ghz
 ===================  ===========  ================
-typical              0, 1.2 V     3.884
-typical              0, 0 V       3.741
-typical              15, 1.2 V    3.073
-typical              15, 0 V      3.004
-slow                 0, 1.2 V     3.705
-fast                 15, 0 V      3.157
+slow                 0, 1.2 V     3.727
+fast                 15, 0 V      3.150
 ===================  ===========  ================
 
-The slow corner reaches 3.705 GHz and the fast corner 3.157 GHz, so the range is
-covered at both ends with 270 and 110 MHz to spare.
+The slow corner reaches 3.727 GHz and the fast corner 3.150 GHz, so the range is
+covered at both ends with 294 and 117 MHz to spare. Band 0 at the slow corner
+swings 1062 mV with Vbc,pk of 0.70 V free-running, the highest base-collector
+voltage we have seen on the half.
 
-VTUNE moves band 8 from 3.287 GHz (0 V) to 3.381 GHz (1.2 V) at typical, 2.9%.
-Neighbouring bands overlap at both ends of the code. Band 1 at 1.2 V runs at
-3.812 GHz, above band 0 at 0 V (3.741 GHz), and band 15 at 1.2 V runs at
-3.073 GHz, above band 14 at 0 V (3.038 GHz). The overlap at the low end is the
-narrower one, 35 MHz at typical. It has not been checked at the slow and fast
-corners.
+In the first cut, VTUNE moved band 8 from 3.287 GHz (0 V) to 3.381 GHz (1.2 V)
+at typical, 2.9%. Neighbouring bands overlapped at both ends of the code, the
+narrower overlap being 35 MHz between bands 14 and 15 at typical. Neither has
+been run again.
 
 DC operating point
 ------------------
 
-An operating point of the half bench at typical (scratch copy with zero-volt
-probes in series) gave the currents of one half at rest, with the first cut's
-65 mV injection offset. Oscillating, the tails rectify part of E's swing and one
-half draws about 3.06 mA. This table was not run again at the 25 mV offset. There
-the exponential share of the tail puts about 0.16 mA in each injection device and
-0.43 mA in each pair half, an estimate from the 25 mV difference in Vbe.
-
-==========================  ==========
-Branch                      Current
-==========================  ==========
-core tail MT                2.059 mA
-each pair half (Q1A)        0.487 mA
-each injection device       54 uA
-coupling tail MTC           0.713 mA
-offset unit MOFF            148 uA
-==========================  ==========
-
-E sits at 0.382 V and EC at 0.368 V, OFF at 1.1355 V and VBN at 0.495 V.
+An operating point of the half bench at typical in the first cut (scratch copy
+with zero-volt probes in series) gave the core tail at 2.059 mA and the coupling
+tail at 0.713 mA, with E at 0.382 V, EC at 0.368 V and VBN at 0.495 V.
+Oscillating, the tails rectify part of E's swing and one half drew about
+3.06 mA. Base injection takes none of the tail, so each pair half now carries
+about a quarter of it at rest. With 2 kohm the cold ends sat 3 mV below VCC
+(feasibility bench, typical), and 500 ohm drops a quarter of that. The operating
+point has not been read again.
 
 Ports
 -----
@@ -297,17 +397,19 @@ Ports
 =====  =========  ================================================================
 Port   Direction  Function
 =====  =========  ================================================================
-VCC    supply     1.08 to 1.32 V, transformer centre taps and the offset rppd
+VCC    supply     1.08 to 1.32 V, transformer centre taps and the cold-end rppd
 GND    supply     ground and substrate
-C1     tank       collectors of Q1, QI1 and QC1, primary of one transformer
-C2     tank       collectors of Q2, QI2 and QC2, primary of the other transformer
+C1     tank       collectors of Q1 and QC1, primary of one transformer
+C2     tank       collectors of Q2 and QC2, primary of the other transformer
 B1     input      bases of Q1, from the secondary driven by C2
 B2     input      bases of Q2, from the secondary driven by C1
-E      output     common emitter of the pair and the injection devices, a probe
+E      output     common emitter of the pair, a probe
 XB1    input      the other half's B1 or B2, into the lag of QC1
 XB2    input      the other half's B2 or B1, into the lag of QC2
-INJP   input      injection into QI1 through 200 fF
-INJN   input      injection into QI2 through 200 fF, in antiphase to INJP
+INJP   input      split output, into COLD1 through 1 pF
+INJN   input      split output in antiphase to INJP, into COLD2 through 1 pF
+COLD1  tank       cold end of the secondary that feeds B1 (driven by C2)
+COLD2  tank       cold end of the secondary that feeds B2 (driven by C1)
 VBN    input      mirror gate from ilfd_bias
 VTUNE  input      0 to 1.2 V, static
 VREF   input      varactor reference, VCC/4 from ilfd_bias
@@ -320,10 +422,16 @@ BAND0  input      bank bit 0 (41 fF), 0 or VCC
 Open points
 -----------
 
-- The stretch lock range (300 MHz) is not met.
-- Vbc,pk of the pair reaches 0.65 V free-running at the fast corner. Whether the
-  base-collector junction conducts must be judged from the base currents, as
-  for the divider core, once the variant's band bench runs.
-- The lock range on the half was bracketed only at typical, with ideal sources at
-  the injection inputs. With the input path it comes from the variant's
-  lockrange bench.
+- Two of the eight mismatch samples stand 7.09 and 5.18 degrees from quadrature
+  against 5 degrees (function bench, typical).
+- The lock range meets the 300 MHz stretch with nothing to spare at the
+  lockrange bench's 10 MHz resolution. The aim of 500 MHz is not met.
+- The I and Q cold ends differ by about 6% at f0 (design review, VR7).
+- Only 500 ohm or less on the cold ends lets the halves start from rest at
+  0 dBm, with about 75 mV at 3 f0 on them. A stronger input path may stall them
+  again, so every change of ``ilfd3_inbuf`` or ``ilfd3_split`` needs a lock run
+  from rest, and a run at +3 dBm has not been made.
+- The sense, band and weak benches have not been run with base injection, so
+  the sense row at every corner, soft saturation at the fast corner's lock
+  edges (design review, VR8) and the band rows are open. Band 0 at the slow
+  corner reaches Vbc,pk of 0.70 V free-running.

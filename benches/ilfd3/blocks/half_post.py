@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ilfd import waves
+from ilfd import lock, waves
 
 WINDOW_NS = 4.0
 SENSE_WINDOW_NS = 0.9
@@ -50,7 +50,18 @@ figures = {
     "vbc_pk": float((wave["v(bi1)"] - wave["v(ci1)"])[late].max()),
     "vce_coupling_pk": float((wave["v(ci1)"] - wave["v(xi.ec)"])[late].max()),
     "vbc_coupling_pk": float((wave["v(xi.xc1)"] - wave["v(ci1)"])[late].max()),
+    "cold_i_f0_mv": 1e3 * abs(waves.phasor(time[late], wave["v(ki1)"][late], frequency)),
+    "cold_q_f0_mv": 1e3 * abs(waves.phasor(time[late], wave["v(kq1)"][late], frequency)),
 }
+
+# lock of each half against one third of the input, when it is on
+if wave["v(rfon)"][0] > 0.5:
+    fin = float(wave["v(fin)"][0])
+    for half, vdiff in (("i", vi), ("q", vq)):
+        figures[f"drift_{half}_deg"] = lock.measure_lock(time, vdiff, 2 * fin / 3).drift_deg
+    for half in ("i", "q"):
+        cold = wave[f"v(k{half}1)"][late]
+        figures[f"cold_{half}_3f0_mv"] = 1e3 * abs(waves.phasor(time[late], cold, fin))
 
 # Sense margin: the lag mode (Q = -jI) and the lead mode (Q = +jI) projected in windows
 # of three cycles. settled_ns is the end of the last window more than 10 degrees from -90,
