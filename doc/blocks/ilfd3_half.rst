@@ -143,7 +143,8 @@ Cold end         Locked (GHz)                Not locked (GHz)
 
 Drift is given where it lies within a few degrees of the rule. With 2 pF and
 with 700 ohm the drift at 9.90 GHz was 118 and 238 degrees, against 124 degrees
-with 1 pF, so neither widens the range. We kept 500 ohm and 1 pF.
+with 1 pF, so neither widens the range. Both started from rest. We kept 500 ohm
+and 1 pF.
 
 Lock range of the variant
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -194,6 +195,21 @@ With 1 pF the same bench reads:
   error 0.36 degrees, 606 and 616 mV peak differential, Vce,pk 1.142 V against
   the 1.5 V limit, 22.86 mW
 - fast, band 8, 10.05 GHz: not locked, free-running near 3.524 GHz
+
+The weak bench sets VTUNE so that the variant free-runs 2 MHz above
+3.3333 GHz and locks it at 10.0 GHz and -5 dBm (``signoff sim
+signoff/ilfd3.toml weak --corner ...``):
+
+=======  ===========  ==========  ===========  ========  ================
+Corner   Band, VTUNE  Free (GHz)  Drift (deg)  tau (ns)  Quadrature (deg)
+=======  ===========  ==========  ===========  ========  ================
+slow     5, 0.545 V   3.3359      0.009        1.98      0.19
+typical  8, 0.493 V   3.3355      0.005        1.78      0.40
+fast     12, 0.614 V  3.3355      0.003        1.69      0.76
+=======  ===========  ==========  ===========  ========  ================
+
+The drift and the time constant are the worse of I and Q, and every run settled
+for 17.7 to 20.7 time constants.
 
 Function and mismatch
 ~~~~~~~~~~~~~~~~~~~~~
@@ -315,8 +331,25 @@ sense row's 3 degrees. The lead start has not quite settled by 40 ns, which
 the 0.7 degree difference between the two starts shows. The first cut, with the
 input path replaced by 200 ohm on every injection input, read -89.58 to -91.25
 degrees at the three corners, and its leading starts turned over within 3 to
-5.5 ns. The sense bench has not been run with base injection, nor the half
-bench at the slow and fast corners.
+5.5 ns. The half bench has not been run free-running at the slow and fast
+corners with base injection.
+
+The sense bench starts the whole variant from three seeded imbalances, one with
+Q leading, and reads the quadrature error free-running (``signoff sim
+signoff/ilfd3.toml sense --corner ...``). Every start ends with Q lagging I:
+
+=======  ========================  ==========================
+Corner   Quadrature error (deg)    First cut (deg)
+=======  ========================  ==========================
+slow     0.79                      not run with 25 mV offset
+typical  0.86                      0.065
+fast     0.77                      not run with 25 mV offset
+=======  ========================  ==========================
+
+The three starts agree within 0.001 degrees at each corner. The error grew from
+0.065 to 0.86 degrees at typical, presumably from the unequal cold ends, for
+which design review, VR7, expected 1.6 to 3.4 degrees. It stays within the
+row's 3 degrees.
 
 As a control in the first cut we ran a scratch copy of the typical decks with
 the 60 fF MIMs removed and the series rppd replaced by 1 ohm. The leading start
@@ -426,12 +459,13 @@ Open points
   against 5 degrees (function bench, typical).
 - The lock range meets the 300 MHz stretch with nothing to spare at the
   lockrange bench's 10 MHz resolution. The aim of 500 MHz is not met.
-- The I and Q cold ends differ by about 6% at f0 (design review, VR7).
-- Only 500 ohm or less on the cold ends lets the halves start from rest at
-  0 dBm, with about 75 mV at 3 f0 on them. A stronger input path may stall them
-  again, so every change of ``ilfd3_inbuf`` or ``ilfd3_split`` needs a lock run
+- The I and Q cold ends differ by about 6% at f0 (design review, VR7), and the
+  free-running quadrature error is 0.77 to 0.86 degrees (sense bench).
+- With 1 kohm or more on the cold ends the halves did not start from rest at
+  0 dBm, and 500 ohm leaves about 75 mV at 3 f0 on them. A stronger input path
+  may stall them again, so every change of ``ilfd3_inbuf`` or ``ilfd3_split`` needs a lock run
   from rest, and a run at +3 dBm has not been made.
-- The sense, band and weak benches have not been run with base injection, so
-  the sense row at every corner, soft saturation at the fast corner's lock
-  edges (design review, VR8) and the band rows are open. Band 0 at the slow
+- The band bench has not been run with base injection, so the band,
+  quadrature, imbalance and Vce rows at every corner and soft saturation at the
+  fast corner's lock edges (design review, VR8) are open. Band 0 at the slow
   corner reaches Vbc,pk of 0.70 V free-running.
