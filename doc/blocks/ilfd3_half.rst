@@ -384,8 +384,12 @@ The startup bench at the slow corner (input off, 40 ns after power-up) reads
 356.8 mV peak differential on I and 357.5 mV on Q, against the row's 200 mV
 (``signoff sim signoff/ilfd3.toml startup --corner slow``). The first cut read
 362 mV. With the input present every lock run above starts from rest and locks,
-which is the case of design review, VR10, at 0 dBm. A start-up run at the slow
-corner and +3 dBm with the input present has not been made.
+which is the case of design review, VR10, at 0 dBm. At +3 dBm the lock bench
+starts from rest and locks at 10.05 GHz at the slow corner in band 5 (drift
+0.146 degrees, time constant 3.3 ns, quadrature error 0.15 degrees) and at
+typical in band 8 (drift 0.091 degrees, time constant 3.8 ns, quadrature error
+0.18 degrees), so the input path's limiting keeps the drive below the stall
+there.
 
 Band coverage
 -------------
@@ -461,10 +465,10 @@ Open points
   lockrange bench's 10 MHz resolution. The aim of 500 MHz is not met.
 - The I and Q cold ends differ by about 6% at f0 (design review, VR7), and the
   free-running quadrature error is 0.77 to 0.86 degrees (sense bench).
-- With 1 kohm or more on the cold ends the halves did not start from rest at
-  0 dBm, and 500 ohm leaves about 75 mV at 3 f0 on them. A stronger input path
-  may stall them again, so every change of ``ilfd3_inbuf`` or ``ilfd3_split`` needs a lock run
-  from rest, and a run at +3 dBm has not been made.
+- With 1 kohm or more on the cold ends the halves did not start from rest at 0
+  dBm, and 500 ohm leaves about 75 mV at 3 f0 on them. A stronger input path may
+  stall them again, so every change of ``ilfd3_inbuf`` or ``ilfd3_split`` needs
+  a lock run from rest.
 - The band bench has not been run with base injection, so the band,
   quadrature, imbalance and Vce rows at every corner and soft saturation at the
   fast corner's lock edges (design review, VR8) are open. Band 0 at the slow
