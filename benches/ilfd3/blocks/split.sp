@@ -1,5 +1,5 @@
 split block bench: ilfd3_split behind ilfd3_inbuf, into the base injection of two halves
-.param cold_c=0.5p cold_r=2k
+.param cold_c=1p cold_r=500
 
 * MIM side from 1.5 fF/um2 and 40 aF/um of edge, rppd length from 260 ohm/sq and 70 ohm
 * of heads, both at typical
@@ -12,8 +12,8 @@ split block bench: ilfd3_split behind ilfd3_inbuf, into the base injection of tw
 * hot end is the base of two Nx=2 devices. The primary is shorted to VCC, so the base
 * sees the secondary's leakage inductance only.
 .subckt base_side VCC INJ COLD HOT EMIT
-XCcold INJ COLD cap_cmim w={cold_side} l={cold_side} $ cold_c, at least 0.5 pF so the cold end keeps the drive
-XRcold VCC COLD 0 rppd w=0.5u l={cold_length} $ cold_r, far above the base's reactance at 10 GHz
+XCcold INJ COLD cap_cmim w={cold_side} l={cold_side} $ cold_c, the half's 1 pF by default
+XRcold VCC COLD 0 rppd w=0.5u l={cold_length} $ cold_r, the half's 500 ohm by default
 Xtr VCC VCC HOT COLD transformer lp=2n ls=0.5n $ the half's winding pair
 XQa VCC HOT EMIT 0 npn13G2 Nx=2 $ as XQ1A of the half
 XQb VCC HOT EMIT 0 npn13G2 Nx=2 $ as XQ1B
