@@ -469,6 +469,49 @@ to dominate at f0 would short the input at 3 f0 three times as well, so we left
 the difference and measured what it costs in the quadrature figures (half note,
 "Cold ends at f0"). Not fixed.
 
+Lower turns ratio stalled the start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To widen the lock range we lowered the secondaries from 0.5 nH to 0.35 nH (n from
+0.4 to 0.33), so that the same drive is a larger part of the base swing. With
+ideal drive (0.1 V behind 250 ohm) one half then locked from 9.769 to 10.107 GHz,
+338 MHz, exactly the width it had at 0.5 nH (9.776 to 10.113 GHz), and at
+0.25 nH it did not start (feasibility bench, typical, ``--at lsec=...``). The
+whole variant at 0.35 nH stayed at rest at 9.85 and 10.25 GHz, with 27 mV at the
+outputs. At 0.42 nH it started so late at 9.85 GHz that it swung only 194 mV at
+the end of the run, and it did not lock at 10.21 GHz (lock bench, typical, 0 dBm,
+band 8, VTUNE 0.6 V, scratch copies).
+
+From rest the input alone switches the pair at 3 f0, and the pair's mean
+transconductance at f0 falls to about 4 Vt/(pi v) of its small-signal value (v
+the 3 f0 drive at the base). The loop gain at f0 then comes to about Vb/(2 v), so
+the halves start only while K, about v/Vb, stays below about 0.5. With 75 mV on
+the cold ends the half already sits near that bound, and a lower turns ratio
+loses as much start-up as it gains K. The secondaries stay at 0.5 nH.
+
+Tail current alone did not widen the range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 16 and 24 mirror units in the tail instead of 20, one half locked from 9.791
+to 10.120 GHz (328 MHz) and from 9.795 to 10.092 GHz (297 MHz), against 338 MHz
+(feasibility bench, typical, ``--at iref=80u`` and ``120u``). A smaller tail
+lowers Vb, but the edge shift that the input gives saturates above v/Vb of about
+one third (design review, VR9), and a larger tail lowers K. Because both K and
+the start-up margin follow v/Vb, the tail helps only together with a lower
+loaded Q (half note, "Lock range against start-up").
+
+Tank shunt at the edge of the power row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lower loaded Q did widen the range. A 4 kohm shunt across the tank with a
+23-unit tail locks the whole variant from 9.86 to 10.19 GHz, 330 MHz, for
+19.36 mW, and the half now carries it. We then tried 2.6 kohm with 25 units,
+which locked from 9.84 to 10.20 GHz (9.83 and 10.21 GHz unlocked), 360 MHz, but
+took 19.86 mW in the function run against the 20 mW row (lock and function
+benches, typical, scratch copy). That margin would not hold a larger coupling
+tail, which the mismatch row may still need, nor the spread of a drawn mirror,
+so the 25-unit tail was not kept. The range beyond 330 MHz is limited by power.
+
 
 Divide-by-three whole variant
 -----------------------------

@@ -9,7 +9,7 @@ XQ2B C2 B2 E GND npn13G2 Nx=2 $ other half of Q2
 
 * core tail
 XRG G VBN GND rppd w=0.5u l=2.0u $ about 1 kohm, keeps E's 2 f0 off the shared VBN line
-XMT E G GND GND sg13_lv_nmos w=160u l=0.2u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u $ 20 units of the mirror, 2.0 mA
+XMT E G GND GND sg13_lv_nmos w=184u l=0.2u ng=46 as=36.16p ad=34.96p ps=210.08u pd=201.48u $ 23 units of the mirror, 2.3 mA, keeps the swing against the tank shunt
 
 * base injection at the secondaries' cold ends
 * INJP drives COLD1, the cold end of the secondary that feeds B1, so the input reaches
@@ -108,6 +108,12 @@ XSW3 X3 SG3 Y3 GND sg13_lv_nmos w=96u l=0.13u ng=32 as=19.14p ad=18.24p ps=114.8
 XRG3 BAND3 SG3 GND rppd w=0.5u l=19.2u $ 10 kohm gate feed
 XRX3 X3 GND GND rppd w=0.5u l=38.5u $ 20 kohm holds the plate at ground
 XRY3 Y3 GND GND rppd w=0.5u l=38.5u
+
+* tank shunt
+* The shunt lowers the loaded Q from about 7, which widens the lock range for the same
+* base drive. The drive cannot grow instead, because above about half the base swing
+* the input stalls the start from rest.
+XRSH C1 C2 GND rppd w=0.5u l=7.7u $ 4 kohm across the tank, loaded Q down by about an eighth
 
 * fixed tank capacitance
 XCF1 C1 GND cap_cmim w=5.9u l=5.9u $ 53 fF, puts band 8 at VTUNE 0.6 V near 3.35 GHz

@@ -14,7 +14,10 @@ The block is a schematic with estimated wire loads until it is drawn. Every
 figure below comes from ``signoff sim signoff/ilfd3.toml BENCH`` on that
 schematic, with the configuration's extracted ``ilfd_bias`` where a bench uses
 it, unless a run is named a scratch copy. Figures marked "first cut" were taken
-with the earlier injection devices QI1 and QI2 and have not been run again.
+with the earlier injection devices QI1 and QI2 and have not been run again. The
+tank shunt and the 23-unit tail are the latest change. Figures taken with them
+are marked so, and the others were taken before it (20-unit tail, no shunt) and
+have not been run again.
 
 Pair, tank and tail
 -------------------
@@ -28,20 +31,29 @@ ends come back into the half as COLD1 and COLD2 (see Injection).
 
 The tank is the divider core's varactors and bank unchanged (twenty Nx=10
 junctions a side behind 2.6 pF, bits of 41 to 329 fF a side) with a fixed 53 fF
-MIM from each collector to ground. This puts band 8 at VTUNE 0.6 V at 3.352 GHz
-in the half bench at typical, free-running. With the first cut's 87 fF the new
+MIM from each collector to ground. This puts band 8 at VTUNE 0.6 V at 3.349 GHz
+in the half bench at typical, free-running with the shunt (3.352 GHz before
+it, so the MIMs were kept). With the first cut's 87 fF the new
 injection network ran at 3.301 GHz, because the cold ends' impedance at f0 sits
 in series with the bases (Design failures, "Base injection pulled the half
 low").
 
-The core tail MT is 20 mirror units (sg13_lv_nmos w=160u l=0.2u ng=40). It is
-fed from VBN through about 1 kohm so that E's 2 f0 stays off the shared VBN
-line. The transformer winding is the only loss of consequence, so Rp is near
-290 ohm and the collectors swing about 0.43 V a side free-running at typical
-(866 mV peak differential, half bench). Vce stays well inside its limit, and
-Vbc,pk reaches 0.59 V free-running at typical. It reached 0.65 V at the fast
-corner in the first cut, which is the half's main open point (Design failures,
-"Collector swing above the plan").
+The transformer winding alone would leave Rp near 290 ohm a side and a loaded Q
+near 7. A 4 kohm rppd (XRSH, w=0.5u l=7.7u) across C1 and C2 brings the
+differential Rp from about 580 to 507 ohm, so the loaded Q falls by about 13%,
+to near 6. The lock range at a given K goes as 1/Q, and K itself cannot grow
+past the bound that start-up sets (see Injection, "Lock range against
+start-up"). The shunt is the half's only deliberate loss.
+
+The core tail MT is 23 mirror units (sg13_lv_nmos w=184u l=0.2u ng=46). It was
+raised from 20 units to give back the swing that the shunt takes, and the pair
+carries about 2.47 mA locked at typical (lock bench). MT is fed from VBN
+through about 1 kohm so that E's 2 f0 stays off the shared VBN line. With the
+shunt the collectors swing about 0.43 V a side free-running at typical (858 and
+863 mV peak differential, against 866 and 871 mV with 20 units and no shunt),
+so the base swing and the start-up margin stay where they were. Vce,pk is
+1.140 V and Vbc,pk 0.583 V (half bench, typical, band 8, VTUNE 0.6 V, input
+path idle).
 
 Injection
 ---------
@@ -80,7 +92,12 @@ their offset rppd (``loff``, 1.28 um for the first cut's 25 mV). With
 VCC through ``lcold`` of rppd (w=0.5u). Two ideal sources drive in antiphase,
 each behind ``rsrc``, which we set to 250 ohm to stand for the split's output.
 The defaults are the half's own cold end (500 ohm, 1 pF) and 0.1 V behind 250
-ohm. Every run starts from its operating point with the input present and no
+ohm. Three more parameters serve the lock range runs (see "Lock range against
+start-up"): ``lsec`` is the secondary inductance (0.5 nH), ``iref`` the
+reference current that sets the tail (100 uA for 20 units) and ``rshunt`` a
+resistor across the tank (none at 0). The half as it now stands corresponds
+to ``--at iref=115u --at rshunt=4k``, and the table below was made with the
+defaults. Every run starts from its operating point with the input present and no
 kick, runs 40 ns and is judged with the lock rule (5 degrees over the last 20
 ns) against one third of the input. We bisected each edge to 5 to 10 MHz at
 typical. The drive is the input's amplitude at the injection point (the QI1 base
@@ -149,11 +166,12 @@ and 1 pF.
 Lock range of the variant
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The lockrange bench brackets the range of the whole variant to 10 MHz, with the
-input path as committed and the output buffers in place (``signoff sim
-signoff/ilfd3.toml lockrange --corner typical``, band 8, VTUNE 0.6 V, 0 dBm).
-The variant free-runs at 3.3430 GHz there, and every run starts from rest with
-the input present.
+Before the tank shunt, with a 20-unit tail, the lockrange bench bracketed the
+range of the whole variant to 10 MHz, with the input path as committed and the
+output buffers in place (``signoff sim signoff/ilfd3.toml lockrange --corner
+typical``, band 8, VTUNE 0.6 V, 0 dBm). The variant free-ran at 3.3430 GHz
+there, and every run starts from rest with the input present. These figures
+have not been run again with the shunt.
 
 =============  ======  ===============  ================
 Input (GHz)    Locked  Drift (deg)      Drift before
@@ -168,11 +186,91 @@ Input (GHz)    Locked  Drift (deg)      Drift before
 10.189         no      119.1            118.9
 =============  ======  ===============  ================
 
-The variant locks from 9.879 to 10.179 GHz, 300 MHz, against 151.25 MHz for the
-first cut in the same bench. The range is centred on three times the
-free-running frequency (10.029 GHz). It meets the variant's stretch of 300 MHz
-with nothing to spare at the bench's resolution, and the aim of 500 MHz, the
-whole input band at one VTUNE, is not met.
+The variant locked from 9.879 to 10.179 GHz, 300 MHz, against 151.25 MHz for the
+first cut in the same bench. The range was centred on three times the
+free-running frequency (10.029 GHz). The lock bench then found 9.874 and
+10.184 GHz unlocked as well (drift 122 and 115 degrees), so the edges lay within
+5 MHz of the last locked inputs and the stretch of 300 MHz was met with nothing
+to spare.
+
+Lock range against start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From rest the bases carry only the input, which switches the pair at 3 f0
+before any f0 has built up. A pair switched by a drive v at its bases has a mean
+transconductance at f0 of about 4 Vt/(pi v) of its small-signal value, so the
+loop gain at f0 comes to about Vb/(2 v), where Vb is the base swing that the
+half reaches once running. K is about v/Vb (design review, VR9), so a half that
+must start from rest cannot have K much above 0.5. The cold end as committed
+(500 ohm, 1 pF, about 75 mV at 3 f0) already sits near that bound, which is why
+1 kohm or more stalled the start.
+
+The turns ratio, the tail and the cold-end resistor all move v and Vb together
+against this bound, so none of them widens the range by itself. What is left is
+the loaded Q (see "Pair, tank and tail"). We load the tank with 4 kohm across C1
+and C2 and raise the tail from 20 to 23 units, so that the swing, Vb and the
+start margin stay where they were and only Q falls. Each step further down in Q
+needs a larger tail, so the 20 mW supply row sets how far this goes.
+
+The table lists every attempt at typical and 0 dBm. The feasibility runs
+bisect each edge to 10 MHz (``signoff sim signoff/ilfd3.toml feasibility
+--corner typical --at lsec=... --at iref=... --at rshunt=...``), with the
+reference current standing for the tail (100 uA is 20 units). The lock runs are
+the whole variant from rest at band 8 and VTUNE 0.6 V (``ILFD_FIN=...
+ILFD_PIN=0 ILFD_VTUNE=0.6 ILFD_BAND=8 signoff sim signoff/ilfd3.toml lock
+--corner typical``), on scratch copies of the schematic with the change in
+place.
+
+==============================  ===========  ========================  ======
+Change                          Bench        Locked (GHz)              Range
+                                                                       (MHz)
+==============================  ===========  ========================  ======
+none                            feasibility  9.776 to 10.113           338
+secondaries 0.35 nH (n 0.33)    feasibility  9.769 to 10.107           338
+secondaries 0.25 nH (n 0.28)    feasibility  did not start             --
+tail 16 units                   feasibility  9.791 to 10.120           328
+tail 24 units                   feasibility  9.795 to 10.092           297
+4 kohm shunt, tail 23 units     feasibility  9.742 to 10.136           394
+2.5 kohm shunt, tail 26 units   feasibility  9.730 to 10.142           412
+none                            lockrange    9.879 to 10.179           300
+secondaries 0.35 nH             lock         no start at 9.85, 10.25   --
+secondaries 0.42 nH (n 0.37)    lock         no lock at 9.85, 10.21    --
+4 kohm shunt, tail 23 units     lock         9.86 to 10.19             330
+2.6 kohm shunt, tail 25 units   lock         9.84 to 10.20             360
+==============================  ===========  ========================  ======
+
+The first unlocked feasibility inputs lie within 10 MHz of each edge, and the
+lockrange row is the earlier run above. At 0.42 nH the variant started so late
+at 9.85 GHz that it swung only 194 mV at the end of the run. The shunt widens
+the range of one half by 56 MHz and that of the whole variant by 30 MHz. The
+lock runs of the half as it now stands read:
+
+=============  ======  ====================  =========  ================  ======
+Input (GHz)    Locked  Drift I, Q (deg)      tau (ns)   Quadrature error  Power
+                                                        (deg)             (mW)
+=============  ======  ====================  =========  ================  ======
+9.85           no      8.32, 3.88            20.0       7.89              19.32
+9.86           yes     0.085, 0.105          1.96       3.10              19.34
+10.17          yes     0.082, 0.072          1.16       1.44              19.31
+10.19          yes     4.20, 3.72            --         1.85              19.31
+10.20          no      116.7, 117.1          8.15       13.44             19.30
+=============  ======  ====================  =========  ================  ======
+
+At 10.19 GHz both outputs lie within the 5 degree rule but still pull in at the
+end of the run, and the post script read no time constant. The variant
+therefore locks from 9.86 to 10.19 GHz, 330 MHz at 10 MHz resolution,
+30 MHz above the stretch of 300 MHz. Near the edges the two halves stand up to
+3.1 degrees from quadrature. With the start bound on K, the range is now
+limited by the 20 mW supply row, since a lower Q needs a larger tail to keep Vb.
+
+A 2.6 kohm shunt (w=0.5u l=5.0u) with a 25-unit tail went further. It locked at
+9.84, 9.85 and 10.20 GHz but not at 9.83 or 10.21 GHz, 360 MHz, with 3.4
+degrees of quadrature error at 9.84 GHz. The function bench then read 19.86 mW
+against the 20 mW row (0.080 degrees of drift, 0.54 degrees of quadrature
+error), which leaves no room for a larger coupling tail or for the spread of
+the drawn mirror, so we kept 4 kohm and 23 units at 19.36 mW. The aim of
+500 MHz, the whole input band at one VTUNE, is not within reach of this scheme
+at 20 mW.
 
 Earlier lock bench runs at 0 dBm with 0.5 pF on the cold ends (``ILFD_FIN=...
 ILFD_PIN=0 ILFD_VTUNE=0.6 ILFD_BAND=... signoff sim signoff/ilfd3.toml lock``)
@@ -242,6 +340,12 @@ both drift less than one degree over the judged window. Vce,pk lies between
 1.210 and 1.247 V on every sample. A coupling tail of 10 units in a scratch copy
 brought the worst sample to 6.10 degrees for 0.74 mW more (Design failures,
 "Mismatch samples still off quadrature with base injection").
+
+With the shunt and the 23-unit tail the function bench reads 0.087 degrees of
+drift on both outputs, time constants of 2.5 and 2.7 ns, Q at -89.57 degrees
+against I (0.43 degrees of quadrature error), 560 mV peak differential,
+Vce,pk 1.229 V and 19.36 mW (``--samples 0``). The mismatch samples have not
+been run again.
 
 Cold ends at f0
 ~~~~~~~~~~~~~~~
@@ -326,6 +430,14 @@ cold_q_f0_mv        43.6         43.7
 supply_ma           11.75        11.75
 ==================  ===========  ===========
 
+These figures were taken before the tank shunt, with a 20-unit tail. With the
+shunt and 23 units the lead start runs at 3.3493 GHz with 858 and 863 mV peak
+differential, Q at -89.76 degrees against I, settled by 4.9 ns, a leading
+amplitude of at most 148.6 mV, Vce,pk 1.140 V, Vbc,pk 0.583 V, 46.6 and 43.3 mV
+at f0 on the cold ends and 12.37 mA of supply (half bench, typical, lead start
+only). The lower Q lets the leading sense grow a little further before it turns
+over, but the sense is kept.
+
 Q lags I from both starts and lies within 0.9 degrees of quadrature, against the
 sense row's 3 degrees. The lead start has not quite settled by 40 ns, which
 the 0.7 degree difference between the two starts shows. The first cut, with the
@@ -338,18 +450,21 @@ The sense bench starts the whole variant from three seeded imbalances, one with
 Q leading, and reads the quadrature error free-running (``signoff sim
 signoff/ilfd3.toml sense --corner ...``). Every start ends with Q lagging I:
 
-=======  ========================  ==========================
-Corner   Quadrature error (deg)    First cut (deg)
-=======  ========================  ==========================
-slow     0.79                      not run with 25 mV offset
-typical  0.86                      0.065
-fast     0.77                      not run with 25 mV offset
-=======  ========================  ==========================
+=======  ========================  ===========  ==========================
+Corner   Quadrature error (deg)    With shunt   First cut (deg)
+                                   (deg)
+=======  ========================  ===========  ==========================
+slow     0.79                      1.01         not run with 25 mV offset
+typical  0.86                      1.09         0.065
+fast     0.77                      0.99         not run with 25 mV offset
+=======  ========================  ===========  ==========================
 
-The three starts agree within 0.001 degrees at each corner. The error grew from
-0.065 to 0.86 degrees at typical, presumably from the unequal cold ends, for
-which design review, VR7, expected 1.6 to 3.4 degrees. It stays within the
-row's 3 degrees.
+The column with the shunt holds the 23-unit tail and 4 kohm shunt. Every start
+still ends with Q lagging, and the error rises by about 0.22 degrees at every
+corner. The three starts agree within 0.001 degrees at each corner. Before the
+shunt the error grew from 0.065 to 0.86 degrees at typical, presumably from the
+unequal cold ends, for which design review, VR7, expected 1.6 to 3.4 degrees.
+It stays within the row's 3 degrees.
 
 As a control in the first cut we ran a scratch copy of the typical decks with
 the 60 fF MIMs removed and the series rppd replaced by 1 ohm. The leading start
@@ -381,35 +496,49 @@ Start-up
 ~~~~~~~~
 
 The startup bench at the slow corner (input off, 40 ns after power-up) reads
-356.8 mV peak differential on I and 357.5 mV on Q, against the row's 200 mV
-(``signoff sim signoff/ilfd3.toml startup --corner slow``). The first cut read
-362 mV. With the input present every lock run above starts from rest and locks,
-which is the case of design review, VR10, at 0 dBm. At +3 dBm the lock bench
-starts from rest and locks at 10.05 GHz at the slow corner in band 5 (drift
-0.146 degrees, time constant 3.3 ns, quadrature error 0.15 degrees) and at
-typical in band 8 (drift 0.091 degrees, time constant 3.8 ns, quadrature error
-0.18 degrees), so the input path's limiting keeps the drive below the stall
-there.
+358.0 mV peak differential on I and 358.8 mV on Q with the shunt and the
+23-unit tail, against the row's 200 mV (``signoff sim signoff/ilfd3.toml startup
+--corner slow``). Before them it read 356.8 and 357.5 mV, and the first cut
+362 mV. With the input present every lock run above starts from rest, which is
+the case of design review, VR10, at 0 dBm. The lock bench also starts from rest
+and locks at 10.05 GHz at these settings:
+
+==========================  ====================  ========  ================  =====
+Corner, input               Drift I, Q (deg)      tau (ns)  Quadrature error  Power
+                                                            (deg)             (mW)
+==========================  ====================  ========  ================  =====
+slow, band 5, 0 dBm         0.157, 0.144          1.69      0.36              16.00
+slow, band 5, +3 dBm        0.171, 0.156          1.96      0.36              16.08
+typical, band 8, +3 dBm     0.099, 0.102          3.98      0.30              19.42
+==========================  ====================  ========  ================  =====
+
+The time constant is the worse of I and Q. Before the shunt, +3 dBm locked at
+the slow corner with a drift of 0.146 degrees and at typical with 0.091 degrees
+(not run again). The input path's limiting keeps the drive at +3 dBm below the
+stall, and the shunt leaves the start margin unchanged because the larger tail
+keeps Vb.
 
 Band coverage
 -------------
 
 The corners move band 8 at VTUNE 0.6 V by about plus and minus 5%. The bank and
 VTUNE must reach 3.267 to 3.433 GHz at every corner. Free-running in the half
-bench, with 500 ohm and 0.5 pF on the cold ends (1 pF moves typical band 8 by
-0.3 MHz):
+bench with the shunt and the 23-unit tail (``signoff sim signoff/ilfd3.toml
+half --corner CORNER --at band=... --at vtune=...``):
 
-===================  ===========  ================
-Corner               Band, VTUNE  f_ghz
-===================  ===========  ================
-slow                 0, 1.2 V     3.727
-fast                 15, 0 V      3.150
-===================  ===========  ================
+===================  ===========  ================  ==============
+Corner               Band, VTUNE  f_ghz             Before (GHz)
+===================  ===========  ================  ==============
+slow                 0, 1.2 V     3.723             3.727
+fast                 15, 0 V      3.147             3.150
+===================  ===========  ================  ==============
 
-The slow corner reaches 3.727 GHz and the fast corner 3.150 GHz, so the range is
-covered at both ends with 294 and 117 MHz to spare. Band 0 at the slow corner
-swings 1062 mV with Vbc,pk of 0.70 V free-running, the highest base-collector
-voltage we have seen on the half.
+The slow corner reaches 3.723 GHz and the fast corner 3.147 GHz, so the range is
+covered at both ends with 290 and 120 MHz to spare. The figures before the
+shunt were taken with 0.5 pF on the cold ends, which moves typical band 8 by
+0.3 MHz. Band 0 at the slow corner swings 1051 mV with Vbc,pk of 0.697 V
+free-running (1062 mV and 0.70 V before), the highest base-collector voltage we
+have seen on the half.
 
 In the first cut, VTUNE moved band 8 from 3.287 GHz (0 V) to 3.381 GHz (1.2 V)
 at typical, 2.9%. Neighbouring bands overlapped at both ends of the code, the
@@ -506,6 +635,41 @@ Vbc,pk and the excess fall with it. That holds for injection devices beside
 the pair. With base injection the drive adds to the bases' peak at the edges
 (design review, VR8), and the same runs will show it.
 
+The table above is the first cut's, with QI1 and QI2, and has not been run
+again. With base injection the lock bench reads the same figure at the band
+bench's fast setting, band 12 at VTUNE 0.709 V (``ILFD_FIN=... ILFD_PIN=0
+ILFD_VTUNE=0.709 ILFD_BAND=12 signoff sim signoff/ilfd3.toml lock --corner
+fast``), at 10.05 GHz and about 150 MHz to either side of it:
+
+========================  ======  =================  ==========  ==========  =====
+Half                      Input   ib_saturation_pct  Vbc,pk (V)  Vce,pk (V)  Power
+                          (GHz)                                              (mW)
+========================  ======  =================  ==========  ==========  =====
+20 units, no shunt        9.90    1.59               0.612       1.132       22.84
+20 units, no shunt        10.05   -0.96              0.540       1.186       22.88
+20 units, no shunt        10.20   5.39               0.669       1.195       22.84
+23 units, 4 kohm shunt    9.90    0.55               0.599       1.130       23.76
+23 units, 4 kohm shunt    10.05   -1.10              0.532       1.187       23.78
+23 units, 4 kohm shunt    10.20   7.51               0.654       1.173       23.73
+========================  ======  =================  ==========  ==========  =====
+
+Every run locked except the one without the shunt at 10.20 GHz (drift 201
+degrees), which lies outside that half's range at this setting. Locked at
+10.05 GHz the pair reads no excess at the fast corner with base injection,
+against 6.39% in the first cut. The band bench's Vbc,pk is the worst of its
+three inputs, so it does not compare with a single lock run's. At 10.05 GHz the
+shunt moves neither figure much, because the larger tail keeps the swing (629
+and 634 mV peak differential at the outputs, against 637 and 640 mV). Vce,pk
+stays about 0.3 V inside the 1.5 V limit.
+
+Toward the high side of the range the excess grows, to 7.51% locked at 10.20 GHz
+with the shunt, as design review, VR8, expects from the input adding to the
+bases' peak, while the low side stays below 1.6%. The wider range thus reaches
+further into soft saturation at the fast corner, and the margin that VR8 names
+(the turns ratio) is not available without losing start-up. The 9.80 and
+10.30 GHz settings of the band bench and the bracketed lock edges at the fast
+corner have not been run with base injection.
+
 Mismatch samples
 ----------------
 
@@ -594,10 +758,17 @@ Open points
 
 - Two of the eight mismatch samples stand 7.09 and 5.18 degrees from quadrature
   against 5 degrees (function bench, typical).
-- The lock range meets the 300 MHz stretch with nothing to spare at the
-  lockrange bench's 10 MHz resolution. The aim of 500 MHz is not met.
+- The lock range is 330 MHz (9.86 to 10.19 GHz, lock bench, typical), 30 MHz
+  above the 300 MHz stretch. The aims of 350 and 500 MHz are not met. K is held
+  near 0.5 by start-up from rest, so more range needs a lower loaded Q and a
+  larger tail, which the 20 mW row limits (19.3 mW now).
+- The lockrange, weak, band and mismatch benches have not been run with the
+  shunt. At the fast corner the pair reads 7.5% of soft saturation locked at
+  10.20 GHz (band 12, VTUNE 0.709 V, lock bench), the high side of its range
+  (design review, VR8).
 - The I and Q cold ends differ by about 6% at f0 (design review, VR7), and the
-  free-running quadrature error is 0.77 to 0.86 degrees (sense bench).
+  free-running quadrature error is 0.99 to 1.09 degrees with the shunt (sense
+  bench).
 - With 1 kohm or more on the cold ends the halves did not start from rest at 0
   dBm, and 500 ohm leaves about 75 mV at 3 f0 on them. A stronger input path may
   stall them again, so every change of ``ilfd3_inbuf`` or ``ilfd3_split`` needs

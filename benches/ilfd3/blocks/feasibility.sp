@@ -2,10 +2,11 @@ feasibility: one half of the divide-by-three variant without coupling, injected 
 .param fin=10.05e9 amp=0.1 anti=1 kick=0 base=1 rsrc=250
 .param nxi=2 loff=1.28u
 .param lcold=0.95u wcold=25.8u
+.param lsec=0.5n iref=100u rshunt=0
 
 * bias as ilfd_bias gives it: a unit reference and its drain shifter on 100 uA, VREF at VCC/4
 Vdd vcc 0 {vdd}
-Iref vcc vbn 100u
+Iref vcc vbn {iref}
 Vr1 vr1 0 {0.75*vdd}
 XMD dref vbn 0 0 sg13_lv_nmos w=8u l=0.2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XMS vbn vr1 dref 0 sg13_lv_nmos w=8u l=0.2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
@@ -16,18 +17,23 @@ XQ1B c1 b1 e 0 npn13G2 Nx=2
 XQ2A c2 b2 e 0 npn13G2 Nx=2
 XQ2B c2 b2 e 0 npn13G2 Nx=2
 
-* tail, 20 mirror units
+* tail, 20 mirror units of iref
 XRG g vbn 0 rppd w=0.5u l=2.0u
 XMT e g 0 0 sg13_lv_nmos w=160u l=0.2u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u
 
 * tank: the divider's transformer model at 2 nH, a fixed MIM a side
 * The secondary driven from C1 feeds B2, so its cold end (cold2) belongs to the B2 side.
-XT1 c1 vcc b2 cold2 transformer lp=2n ls=0.5n
-XT2 c2 vcc b1 cold1 transformer lp=2n ls=0.5n
+XT1 c1 vcc b2 cold2 transformer lp=2n ls={lsec}
+XT2 c2 vcc b1 cold1 transformer lp=2n ls={lsec}
 XCT1 c1 0 cap_cmim w=27u l=27u
 XCT2 c2 0 cap_cmim w=27u l=27u
 Cl1 c1 0 12f
 Cl2 c2 0 12f
+
+* shunt across the tank to lower its loaded Q, off at rshunt=0
+.if (rshunt > 0)
+Rsh c1 c2 {rshunt}
+.endif
 
 .if (base == 1)
 
