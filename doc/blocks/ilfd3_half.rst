@@ -309,6 +309,12 @@ fast     12, 0.614 V  3.3355      0.003        1.69      0.76
 The drift and the time constant are the worse of I and Q, and every run settled
 for 17.7 to 20.7 time constants.
 
+These runs were taken before the tank shunt. With the shunt and the 23-unit
+tail the typical run sets band 8 at VTUNE 0.547 V (3.3360 GHz free) and locks
+with 0.004 degrees of drift, a time constant of 1.44 ns, 0.51 degrees of
+quadrature error and 19.26 mW, settled for 24.3 time constants. The slow and
+fast corners have not been run again.
+
 Function and mismatch
 ~~~~~~~~~~~~~~~~~~~~~
 
@@ -512,7 +518,10 @@ slow, band 5, +3 dBm        0.171, 0.156          1.96      0.36              16
 typical, band 8, +3 dBm     0.099, 0.102          3.98      0.30              19.42
 ==========================  ====================  ========  ================  =====
 
-The time constant is the worse of I and Q. Before the shunt, +3 dBm locked at
+The time constant is the worse of I and Q. At the low edge of the range the
+drive at +3 dBm also lets the halves start, and 9.86 GHz locks from rest at
+typical with 2.39 and 0.83 degrees of drift (time constant 6.2 ns, 5.49 degrees
+of quadrature error, lock bench, band 8). Before the shunt, +3 dBm locked at
 the slow corner with a drift of 0.146 degrees and at typical with 0.091 degrees
 (not run again). The input path's limiting keeps the drive at +3 dBm below the
 stall, and the shunt leaves the start margin unchanged because the larger tail
