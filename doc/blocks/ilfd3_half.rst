@@ -310,10 +310,17 @@ The drift and the time constant are the worse of I and Q, and every run settled
 for 17.7 to 20.7 time constants.
 
 These runs were taken before the tank shunt. With the shunt and the 23-unit
-tail the typical run sets band 8 at VTUNE 0.547 V (3.3360 GHz free) and locks
-with 0.004 degrees of drift, a time constant of 1.44 ns, 0.51 degrees of
-quadrature error and 19.26 mW, settled for 24.3 time constants. The slow and
-fast corners have not been run again.
+tail the same bench reads:
+
+=======  ===========  ==========  ===========  ========  ================
+Corner   Band, VTUNE  Free (GHz)  Drift (deg)  tau (ns)  Quadrature (deg)
+=======  ===========  ==========  ===========  ========  ================
+slow     5, 0.592 V   3.3354      0.007        1.64      0.09
+typical  8, 0.547 V   3.3360      0.004        1.44      0.51
+fast     12, 0.663 V  3.3358      0.002        1.34      0.83
+=======  ===========  ==========  ===========  ========  ================
+
+Every run settled for 21.3 to 26.0 time constants.
 
 Function and mismatch
 ~~~~~~~~~~~~~~~~~~~~~
@@ -771,8 +778,7 @@ Open points
   above the 300 MHz stretch. The aims of 350 and 500 MHz are not met. K is held
   near 0.5 by start-up from rest, so more range needs a lower loaded Q and a
   larger tail, which the 20 mW row limits (19.3 mW now).
-- The lockrange, weak, band and mismatch benches have not been run with the
-  shunt. At the fast corner the pair reads 7.5% of soft saturation locked at
+- The lockrange, band and mismatch benches have not been run with the shunt. At the fast corner the pair reads 7.5% of soft saturation locked at
   10.20 GHz (band 12, VTUNE 0.709 V, lock bench), the high side of its range
   (design review, VR8).
 - The I and Q cold ends differ by about 6% at f0 (design review, VR7), and the
