@@ -469,6 +469,33 @@ to dominate at f0 would short the input at 3 f0 three times as well, so we left
 the difference and measured what it costs in the quadrature figures (half note,
 "Cold ends at f0"). Not fixed.
 
+Fifty Nx=4 varactors
+~~~~~~~~~~~~~~~~~~~~
+
+With twenty Nx=10 varactor junctions a side the two halves of a mismatch sample
+ran -35.5 to +13.8 MHz apart, 17.0 MHz rms about the nominal -2.63 MHz, and the
+varactors took about 16.4 MHz rms of it (mismatch bench, typical, with and
+without the varactors' draw in a scratch copy). As a first step we split each
+side into fifty Nx=4 junctions, the same 200 emitters. The samples then ran
+-28.5 to -3.2 MHz apart, 12.8 MHz rms, and sample 7 free-ran 12.74 degrees off
+quadrature (mismatch bench, typical, scratch copy), so its locked error would
+still stand near 6 degrees. Band 8 also free-ran 8.7 MHz low (3.3343 against
+3.3430 GHz), because the junction's bottom-plate capacitance grows as
+Nx^0.975 and fifty Nx=4 carry 2.2% more of it. Each side now holds 96 Nx=2
+junctions, whose zero-bias capacitance lies 1.8% below twenty Nx=10, with the fixed MIM
+raised from 53 to 60 fF.
+
+96 Nx=2 varactors ran high on 53 fF
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before the fixed MIM was raised, the first four mismatch samples with 96 Nx=2
+junctions free-ran coupled at 3.3511 to 3.3575 GHz, 14 to 25 MHz above the same
+samples with twenty Nx=10 (mismatch bench, typical, scratch copy). The sidewall
+and base-collector terms of the junction scale with Nx, so 96 Nx=2 (192
+emitters) carry less of them than twenty Nx=10 (200 emitters). The fixed MIM
+went from 53 to 60 fF. With 60 fF the nominal run free-runs coupled at 3.3451 GHz
+against 3.3430 GHz with twenty Nx=10 and 53 fF (mismatch bench, typical).
+
 
 Divide-by-three whole variant
 -----------------------------
@@ -518,7 +545,13 @@ then read 6.10 degrees and sample 7 4.32 degrees, the others 0.004 to 3.44 degre
 with 19.34 mW at the nominal sample and 20.26 mW on sample 3 (function bench,
 typical, scratch copy). One sample still misses, the supply rises by about 0.74 mW,
 and its lock range and sense were not run, so the coupling tail stays at 7 units.
-Not fixed.
+
+The varactors turned out to set most of the detuning (about 16.4 of 17.0 MHz rms,
+mismatch bench, typical, scratch copy without their draw). With 96 Nx=2 junctions a
+side instead of twenty Nx=10 and the fixed MIM at 60 fF, every sample locks and the
+worst reads 3.53 degrees (function bench, typical, schematic), at 3.7 times the CPU
+time of a run (ilfd3_half, "Varactors" and "Mismatch samples"). Fixed on the
+schematic, at that cost.
 
 
 Sign-off past its time-outs on a busy machine

@@ -38,48 +38,200 @@ XMTC EC GC GND GND sg13_lv_nmos w=56u l=0.2u ng=14 as=11.84p ad=10.64p ps=69.92u
 * varactors: base at VREF, emitter and collector at VTUNE
 XCS1 C1 VA1 cap_cmim w=42u l=42u $ 2.6 pF, four times the junction, keeps most of its tuning
 XRV1 VA1 VREF GND rppd w=0.5u l=15.4u $ 8 kohm, far above the junction's reactance
-XV1_1 VT VA1 VT GND npn13G2 Nx=10 $ twenty Nx=10 junctions, about 0.64 pF at zero bias
-XV1_2 VT VA1 VT GND npn13G2 Nx=10
-XV1_3 VT VA1 VT GND npn13G2 Nx=10
-XV1_4 VT VA1 VT GND npn13G2 Nx=10
-XV1_5 VT VA1 VT GND npn13G2 Nx=10
-XV1_6 VT VA1 VT GND npn13G2 Nx=10
-XV1_7 VT VA1 VT GND npn13G2 Nx=10
-XV1_8 VT VA1 VT GND npn13G2 Nx=10
-XV1_9 VT VA1 VT GND npn13G2 Nx=10
-XV1_10 VT VA1 VT GND npn13G2 Nx=10
-XV1_11 VT VA1 VT GND npn13G2 Nx=10
-XV1_12 VT VA1 VT GND npn13G2 Nx=10
-XV1_13 VT VA1 VT GND npn13G2 Nx=10
-XV1_14 VT VA1 VT GND npn13G2 Nx=10
-XV1_15 VT VA1 VT GND npn13G2 Nx=10
-XV1_16 VT VA1 VT GND npn13G2 Nx=10
-XV1_17 VT VA1 VT GND npn13G2 Nx=10
-XV1_18 VT VA1 VT GND npn13G2 Nx=10
-XV1_19 VT VA1 VT GND npn13G2 Nx=10
-XV1_20 VT VA1 VT GND npn13G2 Nx=10
+XV1_1 VT VA1 VT GND npn13G2 Nx=2 $ 96 Nx=2 with a 10% draw each, 1.0% a side, about 0.63 pF at zero bias
+XV1_2 VT VA1 VT GND npn13G2 Nx=2
+XV1_3 VT VA1 VT GND npn13G2 Nx=2
+XV1_4 VT VA1 VT GND npn13G2 Nx=2
+XV1_5 VT VA1 VT GND npn13G2 Nx=2
+XV1_6 VT VA1 VT GND npn13G2 Nx=2
+XV1_7 VT VA1 VT GND npn13G2 Nx=2
+XV1_8 VT VA1 VT GND npn13G2 Nx=2
+XV1_9 VT VA1 VT GND npn13G2 Nx=2
+XV1_10 VT VA1 VT GND npn13G2 Nx=2
+XV1_11 VT VA1 VT GND npn13G2 Nx=2
+XV1_12 VT VA1 VT GND npn13G2 Nx=2
+XV1_13 VT VA1 VT GND npn13G2 Nx=2
+XV1_14 VT VA1 VT GND npn13G2 Nx=2
+XV1_15 VT VA1 VT GND npn13G2 Nx=2
+XV1_16 VT VA1 VT GND npn13G2 Nx=2
+XV1_17 VT VA1 VT GND npn13G2 Nx=2
+XV1_18 VT VA1 VT GND npn13G2 Nx=2
+XV1_19 VT VA1 VT GND npn13G2 Nx=2
+XV1_20 VT VA1 VT GND npn13G2 Nx=2
+XV1_21 VT VA1 VT GND npn13G2 Nx=2
+XV1_22 VT VA1 VT GND npn13G2 Nx=2
+XV1_23 VT VA1 VT GND npn13G2 Nx=2
+XV1_24 VT VA1 VT GND npn13G2 Nx=2
+XV1_25 VT VA1 VT GND npn13G2 Nx=2
+XV1_26 VT VA1 VT GND npn13G2 Nx=2
+XV1_27 VT VA1 VT GND npn13G2 Nx=2
+XV1_28 VT VA1 VT GND npn13G2 Nx=2
+XV1_29 VT VA1 VT GND npn13G2 Nx=2
+XV1_30 VT VA1 VT GND npn13G2 Nx=2
+XV1_31 VT VA1 VT GND npn13G2 Nx=2
+XV1_32 VT VA1 VT GND npn13G2 Nx=2
+XV1_33 VT VA1 VT GND npn13G2 Nx=2
+XV1_34 VT VA1 VT GND npn13G2 Nx=2
+XV1_35 VT VA1 VT GND npn13G2 Nx=2
+XV1_36 VT VA1 VT GND npn13G2 Nx=2
+XV1_37 VT VA1 VT GND npn13G2 Nx=2
+XV1_38 VT VA1 VT GND npn13G2 Nx=2
+XV1_39 VT VA1 VT GND npn13G2 Nx=2
+XV1_40 VT VA1 VT GND npn13G2 Nx=2
+XV1_41 VT VA1 VT GND npn13G2 Nx=2
+XV1_42 VT VA1 VT GND npn13G2 Nx=2
+XV1_43 VT VA1 VT GND npn13G2 Nx=2
+XV1_44 VT VA1 VT GND npn13G2 Nx=2
+XV1_45 VT VA1 VT GND npn13G2 Nx=2
+XV1_46 VT VA1 VT GND npn13G2 Nx=2
+XV1_47 VT VA1 VT GND npn13G2 Nx=2
+XV1_48 VT VA1 VT GND npn13G2 Nx=2
+XV1_49 VT VA1 VT GND npn13G2 Nx=2
+XV1_50 VT VA1 VT GND npn13G2 Nx=2
+XV1_51 VT VA1 VT GND npn13G2 Nx=2
+XV1_52 VT VA1 VT GND npn13G2 Nx=2
+XV1_53 VT VA1 VT GND npn13G2 Nx=2
+XV1_54 VT VA1 VT GND npn13G2 Nx=2
+XV1_55 VT VA1 VT GND npn13G2 Nx=2
+XV1_56 VT VA1 VT GND npn13G2 Nx=2
+XV1_57 VT VA1 VT GND npn13G2 Nx=2
+XV1_58 VT VA1 VT GND npn13G2 Nx=2
+XV1_59 VT VA1 VT GND npn13G2 Nx=2
+XV1_60 VT VA1 VT GND npn13G2 Nx=2
+XV1_61 VT VA1 VT GND npn13G2 Nx=2
+XV1_62 VT VA1 VT GND npn13G2 Nx=2
+XV1_63 VT VA1 VT GND npn13G2 Nx=2
+XV1_64 VT VA1 VT GND npn13G2 Nx=2
+XV1_65 VT VA1 VT GND npn13G2 Nx=2
+XV1_66 VT VA1 VT GND npn13G2 Nx=2
+XV1_67 VT VA1 VT GND npn13G2 Nx=2
+XV1_68 VT VA1 VT GND npn13G2 Nx=2
+XV1_69 VT VA1 VT GND npn13G2 Nx=2
+XV1_70 VT VA1 VT GND npn13G2 Nx=2
+XV1_71 VT VA1 VT GND npn13G2 Nx=2
+XV1_72 VT VA1 VT GND npn13G2 Nx=2
+XV1_73 VT VA1 VT GND npn13G2 Nx=2
+XV1_74 VT VA1 VT GND npn13G2 Nx=2
+XV1_75 VT VA1 VT GND npn13G2 Nx=2
+XV1_76 VT VA1 VT GND npn13G2 Nx=2
+XV1_77 VT VA1 VT GND npn13G2 Nx=2
+XV1_78 VT VA1 VT GND npn13G2 Nx=2
+XV1_79 VT VA1 VT GND npn13G2 Nx=2
+XV1_80 VT VA1 VT GND npn13G2 Nx=2
+XV1_81 VT VA1 VT GND npn13G2 Nx=2
+XV1_82 VT VA1 VT GND npn13G2 Nx=2
+XV1_83 VT VA1 VT GND npn13G2 Nx=2
+XV1_84 VT VA1 VT GND npn13G2 Nx=2
+XV1_85 VT VA1 VT GND npn13G2 Nx=2
+XV1_86 VT VA1 VT GND npn13G2 Nx=2
+XV1_87 VT VA1 VT GND npn13G2 Nx=2
+XV1_88 VT VA1 VT GND npn13G2 Nx=2
+XV1_89 VT VA1 VT GND npn13G2 Nx=2
+XV1_90 VT VA1 VT GND npn13G2 Nx=2
+XV1_91 VT VA1 VT GND npn13G2 Nx=2
+XV1_92 VT VA1 VT GND npn13G2 Nx=2
+XV1_93 VT VA1 VT GND npn13G2 Nx=2
+XV1_94 VT VA1 VT GND npn13G2 Nx=2
+XV1_95 VT VA1 VT GND npn13G2 Nx=2
+XV1_96 VT VA1 VT GND npn13G2 Nx=2
 XCS2 C2 VA2 cap_cmim w=42u l=42u $ 2.6 pF, four times the junction, keeps most of its tuning
 XRV2 VA2 VREF GND rppd w=0.5u l=15.4u $ 8 kohm, far above the junction's reactance
-XV2_1 VT VA2 VT GND npn13G2 Nx=10 $ twenty Nx=10 junctions, about 0.64 pF at zero bias
-XV2_2 VT VA2 VT GND npn13G2 Nx=10
-XV2_3 VT VA2 VT GND npn13G2 Nx=10
-XV2_4 VT VA2 VT GND npn13G2 Nx=10
-XV2_5 VT VA2 VT GND npn13G2 Nx=10
-XV2_6 VT VA2 VT GND npn13G2 Nx=10
-XV2_7 VT VA2 VT GND npn13G2 Nx=10
-XV2_8 VT VA2 VT GND npn13G2 Nx=10
-XV2_9 VT VA2 VT GND npn13G2 Nx=10
-XV2_10 VT VA2 VT GND npn13G2 Nx=10
-XV2_11 VT VA2 VT GND npn13G2 Nx=10
-XV2_12 VT VA2 VT GND npn13G2 Nx=10
-XV2_13 VT VA2 VT GND npn13G2 Nx=10
-XV2_14 VT VA2 VT GND npn13G2 Nx=10
-XV2_15 VT VA2 VT GND npn13G2 Nx=10
-XV2_16 VT VA2 VT GND npn13G2 Nx=10
-XV2_17 VT VA2 VT GND npn13G2 Nx=10
-XV2_18 VT VA2 VT GND npn13G2 Nx=10
-XV2_19 VT VA2 VT GND npn13G2 Nx=10
-XV2_20 VT VA2 VT GND npn13G2 Nx=10
+XV2_1 VT VA2 VT GND npn13G2 Nx=2 $ 96 Nx=2 with a 10% draw each, 1.0% a side, about 0.63 pF at zero bias
+XV2_2 VT VA2 VT GND npn13G2 Nx=2
+XV2_3 VT VA2 VT GND npn13G2 Nx=2
+XV2_4 VT VA2 VT GND npn13G2 Nx=2
+XV2_5 VT VA2 VT GND npn13G2 Nx=2
+XV2_6 VT VA2 VT GND npn13G2 Nx=2
+XV2_7 VT VA2 VT GND npn13G2 Nx=2
+XV2_8 VT VA2 VT GND npn13G2 Nx=2
+XV2_9 VT VA2 VT GND npn13G2 Nx=2
+XV2_10 VT VA2 VT GND npn13G2 Nx=2
+XV2_11 VT VA2 VT GND npn13G2 Nx=2
+XV2_12 VT VA2 VT GND npn13G2 Nx=2
+XV2_13 VT VA2 VT GND npn13G2 Nx=2
+XV2_14 VT VA2 VT GND npn13G2 Nx=2
+XV2_15 VT VA2 VT GND npn13G2 Nx=2
+XV2_16 VT VA2 VT GND npn13G2 Nx=2
+XV2_17 VT VA2 VT GND npn13G2 Nx=2
+XV2_18 VT VA2 VT GND npn13G2 Nx=2
+XV2_19 VT VA2 VT GND npn13G2 Nx=2
+XV2_20 VT VA2 VT GND npn13G2 Nx=2
+XV2_21 VT VA2 VT GND npn13G2 Nx=2
+XV2_22 VT VA2 VT GND npn13G2 Nx=2
+XV2_23 VT VA2 VT GND npn13G2 Nx=2
+XV2_24 VT VA2 VT GND npn13G2 Nx=2
+XV2_25 VT VA2 VT GND npn13G2 Nx=2
+XV2_26 VT VA2 VT GND npn13G2 Nx=2
+XV2_27 VT VA2 VT GND npn13G2 Nx=2
+XV2_28 VT VA2 VT GND npn13G2 Nx=2
+XV2_29 VT VA2 VT GND npn13G2 Nx=2
+XV2_30 VT VA2 VT GND npn13G2 Nx=2
+XV2_31 VT VA2 VT GND npn13G2 Nx=2
+XV2_32 VT VA2 VT GND npn13G2 Nx=2
+XV2_33 VT VA2 VT GND npn13G2 Nx=2
+XV2_34 VT VA2 VT GND npn13G2 Nx=2
+XV2_35 VT VA2 VT GND npn13G2 Nx=2
+XV2_36 VT VA2 VT GND npn13G2 Nx=2
+XV2_37 VT VA2 VT GND npn13G2 Nx=2
+XV2_38 VT VA2 VT GND npn13G2 Nx=2
+XV2_39 VT VA2 VT GND npn13G2 Nx=2
+XV2_40 VT VA2 VT GND npn13G2 Nx=2
+XV2_41 VT VA2 VT GND npn13G2 Nx=2
+XV2_42 VT VA2 VT GND npn13G2 Nx=2
+XV2_43 VT VA2 VT GND npn13G2 Nx=2
+XV2_44 VT VA2 VT GND npn13G2 Nx=2
+XV2_45 VT VA2 VT GND npn13G2 Nx=2
+XV2_46 VT VA2 VT GND npn13G2 Nx=2
+XV2_47 VT VA2 VT GND npn13G2 Nx=2
+XV2_48 VT VA2 VT GND npn13G2 Nx=2
+XV2_49 VT VA2 VT GND npn13G2 Nx=2
+XV2_50 VT VA2 VT GND npn13G2 Nx=2
+XV2_51 VT VA2 VT GND npn13G2 Nx=2
+XV2_52 VT VA2 VT GND npn13G2 Nx=2
+XV2_53 VT VA2 VT GND npn13G2 Nx=2
+XV2_54 VT VA2 VT GND npn13G2 Nx=2
+XV2_55 VT VA2 VT GND npn13G2 Nx=2
+XV2_56 VT VA2 VT GND npn13G2 Nx=2
+XV2_57 VT VA2 VT GND npn13G2 Nx=2
+XV2_58 VT VA2 VT GND npn13G2 Nx=2
+XV2_59 VT VA2 VT GND npn13G2 Nx=2
+XV2_60 VT VA2 VT GND npn13G2 Nx=2
+XV2_61 VT VA2 VT GND npn13G2 Nx=2
+XV2_62 VT VA2 VT GND npn13G2 Nx=2
+XV2_63 VT VA2 VT GND npn13G2 Nx=2
+XV2_64 VT VA2 VT GND npn13G2 Nx=2
+XV2_65 VT VA2 VT GND npn13G2 Nx=2
+XV2_66 VT VA2 VT GND npn13G2 Nx=2
+XV2_67 VT VA2 VT GND npn13G2 Nx=2
+XV2_68 VT VA2 VT GND npn13G2 Nx=2
+XV2_69 VT VA2 VT GND npn13G2 Nx=2
+XV2_70 VT VA2 VT GND npn13G2 Nx=2
+XV2_71 VT VA2 VT GND npn13G2 Nx=2
+XV2_72 VT VA2 VT GND npn13G2 Nx=2
+XV2_73 VT VA2 VT GND npn13G2 Nx=2
+XV2_74 VT VA2 VT GND npn13G2 Nx=2
+XV2_75 VT VA2 VT GND npn13G2 Nx=2
+XV2_76 VT VA2 VT GND npn13G2 Nx=2
+XV2_77 VT VA2 VT GND npn13G2 Nx=2
+XV2_78 VT VA2 VT GND npn13G2 Nx=2
+XV2_79 VT VA2 VT GND npn13G2 Nx=2
+XV2_80 VT VA2 VT GND npn13G2 Nx=2
+XV2_81 VT VA2 VT GND npn13G2 Nx=2
+XV2_82 VT VA2 VT GND npn13G2 Nx=2
+XV2_83 VT VA2 VT GND npn13G2 Nx=2
+XV2_84 VT VA2 VT GND npn13G2 Nx=2
+XV2_85 VT VA2 VT GND npn13G2 Nx=2
+XV2_86 VT VA2 VT GND npn13G2 Nx=2
+XV2_87 VT VA2 VT GND npn13G2 Nx=2
+XV2_88 VT VA2 VT GND npn13G2 Nx=2
+XV2_89 VT VA2 VT GND npn13G2 Nx=2
+XV2_90 VT VA2 VT GND npn13G2 Nx=2
+XV2_91 VT VA2 VT GND npn13G2 Nx=2
+XV2_92 VT VA2 VT GND npn13G2 Nx=2
+XV2_93 VT VA2 VT GND npn13G2 Nx=2
+XV2_94 VT VA2 VT GND npn13G2 Nx=2
+XV2_95 VT VA2 VT GND npn13G2 Nx=2
+XV2_96 VT VA2 VT GND npn13G2 Nx=2
 XRT VTUNE VT GND rppd w=0.5u l=3.9u $ 2 kohm isolates the common point from the pin
 XCT VT GND cap_cmim w=26u l=26u $ 1 pF holds the common point quiet at 2 f0
 
@@ -110,8 +262,8 @@ XRX3 X3 GND GND rppd w=0.5u l=38.5u $ 20 kohm holds the plate at ground
 XRY3 Y3 GND GND rppd w=0.5u l=38.5u
 
 * fixed tank capacitance
-XCF1 C1 GND cap_cmim w=5.9u l=5.9u $ 53 fF, puts band 8 at VTUNE 0.6 V near 3.35 GHz
-XCF2 C2 GND cap_cmim w=5.9u l=5.9u
+XCF1 C1 GND cap_cmim w=6.3u l=6.3u $ 60 fF, puts band 8 at VTUNE 0.6 V near 3.35 GHz
+XCF2 C2 GND cap_cmim w=6.3u l=6.3u
 
 * estimated wire loads until drawn
 XWC1 C1 GND cparasitic c=35f $ collector trunks, as the drawn divider core measured

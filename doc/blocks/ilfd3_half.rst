@@ -15,6 +15,10 @@ figure below comes from ``signoff sim signoff/ilfd3.toml BENCH`` on that
 schematic, with the configuration's extracted ``ilfd_bias`` where a bench uses
 it, unless a run is named a scratch copy. Figures marked "first cut" were taken
 with the earlier injection devices QI1 and QI2 and have not been run again.
+The varactors are now split into 96 Nx=2 junctions a side with a 60 fF fixed
+MIM (see Varactors). The figures in Varactors, Start-up and Mismatch samples
+say which varactors they were taken with. Every other figure was taken with
+twenty Nx=10 junctions and 53 fF and has not been run again.
 
 Pair, tank and tail
 -------------------
@@ -26,13 +30,14 @@ times the collectors. The windings are the divider's transformer model and stay
 outside the block, four instances for the two halves. The secondaries' cold
 ends come back into the half as COLD1 and COLD2 (see Injection).
 
-The tank is the divider core's varactors and bank unchanged (twenty Nx=10
-junctions a side behind 2.6 pF, bits of 41 to 329 fF a side) with a fixed 53 fF
-MIM from each collector to ground. This puts band 8 at VTUNE 0.6 V at 3.352 GHz
-in the half bench at typical, free-running. With the first cut's 87 fF the new
-injection network ran at 3.301 GHz, because the cold ends' impedance at f0 sits
-in series with the bases (Design failures, "Base injection pulled the half
-low").
+The tank is the divider core's bank unchanged (bits of 41 to 329 fF a side)
+and its varactor network behind 2.6 pF, with the junctions split finer (see
+Varactors). A fixed 60 fF MIM from each collector to ground sets band 8 at
+VTUNE 0.6 V near 3.35 GHz. With the core's twenty Nx=10 junctions and 53 fF,
+band 8 at VTUNE 0.6 V ran at 3.352 GHz in the half bench at typical,
+free-running. With the first cut's 87 fF the new injection network ran at
+3.301 GHz, because the cold ends' impedance at f0 sits in series with the bases
+(Design failures, "Base injection pulled the half low").
 
 The core tail MT is 20 mirror units (sg13_lv_nmos w=160u l=0.2u ng=40). It is
 fed from VBN through about 1 kohm so that E's 2 f0 stays off the shared VBN
@@ -42,6 +47,59 @@ line. The transformer winding is the only loss of consequence, so Rp is near
 Vbc,pk reaches 0.59 V free-running at typical. It reached 0.65 V at the fast
 corner in the first cut, which is the half's main open point (Design failures,
 "Collector swing above the plan").
+
+Varactors
+---------
+
+Each side's varactor is a group of npn13G2 base-emitter junctions in parallel,
+their bases on VA1 (or VA2) behind the 2.6 pF series MIM and 8 kohm to VREF,
+their emitters and collectors on the common point VT. The kit draws every
+npn13G2 instance's area, and with it every capacitance, with a 10% sigma
+whatever its Nx. A side of n instances therefore spreads by about 10%/sqrt(n),
+and the number of instances, not their size, sets how far two tanks differ.
+The varactors are the part of the tank that carries most of this draw, and
+the difference between the two halves' own frequencies sets the quadrature
+error of the mismatch samples (see Mismatch samples).
+
+Each side holds 96 Nx=2 junctions instead of the core's twenty Nx=10, with
+192 emitters against 200, and the spread of a side falls from 2.2% to 1.0%. The
+capacitance does not scale exactly with Nx, because in the model the
+bottom-plate term goes as Nx^0.975 and the sidewall and base-collector terms as
+Nx. By the model's zero-bias values 96 Nx=2 carry about 1.8% less than twenty
+Nx=10, and 100 Nx=2 about 2.3% more. We kept 96, an array of 8 by 12 a side,
+and raised the fixed MIM from 53 to 60 fF to bring band 8 back near 3.35 GHz.
+
+With 60 fF the nominal run of the mismatch bench (typical) free-runs coupled
+at 3.3451 GHz, 2.1 MHz above the 3.3430 GHz of twenty Nx=10 with 53 fF, with
+its halves 2.60 MHz apart and 0.87 degrees off quadrature as before.
+In the half bench free-running from the lag start (``--at lead=-1``) the slow
+corner's band 0 at VTUNE 1.2 V runs at 3.729 GHz with 1070 mV peak
+differential and Vbc,pk of 0.708 V, against 3.727 GHz, 1062 mV and 0.70 V with
+twenty Nx=10. The fast corner's band 15 at VTUNE 0 V and the typical band 8 at
+VTUNE 0.6 V have not been run again.
+
+The lock bench at typical, band 8, VTUNE 0.6 V and 0 dBm (``ILFD_FIN=...
+ILFD_PIN=0 ILFD_VTUNE=0.6 ILFD_BAND=8 signoff sim signoff/ilfd3.toml lock
+--corner typical``) starts from rest and locks at both inputs:
+
+===========  ================  ========================  ======================  ==========
+Input (GHz)  Drift I, Q (deg)  tau I, Q (ns)             Quadrature error (deg)  Power (mW)
+===========  ================  ========================  ======================  ==========
+9.90         0.044, 0.101      2.87, 2.89                2.22                    18.59
+10.15        0.126, 0.114      1.55, 1.44                1.08                    18.58
+===========  ================  ========================  ======================  ==========
+
+Both inputs lie inside the 9.879 to 10.179 GHz that the lockrange bench found
+with twenty Nx=10, 21 and 29 MHz from its edges. The range has therefore not
+shrunk by more than that, but the lockrange bench has not been run again.
+
+The finer array costs simulation time. Each half now holds 198 npn13G2
+instances instead of 46. The function bench (nominal run and eight samples,
+typical) took 3266 CPU seconds with ``-j 3``, about 363 s a run, against 880 s (98 s a run) with twenty
+Nx=10 and ``-j 2`` on the same machine, 3.7 times as much. A mismatch bench
+sample took about 220 s against 41 s. Every bench that simulates the whole
+variant will grow by about as much, so the variant's share of the CI run rises
+by a factor near 3.7, which works against the CI aim of 200 CPU-minutes.
 
 Injection
 ---------
@@ -241,7 +299,9 @@ samples 1 and 7 the post script could not read a pull-in time constant, although
 both drift less than one degree over the judged window. Vce,pk lies between
 1.210 and 1.247 V on every sample. A coupling tail of 10 units in a scratch copy
 brought the worst sample to 6.10 degrees for 0.74 mW more (Design failures,
-"Mismatch samples still off quadrature with base injection").
+"Mismatch samples still off quadrature with base injection"). These samples were
+taken with twenty Nx=10 varactor junctions a side. With the finer varactors
+every sample stands within 3.53 degrees (see Mismatch samples).
 
 Cold ends at f0
 ~~~~~~~~~~~~~~~
@@ -381,9 +441,10 @@ Start-up
 ~~~~~~~~
 
 The startup bench at the slow corner (input off, 40 ns after power-up) reads
-356.8 mV peak differential on I and 357.5 mV on Q, against the row's 200 mV
-(``signoff sim signoff/ilfd3.toml startup --corner slow``). The first cut read
-362 mV. With the input present every lock run above starts from rest and locks,
+359.0 mV peak differential on I and 360.0 mV on Q with the finer varactors,
+against the row's 200 mV (``signoff sim signoff/ilfd3.toml startup --corner
+slow``). With twenty Nx=10 junctions it read 356.8 and 357.5 mV, and the first
+cut 362 mV. With the input present every lock run above starts from rest and locks,
 which is the case of design review, VR10, at 0 dBm. At +3 dBm the lock bench
 starts from rest and locks at 10.05 GHz at the slow corner in band 5 (drift
 0.146 degrees, time constant 3.3 ns, quadrature error 0.15 degrees) and at
@@ -518,48 +579,88 @@ bench deck and kicks both tanks, so each half runs at its own frequency with its
 coupling pair's DC current and load still on the tank. Both runs stop at 12 ns
 and are read over the last 4 ns. A sample keeps its draw across the two runs
 (``alterparam`` and ``reset``), and sample k is drawn with the same seed as the
-function bench's sample k. Sample 7 free-runs 21.6 MHz below nominal and 7.6
-degrees off quadrature here, as in the first sign-off run.
+function bench's sample k. Detuning is the I half's own frequency minus the Q
+half's. In the first cut the detuning spanned -19.6 to +12.0 MHz and followed
+the quadrature error of every sample.
 
-We ran ``signoff sim signoff/ilfd3.toml mismatch --corner typical --samples 8``
-and the same bench without samples for the nominal row, and the function bench
-with ``--samples 8`` for the locked quadrature error, on the committed schematic
-(2026-12-25). The function bench reproduces the CI run's figures (1.31 to 4.52
-degrees, 17.73 at sample 7). Detuning is the I half's own frequency minus the Q
-half's.
+With base injection and twenty Nx=10 junctions a side (``signoff sim
+signoff/ilfd3.toml mismatch --corner typical --samples 8`` and the function
+bench, typical, schematic before the change) the samples read as below. The
+nominal run free-runs coupled at 3.3430 GHz with its halves 2.63 MHz apart
+(I low) and 0.87 degrees off quadrature. Sample 8's free-running figures were
+not kept.
 
-=======  ==========  ==========  ==========  ==========  =========  =========  ==========  ==========
-Sample   Coupled     Against     I alone     Q alone     Detuning   Detuning   Free-run    Locked
-         (GHz)       nominal     (GHz)       (GHz)       (MHz)      (%)        quadrature  quadrature
-                     (MHz)                                                     error       error
-                                                                               (deg)       (deg)
-=======  ==========  ==========  ==========  ==========  =========  =========  ==========  ==========
-nominal  3.3487      0           3.3086      3.3090      -0.37      -0.011     0.10
-1        3.3529      +4.20       3.3155      3.3141      +1.40      +0.042     1.81        1.47
-2        3.3546      +5.89       3.3090      3.3191      -10.10     -0.304     3.89        3.00
-3        3.3403      -8.42       3.3008      3.2981      +2.70      +0.082     1.83        1.31
-4        3.3450      -3.73       3.3011      3.3112      -10.06     -0.304     5.40        4.52
-5        3.3508      +2.02       3.3069      3.3150      -8.15      -0.246     3.11        2.60
-6        3.3393      -9.49       3.3054      3.2933      +12.04     +0.366     4.89        3.05
-7        3.3271      -21.61      3.2778      3.2975      -19.64     -0.596     7.58        17.73
-8        3.3423      -6.49       3.2944      3.3104      -15.98     -0.483     5.52        3.67
-=======  ==========  ==========  ==========  ==========  =========  =========  ==========  ==========
+======  ==========  ==========  ==========  =========  ============  ==========
+Sample  Coupled     I alone     Q alone     Detuning   Free-running  Locked
+        (GHz)       (GHz)       (GHz)       (MHz)      error (deg)   error (deg)
+======  ==========  ==========  ==========  =========  ============  ==========
+1       3.3269      3.3185      3.3047      +13.77     6.51          3.59
+2       3.3417      3.3259      3.3233      +2.61      1.79          1.09
+3       3.3395      3.3187      3.3263      -7.60      4.71          2.98
+4       3.3419      3.3103      3.3458      -35.47     13.47         7.09
+5       3.3372      3.3121      3.3312      -19.12     7.15          3.55
+6       3.3243      3.3066      3.3057      +0.96      0.17          0.15
+7       3.3326      3.3063      3.3277      -21.37     9.60          5.18
+======  ==========  ==========  ==========  =========  ============  ==========
 
-Alone, the halves run about 40 MHz below the coupled pair, because the lagging
-coupling current moves the pair off its tanks' resonance (Design failures,
-"First half ran 4% high"). The detuning of the two halves spans -19.6 to +12.0
-MHz (-0.60 to +0.37%), against -0.37 MHz for the nominal run, which is the floor
-of the reading. The quadrature error follows it, free-running and locked, and
-its sign follows the detuning's. Q lags I by less than 90 degrees wherever the
-I half runs below the Q half.
+Base injection made the halves more sensitive to their draw than in the first
+cut, and the detuning now spans -35.5 to +13.8 MHz. The locked error still
+follows it, at roughly 0.2 degrees per MHz away from the nominal detuning, and
+about half the free-running error.
 
-Sample 7 misses for both reasons at once. Its I half alone runs 30.8 MHz below
-the nominal I half and its Q half 11.5 MHz below, against an output half lock
-range near 25 MHz (151.25 MHz at the input, lockrange bench, typical). A
-calibration of band and VTUNE would take out the common offset of 21.6 MHz, but
-not the 19.6 MHz between the halves, which is most of the lock window by itself.
-The row therefore needs a wider lock range or less mismatch between the halves'
-tanks (architecture, V9).
+To find which devices set the detuning, we ran the same bench on a scratch
+copy with the varactors' own draw turned off (``mm_ok=0`` on every varactor
+junction). The detuning then spans -11.3 to +1.7 MHz, 4.65 MHz rms about the
+nominal -2.63 MHz, against 17.0 MHz rms for samples 1 to 7 with every draw on.
+The varactors therefore take about 16.4 MHz rms, and the pair, the coupling pair,
+the resistors and the input path together about 4.65 MHz. We then tried finer
+varactors, each in a scratch copy of the same bench:
+
+=====================  =======  ========================  =============  ==============
+Varactors a side       Samples  Detuning (MHz)            rms about      Worst free-
+                                                          nominal (MHz)  running (deg)
+=====================  =======  ========================  =============  ==============
+20 Nx=10, 53 fF        7        -35.47 to +13.77          17.0           13.47
+50 Nx=4, 53 fF         8        -28.53 to -3.19           12.8           12.74
+96 Nx=2, 53 fF         4        -15.99 to +2.77           8.6            6.23
+=====================  =======  ========================  =============  ==============
+
+The 96 Nx=2 run was stopped after four samples to free the cores for the
+function bench, and reads 2.77, -12.12, -15.99 and -2.57 MHz on samples 1, 2, 3
+and 5. Fifty Nx=4 was not enough (Design failures, "Fifty Nx=4 varactors").
+The spread falls close to sqrt(20/n) on the varactors' share, which predicts
+11.4 MHz rms for 50 Nx=4 and 8.9 MHz for 96 Nx=2.
+
+With 96 Nx=2 junctions and 60 fF the function bench (``signoff sim
+signoff/ilfd3.toml function --corner typical -j 3``, schematic) locks every
+sample. The nominal run reads 0.097 degrees of drift, Q at -89.71 degrees
+against I (0.29 degrees of error) and 18.62 mW, against 0.097 degrees, 0.31
+degrees and 18.62 mW with twenty Nx=10.
+
+======  ===========  ========  ======================  ==========
+Sample  Drift (deg)  tau (ns)  Quadrature error (deg)  Power (mW)
+======  ===========  ========  ======================  ==========
+1       0.090        3.20      0.29                    18.74
+2       0.098        3.50      2.14                    19.01
+3       0.129        6.55      2.88                    17.69
+4       0.091        3.68      1.24                    18.49
+5       0.126        4.76      0.07                    17.79
+6       0.072        2.42      1.39                    19.43
+7       0.098        4.49      3.53                    18.75
+8       0.059        2.15      0.60                    19.74
+======  ===========  ========  ======================  ==========
+
+The drift and the pull-in time constant are the worse of I and Q. The worst
+sample stands 3.53 degrees from quadrature against the row's 5, and every
+sample lies within the 4 degrees we aimed for. Samples 2 and 3 read 2.14 and
+2.88 degrees with 12.1 and 16.0 MHz of detuning in the scratch run with 53 fF,
+in line with the slope above. Vce,pk lies between 1.198 and 1.254 V. The power
+of sample 8 comes within 0.27 mW of 20 mW, although the power row is judged on
+the nominal run alone. The remaining spread comes mostly from what is left of
+the varactors' draw (about 7.5 MHz rms by the estimate above) and partly from
+the other devices (about 4.65 MHz rms). The pair's four Nx=2 devices a half
+and the coupling pair's Nx=1 devices are the next candidates, and they have not
+been tried.
 
 Ports
 -----
@@ -592,8 +693,12 @@ BAND0  input      bank bit 0 (41 fF), 0 or VCC
 Open points
 -----------
 
-- Two of the eight mismatch samples stand 7.09 and 5.18 degrees from quadrature
-  against 5 degrees (function bench, typical).
+- The finer varactors cost 3.7 times the CPU time of every run of the whole
+  variant (function bench, typical), against the CI aim of 200 CPU-minutes.
+- With the finer varactors the half bench at the slow and fast corners, the
+  band coverage, the lockrange, band, sense and weak benches have not been run
+  again. The worst mismatch sample reads 3.53 degrees, and the pair's and the
+  coupling pair's granularity is untried.
 - The lock range meets the 300 MHz stretch with nothing to spare at the
   lockrange bench's 10 MHz resolution. The aim of 500 MHz is not met.
 - The I and Q cold ends differ by about 6% at f0 (design review, VR7), and the
