@@ -72,11 +72,22 @@ and raised the fixed MIM from 53 to 60 fF to bring band 8 back near 3.35 GHz.
 With 60 fF the nominal run of the mismatch bench (typical) free-runs coupled
 at 3.3451 GHz, 2.1 MHz above the 3.3430 GHz of twenty Nx=10 with 53 fF, with
 its halves 2.60 MHz apart and 0.87 degrees off quadrature as before.
-In the half bench free-running from the lag start (``--at lead=-1``) the slow
-corner's band 0 at VTUNE 1.2 V runs at 3.729 GHz with 1070 mV peak
-differential and Vbc,pk of 0.708 V, against 3.727 GHz, 1062 mV and 0.70 V with
-twenty Nx=10. The fast corner's band 15 at VTUNE 0 V and the typical band 8 at
-VTUNE 0.6 V have not been run again.
+The half bench, free-running from the lag start (``--at lead=-1``), checks the
+ends of the tuning range with 1 pF on the cold ends:
+
+=======  ===========  ======  ============  ==========  ===================
+Corner   Band, VTUNE  f_ghz   Swing (mVpd)  Vbc,pk (V)  Twenty Nx=10 (GHz)
+=======  ===========  ======  ============  ==========  ===================
+slow     0, 1.2 V     3.729   1070          0.708       3.727
+fast     15, 0 V      3.155   861           0.601       3.150
+=======  ===========  ======  ============  ==========  ===================
+
+The older figures were taken with 0.5 pF on the cold ends (see Band coverage).
+The bank and VTUNE still reach 3.267 to 3.433 GHz at both corners, with 296 and
+112 MHz to spare. At typical, band 8 and VTUNE 0.6 V run at 3.354 GHz with 868 and 873 mV
+peak differential, Q at -89.17 degrees against I and Vbc,pk of 0.588 V, against
+3.3518 GHz, 866 and 871 mV, -89.80 degrees and 0.588 V with twenty Nx=10 (1 pF
+on the cold ends in both).
 
 The lock bench at typical, band 8, VTUNE 0.6 V and 0 dBm (``ILFD_FIN=...
 ILFD_PIN=0 ILFD_VTUNE=0.6 ILFD_BAND=8 signoff sim signoff/ilfd3.toml lock
@@ -468,7 +479,8 @@ fast                 15, 0 V      3.150
 ===================  ===========  ================
 
 The slow corner reaches 3.727 GHz and the fast corner 3.150 GHz, so the range is
-covered at both ends with 294 and 117 MHz to spare. Band 0 at the slow corner
+covered at both ends with 294 and 117 MHz to spare. With the finer varactors the
+same runs read 3.729 and 3.155 GHz (see Varactors). Band 0 at the slow corner
 swings 1062 mV with Vbc,pk of 0.70 V free-running, the highest base-collector
 voltage we have seen on the half.
 
@@ -695,10 +707,9 @@ Open points
 
 - The finer varactors cost 3.7 times the CPU time of every run of the whole
   variant (function bench, typical), against the CI aim of 200 CPU-minutes.
-- With the finer varactors the half bench at the slow and fast corners, the
-  band coverage, the lockrange, band, sense and weak benches have not been run
-  again. The worst mismatch sample reads 3.53 degrees, and the pair's and the
-  coupling pair's granularity is untried.
+- With the finer varactors the lockrange, band, sense and weak benches have not
+  been run again. The worst mismatch sample reads 3.53 degrees, and the pair's
+  and the coupling pair's granularity is untried.
 - The lock range meets the 300 MHz stretch with nothing to spare at the
   lockrange bench's 10 MHz resolution. The aim of 500 MHz is not met.
 - The I and Q cold ends differ by about 6% at f0 (design review, VR7), and the
