@@ -72,6 +72,7 @@ and raised the fixed MIM from 53 to 60 fF to bring band 8 back near 3.35 GHz.
 With 60 fF the nominal run of the mismatch bench (typical) free-runs coupled
 at 3.3451 GHz, 2.1 MHz above the 3.3430 GHz of twenty Nx=10 with 53 fF, with
 its halves 2.60 MHz apart and 0.87 degrees off quadrature as before.
+
 The half bench, free-running from the lag start (``--at lead=-1``), checks the
 ends of the tuning range with 1 pF on the cold ends:
 
@@ -84,8 +85,9 @@ fast     15, 0 V      3.155   861           0.601       3.150
 
 The older figures were taken with 0.5 pF on the cold ends (see Band coverage).
 The bank and VTUNE still reach 3.267 to 3.433 GHz at both corners, with 296 and
-112 MHz to spare. At typical, band 8 and VTUNE 0.6 V run at 3.354 GHz with 868 and 873 mV
-peak differential, Q at -89.17 degrees against I and Vbc,pk of 0.588 V, against
+112 MHz to spare. At typical, band 8 and VTUNE 0.6 V run at 3.354 GHz with 868
+and 873 mV peak differential, Q at -89.17 degrees against I and Vbc,pk of
+0.588 V, against
 3.3518 GHz, 866 and 871 mV, -89.80 degrees and 0.588 V with twenty Nx=10 (1 pF
 on the cold ends in both).
 
