@@ -291,8 +291,9 @@ Divide-by-three variant review
 The variant's plan was read by a reviewer with no part in it, by hand calculation
 and without simulation, and each finding was checked before the plan was fixed.
 Figures are from the schematic with estimated wire loads, from the ``signoff run
-signoff/ilfd3.toml`` of 2026-12-25 00:59 that the README's variant section names,
-unless a bench run is named.
+signoff/ilfd3.toml`` of the CI run of 2026-12-25 15:26 that the README's variant
+section names, unless a bench run is named. VR6 to VR10 are findings on the second
+cut of the injection (base injection).
 
 .. list-table::
    :header-rows: 1
@@ -318,18 +319,18 @@ unless a bench run is named.
        (half bench, every corner). Lock runs start from rest with no kick, and
        a calibration free run kicks the I tank alone and is refused if it ends
        more than 10 degrees from quadrature.
-     - ``sense`` row at every corner (0.043 to 0.066 degrees of quadrature error, CI run of
-       2026-12-25 08:18); band and quadrature rows, run from rest
+     - ``sense`` row at every corner (0.99 to 1.09 degrees of quadrature error, the
+       rest being VR7); band and quadrature rows, run from rest
    * - VR2
      - With the input on QI1 alone, K is about half of the antiphase drive's.
      - serious
-     - QI1 and QI2 take the input in antiphase through the input buffer's
-       pair and a four-output split. One half driven by ideal 0.2 V sources
-       locks over 200 MHz in antiphase and 100 MHz on QI1 alone (feasibility
-       bench, typical). The input path gives about 0.1 V at the injection
-       bases, where the whole variant first locked over only 43.75 MHz
-       (lockrange bench, typical). A stronger input path and an injection
-       offset of 25 mV instead of 65 mV bring it to 151.25 MHz (lockrange bench, typical).
+     - The first cut took the input on QI1 and QI2 in antiphase, and locked
+       over 151.25 MHz (lockrange bench, typical). The second cut drives the
+       pair's own bases in antiphase through the secondaries' cold ends
+       (VR6), which keeps the circuit symmetric under C1 and C2 exchanged,
+       and QI1 and QI2 are gone. One half with ideal drive, 0.1 V behind
+       250 ohm, locks over 155 MHz on QI1 and QI2 and 330 MHz on its cold ends
+       (feasibility bench, typical).
      - feasibility bench (by hand); ``lockrange`` row
    * - VR3
      - A transformer with Q = 10 at 3.35 GHz has less loss than the
@@ -339,7 +340,7 @@ unless a bench run is named.
      - The transformer is the divider's model (Q = 10 at 5 GHz, so 6.7 at
        3.35 GHz) at Lp = 2 nH. The winding is the only loss of consequence, so
        Rp is near 290 ohm and the swing is larger than planned. The slow
-       corner starts at 361.7 mV at 40 ns (startup deck) and swings 427.7 mV (band bench) locked.
+       corner starts at 358.0 mV at 40 ns (startup deck) and swings 432.3 mV (band bench) locked.
      - ``startup`` and ``swing`` rows at the slow corner
    * - VR4
      - Free-running at 3.3333 GHz is 33 kHz from 10.0 GHz / 3, so a dead
@@ -350,16 +351,47 @@ unless a bench run is named.
        constants. An output 2 MHz above 10.0 GHz / 3 reads 14.25 degrees over
        20 ns in the lock measurement's test and fails.
      - lock measurement test (dead injection); ``weak`` row at every corner
-       (at most 0.033 degrees, settled for 5.1 to 7.9 time constants, CI run
-       of 2026-12-25 08:18)
+       (at most 0.0075 degrees, settled for 21 to 26 time constants)
    * - VR5
      - The split loads the input followers, and a 1.3 mA follower leaves
        class A at +3 dBm.
      - minor
-     - The followers are Nx=4 on 20-unit sinks (2.0 mA each). A lock run at
-       +3 dBm and 10.10 GHz locks (lock bench, typical, band 8). The lock
-       range at +3 dBm with ``make lockrange DIVIDE=3`` has not been run.
+     - The followers are Nx=4 on 20-unit sinks (2.0 mA each). With base
+       injection the variant starts from rest and locks at +3 dBm at
+       10.05 GHz at typical and slow, and at 9.86 GHz, the low lock edge at
+       typical (lock bench, half note, "Start-up"). The lock range at +3 dBm
+       with ``make lockrange DIVIDE=3`` has not been run.
      - ``make lockrange DIVIDE=3`` (not run, pending)
+   * - VR6
+     - With base injection a small cold-end resistor shunts most of the drive,
+       so the lock range falls well below the estimate.
+     - serious
+     - Each cold end is held at VCC through 500 ohm and driven through 1 pF.
+       The resistor is below the 1 to 3 kohm of the plan, because with 1 kohm
+       or more the input alone switched the pairs at 3 f0 and the halves never
+       started from rest (half bench, typical, half note, "Lock range against
+       start-up"). Through the real input path with this load the pair's
+       bases carry 89.2 mV at 0 dBm and 71.3 mV at -5 dBm (smallest of four,
+       10.05 GHz, split bench, typical). A 4 kohm shunt across each tank lowers
+       the loaded Q from about 7 to about 6, and the variant locks from
+       9.8588 to 10.1888 GHz, 330 MHz.
+     - split bench (by hand); ``lockrange`` and ``lockrange_stretch`` rows
+   * - VR7
+     - The pair's f0 base current returns through the cold ends, which see
+       the split's RC outputs on the I half and its CR outputs on the Q half,
+       so the halves detune against each other.
+     - serious
+     - The four cold ends are not made equal. At f0 the I cold end shows
+       177 - j73 ohm and the Q cold end 168 - j69 ohm (AC deck, scratch
+       copy), because the followers' own output impedance reaches the RC
+       outputs through their resistor. A shunt large enough to dominate at f0
+       would short the input at 3 f0 as well. The half bench runs with the
+       real input path attached (the cold ends carry 47.0 and 43.6 mV at f0,
+       typical), and so does every bench of the whole variant. The sense row
+       reads 0.99 to 1.09 degrees against 3, and the quadrature row 0.17 to
+       0.42 degrees.
+     - ``sense`` and ``quadrature`` rows at every corner;
+       ``quadrature_mismatch``
    * - VR8
      - With base injection the 3f0 drive adds to the bases' peak at the lock
        edges, so Vbc,pk at the fast corner reaches about 0.665 V at the
@@ -371,15 +403,38 @@ unless a bench run is named.
        forward-active operation at the same Vbe waveforms and mean collector
        current), and at the fast corner also at the last locked input near
        each lock edge of the 10.05 GHz setting (``ib_saturation_edge_pct``).
-       With the injection devices beside the pair it reads 6.39 to 9.07% at
-       the three calibrated inputs (Vbc,pk 0.635 V) and 3.64% and 1.83% at
-       9.9742 and 10.1258 GHz (Vbc,pk 0.620 and 0.605 V), band bench, fast,
-       schematic. The edges are milder there because the swing falls. At
-       typical and slow the calibrated inputs read at most 3.86 and 5.46%. A
-       device held at Vbc = 0.7 V at 85 C reads far above 100% and one at
-       Vbc = 0 within 1% of zero, so the method sees reverse transport.
-       Base injection is to be judged by the same runs.
+       With base injection and the tank shunt it reads -2.15 to 0.89% at the
+       three calibrated inputs at the fast corner, at most 2.46% at typical
+       and 3.60% at slow, and 0.18% and 5.27% at 9.9012 and 10.2123 GHz (Vbc,pk
+       0.603 and 0.642 V, fast). The first cut, with injection devices beside
+       the pair, read 6.39 to 9.07% at the calibrated inputs at the fast
+       corner (band bench, schematic). The specification sets no number for
+       it, and the turns ratio is not lowered, because a lower one stalled the
+       start (half note, "Lock range against start-up"). A device held at
+       Vbc = 0.7 V at 85 C reads far above 100% and one at Vbc = 0 within 1% of
+       zero, so the method sees reverse transport.
      - band bench (``ib_saturation_pct`` at every corner,
        ``ib_saturation_edge_pct`` at fast); ``tests/test_saturation_ngspice.py``
        (known answer on the kit's models), ``tests/test_variant_saturation.py``
        (probes, coupling bases, edge search) and ``tests/test_base_excess.py``
+   * - VR9
+     - With the pair switching hard the 3f0 drive only moves the edges of its
+       current, so K is about v/Vb and not 2v/Vb.
+     - minor
+     - K was budgeted as about v/Vb. The variant's lock range (330 MHz at a
+       loaded Q near 6 with 89 mV at the bases) lies below the 390 to 590 MHz
+       of the estimate, because start-up from rest bounds K near 0.5 and the
+       cold-end resistor that allows the start takes part of the drive.
+     - feasibility bench (by hand); ``lockrange`` row
+   * - VR10
+     - From rest the bases carry only the 3f0 drive, so the pair's f0 gain
+       falls and the build-up slows, worst at the slow corner and +3 dBm.
+     - minor
+     - Every lock run starts from rest with the input present. At the slow
+       corner the band runs lock at all three inputs (drift at most 0.153
+       degrees), and the lock bench at the slow corner, band 5 and +3 dBm
+       locks from rest (drift 0.171 degrees, time constant 1.96 ns). The
+       halves start with 500 ohm on the cold ends and not with 1 kohm or more
+       (VR6). The startup row reads 358.0 mV at the slow corner.
+     - ``startup`` row; ``band`` rows at the slow corner; the lock run at
+       +3 dBm in the half note

@@ -599,9 +599,13 @@ those varactors), at 3.7 times the CPU time of a run (ilfd3_half, "Varactors" an
 120 to about 450 CPU-minutes, with its band runs near their 90-minute time-outs, so
 the half keeps twenty Nx=10. Forty-eight Nx=4 junctions a side, at about twice the
 CPU time, read 6.68 degrees on sample 7 (function bench, typical, scratch copy with
-the tank shunt). Not fixed. The row stays pending with the three attempts (the
-larger coupling tail, 48 Nx=4 and 96 Nx=2), and the finer array can come back once
-the sign-off has the CPU time for it.
+the tank shunt). The tank shunt that widened the lock range to 330 MHz then closed
+the row with twenty Nx=10. Each half's lock window is wider at the lower loaded Q,
+and the worst sample reads 4.50 degrees, sample 4 (CI run of 2026-12-25 15:26,
+function bench, typical, schematic). Fixed, with half a degree of margin. The
+forty-eight Nx=4 result shows that a given sample's draw, and so its error, moves
+with the number of instances, so the finer arrays are no sure gain at a given
+count.
 
 
 Sign-off past its time-outs on a busy machine

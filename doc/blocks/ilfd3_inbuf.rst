@@ -144,7 +144,8 @@ Testbench
 
 The ``inbuf`` bench (``benches/ilfd3/blocks/inbuf.sp``) loads the block with ``ilfd3_split``, the
 top level's wire loads and the base injection of each half, as in the ``split`` bench: on each
-output a 0.5 pF MIM (``cold_c``) to the cold end, 2 kohm of rppd (``cold_r``) to VCC, the
+output a MIM (``cold_c``, now the half's 1 pF) to the cold end, rppd (``cold_r``, now the half's
+500 ohm) to VCC, the
 ``transformer`` model with its primary on VCC, and two npn13G2 Nx=2 on the hot end whose shared
 emitters carry 2 mA. Every copy of the block has its own ``ilfd_bias`` on 100 uA and its own
 60 fF pad. S11 is read from an AC run behind a 50 ohm port, and ``cin_ff`` is the input
@@ -159,7 +160,9 @@ Results
 -------
 
 Every figure is from the ``inbuf`` bench (``signoff/ilfd3.toml``) at the corner of its column,
-schematic with estimated wire loads and the base injection load.
+schematic with estimated wire loads and the base injection load with 0.5 pF and 2 kohm, the
+values that the bench had before the half's were set. It has not been run with the half's
+1 pF and 500 ohm.
 
 ============================ ======= ======= ======= ====================
 Figure                       typical slow    fast    Row or aim

@@ -88,8 +88,8 @@ Testbench
 ---------
 
 The ``split`` bench (``benches/ilfd3/blocks/split.sp``) loads each output with the top level's
-10 fF wire and one side of a half under base injection: a ``cap_cmim`` of ``cold_c`` (0.5 pF)
-to the cold end, a 5 fF wire, an rppd of ``cold_r`` (2 kohm) from the cold end to VCC, the
+10 fF wire and one side of a half under base injection: a ``cap_cmim`` of ``cold_c`` (1 pF, the
+half's) to the cold end, a 5 fF wire, an rppd of ``cold_r`` (500 ohm, the half's) from the cold end to VCC, the
 ``transformer`` model (lp=2n, ls=0.5n) with its primary on VCC and its secondary from the cold
 end to the hot end, and two npn13G2 Nx=2 whose bases are the hot end (6 fF wire). The two sides
 of a half share an emitter on an ideal 2 mA tail, so each device carries about 0.5 mA, and the
@@ -119,7 +119,11 @@ Results
 -------
 
 Every figure is from the ``split`` bench (``signoff/ilfd3.toml``) at the corner of its column,
-schematic with estimated wire loads, cold_c = 0.5 pF and cold_r = 2 kohm.
+schematic with estimated wire loads, cold_c = 0.5 pF and cold_r = 2 kohm, the values that the
+bench had before the half's were set. With the half's 1 pF and 500 ohm, now the bench's
+defaults, the smallest base at 10.05 GHz and typical carries 71.3 mV at -5 dBm, 89.2 mV at
+0 dBm and 88.6 mV at +3 dBm (split bench, typical), because 500 ohm shunts part of the drive.
+The other corners have not been run with these values.
 
 The split alone:
 
@@ -170,8 +174,8 @@ buffer_inp_0dbm_mv             211.0   168.4   218.6
 buffer_inn_0dbm_mv             217.6   199.1   231.0
 ============================== ======= ======= =======
 
-The cold-end values belong to the half and are still to be set. Runs of the same bench at
-typical with ``--at`` show how little they move the drive:
+Runs of the same bench at typical with ``--at`` show how little the MIM and the larger
+resistors move the drive:
 
 ============================== ============ ============ ============
 Smallest base, 10.05 GHz (mV)  0.5 pF, 2 k  1 pF, 2 k    0.5 pF, 3 k

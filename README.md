@@ -151,76 +151,86 @@ schematics with estimated wire loads until they are drawn.
 
 A tail current cannot lock a divide-by-three, because a circuit that is symmetric
 under C1 and C2 exchanged and driven in common mode has no locking term at an odd
-ratio. Each half therefore has two injection devices beside its pair, QI1 on C1 and
-QI2 on C2, which share the pair's tail and take the input in antiphase. E dips at
-every zero crossing of the pair, so they conduct in pulses at 2 f0 whose sign follows
-the input, and the product at f0 enters the tank. Two such halves, I and Q, are
-coupled through a coupling pair in each half, driven from the other half's bases.
-The coupling lags by about 50 degrees (1 kohm into 60 fF), so only the sense with Q
-lagging I can grow. The input is split into four phases by a first-order polyphase
-network, and the leading (CR) outputs drive the Q half, because Q's third harmonic
-must lead I's by 90 degrees.
+ratio. The input therefore reaches each half's bases in antiphase. The cold end of
+each transformer secondary, which would otherwise sit on VCC, is held at VCC through
+500 ohm and driven from the split through 1 pF, so the pair mixes the input at 3 f0
+with its own switching and the product at f0 locks the half. A 4 kohm rppd across
+each tank lowers its loaded Q from about 7 to about 6, which widens the lock range
+for the same drive. More drive would not help, because from rest the input alone
+switches the pair at 3 f0 and the halves no longer start. Two such halves, I and Q,
+are coupled through a coupling pair in each half, driven from the other half's
+bases. The coupling lags by about 50 degrees (1 kohm into 60 fF), so only the sense
+with Q lagging I can grow. The input is split into four phases by a first-order
+polyphase network, and the leading (CR) outputs drive the Q half, because Q's third
+harmonic must lead I's by 90 degrees.
 
 ```
 RFIN --+-- ilfd3_inbuf -- INP, INN --> ilfd3_split --+-- IP, IN (RC, lagging) --> XI INJP, INJN
   pad  |  (50 ohm shunt, pair,                       +-- QP, QN (CR, leading) --> XQ INJP, INJN
-  60f     followers)
+  60f     followers)                         INJP, INJN -- 1 pF --> COLD1, COLD2 (500 ohm to VCC)
 
 XI: CI1, CI2 <- transformers (2 nH, n = 0.4) -> BI2, BI1     coupling bases from BQ2, BQ1 (crossed)
 XQ: CQ1, CQ2 <- transformers (2 nH, n = 0.4) -> BQ2, BQ1     coupling bases from BI1, BI2 (straight)
+the secondary into B1 ends on COLD1 and the one into B2 on COLD2, in each half
 CI1, CI2 -> ilfd3_outbuf -> OUTIP, OUTIN        CQ1, CQ2 -> ilfd3_outbuf -> OUTQP, OUTQN
 IREF -> ilfd_bias (the divider's drawn block) -> VBN, VREF
 ```
 
 ### Results
 
-Every figure below comes from one `signoff run signoff/ilfd3.toml` (SIGNOFF OPEN, its one
-failing row pending), run by `.ci/run` in a clean clone on 2026-12-25 at 08:18, on the
+Every figure below comes from one `signoff run signoff/ilfd3.toml` (SIGNOFF OPEN, with
+nothing failing), run by `.ci/run` in a clean clone on 2026-12-25 at 15:26, on the
 schematics with estimated wire loads and the divider's extracted bias block. The corners
 are the divider's.
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| Lock at 10.05 GHz, 0 dBm, VTUNE 0.6 V, nominal band, OUTI (drift) | at most 5 deg | 0.119 |  |  | function |
-| The same, OUTQ (drift) | at most 5 deg | 0.116 |  |  | function |
-| Lock at 9.80 GHz, 0 dBm, worse of I and Q (drift) | at most 5 deg | 0.097 | 0.088 | 0.136 | band |
-| Lock at 10.05 GHz, 0 dBm (drift) | at most 5 deg | 0.108 | 0.055 | 0.065 | band |
-| Lock at 10.30 GHz, 0 dBm (drift) | at most 5 deg | 0.112 | 0.075 | 0.025 | band |
-| Quadrature error, worst of the three band inputs | at most 3 deg | 0.142 | 0.179 | 0.073 | band |
-| Quadrature error, 10.05 GHz, worst of 8 mismatch samples | at most 5 deg | 17.73 |  |  | function |
-| Amplitude imbalance of I and Q | at most 0.5 dB | 0.039 | 0.081 | 0.110 | band |
-| Sense: quadrature error after three seeded free-running starts | at most 3 deg | 0.064 | 0.043 | 0.066 | sense |
-| Lock at 10.0 GHz, -5 dBm, free-running 3.3353 GHz (drift) | at most 5 deg | 0.017 | 0.033 | 0.011 | weak |
-| Lock range at 0 dBm, VTUNE 0.6 V | at least 150 MHz | 151.25 |  |  | lockrange |
-| Lock range, stretch | at least 300 MHz | 151.25 |  |  | lockrange |
+| Lock at 10.05 GHz, 0 dBm, VTUNE 0.6 V, nominal band, OUTI (drift) | at most 5 deg | 0.087 |  |  | function |
+| The same, OUTQ (drift) | at most 5 deg | 0.087 |  |  | function |
+| Lock at 9.80 GHz, 0 dBm, worse of I and Q (drift) | at most 5 deg | 0.135 | 0.152 | 0.058 | band |
+| Lock at 10.05 GHz, 0 dBm (drift) | at most 5 deg | 0.093 | 0.153 | 0.024 | band |
+| Lock at 10.30 GHz, 0 dBm (drift) | at most 5 deg | 0.069 | 0.141 | 0.008 | band |
+| Quadrature error, worst of the three band inputs | at most 3 deg | 0.419 | 0.165 | 0.328 | band |
+| Quadrature error, 10.05 GHz, worst of 8 mismatch samples | at most 5 deg | 4.50 |  |  | function |
+| Amplitude imbalance of I and Q | at most 0.5 dB | 0.028 | 0.026 | 0.092 | band |
+| Sense: quadrature error after three seeded free-running starts | at most 3 deg | 1.093 | 1.012 | 0.994 | sense |
+| Lock at 10.0 GHz, -5 dBm, free-running 3.3353 GHz (drift) | at most 5 deg | 0.004 | 0.007 | 0.002 | weak |
+| Lock range at 0 dBm, VTUNE 0.6 V | at least 150 MHz | 330 |  |  | lockrange |
+| Lock range, stretch | at least 300 MHz | 330 |  |  | lockrange |
 | Worst S11, 9.5 to 10.5 GHz | at most -10 dB | -16.7 | -15.9 | -16.5 | s11 |
-| Peak Vce of the pairs, coupling and injection devices | at most 1.5 V, fast |  |  | 1.144 | band |
-| Output swing, smaller of I and Q, locked at 0 dBm | at least 200 mV | 529.4 | 429.6 | 607.0 | band |
-| Supply power, locked at 0 dBm | at most 20 mW | 19.02 |  |  | function |
-| Swing of both halves 40 ns after power-up | at least 200 mV, slow |  | 361.7 |  | startup |
+| Peak Vce of the pairs and coupling devices | at most 1.5 V, fast |  |  | 1.180 | band |
+| Output swing, smaller of I and Q, locked at 0 dBm | at least 200 mV | 546.3 | 432.3 | 625.4 | band |
+| Supply power, locked at 0 dBm | at most 20 mW | 19.36 |  |  | function |
+| Swing of both halves 40 ns after power-up | at least 200 mV, slow |  | 358.0 |  | startup |
 
-The lock range runs from 9.9563 to 10.1075 GHz (lockrange bench, typical, free-running
-at 3.3488 GHz), on a 10 MHz grid, and meets its row with little to spare. The mismatch
-row is not met. Sample 7 of the eight does not lock at the nominal band and VTUNE 0.6 V,
-and the other seven read 1.31 to 4.52 degrees. It stands in `signoff/pending`, and the
-design failure notes give the cause and the candidates. Every other row is met at every
-corner it names. Lock runs settle 20 ns from rest before their judged window. The
-function run at typical pulls in with a time constant of 2.87 ns, so it settles for 5.2
-of them after the oscillation has built up, and the weak runs (40 ns of settling at
--5 dBm) for 5.1 to 7.9 of their own. The open items of the variant, its stretch lock
-range, layout and model among them, are in `signoff/pending`.
+Every row is met at every corner it names, the stretch lock range too. The lock range
+runs from 9.8588 to 10.1888 GHz (lockrange bench, typical, free-running at
+3.3396 GHz), on a 10 MHz grid, against 151.25 MHz with the first cut's injection
+devices. The 500 MHz that would cover the whole input band at one VTUNE is not
+reached, because a stronger drive stops the halves from starting and a lower loaded Q
+needs more tail current than the power row leaves. The eight mismatch samples lock
+with 0.55 to 4.50 degrees of quadrature error, the worst on sample 4, so that row
+holds with half a degree to spare. Each sample's error follows the difference between
+its two halves' own frequencies, which the kit's draw of every varactor instance sets
+(half note, "Mismatch samples"). The sense row reads about one degree because the I
+and Q cold ends load the split's RC and CR outputs differently at f0. Lock runs settle
+20 ns from rest before their judged window. The function run at typical pulls in with
+a time constant of 2.67 ns, and the weak runs settle for 21 to 26 of their own. The
+supply takes 19.36 mW at typical, and 18.93 to 20.07 mW over the mismatch samples,
+whose power the row does not judge. The open items of the variant, its layout and
+model among them, are in `signoff/pending`.
 
 The band bench also reads soft saturation of the pairs by the divider's method, with
 each half's collector current taken from its four pair devices and the other half's
 coupling bases taken off its secondaries' current. At the fast corner it also locks
-near both lock edges of the 10.05 GHz setting. In one run at each corner after the CI
-run above (band bench, schematic, 2026-12-25), whose rows read as in the table, the
-worse half's base current lies 6.39 to 9.07% above forward-active operation at the
-three calibrated inputs at the fast corner (`ib_saturation_pct`, against 0.21% for the
-divider), at most 3.86% at typical and 5.46% at slow, and 3.64 and 1.83% at the last
-locked inputs near the edges, 9.9742 and 10.1258 GHz (`ib_saturation_edge_pct`, fast). The half's design note gives
-the method and the figures. It also gives, for each of the eight mismatch samples, the
-free-running frequency and the detuning of the two halves (`mismatch` bench, typical).
+near both lock edges of the 10.05 GHz setting. In the same run the worse half's base
+current lies -2.15 to 0.89% from forward-active operation at the three calibrated
+inputs at the fast corner (`ib_saturation_pct`, against 0.21% for the divider), at most
+2.46% at typical and 3.60% at slow, and 0.18 and 5.27% at the last locked inputs near
+the edges, 9.9012 and 10.2123 GHz (`ib_saturation_edge_pct`, fast, Vbc,pk 0.642 V at
+the upper one). The half's design note gives the method and the figures. It also
+gives, for each of the eight mismatch samples, the free-running frequency and the
+detuning of the two halves (`mismatch` bench, typical).
 
 ### Use
 
