@@ -360,8 +360,11 @@ cut of the injection (base injection).
        injection the variant starts from rest and locks at +3 dBm at
        10.05 GHz at typical and slow, and at 9.86 GHz, the low lock edge at
        typical (lock bench, half note, "Start-up"). The lock range at +3 dBm
-       with ``make lockrange DIVIDE=3`` has not been run.
-     - ``make lockrange DIVIDE=3`` (not run, pending)
+       runs from 9.8588 to 10.1888 GHz, 330 MHz, the same edges as at 0 dBm on
+       the bench's 10 MHz grid (lockrange bench, typical, ``ILFD_PINS=3``, as
+       ``make lockrange DIVIDE=3`` runs each power), so the followers keep
+       their drive there.
+     - the +3 dBm lockrange run above (by hand); ``make lockrange DIVIDE=3``
    * - VR6
      - With base injection a small cold-end resistor shunts most of the drive,
        so the lock range falls well below the estimate.

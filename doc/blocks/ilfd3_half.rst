@@ -890,7 +890,8 @@ Open points
   row's 5 (CI run of 2026-12-25 15:26). Finer varactor arrays would give more
   margin (see Varactors), at a CPU cost that the sign-off cannot carry yet.
 - The lock range is 330 MHz (9.8588 to 10.1888 GHz, lockrange bench, typical),
-  30 MHz above the 300 MHz stretch. The aim of 500 MHz is not met. K is held
+  30 MHz above the 300 MHz stretch, and the same at +3 dBm (lockrange bench,
+  typical, ``ILFD_PINS=3``). The aim of 500 MHz is not met. K is held
   near 0.5 by start-up from rest, so more range needs a lower loaded Q and a
   larger tail, which the 20 mW row limits (19.36 mW now).
 - At the fast corner the pair reads 5.27% of soft saturation locked at

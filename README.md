@@ -178,8 +178,7 @@ IREF -> ilfd_bias (the divider's drawn block) -> VBN, VREF
 
 ### Results
 
-Every figure below comes from one `signoff run signoff/ilfd3.toml` (SIGNOFF OPEN, with
-nothing failing), run by `.ci/run` in a clean clone on 2026-12-25 at 15:26, on the
+Every figure below comes from one `signoff run signoff/ilfd3.toml` (SIGNOFF PASS), run by `.ci/run` in a clean clone on 2026-12-25 at 15:26, on the
 schematics with estimated wire loads and the divider's extracted bias block. The corners
 are the divider's.
 
@@ -206,7 +205,8 @@ are the divider's.
 Every row is met at every corner it names, the stretch lock range too. The lock range
 runs from 9.8588 to 10.1888 GHz (lockrange bench, typical, free-running at
 3.3396 GHz), on a 10 MHz grid, against 151.25 MHz with the first cut's injection
-devices. The 500 MHz that would cover the whole input band at one VTUNE is not
+devices, and has the same edges at +3 dBm (lockrange bench, typical, `ILFD_PINS=3`,
+run by hand after the CI run). The 500 MHz that would cover the whole input band at one VTUNE is not
 reached, because a stronger drive stops the halves from starting and a lower loaded Q
 needs more tail current than the power row leaves. The eight mismatch samples lock
 with 0.55 to 4.50 degrees of quadrature error, the worst on sample 4, so that row
@@ -261,40 +261,40 @@ time-out of 90 minutes. `make test` ends with the wall time of each configuratio
 a table of each bench's CPU time, read from its run folders (`python3 -m ilfd.runtimes`).
 A deck bench's run is charged its wall time.
 
-The table below is from the CI run of 2026-12-25 08:18, a clean clone with an empty
-HOME on 8 cores with four busy processes (`yes`) beside it. A fault's line is its rerun of
-the row that it fails.
+The table below is from the CI run of 2026-12-25 15:26, a clean clone with an empty
+HOME on 8 cores. For its first half a lockrange run of the variant at +3 dBm (34 CPU-minutes,
+up to eight ngspice processes) ran beside it. A fault's line is its rerun of the row that
+it fails.
 
 | Configuration | Bench | Runs | ngspice runs | CPU min | Longest run, min | Time-out, min |
 |---|---|---|---|---|---|---|
-| ilfd | band | 3 | 41 | 31.6 | 27.9 | 90 |
-| ilfd | function | 1 | 1 | 3.8 (wall) | 3.8 | 30 |
-| ilfd | lockrange | 1 | 12 | 29.1 | 18.1 | 90 |
+| ilfd | band | 3 | 41 | 38.4 | 28.5 | 90 |
+| ilfd | function | 1 | 1 | 3.9 (wall) | 3.9 | 30 |
+| ilfd | lockrange | 1 | 12 | 36.2 | 19.1 | 90 |
 | ilfd | s11 | 3 | 3 | 0.2 (wall) | 0.1 | 30 |
 | ilfd | startup | 1 | 1 | 4.0 (wall) | 4.0 | 30 |
-| ilfd | weak | 11 | 61 | 48.4 | 37.5 | 90 |
-| ilfd | cc_tenth: lockrange | 1 | 12 | 37.8 | 13.8 | 90 |
-| ilfd | secondary_reversed: startup | 1 | 1 | 3.8 (wall) | 3.8 | 30 |
-| ilfd3 | band | 3 | 37 | 21.3 | 24.3 | 90 |
-| ilfd3 | function | 9 | 9 | 24.8 (wall) | 3.0 | 30 |
-| ilfd3 | lockrange | 1 | 14 | 25.4 | 19.6 | 90 |
-| ilfd3 | s11 | 3 | 3 | 0.1 (wall) | 0.0 | 30 |
-| ilfd3 | sense | 3 | 9 | 7.9 | 28.0 | 90 |
-| ilfd3 | startup | 1 | 1 | 2.3 (wall) | 2.3 | 30 |
-| ilfd3 | weak | 3 | 21 | 13.2 | 37.4 | 90 |
-| ilfd3 | split_iq_exchanged: band | 3 | 37 | 26.6 | 9.3 | 90 |
+| ilfd | weak | 11 | 61 | 50.0 | 37.6 | 90 |
+| ilfd | cc_tenth: lockrange | 1 | 12 | 38.8 | 10.3 | 90 |
+| ilfd | secondary_reversed: startup | 1 | 1 | 3.1 (wall) | 3.1 | 30 |
+| ilfd3 | band | 3 | 54 | 43.4 | 35.2 | 90 |
+| ilfd3 | function | 9 | 9 | 25.9 (wall) | 3.1 | 30 |
+| ilfd3 | lockrange | 1 | 15 | 31.7 | 21.3 | 90 |
+| ilfd3 | s11 | 3 | 3 | 0.2 (wall) | 0.1 | 30 |
+| ilfd3 | sense | 3 | 9 | 8.6 | 29.1 | 90 |
+| ilfd3 | startup | 1 | 1 | 2.6 (wall) | 2.6 | 30 |
+| ilfd3 | weak | 3 | 18 | 14.0 | 37.3 | 90 |
+| ilfd3 | split_iq_exchanged: band | 3 | 52 | 37.7 | 14.8 | 90 |
 
-That run took 54.9 minutes and 278 CPU-minutes (GNU time around `.ci/run`), with the
-whole dividers' sign-off runs at 52.0 (ilfd) and 46.8 minutes (ilfd3), and no bench run
-took more than 38 of its 90 minutes. On the same machine alone, the next commit, which
-adds only tests of the report, took 47.4 minutes and 342 CPU-minutes (CI run of
-2026-12-25 09:16), with no bench run longer than 35 minutes. The same simulations cost
-about a fifth more CPU time when eight of them share the processor's 8 MB cache than
-when the busy processes leave room for fewer. Both runs miss the aims of 30 minutes and
-200 CPU-minutes. Each run of the extracted divider costs about 4.7 times its
-schematic's, because the extraction gives every MOS finger a device of its own. The
-design failure notes give the measurements, and the aims stay open in
-`signoff/pending`.
+That run took 54.8 minutes and 345 CPU-minutes (GNU time around `.ci/run`), with the
+whole dividers' sign-off runs at 48.5 (ilfd) and 52.3 minutes (ilfd3), and no bench run
+took more than 38 of its 90 minutes. The same commit less its pending list took 45.5
+minutes and 308 CPU-minutes alone on the machine (CI run of 2026-12-25 14:37, which failed
+only because the mismatch row, then met, still stood in the pending list). Both runs miss
+the aims of 30 minutes and 200 CPU-minutes. Each run of the extracted divider costs about
+4.7 times its schematic's, because the extraction gives every MOS finger a device of its
+own. A netlist with the fingers merged runs 4.9 times cheaper but moves the divider's
+signed-off figures. The design failure notes give the measurements, and the aims stay
+open in `signoff/pending`.
 
 ## Repository
 
