@@ -18,9 +18,9 @@ XMT E G GND GND sg13_lv_nmos w=184u l=0.2u ng=46 as=36.16p ad=34.96p ps=210.08u 
 * sits in series with the bases, and with 1 kohm or more the halves did not start from
 * rest with the input present at 0 dBm.
 XRK1 COLD1 VCC GND rppd w=1u l=1.9u $ 500 ohm, little impedance at f0 in series with the base
-XRK2 COLD2 VCC GND rppd w=1u l=1.9u
+XRK2 COLD2 VCC GND rppd w=1u l=1.9u $ matches XRK1
 XCK1 INJP COLD1 cap_cmim w=25.8u l=25.8u $ 1 pF locked wider than 0.5 pF, and 2 pF no wider
-XCK2 INJN COLD2 cap_cmim w=25.8u l=25.8u
+XCK2 INJN COLD2 cap_cmim w=25.8u l=25.8u $ matches XCK1
 
 * coupling pair, driven from the other half's bases through a lag
 * The lag puts the coupling current behind the other half's voltage, which favours the
@@ -117,7 +117,7 @@ XRSH C1 C2 GND rppd w=0.5u l=7.7u $ 4 kohm across the tank, loaded Q down by abo
 
 * fixed tank capacitance
 XCF1 C1 GND cap_cmim w=5.9u l=5.9u $ 53 fF, puts band 8 at VTUNE 0.6 V near 3.35 GHz
-XCF2 C2 GND cap_cmim w=5.9u l=5.9u
+XCF2 C2 GND cap_cmim w=5.9u l=5.9u $ matches XCF1
 
 * estimated wire loads until drawn
 XWC1 C1 GND cparasitic c=35f $ collector trunks, as the drawn divider core measured
@@ -129,6 +129,6 @@ XWXB2 XB2 GND cparasitic c=10f
 XWE E GND cparasitic c=30f
 XWEC EC GND cparasitic c=10f
 XWK1 COLD1 GND cparasitic c=5f $ cold-end stubs to the transformers
-XWK2 COLD2 GND cparasitic c=5f
+XWK2 COLD2 GND cparasitic c=5f $ matches XWK1
 
 .ends ilfd3_half

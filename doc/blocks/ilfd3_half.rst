@@ -470,7 +470,8 @@ at the top level. With ``rfon=0`` the input path is biased and idle, so the
 cold ends see the real split. A 5 uA differential burst at 3.35 GHz goes into
 each tank for 1.2 ns, Q's a quarter period ahead of I's (``lead=1``) or behind
 (``lead=-1``), and the halves then run to 40 ns (``seed=0`` turns the bursts
-off). The post script reads the figures over the last 4 ns. ``settled_ns`` is
+off, and a driven run with ``rfon=1`` has none, so that it starts from rest).
+The post script reads the figures over the last 4 ns. ``settled_ns`` is
 the end of the last three-cycle window whose phase stands more than 10 degrees
 from -90, ``lead_peak_mvpd`` is the largest amplitude of the leading sense seen
 in any window, and ``cold_i_f0_mv`` and ``cold_q_f0_mv`` are the f0 amplitudes

@@ -10,9 +10,8 @@ time = wave["time"]
 fin = float(wave["v(fin)"][0])
 vdiff = wave["v(c1)"] - wave["v(c2)"]
 
-# measure_lock judges against half of its f_in, so it is given 2 f_in / 3
-judged = lock.measure_lock(time, vdiff, 2 * fin / 3)
-before = lock.measure_lock(time, vdiff, 2 * fin / 3, end=time[-1] - lock.JUDGED_WINDOW_S)
+judged = lock.measure_lock(time, vdiff, fin, divide=3)
+before = lock.measure_lock(time, vdiff, fin, divide=3, end=time[-1] - lock.JUDGED_WINDOW_S)
 
 late = time >= time[-1] - lock.JUDGED_WINDOW_S
 t = time[late]

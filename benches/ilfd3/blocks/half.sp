@@ -45,8 +45,9 @@ Clq2 cq2 0 12f
 
 * Seed bursts into both tanks, Q's a quarter period ahead of I's for lead=1 and behind
 * for lead=-1. They are zero after tseed.
-Bki ci2 ci1 I = {seed}*sin(2*pi*{fseed}*time)*(time < {tseed} ? 1 : 0)
-Bkq cq2 cq1 I = {seed}*sin(2*pi*{fseed}*time + {lead}*pi/2)*(time < {tseed} ? 1 : 0)
+* A driven run starts from rest, so that the circuit and not the burst picks the sense.
+Bki ci2 ci1 I = {seed*(1-rfon)}*sin(2*pi*{fseed}*time)*(time < {tseed} ? 1 : 0)
+Bkq cq2 cq1 I = {seed*(1-rfon)}*sin(2*pi*{fseed}*time + {lead}*pi/2)*(time < {tseed} ? 1 : 0)
 
 * the input frequency and its switch as vectors for the post script
 Vfin fin 0 {fin}

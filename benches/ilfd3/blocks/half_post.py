@@ -58,7 +58,7 @@ figures = {
 if wave["v(rfon)"][0] > 0.5:
     fin = float(wave["v(fin)"][0])
     for half, vdiff in (("i", vi), ("q", vq)):
-        figures[f"drift_{half}_deg"] = lock.measure_lock(time, vdiff, 2 * fin / 3).drift_deg
+        figures[f"drift_{half}_deg"] = lock.measure_lock(time, vdiff, fin, divide=3).drift_deg
     for half in ("i", "q"):
         cold = wave[f"v(k{half}1)"][late]
         figures[f"cold_{half}_3f0_mv"] = 1e3 * abs(waves.phasor(time[late], cold, fin))
