@@ -45,7 +45,7 @@ crossings: deps layout
 
 PDK_ROOT ?= /opt/pdk
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-BLOCKS := $(basename $(notdir $(wildcard layout/ilfd_*.py)))
+BLOCKS := $(basename $(notdir $(wildcard layout/ilfd_*.py layout/ilfd3_*.py)))
 
 # Drawn blocks; the PNG in doc/ is committed, the GDS never
 layout:
