@@ -28,19 +28,19 @@ ifneq ($(strip $(REFUSED)),)
 $(error $(strip $(REFUSED)))
 endif
 
-.PHONY: lock lockrange s11 crossings layout layout-png model model-png test deps
+.PHONY: lock lockrange s11 crossings layout merged layout-png model model-png test deps
 
-lock: deps
+lock: deps layout merged
 	@$(VENV)/bin/python -m ilfd.makelock lock $(LOCK_ARGS)
 
-lockrange: deps
+lockrange: deps layout merged
 	@$(VENV)/bin/python -m ilfd.makelock lockrange $(LOCKRANGE_ARGS)
 
 s11: deps
 	@for corner in typical slow fast; do signoff sim signoff/ilfd.toml s11 --corner $$corner || exit 1; done
 
 # Every crossing bench, one at a time; never part of make test or CI
-crossings: deps layout
+crossings: deps layout merged
 	@$(VENV)/bin/python -m crossings.run --divide $(DIVIDE)
 
 PDK_ROOT ?= /opt/pdk
@@ -50,6 +50,17 @@ BLOCKS := $(basename $(notdir $(wildcard layout/ilfd_*.py layout/ilfd3_*.py)))
 # Drawn blocks; the PNG in doc/ is committed, the GDS never
 layout:
 	@for block in $(BLOCKS); do $(KLAYOUT) -r layout/$$block.py || exit 1; done
+
+# The variant's drawn blocks as its benches simulate them: signoff's extraction with the
+# parallel MOS fingers merged into build/merged (never committed). A finger of its own is
+# a PSP instance of its own, which made the extracted divider 4.7 times slower.
+MERGED := ilfd3_half ilfd3_inbuf ilfd3_outbuf
+
+merged: deps layout
+	@for block in $(MERGED); do \
+	  signoff extract signoff/$$block.toml $$block || exit 1; \
+	  $(VENV)/bin/python -m ilfd.fingers build/extracted/$$block.spice build/merged/$$block.spice || exit 1; \
+	done
 
 layout-png: layout
 	@for block in $(BLOCKS); do $(KLAYOUT) -rd block=$$block -r layout/render.py || exit 1; done
@@ -82,7 +93,7 @@ BLOCK_CONFIGS := $(filter-out $(WHOLE),$(CONFIGS))
 CORES := $(shell nproc)
 RUNS := $(shell echo $$((3 * $(CORES))))
 
-test: deps layout
+test: deps layout merged
 	$(VENV)/bin/python -m pytest -q tests
 	@rm -rf build/logs; mkdir -p build/logs; status=0; pids=""; \
 	for config in $(WHOLE); do \

@@ -16,9 +16,11 @@ COUPLING_EMITTERS = {half: f"v({HALVES[half]}.ec)" for half in HALVES}
 SUPPLY = "vdd#branch"
 
 # Each half's pair is four npn13G2 devices, as the divider's.
-PAIR_DEVICES = ("xq1a", "xq1b", "xq2a", "xq2b")
+PAIR_DEVICES = 4
 PAIR_NX = 2
 COUPLING_DEVICES = ("xqc1", "xqc2")
+OUTBUFS = {"i": "xdut.xouti", "q": "xdut.xoutq"}
+FOLLOWERS = ("xqp", "xqn")
 TRANSFORMERS = {"i": ("xti1", "xti2"), "q": ("xtq1", "xtq2")}
 OTHER = {"i": "q", "q": "i"}
 
@@ -30,20 +32,24 @@ def device_current(instance, terminal):
 def pair(half):
     """Where a lock run reads one half's pair.
 
-    The primaries also feed the injection and coupling collectors, so the collector
-    current is the sum of the pair's own devices. The secondaries also feed the other
-    half's coupling bases (about 40% of the pair's base current, fast corner), so their
-    base currents are taken off.
+    On the extracted half the four pair devices share their nets and lose their names,
+    so the collector current is read in the primaries, less this half's coupling
+    collectors and its output followers' bases (0.14% of the pair's current, typical).
+    The secondaries also feed the other half's coupling bases (about 40% of the pair's
+    base current, fast corner), so their base currents are taken off.
     """
     other = OTHER[half]
+    primaries = [f"l.xdut.{name}.lpri#branch" for name in TRANSFORMERS[half]]
     secondaries = [f"l.xdut.{name}.lsec#branch" for name in TRANSFORMERS[half]]
     coupling = [device_current(f"{HALVES[other]}.{name}", "ib") for name in COUPLING_DEVICES]
+    own_coupling = [device_current(f"{HALVES[half]}.{name}", "ic")
+                    for name in COUPLING_DEVICES]
+    followers = [device_current(f"{OUTBUFS[half]}.{name}", "ib") for name in FOLLOWERS]
     return divider.Pair(
-        collector=tuple((device_current(f"{HALVES[half]}.{name}", "ic"), 1)
-                        for name in PAIR_DEVICES),
+        collector=tuple((name, -1) for name in primaries + own_coupling + followers),
         base=tuple((name, -1) for name in secondaries + coupling),
         bases=(f"v(xdut.b{half}1)", f"v(xdut.b{half}2)"), collectors=COLLECTORS[half],
-        emitter=EMITTERS[half], devices=len(PAIR_DEVICES), nx=PAIR_NX)
+        emitter=EMITTERS[half], devices=PAIR_DEVICES, nx=PAIR_NX)
 
 
 PAIRS = {half: pair(half) for half in HALVES}
@@ -157,7 +163,7 @@ def pair_points(figures):
 def measure_saturation(corner, runs):
     """ib_saturation_pct of each lock run's figures, the worse of its two halves."""
     points = [point for figures in runs for point in pair_points(figures)]
-    results = divider.measure_base_excess(corner, points, devices=len(PAIR_DEVICES),
+    results = divider.measure_base_excess(corner, points, devices=PAIR_DEVICES,
                                           nx=PAIR_NX)
     halves = len(HALVES)
     return [max(result["ib_saturation_pct"] for result in results[index:index + halves])

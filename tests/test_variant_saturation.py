@@ -12,6 +12,8 @@ STEP = 2e-12
 COLLECTOR = {"i": 2.0e-3, "q": 1.9e-3}
 BASE = {"i": 2.1e-6, "q": 2.4e-6}
 COUPLING_BASE = {"i": 0.9e-6, "q": 0.8e-6}
+COUPLING_COLLECTOR = {"i": 0.7e-3, "q": 0.65e-3}
+FOLLOWER_BASE = 3.4e-6
 
 
 def record(stop=40e-9, vbc=0.3):
@@ -34,8 +36,16 @@ def record(stop=40e-9, vbc=0.3):
         wave[second] = 1.2 - 0.25 + vbc + 0.1 * swing
     for half in variant.HALVES:
         where = variant.PAIRS[half]
-        for name, _ in where.collector:
-            wave[name] = COLLECTOR[half] / 4 + 1e-3 * ripple
+        primaries = [name for name, _ in where.collector if name.startswith("l.")]
+        own_coupling = [name for name, _ in where.collector if "xqc" in name]
+        followers = [name for name, _ in where.collector if "xout" in name]
+        feed = COLLECTOR[half] + COUPLING_COLLECTOR[half] + FOLLOWER_BASE
+        for sign, name in zip((1, -1), primaries):
+            wave[name] = -feed / 2 + sign * 1e-3 * ripple
+        for name in own_coupling:
+            wave[name] = COUPLING_COLLECTOR[half] / 2 + 0.3e-3 * ripple
+        for name in followers:
+            wave[name] = FOLLOWER_BASE / 2 + 1e-6 * ripple
         secondaries = [name for name, _ in where.base if name.startswith("l.")]
         coupling = [name for name, _ in where.base if name.startswith("@")]
         feed = BASE[half] + COUPLING_BASE[variant.OTHER[half]]
@@ -54,11 +64,14 @@ def test_every_probe_is_saved():
             assert name in wave
 
 
-def test_probes_name_the_pair_and_transformers_alone():
+def test_probes_read_the_pair_through_the_transformers():
     names = [name for where in variant.PAIRS.values() for name, _ in where.collector + where.base]
     assert not [name for name in names if "xqi" in name]
     assert sum(".lsec#branch" in name for name in names) == 4
-    assert sum("[ic]" in name for name in names) == 2 * len(variant.PAIR_DEVICES)
+    assert sum(".lpri#branch" in name for name in names) == 4
+    assert sum("xqc" in name and "[ic]" in name for name in names) == 4
+    assert sum("xout" in name and "[ib]" in name for name in names) == 4
+    assert not [name for name in names if "xq1" in name or "xq2" in name]
 
 
 def test_pair_base_current_leaves_out_the_other_half_coupling_bases():
@@ -68,7 +81,7 @@ def test_pair_base_current_leaves_out_the_other_half_coupling_bases():
         assert figures[f"ic_{half}_ma"] == pytest.approx(COLLECTOR[half] * 1e3, rel=1e-3)
         assert figures[f"vce_mean_{half}_v"] == pytest.approx(0.9, abs=1e-3)
         weights = figures[f"vbe_weights_{half}"]
-        assert weights.sum() == pytest.approx(len(variant.PAIR_DEVICES), rel=1e-9)
+        assert weights.sum() == pytest.approx(variant.PAIR_DEVICES, rel=1e-9)
 
 
 def test_peak_vbc_of_the_pair():
