@@ -669,3 +669,15 @@ So the merged netlist would bring the divider's runs near its schematic's cost, 
 it moves every figure of the divider that is signed off, and the aims stay open.
 Three attempts are recorded here: the calibration search with the gate, the shorter
 runs, and the merged netlist.
+
+
+Divide-by-three output buffer
+-----------------------------
+
+First drawing off the Metal2 spacing and the via grid. The first ``ilfd3_outbuf`` layout
+failed DRC with one M2.e and one V1.a error a side (``signoff run signoff/ilfd3_outbuf.toml
+--only drc``). The base's Metal2 landing spanned the whole 1.95 um base strip of the Nx=1
+follower and ran 0.23 um from the emitter's Metal2 over more than 1 um, where M2.e asks for
+0.24 um. The collector's Via1 row started half a grid step off the 5 nm grid, so one via of
+each row rounded to 0.195 um. The landing is now 0.9 um wide around the base riser and the
+collector's via row starts on the grid. DRC and LVS then passed with no change to the devices.

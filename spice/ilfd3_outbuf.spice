@@ -15,12 +15,4 @@ XMn EN VBN GND GND sg13_lv_nmos w=80u l=0.2u ng=20 as=16.4p ad=15.2p ps=96.2u pd
 * to the falling edge than the divider's 0.79 pF. Bottom plate (MINUS) on the emitter.
 XCcp OUTP EP cap_cmim w=18u l=18u
 XCcn OUTN EN cap_cmim w=18u l=18u
-
-* wire loads, estimated until drawn
-XCwinp INP GND cparasitic c=3f
-XCwinn INN GND cparasitic c=3f
-XCwep EP GND cparasitic c=15f
-XCwen EN GND cparasitic c=15f
-XCwoutp OUTP GND cparasitic c=8f
-XCwoutn OUTN GND cparasitic c=8f
 .ends ilfd3_outbuf

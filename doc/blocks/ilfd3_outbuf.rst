@@ -34,8 +34,9 @@ XMp, XMn   sg13_lv_nmos w=80u l=0.2u ng=20    sinks, 10 units, about 1 mA
 XCcp, XCcn cap_cmim 18 x 18 um (0.5 pF)       output coupling
 ========== ================================== ===============================
 
-Until the block is drawn it carries estimated wire loads (``cparasitic``): 3 fF on each input,
-15 fF on each emitter (wiring and the MIM's bottom plate) and 8 fF on each output.
+Before the block was drawn its schematic carried estimated wire loads (``cparasitic``): 3 fF
+on each input, 15 fF on each emitter (wiring and the MIM's bottom plate) and 8 fF on each
+output. The drawn block's own figures are under Layout.
 
 Sizing
 ------
@@ -92,3 +93,88 @@ ring_pct            0.02     0.02     0.01
 ``cin_ff`` includes the 3 fF wire estimate on the input, so the follower itself adds 2 to 3.5 fF
 to each tank node. The step settles with no visible overshoot at every corner. The slow corner
 loses swing because the sink clips the bottom of the emitter's swing from 0.16 V.
+
+Layout
+------
+
+The layout script ``layout/ilfd3_outbuf.py`` follows the divider's output buffer and
+shares its helpers. ``make layout`` writes ``build/layout/ilfd3_outbuf.gds``. The block is
+43.0 x 39.0 um (1677 um2) and is laid out about a vertical axis. The INN and OUTN side is
+drawn on the right and mirrored to the left for INP and OUTP.
+
+.. image:: ../layout/ilfd3_outbuf.png
+
+The followers stand at the top and are flipped so that the base faces the top edge, where
+the half's collectors arrive. INP and INN rise on Metal3 straight from the bases to their
+pins, about 5 um each. An Nx=1 device has an emitter strip only 1.85 um wide, so the emitter
+drops on Metal2 from the left part of that strip onto the sink's drain bus, and the collector
+takes its vias on the right part and goes out on Metal3 to a VCC riser beside the device. One
+Metal4 bar along the top edge joins the two risers and crosses each base riser once.
+
+Below the followers each sink is one 20-finger device with its drains bused on Metal2 along
+the top and its sources along the bottom. Both gates are contacted along their lower edge on
+one Metal1 line across the axis, and VBN leaves it on Metal3 down the axis to the bottom edge,
+between the two MIMs. A substrate tie runs under each sink, and a Metal2 band joins both ties
+to the sources at both ends of each sink. The followers' diffusions lie within 14 um of the
+ties.
+
+The 18 x 18 um coupling MIMs fill the lower part. At the outer edge a Metal2 to Metal5 stack
+takes the drain bus onto the bottom plate, and the top plate runs down on TopMetal1 to OUTP
+and OUTN on the bottom edge. VCC, INP and INN enter at the top, OUTP, VBN and OUTN leave at
+the bottom, and GND is labelled on the tie band at the right edge.
+
+The table gives each net's wiring capacitance from ``signoff extract
+signoff/ilfd3_outbuf.toml ilfd3_outbuf``, as the sum of every capacitor in the extracted
+netlist between that net and any other net. The estimates are the schematic's former wire
+loads.
+
+==============  ==============  ===============
+Net             Extracted (fF)  Estimate (fF)
+==============  ==============  ===============
+INP, INN        0.98            3
+EP, EN          20.54           15
+OUTP, OUTN      4.38            8
+VBN             17.51
+==============  ==============  ===============
+
+The two sides agree to the last digit Magic prints, so the buffer adds no imbalance between
+P and N, nor between the I and Q instances of the same cell. Of each emitter's 20.5 fF,
+15.9 fF go to GND (the drain bus, the stack and the MIM's bottom plate), 1.8 fF to VBN,
+1.5 fF to its own output, 0.5 fF to VCC, 0.4 fF to the other emitter and 0.3 fF to its own
+input. The 5.5 fF above the estimate add about 4% to the 155 fF that the sink discharges
+on a falling edge (Sizing).
+
+Magic extracts each sink finger as its own device, so the extracted block holds 40 MOS
+devices and the two followers, where the schematic has two MOS devices.
+
+Swing on the drawn block
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block's own configuration (``signoff run signoff/ilfd3_outbuf.toml``, SIGNOFF PASS) runs
+DRC, LVS and extraction and holds the extracted block alone to the output swing row with the
+``outbuf_swing`` bench (``benches/ilfd3/blocks/outbuf_swing.sp``). Two parallel RLC tanks at
+3.35 GHz drive the inputs, each 253 ohm (the half's 507 ohm differential with its shunt),
+1.1 pF and the inductance that resonates with it. A differential current gives 0.2 V peak a
+side, the same drive as the ``outbuf`` bench. A locked half swings more than that at every
+corner. The smallest locked collector swing on record is 768 mV peak differential (half
+note, "Locked in quadrature", typical), and the smallest locked output swing of the variant,
+432.3 mV at the slow corner (README, "Divide-by-three quadrature variant", Results), lies
+well above the 264.7 mV that the same drive gives the schematic buffer there (Results above,
+``outbuf`` bench, slow). VBN comes from a unit mirror reference on 100 uA, and each output
+carries 100 fF and 5 kohm to 1.0 V as at the top level.
+
+Each column is that corner of the same sign-off run, on the extracted block.
+
+============  =======  =======  =======
+Figure        typical  slow     fast
+============  =======  =======  =======
+swing_mvpd    304.6    276.0    305.4
+input_mvpd    402.4    402.1    402.2
+============  =======  =======  =======
+
+The row asks for at least 200 mV at every corner. The schematic without wire loads reads
+308.3 mV at typical (``signoff sim signoff/ilfd3_outbuf.toml outbuf_swing --corner typical
+--schematic``), so the drawn wiring costs about 4 mV there. One corner's ngspice run of the
+bench takes 6.1 s on the extracted block against 1.0 s on the schematic (the decks of the
+sign-off run and of the schematic run above, rerun by hand one at a time in a scratch
+folder).
