@@ -53,12 +53,14 @@ layout:
 
 # The variant's drawn blocks as its benches simulate them: signoff's extraction with the
 # parallel MOS fingers merged into build/merged (never committed). A finger of its own is
-# a PSP instance of its own, which made the extracted divider 4.7 times slower.
+# a PSP instance of its own, which made the extracted divider 4.7 times slower. The
+# blocks' configurations sign off on these netlists, so their extraction here clears
+# the merged path to get signoff's own.
 MERGED := ilfd3_half ilfd3_inbuf ilfd3_outbuf
 
 merged: deps layout
 	@for block in $(MERGED); do \
-	  signoff extract signoff/$$block.toml $$block || exit 1; \
+	  signoff extract -D merged= signoff/$$block.toml $$block || exit 1; \
 	  $(VENV)/bin/python -m ilfd.fingers build/extracted/$$block.spice build/merged/$$block.spice || exit 1; \
 	done
 
