@@ -119,16 +119,4 @@ XRSH C1 C2 GND rppd w=0.5u l=7.7u $ 4 kohm across the tank, loaded Q down by abo
 XCF1 C1 GND cap_cmim w=5.9u l=5.9u $ 53 fF, puts band 8 at VTUNE 0.6 V near 3.35 GHz
 XCF2 C2 GND cap_cmim w=5.9u l=5.9u $ matches XCF1
 
-* estimated wire loads until drawn
-XWC1 C1 GND cparasitic c=35f $ collector trunks, as the drawn divider core measured
-XWC2 C2 GND cparasitic c=35f
-XWB1 B1 GND cparasitic c=6f
-XWB2 B2 GND cparasitic c=6f
-XWXB1 XB1 GND cparasitic c=10f $ coupling inputs, up to the half's edge
-XWXB2 XB2 GND cparasitic c=10f
-XWE E GND cparasitic c=30f
-XWEC EC GND cparasitic c=10f
-XWK1 COLD1 GND cparasitic c=5f $ cold-end stubs to the transformers
-XWK2 COLD2 GND cparasitic c=5f $ matches XWK1
-
 .ends ilfd3_half
