@@ -669,3 +669,26 @@ So the merged netlist would bring the divider's runs near its schematic's cost, 
 it moves every figure of the divider that is signed off, and the aims stay open.
 Three attempts are recorded here: the calibration search with the gate, the shorter
 runs, and the merged netlist.
+
+Unequal loads on the drawn half
+-------------------------------
+
+The first drawing of the variant's half ran VBN to the coupling tail on Metal5
+beside the tail, under the C2 trunk. The extraction then gave C2 0.59 fF more
+than C1 (45.06 against 44.47 fF, ``signoff extract signoff/ilfd3_half.toml
+ilfd3_half``), 0.67 fF of it to VBN. With the line moved between the two
+collector risers, where it crosses the tracks of both collectors, the
+difference fell to 0.32 fF (44.55 against 44.87 fF), because the line still ran
+on the right of the axis. An open copy mirrored on the left brought it to
+0.17 fF (44.80 against 44.97 fF). In the same drawing the top plate of XCK1
+(INJP) sat 4 um from XCT and carried 0.75 fF to VT, so INJP read 6.74 fF
+against 6.58 fF on INJN. Both XCK were moved 5 um outward, and both inputs now
+read 6.58 fF.
+
+Via1 spacing in the coupling tail
+---------------------------------
+
+The first drawing of the half's coupling tail strapped its drains and sources on
+1.0 um bands with a Via1 cut 0.3 um from each end, which leaves 0.21 um between
+the two cuts against the 0.22 um rule (15 errors of V1.b in the kit's DRC deck).
+The bands are now 1.1 um, as in the core's tail, and DRC is clean.

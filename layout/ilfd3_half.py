@@ -167,12 +167,11 @@ pair("cmim", {"w": "6.3u", "l": "6.3u"}, CC_X, CC_Y)
 stack(14.0, 19.5, 16.0, 21.5, "Metal4", "TopMetal1", mirror=True)
 sym("TopMetal1", 14.0, 19.5, CC_X + 0.5, 21.5)
 
-# VCC: one line up the axis to a bar over the coupling section, and one along the
-# bottom edge to the cold-end resistors
+# VCC: one line up the axis to a bar over the coupling section, and down to the
+# bottom edge
 rect("Metal5", -0.5, BOTTOM, 0.5, 30.5)
 rect("Metal5", -(CC_X + 3.0), 29.5, CC_X + 3.0, 30.5)
 sym("Metal5", CC_X + 1.0, CC_Y + 6.0, CC_X + 3.0, 30.5)
-rect("Metal4", -98.5, BOTTOM, 98.5, BOTTOM + 1.0)
 cuts("Via4", -0.5, BOTTOM, 0.5, BOTTOM + 1.0)
 pin("Metal4", "VCC", -2.0, BOTTOM, 2.0, BOTTOM + 1.0)
 
@@ -356,7 +355,7 @@ rect("Metal5", CT_X - 2.0, GND_Y[0], CT_X + 2.0, CT_Y + 2.0)
 stack(CT_X - 2.0, GND_Y[0], CT_X - 0.7, GND_Y[1] + 0.5, "Metal2", "Metal5")
 
 # Base injection in the lower corners: Ck from INJ (top plate) to the cold end, Rk to VCC
-CK_X, CK_Y = 70.0, -117.0
+CK_X, CK_Y = 75.0, -117.0
 pair("cmim", {"w": "25.8u", "l": "25.8u"}, CK_X, CK_Y)
 sym("TopMetal1", CK_X + 18.0, BOTTOM, CK_X + 21.0, CK_Y + 1.0)
 sym("Metal5", CK_X + 3.0, BOTTOM, CK_X + 5.0, CK_Y)
@@ -364,12 +363,15 @@ pin("TopMetal1", "INJP", CK_X + 18.0, BOTTOM, CK_X + 21.0, BOTTOM + 2.0)
 pin("TopMetal1", "INJN", -(CK_X + 21.0), BOTTOM, -(CK_X + 18.0), BOTTOM + 2.0)
 pin("Metal5", "COLD1", CK_X + 3.0, BOTTOM, CK_X + 5.0, BOTTOM + 1.0)
 pin("Metal5", "COLD2", -(CK_X + 5.0), BOTTOM, -(CK_X + 3.0), BOTTOM + 1.0)
-RK_X, RK_Y = 97.5, -121.0
+
+# cold-end resistors, and VCC along the bottom edge
+RK_X, RK_Y = 102.5, -121.0
 pair("rppd", {"w": "1u", "l": "1.9u", "b": 0}, RK_X, RK_Y)
 stack(RK_X, RK_Y + 1.9, RK_X + 1.0, RK_Y + 3.0, "Metal1", "Metal5", mirror=True)
 sym("Metal5", CK_X + 26.0, RK_Y + 1.9, RK_X + 1.0, CK_Y + 0.2)
 stack(RK_X, RK_Y - 0.45, RK_X + 1.0, RK_Y + 0.1, "Metal1", "Metal4", mirror=True)
 sym("Metal4", RK_X, BOTTOM, RK_X + 1.0, RK_Y + 0.1)
+rect("Metal4", -(RK_X + 1.0), BOTTOM, RK_X + 1.0, BOTTOM + 1.0)
 
 # Written
 drawing.write()

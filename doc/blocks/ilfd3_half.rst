@@ -10,10 +10,12 @@ it with its own switching to lock at one third of the input. A coupling pair
 driven from the other half's bases holds the two halves in quadrature. The
 variant places the half twice, as I and Q.
 
-The block is a schematic with estimated wire loads until it is drawn. Every
-figure below comes from ``signoff sim signoff/ilfd3.toml BENCH`` on that
-schematic, with the configuration's extracted ``ilfd_bias`` where a bench uses
-it, unless a run is named a scratch copy. Figures marked "first cut" were taken
+The block is now drawn (see Layout), and its own configuration
+``signoff/ilfd3_half.toml`` signs off its DRC, LVS and free-running span. Every
+figure outside the Layout section comes from ``signoff sim signoff/ilfd3.toml
+BENCH`` on the schematic as it stood before the drawing, with its estimated
+wire loads, and with the configuration's extracted ``ilfd_bias`` where a bench
+uses it, unless a run is named a scratch copy. Figures marked "first cut" were taken
 with the earlier injection devices QI1 and QI2 and have not been run again. The
 tank shunt and the 23-unit tail are the latest change. Figures taken with them
 are marked so, and the others were taken before it (20-unit tail, no shunt) and
@@ -856,6 +858,136 @@ Sample  Quadrature error (deg)  Power (mW)
 8       4.27                    19.95
 ======  ======================  ==========
 
+Layout
+------
+
+The layout script ``layout/ilfd3_half.py`` places the kit's PCells and draws
+every wire, in the manner of the divider core, and ``make layout`` writes
+``build/layout/ilfd3_half.gds``. The block is 262.8 x 158 um (41522 um2) and is
+laid out about a vertical axis. C1, B2, XB1, INJN and COLD2 sit on the left and
+their partners on the right, each drawn as the mirror image of the other.
+
+The variant places the half twice, mirrored about a horizontal line between
+them, so the top edge of each half faces the other. B1, B2, XB1 and XB2 are
+pins on that edge, where the base cross-connections between I and Q stay short
+and equal. C1, C2, COLD1, COLD2, INJP, INJN and VCC leave at the bottom edge,
+where the transformers sit, together with BAND3 to BAND0, GND, VBN, VREF and
+VTUNE as in the core. E is labelled on its trunk as in the core.
+
+The pair, the tail and the tank keep the core's drawing. The pair is the
+core's cross-quad (Q1A and Q2A over Q2B and Q1B) with its base and collector
+tracks unchanged, and E runs down the axis on Metal3 to the drain bus of the
+tail, now 46 fingers. The collector trunks on TopMetal1 run down the inner
+edge of each tank side and carry on to the C1 and C2 pins at the bottom edge.
+The varactors (two columns of ten Nx=10 junctions a side behind the 42 um
+MIMs), XRT and XCT on VT, and the four-bit bank are the core's drawing
+unchanged. XCF1 and XCF2 sit beside the tail with their top plates strapped to
+the trunks. XRSH lies turned across the axis just above the pair, its two ends
+under the two collector risers.
+
+The coupling section sits on the axis between the pair and the top edge.
+XQC1 and XQC2 (Nx=1) are flipped so that their collectors face the collector
+trunk, and each collector drops straight onto the trunk of its own side. The
+coupling emitters join on Metal3 and rise on the axis to the drain bus of XMTC
+(14 fingers), whose sources share the substrate ties beside the pair. Each
+coupling base goes out on a Metal4 bar to XRC and to the top plate of XCC, and
+XRC rises to its XB pin. XRGC stands beside XMTC on the right. VCC comes up the
+axis on Metal5 to a bar over the section for the two XCC bottom plates. VBN
+rises on Metal5 between the two collector risers, so that it crosses C1 and C2
+alike, and an open copy of that line is drawn on the left for the same reason.
+
+The base-injection network sits in the two lower corners, away from the
+tank. Each XCK has its top plate on the INJ pin and its bottom plate on COLD,
+and XRK sits at its outer edge between COLD and the VCC line that runs along
+the bottom edge. Note that the transformers' secondaries land on B1 and B2 at
+the top edge, across the block from their cold ends, so the top level must
+carry each secondary's hot end past the half.
+
+Wiring capacitance
+~~~~~~~~~~~~~~~~~~
+
+The table gives the wiring capacitance of each net, measured by ``signoff
+extract signoff/ilfd3_half.toml ilfd3_half``. Each figure is the sum of every
+capacitor in the extracted netlist between that net and any other net. The
+estimates are the wire loads that the schematic carried before the half was
+drawn.
+
+=====================  ==============  ===============
+Net                    Extracted (fF)  Estimate (fF)
+=====================  ==============  ===============
+C1                     44.80           35
+C2                     44.97           35
+B1                     7.33            6
+B2                     7.39            6
+XB1                    0.94            10
+XB2                    0.94            10
+COLD1                  11.95           5
+COLD2                  12.11           5
+INJP                   6.58            none
+INJN                   6.58            none
+E                      39.42           30
+EC                     12.94           10
+XC1                    5.24            none
+XC2                    5.28            none
+=====================  ==============  ===============
+
+Every pair agrees within 0.16 fF. Of C1's 44.8 fF, 28.6 fF go to GND (mostly
+the trunk, now 45 um longer than the core's), 4.5 fF to VA1, 2.7 fF to E,
+1.6 fF to C2 and 3.7 fF to the four bank plates. The 0.17 fF that C2 carries above
+C1 comes from the VBN jog to XRGC and from XRT, which both sit on the right.
+COLD1 and COLD2 differ by 0.16 fF to GND, and each carries 2.0 fF to its INJ
+pin beside the 1 pF of its XCK. XB1 and XB2 hold only their short pin lines,
+because the wire between the halves belongs to the top level. E carries 25.7 fF
+to GND on its trunk.
+
+The extraction names the devices as below. A bench that probes a device inside
+an extracted half must use these names, and the numbered ones change whenever
+the layout changes.
+
+=====================  ====================================  ===========================
+Schematic              Extracted                             Probe in the I half
+=====================  ====================================  ===========================
+XQ1A, XQ1B             X159, X160 (C1 B1 E, not told apart)  ``@q.xi.x159.qnpn13g2[ic]``
+XQ2A, XQ2B             X161, X162 (C2 B2 E, not told apart)  ``@q.xi.x161.qnpn13g2[ic]``
+XQC1, XQC2             XQC1, XQC2                            ``@q.xi.xqc1.qnpn13g2[ic]``
+XMT (46 fingers)       46 devices, for example X2, X5, X14   none, probe E
+XMTC (14 fingers)      14 devices, for example X11, X26      none, probe EC
+XSW3 (32 fingers)      32 devices, for example X6, X18       none
+=====================  ====================================  ===========================
+
+Free-running span
+~~~~~~~~~~~~~~~~~
+
+Bench ``half_span`` couples two extracted halves as the top level does, with
+four transformers (lp=2n ls=0.5n) and the secondaries' cold ends on COLD1 and
+COLD2, 12 fF a collector for the output followers, INJP and INJN at AC ground,
+VBN from a unit diode on 100 uA and VREF at VCC/4. A 1 mA kick goes into the
+I tank alone, so that the coupling sets the sense. Each run lasts 15 ns, and
+the frequency is read over 15 periods from 9 ns on. The row limits are one
+third of the input band, 3.4333 GHz at the top (band 0, VTUNE 1.2 V) and
+3.2667 GHz at the bottom (band 15, VTUNE 0).
+
+The figures below come from the sign-off run ``signoff run
+signoff/ilfd3_half.toml -j 2`` (extracted halves, every corner). Phase is that
+of Q against I, and the swing is the I half's peak differential collector
+voltage over the last 3 ns.
+
+=======  =========  ===========  ============  ============  ===========  ===========
+Corner   Top (GHz)  Bottom       Phase top     Phase bottom  Swing top    Swing bottom
+                    (GHz)        (deg)         (deg)         (mV)         (mV)
+=======  =========  ===========  ============  ============  ===========  ===========
+typical  3.7273     2.9894       -89.98        -89.98        954          617
+slow     3.5728     2.8550       -89.97        -89.94        776          452
+fast     3.8973     3.1322       -89.98        -89.98        949          795
+=======  =========  ===========  ============  ============  ===========  ===========
+
+Both rows are met at every corner. The slow corner's top clears its limit by
+139 MHz and the fast corner's bottom by 135 MHz. Q lags I in every run, and the
+quadrature error is at most 0.063 degrees, because both halves are the same
+extracted netlist with no mismatch drawn. Each corner takes 2 to 3.5 minutes
+for its two runs. Earlier ``signoff sim`` runs of the same bench, with both XCK
+5 um further in, read the same frequencies to the digits shown.
+
 Ports
 -----
 
@@ -907,3 +1039,11 @@ Open points
 - Band 0 at the slow corner reaches Vbc,pk of 0.70 V free-running. The band
   rows never use that setting, and locked at the slow corner the pairs read
   Vbc,pk of 0.564 V (band bench).
+- The variant's configuration ``signoff/ilfd3.toml`` has no layout key for the
+  half yet, so its benches now simulate the half's schematic with no wire load
+  at all, where the drawn half carries about 45 fF on each collector and the
+  removed estimate was 35 fF. None of the figures above has been run on the
+  drawn half within the whole variant.
+- The secondaries' hot ends must reach B1 and B2 at the top edge from
+  transformers at the bottom edge. That wire is the top level's and is not in
+  the extracted half.
