@@ -692,3 +692,16 @@ The first drawing of the half's coupling tail strapped its drains and sources on
 1.0 um bands with a Via1 cut 0.3 um from each end, which leaves 0.21 um between
 the two cuts against the 0.22 um rule (15 errors of V1.b in the kit's DRC deck).
 The bands are now 1.1 um, as in the core's tail, and DRC is clean.
+
+Drawn half ran 3.9% low
+-----------------------
+
+Once drawn and extracted, the variant's half ran band 8 at VTUNE 0.6 V at
+3.2873 GHz against 3.4203 GHz for its schematic with estimated wire loads (two
+coupled halves with the inputs at AC ground, typical, scratch copy of the span
+bench). Band 0 at VTUNE 1.2 V at the slow corner fell from 3.8013 to 3.5728 GHz.
+The half keeps the divider core's varactor drawing, whose plate wires give VA1
+and VA2 108.5 fF each, and the half's schematic carried no estimate for them.
+The span rows of the drawn half are still met at every corner. The retune (Lp,
+the fixed MIMs or the bank) belongs with wiring the drawn half into the whole
+variant and is not made yet.

@@ -988,6 +988,31 @@ extracted netlist with no mismatch drawn. Each corner takes 2 to 3.5 minutes
 for its two runs. Earlier ``signoff sim`` runs of the same bench, with both XCK
 5 um further in, read the same frequencies to the digits shown.
 
+The drawn half runs well below its schematic. We ran the same bench on the
+schematic as it stood before the drawing, with its estimated wire loads, and on
+the committed schematic, which has none (scratch copies of the configuration
+with ``--schematic``). The nominal row is a scratch copy of the bench with band
+8 at VTUNE 0.6 V, one run at typical.
+
+==============================  =======  ===============  ===============
+Run                             Drawn    Schematic,       Schematic,
+                                (GHz)    estimates (GHz)  no loads (GHz)
+==============================  =======  ===============  ===============
+typical, band 8, VTUNE 0.6 V    3.2873   3.4203           not run
+slow, band 0, VTUNE 1.2 V       3.5728   3.8013           3.8861
+slow, band 15, VTUNE 0          2.8550   2.9101           2.9488
+==============================  =======  ===============  ===============
+
+Band 8 at VTUNE 0.6 V thus falls by 3.9% once drawn. Most of it is the
+varactor plates, which the schematic never estimated. VA1 and VA2 carry
+108.5 fF each (53.2 fF to VT and 50.3 fF to GND) as in the divider core, where
+the same drawing moved the core 4.5% low. The collectors add about 10 fF a side
+over their estimate. Note that this bench holds INJP and INJN at AC ground, and
+with the real input path the schematic ran band 8 at 3.349 GHz (half bench).
+A 3.9% drop from there would put band 8 near 3.22 GHz, so we expect the variant
+with the drawn half to need retuning before its function row holds. That has
+not been run (see Open points).
+
 Ports
 -----
 
@@ -1044,6 +1069,12 @@ Open points
   at all, where the drawn half carries about 45 fF on each collector and the
   removed estimate was 35 fF. None of the figures above has been run on the
   drawn half within the whole variant.
+- Drawn, the half runs band 8 at VTUNE 0.6 V 3.9% lower than its schematic
+  with estimated loads (3.2873 against 3.4203 GHz, typical, scratch copy of the
+  span bench). Unless the tank is retuned (Lp, as the divider core did, or the
+  fixed MIMs and the bank), we expect the nominal setting of the function row
+  to sit near or below the bottom of the output band. The span at the band's
+  ends is still met at every corner.
 - The secondaries' hot ends must reach B1 and B2 at the top edge from
   transformers at the bottom edge. That wire is the top level's and is not in
   the extracted half.
