@@ -931,11 +931,11 @@ XC1                    5.24            none
 XC2                    5.28            none
 =====================  ==============  ===============
 
-Every pair agrees within 0.16 fF. Of C1's 44.8 fF, 28.6 fF go to GND (mostly
+Every pair agrees within 0.17 fF. Of C1's 44.8 fF, 28.6 fF go to GND (mostly
 the trunk, now 45 um longer than the core's), 4.5 fF to VA1, 2.7 fF to E,
 1.6 fF to C2 and 3.7 fF to the four bank plates. The 0.17 fF that C2 carries above
 C1 comes from the VBN jog to XRGC and from XRT, which both sit on the right.
-COLD1 and COLD2 differ by 0.16 fF to GND, and each carries 2.0 fF to its INJ
+COLD1 and COLD2 differ by 0.15 fF to GND, and each carries 2.0 fF to its INJ
 pin beside the 1 pF of its XCK. XB1 and XB2 hold only their short pin lines,
 because the wire between the halves belongs to the top level. E carries 25.7 fF
 to GND on its trunk.
