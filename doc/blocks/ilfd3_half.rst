@@ -896,8 +896,10 @@ axis on Metal5 to a bar over the section for the two XCC bottom plates. VBN
 rises on Metal5 between the two collector risers, so that it crosses C1 and C2
 alike, and an open copy of that line is drawn on the left for the same reason.
 
-The base-injection network sits in the two lower corners, away from the
-tank. Each XCK has its top plate on the INJ pin and its bottom plate on COLD,
+The base-injection network is mirrored about the axis in the two lower
+corners, below the varactors and next to the COLD and INJ pins, because each
+1 pF XCK is a 26 um square and its cold end runs to the transformers anyway.
+Each XCK has its top plate on the INJ pin and its bottom plate on COLD,
 and XRK sits at its outer edge between COLD and the VCC line that runs along
 the bottom edge. Note that the transformers' secondaries land on B1 and B2 at
 the top edge, across the block from their cold ends, so the top level must
