@@ -681,3 +681,39 @@ follower and ran 0.23 um from the emitter's Metal2 over more than 1 um, where M2
 0.24 um. The collector's Via1 row started half a grid step off the 5 nm grid, so one via of
 each row rounded to 0.195 um. The landing is now 0.9 um wide around the base riser and the
 collector's via row starts on the grid. DRC and LVS then passed with no change to the devices.
+
+Unequal loads on the drawn half
+-------------------------------
+
+The first drawing of the variant's half ran VBN to the coupling tail on Metal5
+beside the tail, under the C2 trunk. The extraction then gave C2 0.59 fF more
+than C1 (45.06 against 44.47 fF, ``signoff extract signoff/ilfd3_half.toml
+ilfd3_half``), 0.67 fF of it to VBN. With the line moved between the two
+collector risers, where it crosses the tracks of both collectors, the
+difference fell to 0.32 fF (44.55 against 44.87 fF), because the line still ran
+on the right of the axis. An open copy mirrored on the left brought it to
+0.17 fF (44.80 against 44.97 fF). In the same drawing the top plate of XCK1
+(INJP) sat 4 um from XCT and carried 0.75 fF to VT, so INJP read 6.74 fF
+against 6.58 fF on INJN. Both XCK were moved 5 um outward, and both inputs now
+read 6.58 fF.
+
+Via1 spacing in the coupling tail
+---------------------------------
+
+The first drawing of the half's coupling tail strapped its drains and sources on
+1.0 um bands with a Via1 cut 0.3 um from each end, which leaves 0.21 um between
+the two cuts against the 0.22 um rule (15 errors of V1.b in the kit's DRC deck).
+The bands are now 1.1 um, as in the core's tail, and DRC is clean.
+
+Drawn half ran 3.9% low
+-----------------------
+
+Once drawn and extracted, the variant's half ran band 8 at VTUNE 0.6 V at
+3.2873 GHz against 3.4203 GHz for its schematic with estimated wire loads (two
+coupled halves with the inputs at AC ground, typical, scratch copy of the span
+bench). Band 0 at VTUNE 1.2 V at the slow corner fell from 3.8013 to 3.5728 GHz.
+The half keeps the divider core's varactor drawing, whose plate wires give VA1
+and VA2 108.5 fF each, and the half's schematic carried no estimate for them.
+The span rows of the drawn half are still met at every corner. The retune (Lp,
+the fixed MIMs or the bank) belongs with wiring the drawn half into the whole
+variant and is not made yet.
