@@ -714,6 +714,10 @@ coupled halves with the inputs at AC ground, typical, scratch copy of the span
 bench). Band 0 at VTUNE 1.2 V at the slow corner fell from 3.8013 to 3.5728 GHz.
 The half keeps the divider core's varactor drawing, whose plate wires give VA1
 and VA2 108.5 fF each, and the half's schematic carried no estimate for them.
-The span rows of the drawn half are still met at every corner. The retune (Lp,
-the fixed MIMs or the bank) belongs with wiring the drawn half into the whole
-variant and is not made yet.
+The span rows of the drawn half are still met at every corner. In the whole
+variant, with the drawn half and output buffer and the input path still a
+schematic, band 8 ran free at 3.2321 GHz at VTUNE 0.6 V (make lock DIVIDE=3,
+typical), against 3.3396 GHz on the schematics, and the calibration moved the
+nominal input to band 5. As for the divider's core, we lowered Lp, from 2 to
+1.87 nH, with Ls kept at a quarter of it. Band 8 then runs free at 3.3407 GHz and
+locks at 10.05 GHz with 0.08 degrees of drift (same run).

@@ -13,10 +13,10 @@ Vband band 0 {bandset*vdd}
 * straight, with the input held at AC ground.
 XI vcc 0 ci1 ci2 bi1 bi2 ei bq2 bq1 0 0 ki1 ki2 vbn vtune vref band band band band ilfd3_half
 XQ vcc 0 cq1 cq2 bq1 bq2 eq bi1 bi2 0 0 kq1 kq2 vbn vtune vref band band band band ilfd3_half
-XTI1 ci1 vcc bi2 ki2 transformer lp=2n ls=0.5n
-XTI2 ci2 vcc bi1 ki1 transformer lp=2n ls=0.5n
-XTQ1 cq1 vcc bq2 kq2 transformer lp=2n ls=0.5n
-XTQ2 cq2 vcc bq1 kq1 transformer lp=2n ls=0.5n
+XTI1 ci1 vcc bi2 ki2 transformer lp=1.87n ls=0.4675n
+XTI2 ci2 vcc bi1 ki1 transformer lp=1.87n ls=0.4675n
+XTQ1 cq1 vcc bq2 kq2 transformer lp=1.87n ls=0.4675n
+XTQ2 cq2 vcc bq1 kq1 transformer lp=1.87n ls=0.4675n
 
 * output followers' input capacitance
 Cli1 ci1 0 12f

@@ -14,7 +14,7 @@ split block bench: ilfd3_split behind ilfd3_inbuf, into the base injection of tw
 .subckt base_side VCC INJ COLD HOT EMIT
 XCcold INJ COLD cap_cmim w={cold_side} l={cold_side} $ cold_c, the half's 1 pF by default
 XRcold VCC COLD 0 rppd w=0.5u l={cold_length} $ cold_r, the half's 500 ohm by default
-Xtr VCC VCC HOT COLD transformer lp=2n ls=0.5n $ the half's winding pair
+Xtr VCC VCC HOT COLD transformer lp=1.87n ls=0.4675n $ the half's winding pair
 XQa VCC HOT EMIT 0 npn13G2 Nx=2 $ as XQ1A of the half
 XQb VCC HOT EMIT 0 npn13G2 Nx=2 $ as XQ1B
 XWcold COLD 0 cparasitic c=5f $ estimated cold-end wire
