@@ -36,15 +36,4 @@ XQfn VCC FN INN GND npn13G2 Nx=4 $ matches XQfp
 XMsp INP VBN GND GND sg13_lv_nmos w=160u l=0.2u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u $ 20 units, covers the split's and the drain's peak current
 XMsn INN VBN GND GND sg13_lv_nmos w=160u l=0.2u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u $ matches XMsp
 
-* wire loads, estimated until drawn
-XCwrfin RFIN GND cparasitic c=5f
-XCwb1 B1 GND cparasitic c=5f
-XCwtail TAIL GND cparasitic c=5f
-XCwcp CP GND cparasitic c=5f
-XCwcn CN GND cparasitic c=5f
-XCwfp FP GND cparasitic c=3f
-XCwfn FN GND cparasitic c=3f
-XCwinp INP GND cparasitic c=10f
-XCwinn INN GND cparasitic c=10f
-XCwvbn VBN GND cparasitic c=5f
 .ends ilfd3_inbuf

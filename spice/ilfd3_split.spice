@@ -18,9 +18,4 @@ XRqp QP GND GND rppd w=1.5u l=1.21u b=0 ps=0.18u $ matches XRip
 XCqn INN QN cap_cmim w=6.39u l=6.39u $ matches XCip
 XRqn QN GND GND rppd w=1.5u l=1.21u b=0 ps=0.18u $ matches XRip
 
-* wire loads, equal on the four outputs
-XCwip IP GND cparasitic c=5f
-XCwin IN GND cparasitic c=5f
-XCwqp QP GND cparasitic c=5f
-XCwqn QN GND cparasitic c=5f
 .ends ilfd3_split
