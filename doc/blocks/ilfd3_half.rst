@@ -27,8 +27,8 @@ Pair, tank and tail
 -------------------
 
 The pair is four npn13G2 halves (Nx=2) for the common centroid, as in the
-divider core. Each collector feeds a transformer primary (Lp = 2 nH) whose
-secondary (Ls = 0.5 nH) drives the opposite base, so the bases swing n = 0.4
+divider core. Each collector feeds a transformer primary (Lp = 1.87 nH) whose
+secondary (Ls = 0.4675 nH) drives the opposite base, so the bases swing n = 0.4
 times the collectors. The windings are the divider's transformer model and stay
 outside the block, four instances for the two halves. The secondaries' cold
 ends come back into the half as COLD1 and COLD2 (see Injection).
@@ -961,7 +961,7 @@ Free-running span
 ~~~~~~~~~~~~~~~~~
 
 Bench ``half_span`` couples two extracted halves as the top level does, with
-four transformers (lp=2n ls=0.5n) and the secondaries' cold ends on COLD1 and
+four transformers (lp=1.87n ls=0.4675n) and the secondaries' cold ends on COLD1 and
 COLD2, 12 fF a collector for the output followers, INJP and INJN at AC ground,
 VBN from a unit diode on 100 uA and VREF at VCC/4. A 1 mA kick goes into the
 I tank alone, so that the coupling sets the sense. Each run lasts 15 ns, and

@@ -10,7 +10,7 @@ split_quadrature: quadrature error of ilfd3_split at 3f0, each output on a half'
 .subckt base_side VCC INJ COLD HOT EMIT
 XCcold INJ COLD cap_cmim w={cold_side} l={cold_side} $ the half's 1 pF
 XRcold VCC COLD 0 rppd w=0.5u l={cold_length} $ the half's 500 ohm
-Xtr VCC VCC HOT COLD transformer lp=2n ls=0.5n $ the half's winding pair
+Xtr VCC VCC HOT COLD transformer lp=1.87n ls=0.4675n $ the half's winding pair
 XQa VCC HOT EMIT 0 npn13G2 Nx=2 $ as XQ1A of the half
 XQb VCC HOT EMIT 0 npn13G2 Nx=2 $ as XQ1B
 XWcold COLD 0 cparasitic c=5f $ estimated cold-end wire

@@ -169,8 +169,8 @@ RFIN --+-- ilfd3_inbuf -- INP, INN --> ilfd3_split --+-- IP, IN (RC, lagging) --
   pad  |  (50 ohm shunt, pair,                       +-- QP, QN (CR, leading) --> XQ INJP, INJN
   60f     followers)                         INJP, INJN -- 1 pF --> COLD1, COLD2 (500 ohm to VCC)
 
-XI: CI1, CI2 <- transformers (2 nH, n = 0.4) -> BI2, BI1     coupling bases from BQ2, BQ1 (crossed)
-XQ: CQ1, CQ2 <- transformers (2 nH, n = 0.4) -> BQ2, BQ1     coupling bases from BI1, BI2 (straight)
+XI: CI1, CI2 <- transformers (1.87 nH, n = 0.4) -> BI2, BI1     coupling bases from BQ2, BQ1 (crossed)
+XQ: CQ1, CQ2 <- transformers (1.87 nH, n = 0.4) -> BQ2, BQ1     coupling bases from BI1, BI2 (straight)
 the secondary into B1 ends on COLD1 and the one into B2 on COLD2, in each half
 CI1, CI2 -> ilfd3_outbuf -> OUTIP, OUTIN        CQ1, CQ2 -> ilfd3_outbuf -> OUTQP, OUTQN
 IREF -> ilfd_bias (the divider's drawn block) -> VBN, VREF
