@@ -350,6 +350,42 @@ RC-CR and ring split 16.4 ohm, the all-pass and ring split 138.5 ohm. This is op
 review, VR7). The split ahead of two gain stages makes the I and Q outputs equal by symmetry (IP and QP
 both 388.9 - j46.0 ohm, scratch, typical), but needs new ports.
 
+The notes below were met while the input buffer and the split were drawn. Scratch copies of
+``signoff/ilfd3.toml`` took the blocks either from their layouts or from the schematics as they
+were before drawing, with their estimated wire loads.
+
+Split MIMs too close. The first drawn split had its four MIMs 2 um apart, and its quadrature
+error at 3f0 read 0.37 degrees (``split_quadrature`` bench, typical, extracted), against
+0.02 degrees on the schematic. Each I MIM's top plate then faced a Q MIM's top plate across
+each axis, and those plates are the two inputs, so each I output coupled 0.66 fF to its own
+input and 0.42 fF to the other. The Q outputs also carried 0.89 fF more to ground, from their
+bottom plates' rims. Scratch runs that deleted one group of these capacitors from the extracted
+netlist moved the error from 0.37 to between 0.07 and 1.17 degrees, so the groups partly
+cancelled. With the MIMs 4 um apart the couplings fall to 0.36 and 0.23 fF, the outputs' ground
+capacitances come within 0.17 fF of each other, and the error is 0.12 degrees at typical (0.13
+slow, 0.11 fast).
+
+Collectors unequal under the top band. With the buffer's top band 3.1 um above the follower
+MIMs, CN carried 3.09 fF to GND and CP 2.79 fF (``signoff extract``), because the shunt's
+ground sheet and the RFIN line sit over CN's MIM only. Raising the band by 3.5 um brought both to
+3.16 fF, and 3.02 and 3.06 fF once XCx had moved down (next note).
+
+Antiphase error of the drawn buffer. The first drawn buffer read 11.99, 5.64 and 0.06 degrees
+at -5, 0 and +3 dBm (``inbuf`` bench, typical, drawn buffer and split), against 7.18, 1.96 and
+-2.86 degrees with the schematics as they were. TAIL carried 33.2 fF of wiring against the 5 fF
+that XCx had been sized with, and 21.3 fF of it belong to the 40-finger tail device itself
+(scratch extraction of the bare device with its straps). A schematic run with 30 fF on TAIL
+gave 11.29, 5.66 and 0.56 degrees (scratch, typical), so the tail explains the change. Attempts:
+
+1. XCx moved down beside the collectors and the tail's drain bus covered on Metal3 only near
+   the riser: TAIL 30.5 fF, and 11.77, 5.45 and -0.04 degrees (same bench, typical).
+2. XCx grown from 5.4 to 6.6 um (about 66 fF) in the schematic run with 30 fF on TAIL: 7.43, 1.69
+   and -3.29 degrees (scratch, typical). This restores the schematic's figures, but the drawn
+   block keeps the schematic's XCx.
+
+This is open under ``ilfd3_input_antiphase``, and at -5 dBm the error is now 10.9 to
+11.8 degrees at every corner.
+
 Divide-by-three half
 --------------------
 

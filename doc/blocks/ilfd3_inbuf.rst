@@ -44,9 +44,9 @@ XQfp, XQfn npn13G2 Nx=4                      followers
 XMsp, XMsn sg13_lv_nmos w=160u l=0.2u ng=40  sinks, 20 units, 2.0 mA each
 ========== ================================= ==================================
 
-The block carries estimated wire loads (``cparasitic``) on every internal node until it is
-drawn: 5 fF on RFIN, B1, the tail, both collectors and VBN, 3 fF on each follower base and
-10 fF on each output.
+The block is drawn, so its schematic no longer carries estimated wire loads. Before, it had
+5 fF of ``cparasitic`` on RFIN, B1, the tail, both collectors and VBN, 3 fF on each follower
+base and 10 fF on each output. The extracted wiring is given under "Layout".
 
 Operation
 ---------
@@ -156,6 +156,15 @@ before the 0 dBm input starts at 2 ns.
 
 Run it with ``signoff sim signoff/ilfd3.toml inbuf --corner typical`` (or ``slow``, ``fast``).
 
+The block's own configuration, ``signoff/ilfd3_inbuf.toml``, signs off the drawn buffer alone
+against the variant's S11 row (at most -10 dB from 9.5 to 10.5 GHz at each corner). Its bench
+``inbuf_s11`` is the AC part of the deck above with the block's real load: the 60 fF pad, the
+top level's 5 fF on INP and INN and 10 fF on each split output, the schematic ``ilfd3_split``
+and one side of a half under base injection on each split output (1 pF, 500 ohm, the
+transformer and two Nx=2 bases). The configuration lists only the buffer, so the split comes
+in as a schematic through its ``[spice] include``, and VBN comes from one diode-connected
+mirror unit on 100 uA instead of ``ilfd_bias``.
+
 Results
 -------
 
@@ -198,3 +207,111 @@ it as common mode, and the pair responds only to the difference of its two bases
 and corner. INN is 0.3 to 1.8 dB larger than INP. We have not traced this, and XQ1's
 base-collector capacitance, which feeds the input forward into its own collector, is the likely
 cause.
+
+Layout
+------
+
+The layout script ``layout/ilfd3_inbuf.py`` places the kit's PCells and draws every wire, and
+``make layout`` writes ``build/layout/ilfd3_inbuf.gds``. The block is 62.5 x 69 um (4312.5 um2).
+
+.. image:: ../layout/ilfd3_inbuf.png
+
+The N side (XQ1, CN, FN, INN) is drawn on the right of a vertical axis and mirrored onto the
+left for the P side. The pair, the collector loads, the follower MIMs, the base resistors, the
+followers and the sinks are therefore mirror images, and so are the B1 and B2 risers. The two
+sinks run along the bottom edge with a ptap1 row under each, and the tail sits on the axis
+above them. All three NMOS devices have the divider's tail fingers and straps, and their gates
+share one VBN line that rises on the axis from the pin at the bottom edge. The pair sits right
+above the tail with its emitters joined across the axis, which keeps TAIL to the tail's drain
+bus and a short riser. XCx stands on the axis just above the pair with TAIL on its bottom plate.
+
+The followers are flipped so that their bases face their MIMs. They sit over the outer halves
+of their own sinks, so each emitter drops straight onto its drain bus, and INP and INN leave on
+Metal3 at the bottom edge. The collector loads stand right above the collectors, and each
+collector reaches the top plate of its follower MIM on TopMetal1. The follower MIMs cover the
+followers, with FP and FN on the bottom plates, and the 10 kohm follower base resistors stand
+at the outer edges. B1 and B2 rise on Metal4 on either side of the tail line to two mirrored
+stacks, where XRb1 and XRb2 stand side by side. A VCC rail on Metal3 crosses the block under
+those stacks and runs up the axis to the VCC pin at the top edge.
+
+The top band holds the parts that have no partner: the 1 pF MIM on B2 at the upper left, and on
+the right the input MIM with B1 on its bottom plate and the shunt at the RFIN pin. As in the
+divider, RFIN arrives on TopMetal1 at the right edge and drops onto the shunt's upper contact
+through a stack as wide as the resistor, and the lower contact runs on a 10 um wide Metal2 and
+Metal3 sheet into the GND pin beside it. Ground risers on Metal3 run down both edges to the tie
+rows, the right one from the shunt and the left one from the 1 pF MIM's bottom plate. Two more
+ptap1 columns stand between the pair and the followers, so the pair lies within 6 um of a tie.
+
+The band sits 6.6 um above the follower MIMs. At 3.1 um the shunt's ground sheet and the RFIN
+line added about 0.3 fF to CN alone (design failure notes).
+
+The table gives the wiring capacitance of each net from ``signoff extract
+signoff/ilfd3_inbuf.toml ilfd3_inbuf``, as the sum of every capacitor between that net and any
+other net. The estimates are the wire loads that the schematic carried before the block was
+drawn.
+
+=============  ===========  ===========  ===============
+Nets (P, N)    P side (fF)  N side (fF)  Estimate (fF)
+=============  ===========  ===========  ===============
+CP, CN         6.85         6.92         5 each
+FP, FN         10.66        10.68        3 each
+INP, INN       27.45        27.45        10 each
+B2, B1         12.44        11.11        none, 5
+=============  ===========  ===========  ===============
+
+=====  ==============  ===============
+Net    Extracted (fF)  Estimate (fF)
+=====  ==============  ===============
+TAIL   30.50           5
+RFIN   8.24            5
+VBN    43.05           5
+=====  ==============  ===============
+
+INP and INN agree to the last digit Magic prints, and FP and FN within 0.03 fF. Each collector
+couples 0.27 fF to its own base through the mirrored risers. B1 also owns XCx's top plate on
+the axis, which adds about 0.3 fF from B1 to each collector, so CN ends 0.07 fF above CP. B2 is
+larger than B1 because it carries the 1 pF MIM's top plate over its grounded bottom plate.
+
+TAIL carries six times its estimate. Most of it belongs to the tail device. A scratch
+extraction of the bare 40-finger tail with its straps gives 18.6 fF from drain to source and
+2.7 fF from drain to gate, because the PCell's source and drain strips run the whole finger
+side by side. The rest is 2.7 fF to B1 and 2.1 fF to B2 along the risers, 1.5 fF to the
+collectors and the riser's own share. The same holds for INP and INN, whose sinks account for
+most of their 20.6 fF to GND.
+
+Results of the drawn block
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``inbuf`` bench was run at each corner in two scratch copies of ``signoff/ilfd3.toml``
+with the bench's present defaults (1 pF and 500 ohm on the cold ends). One holds the
+schematics of the buffer and the split as they were before drawing, with their estimated
+wire loads. The other takes both blocks from their layouts, so the buffer drives the extracted
+split.
+
+============================ ========= ========= ========= ========= ========= =========
+Figure                       typical             slow                fast
+---------------------------- ------------------- ------------------- -------------------
+\                            schematic extracted schematic extracted schematic extracted
+============================ ========= ========= ========= ========= ========= =========
+s11_max_db                   -16.69    -16.32    -15.91    -15.59    -16.52    -16.20
+cin_ff with pad              89.7      94.0      98.7      102.4     81.3      86.2
+amp_p_0dbm_mv                211.9     191.5     168.9     156.2     220.0     197.2
+amp_n_0dbm_mv                218.3     200.2     199.1     187.1     232.9     211.7
+antiphase_err_m5dbm_deg      7.18      11.77     7.10      10.87     7.46      11.77
+antiphase_err_0dbm_deg       1.96      5.45      -0.86     2.01      3.48      7.05
+antiphase_err_p3dbm_deg      -2.86     -0.04     -7.98     -5.99     -0.40     2.69
+pn_imbalance_0dbm_db         0.26      0.39      1.43      1.57      0.50      0.62
+============================ ========= ========= ========= ========= ========= =========
+
+The drawn buffer loses 7 to 10% of its output at 0 dBm, mostly to the sinks' own finger
+capacitance on INP and INN. The antiphase error moves by about +4.5 degrees at -5 and 0 dBm
+and by +2.0 to +3.1 degrees at +3 dBm. XCx was sized against 5 fF of tail wiring and now meets
+about 30 fF. A scratch run of the schematic with 30 fF on TAIL reproduces the extracted figures
+at typical (11.29, 5.66 and 0.56 degrees at -5, 0 and +3 dBm), and the same run with XCx grown
+from 5.4 to 6.6 um (about 66 fF) restores them (7.43, 1.69 and -3.29 degrees). XCx keeps its
+schematic size in the drawn block. The error at -5 dBm is now worse than before, and the open
+item ``ilfd3_input_antiphase`` carries it.
+
+The block's own sign-off, ``signoff run signoff/ilfd3_inbuf.toml``, reads S11 of -16.35,
+-15.63 and -16.21 dB at typical, slow and fast (``inbuf_s11`` bench, extracted buffer with the
+schematic split), against the row's -10 dB.

@@ -28,8 +28,9 @@ QN     output    leading, to the Q half's INJN
 Devices
 -------
 
-Every R is rppd w=1.5u l=1.21u (253 ohm) and every C is cap_cmim 6.39 x 6.39 um (63 fF). Each
-output carries 5 fF of estimated wire load (``cparasitic``) until the block is drawn.
+Every R is rppd w=1.5u l=1.21u (253 ohm) and every C is cap_cmim 6.39 x 6.39 um (63 fF). The
+block is drawn, so its schematic no longer carries the 5 fF of estimated wire load that each
+output had before. The extracted wiring is given under "Layout".
 
 Operation
 ---------
@@ -114,6 +115,18 @@ against I less 90 degrees at the split's outputs, the worse of the P and N sides
 
 Run it with ``signoff sim signoff/ilfd3.toml split --corner typical`` (or ``slow``, ``fast``).
 One run takes 7 to 10 minutes of one core, most of it in the transformer's leakage resonance.
+
+The block's own configuration, ``signoff/ilfd3_split.toml``, signs off the drawn split alone. Its
+bench ``split_quadrature`` drives INP and INN in antiphase from ideal sources, loads each output
+with one side of a half under base injection as above (1 pF, 500 ohm, the transformer and two
+Nx=2 bases, without the top level's 10 fF), and reads abs(phase(QP - QN) - phase(IP - IN) - 90)
+at 9.80, 10.05 and 10.30 GHz in one AC run. Its row ``quadrature`` takes the worst of the three
+(``quad_err_deg``) and holds it to 3 degrees at each corner. A phase error of the split at 3f0
+appears divided by three at f0 (architecture, V3), so 3 degrees here is 1 degree at f0, a third
+of the variant's own 3-degree quadrature row. The rest is left to the halves, whose detuning
+against each other moves the quadrature much more. The bench also prints the I/Q amplitude
+ratio at each frequency (``iq_ratio_*_db``) with no limit, because its spread over the corners
+is the open item ``ilfd3_split_corners``.
 
 Results
 -------
@@ -221,3 +234,95 @@ swings only 168 mV there, and the crossover's shift puts IP, the lagging P outpu
 antiphase error of the buffer reaches the outputs as common mode, which the pair does not
 respond to, so the differential quadrature at the bases stays within 0.3 degrees at every power
 and corner.
+
+Layout
+------
+
+The layout script ``layout/ilfd3_split.py`` places the kit's PCells and draws every wire, and
+``make layout`` writes ``build/layout/ilfd3_split.gds``. The block is 29 x 21 um (609 um2).
+
+.. image:: ../layout/ilfd3_split.png
+
+Each section takes one quadrant about a vertical and a horizontal axis. Its MIM sits at the
+inner corner and its rppd beside the MIM on the outer side, at the same place in every
+quadrant. The I sections take the upper left (XRip, XCip) and lower right (XRin, XCin)
+quadrants and the Q sections the other two, so the two I sections and the two Q sections both
+have their centroid at the centre. A linear gradient in sheet resistance or MIM capacitance
+then changes the I and Q time constants alike, and the 90 degrees hold.
+
+Each output leaves from the outer head of its resistor, steps up to its MIM plate (the top
+plate for I, the bottom plate for Q) and runs out to its pin on Metal3: IP at the upper left,
+QN at the upper right, QP at the lower left and IN at the lower right, on the top and bottom
+edges. The four output paths are one shape turned about the two axes. INP and INN come in on
+Metal3 spines at the left and right edges. Each spine feeds the inner head of its I resistor on
+Metal2 and the top plate of its Q MIM on TopMetal1. GND runs along the horizontal axis on
+Metal4, picks up the bottom plates of the I MIMs and the inner heads of the Q resistors, and
+ties the substrate at the centre.
+
+The MIMs stand 4 um apart. At 2 um the I outputs coupled to the Q MIMs' top plates, which are
+the inputs, and the error at 3f0 was three times larger (design failure notes).
+
+The table gives the wiring capacitance of each net from ``signoff extract
+signoff/ilfd3_split.toml ilfd3_split``, as the sum of every capacitor between that net and any
+other net. The estimates are the wire loads that the schematic carried before the block was
+drawn.
+
+=============  ===========  ===========  ===============
+Nets (P, N)    P side (fF)  N side (fF)  Estimate (fF)
+=============  ===========  ===========  ===============
+IP, IN         3.70         3.70         5 each
+QP, QN         3.72         3.72         5 each
+INP, INN       4.67         4.67         none
+=============  ===========  ===========  ===============
+
+Of each I output's 3.70 fF, 2.99 fF go to GND, 0.36 fF to its own input and 0.23 fF to the
+other input. Of each Q output's 3.72 fF, 2.83 fF go to GND and 0.79 fF to its own input, which
+adds to the Q MIM. The P and N sides agree to the last digit that Magic prints.
+
+Results of the drawn block
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block's own sign-off, ``signoff run signoff/ilfd3_split.toml``, gives the row's figure
+(``split_quadrature`` bench, extracted split) at each corner. The schematic column is the same
+bench with ``--schematic``, which now carries no wire loads.
+
+============================ ========= ========= ========= ========= ========= =========
+Figure                       typical             slow                fast
+---------------------------- ------------------- ------------------- -------------------
+\                            schematic extracted schematic extracted schematic extracted
+============================ ========= ========= ========= ========= ========= =========
+quad_err_deg (worst)         0.023     0.116     0.024     0.126     0.022     0.107
+iq_ratio_9g80_db             -0.20     -0.10     1.31      1.40      -1.86     -1.74
+iq_ratio_10g05_db            0.01      0.12      1.52      1.62      -1.64     -1.52
+iq_ratio_10g30_db            0.23      0.34      1.74      1.84      -1.43     -1.31
+============================ ========= ========= ========= ========= ========= =========
+
+The error at 3f0 stays under 0.13 degrees at every corner, that is under 0.05 degrees at f0,
+against the row's 3 degrees. The I/Q ratio rises by about 0.1 dB at every corner, because the
+crossover moves down a little (below).
+
+The ``split`` bench was run at each corner in two scratch copies of ``signoff/ilfd3.toml``
+with the bench's present defaults (1 pF and 500 ohm on the cold ends). One holds the
+schematics of the buffer and the split as they were before drawing, with their estimated
+wire loads. The other takes the split from its layout and keeps the buffer's old schematic,
+so only the split changes between the two.
+
+============================== ========= ========= ========= ========= ========= =========
+Figure                         typical             slow                fast
+------------------------------ ------------------- ------------------- -------------------
+\                              schematic extracted schematic extracted schematic extracted
+============================== ========= ========= ========= ========= ========= =========
+split_crossover_ghz            10.03     9.91      8.43      8.34      12.14     11.97
+split_quad_10g05_deg           0.023     -0.113    0.023     -0.122    0.022     -0.104
+split_imbalance_10g05_db       0.01      0.12      1.52      1.62      -1.64     -1.52
+zout_iq_diff_ohm               20.54     20.70     20.32     20.57     20.20     20.29
+base_min_0dbm_10g05_mv         89.24     90.73     63.06     65.12     86.71     87.02
+base_quad_err_0dbm_10g05_deg   -0.035    -0.107    0.062     -0.083    -0.038    -0.211
+============================== ========= ========= ========= ========= ========= =========
+
+The drawn split moves the crossover down by 1.1 to 1.4%. Each Q output's 0.79 fF to its own
+input adds to its 63 fF MIM, and the Q sections' time constant grows by that share. The split's
+own quadrature error changes sign and stays near 0.1 degrees. The smallest base gains 0.4 to
+3%, because each output carries 3.7 fF of wiring against the 5 fF estimate. The I/Q difference
+of the output impedances at f0 does not change, because it comes from the followers (see
+"Output impedance at f0").
