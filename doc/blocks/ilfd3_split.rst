@@ -326,3 +326,12 @@ own quadrature error changes sign and stays near 0.1 degrees. The smallest base 
 3%, because each output carries 3.7 fF of wiring against the 5 fF estimate. The I/Q difference
 of the output impedances at f0 does not change, because it comes from the followers (see
 "Output impedance at f0").
+
+A third scratch copy takes both the buffer and the split from their layouts. Its ``split`` run
+at typical took 30 minutes of one core, and the slow and fast corners were not run this way.
+The smallest base at 10.05 GHz then reads 65.9, 82.4 and 82.3 mV at -5, 0 and +3 dBm, against
+71.3, 89.2 and 88.6 mV with the old schematics, that is 7 to 8% less. Most of the loss is in
+the buffer, whose outputs at 0 dBm fall from 211.7 and 218.0 mV to 191.4 and 200.0 mV. The
+differential quadrature at the bases stays within 0.2 degrees (-0.18, -0.17 and -0.11 degrees
+at -5, 0 and +3 dBm), and the antiphase error at the split's outputs reads 13.3, 6.3 and
+0.3 degrees.
