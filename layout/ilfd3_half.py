@@ -184,15 +184,19 @@ pin("TopMetal1", "C2", 27.5, BOTTOM, 29.5, BOTTOM + 2.0)
 pin("TopMetal1", "C1", -29.5, BOTTOM, -27.5, BOTTOM + 2.0)
 
 # Fixed tank capacitors, bottom plates down to the tail's source bus
-CF_X, CF_Y = 19.0, -25.0
-pair("cmim", {"w": "5.9u", "l": "5.9u"}, CF_X, CF_Y)
-sym("TopMetal1", CF_X + 3.0, CF_Y + 2.0, 29.5, CF_Y + 4.0)
-stack(CF_X, -19.0, CF_X + 2.0, -15.65, "Metal2", "Metal5", mirror=True)
+# Each grows down and to the left from its top right corner at (24.9, -19.1).
+CF_SIZE = 11.9
+CF_X, CF_Y = 24.9 - CF_SIZE, -19.1 - CF_SIZE
+pair("cmim", {"w": f"{CF_SIZE}u", "l": f"{CF_SIZE}u"}, CF_X, CF_Y)
+sym("TopMetal1", 22.0, -23.0, 29.5, -21.0)
+stack(19.0, -19.0, 21.0, -15.65, "Metal2", "Metal5", mirror=True)
 
 # Varactor series capacitors, C at the top plate
-CS_X, CS_Y = 33.0, -44.0
-pair("cmim", {"w": "42u", "l": "42u"}, CS_X, CS_Y)
-sym("TopMetal1", 27.5, CS_Y + 4.0, CS_X + 5.0, CS_Y + 38.0)
+# Its top right corner stays at (75, -2), where the VA strap leaves it.
+CS_SIZE = 28.1
+CS_X, CS_Y = 75.0 - CS_SIZE, -2.0 - CS_SIZE
+pair("cmim", {"w": f"{CS_SIZE}u", "l": f"{CS_SIZE}u"}, CS_X, CS_Y)
+sym("TopMetal1", 27.5, CS_Y + 4.0, CS_X + 5.0, CS_Y + CS_SIZE - 4.0)
 
 # Varactor junctions, two columns of ten a side. Base at VA, emitter and collector at VT.
 # Each junction is tapped only under its own column line, because VA and VT strips run
@@ -224,10 +228,11 @@ for x, implant_edge in TIES:
     sym("pSD", min(x - 0.2, implant_edge), TIE_LOW - 0.2, max(x + 1.2, implant_edge), TIE_HIGH + 0.2)
 
 # VA: bottom plate, junction bases and the bias resistor
-sym("Metal4", CS_X + 42.0, ROWS[0] + 3.0, COLUMNS[1] + VA_LINE[1], ROWS[0] + 4.2)
-sym("Metal5", CS_X + 42.0, CS_Y + 40.0, CS_X + 44.6, ROWS[0] + 4.2)
-stack(CS_X + 42.8, ROWS[0] + 3.0, CS_X + 44.6, ROWS[0] + 4.2, "Metal2", "Metal5", mirror=True)
-RV_X, RV_Y = CS_X + 43.0, -20.0
+sym("Metal4", CS_X + CS_SIZE, ROWS[0] + 3.0, COLUMNS[1] + VA_LINE[1], ROWS[0] + 4.2)
+sym("Metal5", CS_X + CS_SIZE, CS_Y + CS_SIZE - 2.0, CS_X + CS_SIZE + 2.6, ROWS[0] + 4.2)
+stack(CS_X + CS_SIZE + 0.8, ROWS[0] + 3.0, CS_X + CS_SIZE + 2.6, ROWS[0] + 4.2, "Metal2", "Metal5",
+      mirror=True)
+RV_X, RV_Y = CS_X + CS_SIZE + 1.0, -20.0
 pair("rppd", {"w": "0.5u", "l": "15.4u", "b": 0}, RV_X, RV_Y)
 sym("Metal2", RV_X + 0.02, RV_Y + 15.4 + 0.13, RV_X + 0.48, ROWS[0] + 4.2)
 cuts("Via1", RV_X + 0.02, RV_Y + 15.53, RV_X + 0.48, RV_Y + 15.83, mirror=True)

@@ -36,7 +36,7 @@ XRGC GC VBN GND rppd w=0.5u l=2.0u
 XMTC EC GC GND GND sg13_lv_nmos w=56u l=0.2u ng=14 as=11.84p ad=10.64p ps=69.92u pd=61.32u $ 7 units, 0.7 mA, 0.35 of the core tail
 
 * varactors: base at VREF, emitter and collector at VTUNE
-XCS1 C1 VA1 cap_cmim w=42u l=42u $ 2.6 pF, four times the junction, keeps most of its tuning
+XCS1 C1 VA1 cap_cmim w=28.1u l=28.1u $ 1.2 pF passes about half of the junctions' tuning and of their draw's spread
 XRV1 VA1 VREF GND rppd w=0.5u l=15.4u $ 8 kohm, far above the junction's reactance
 XV1_1 VT VA1 VT GND npn13G2 Nx=10 $ twenty Nx=10 junctions, about 0.64 pF at zero bias
 XV1_2 VT VA1 VT GND npn13G2 Nx=10
@@ -58,7 +58,7 @@ XV1_17 VT VA1 VT GND npn13G2 Nx=10
 XV1_18 VT VA1 VT GND npn13G2 Nx=10
 XV1_19 VT VA1 VT GND npn13G2 Nx=10
 XV1_20 VT VA1 VT GND npn13G2 Nx=10
-XCS2 C2 VA2 cap_cmim w=42u l=42u $ 2.6 pF, four times the junction, keeps most of its tuning
+XCS2 C2 VA2 cap_cmim w=28.1u l=28.1u $ 1.2 pF passes about half of the junctions' tuning and of their draw's spread
 XRV2 VA2 VREF GND rppd w=0.5u l=15.4u $ 8 kohm, far above the junction's reactance
 XV2_1 VT VA2 VT GND npn13G2 Nx=10 $ twenty Nx=10 junctions, about 0.64 pF at zero bias
 XV2_2 VT VA2 VT GND npn13G2 Nx=10
@@ -116,7 +116,7 @@ XRY3 Y3 GND GND rppd w=0.5u l=38.5u
 XRSH C1 C2 GND rppd w=0.5u l=7.7u $ 4 kohm across the tank, loaded Q down by about an eighth
 
 * fixed tank capacitance
-XCF1 C1 GND cap_cmim w=5.9u l=5.9u $ 53 fF, puts band 8 at VTUNE 0.6 V near 3.35 GHz
-XCF2 C2 GND cap_cmim w=5.9u l=5.9u $ matches XCF1
+XCF1 C1 GND cap_cmim w=11.9u l=11.9u $ 214 fF, puts band 8 at VTUNE 0.6 V near 3.34 GHz
+XCF2 C2 GND cap_cmim w=11.9u l=11.9u $ matches XCF1
 
 .ends ilfd3_half
