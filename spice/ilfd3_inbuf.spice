@@ -14,7 +14,7 @@ XCb2 B2 GND cap_cmim w=26u l=26u $ 1 pF, AC ground for the second base
 * With one base driven the tail node swings at the input frequency, and its capacitance
 * draws a common-mode current through the collectors. XCx feeds that current from the
 * driven base instead, which holds the P/N antiphase error near zero at 0 dBm.
-XCx B1 TAIL cap_cmim w=6.6u l=6.6u $ about 66 fF, a little above the drawn tail's own capacitance
+XCx B1 TAIL cap_cmim w=5.8u l=5.8u $ about 51 fF, sets the antiphase error against the drawn tail's capacitance
 XQ1 CN B1 TAIL GND npn13G2 Nx=1 $ smallest emitter, least load on the match
 XQ2 CP B2 TAIL GND npn13G2 Nx=1 $ matches XQ1
 XMt TAIL VBN GND GND sg13_lv_nmos w=160u l=0.2u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u $ 20 units, 2.0 mA for collector swing
