@@ -757,3 +757,42 @@ typical), against 3.3396 GHz on the schematics, and the calibration moved the
 nominal input to band 5. As for the divider's core, we lowered Lp, from 2 to
 1.87 nH, with Ls kept at a quarter of it. Band 8 then runs free at 3.3407 GHz and
 locks at 10.05 GHz with 0.08 degrees of drift (same run).
+
+Mismatch samples off quadrature on the extracted variant
+--------------------------------------------------------
+
+With every block drawn and extracted, the quadrature row's mismatch samples read
+0.13 to 7.10 degrees, two of eight above 5, and sample 2 did not lock (drift
+18.15 degrees, function bench, typical). The extraction renames and reorders the
+devices, so each sample draws a new set of values, and the row had held with
+half a degree to spare on the schematic's draw. The halves' detuning spanned
+-25.0 to +18.6 MHz (mismatch bench, typical), most of it from the varactors'
+draw, as on the schematic (half note, "Mismatch samples"). The lock range had
+not moved, 320 MHz or more (lockrange bench, typical, which locked at 9.8572 and
+10.1772 GHz). With the input buffer's tail feed resized (next note) sample 2
+locked, at 6.36 degrees.
+
+Finer varactors cost CPU time that CI does not have, so we passed less of the
+junctions to the tank instead. The kit draws each junction's area with the same
+sigma whatever its size, so only the series MIM can lower the share. At 1.2 pF
+instead of 2.6 pF about 58% of the junctions' spread reaches the tank. The
+fixed MIMs went from 53 to 214 fF to hold band 8 at VTUNE 0.6 V at 3.3374 GHz
+(mismatch bench, typical, scratch copy). VTUNE now spans 71 MHz in band 0
+against 126 MHz before, still 1.5 times the mean band step of 45 MHz (span
+bench, typical, scratch copies). A 1.0 pF MIM would have left 60 MHz. The
+samples now read 0.43 to 3.52 degrees, all locked (function bench, typical).
+The cost is at the fast corner's bottom, band 15 at VTUNE 0, which the span row
+of the half now meets with 6 MHz to spare (3.2609 against 3.2667 GHz, span
+bench, fast).
+
+Input buffer's antiphase on the drawn tail
+------------------------------------------
+
+XCx feeds the drive's tail current from B1. Drawn, the tail node carries 30.5 fF
+of wiring against the 5 fF estimate, most of it in the 40-finger tail device, and
+the P/N antiphase error went from 7.2 to 11.8 degrees at -5 dBm (inbuf bench,
+typical, extracted). XCx at 6.6 um (66 fF) brought -5 dBm to 1.6 to 3.3 degrees
+at every corner but pushed +3 dBm at the slow corner to -13.6 degrees. At 5.8 um
+(51 fF) the error is 5.0 to 5.9 degrees at -5 dBm and at most 10.8 degrees at
++3 dBm, slow (inbuf bench, every corner, extracted). The error stays open in the
+pending list.
