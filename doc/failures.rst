@@ -380,11 +380,10 @@ gave 11.29, 5.66 and 0.56 degrees (scratch, typical), so the tail explains the c
 1. XCx moved down beside the collectors and the tail's drain bus covered on Metal3 only near
    the riser: TAIL 30.5 fF, and 11.77, 5.45 and -0.04 degrees (same bench, typical).
 2. XCx grown from 5.4 to 6.6 um (about 66 fF) in the schematic run with 30 fF on TAIL: 7.43, 1.69
-   and -3.29 degrees (scratch, typical). This restores the schematic's figures, but the drawn
-   block keeps the schematic's XCx.
+   and -3.29 degrees (scratch, typical). This restores the schematic's figures.
 
-This is open under ``ilfd3_input_antiphase``, and at -5 dBm the error is now 10.9 to
-11.8 degrees at every corner.
+The drawn block's XCx was then sized on the extracted buffer, 5.8 um, as the note "Input
+buffer's antiphase on the drawn tail" gives.
 
 Divide-by-three half
 --------------------
