@@ -4,6 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from shapes import Drawing  # noqa: E402
+import sinks  # noqa: E402
 
 drawing = Drawing("ilfd3_outbuf")
 rect, sym, cuts, stack = drawing.rect, drawing.sym, drawing.cuts, drawing.stack
@@ -46,27 +47,9 @@ pin("Metal3", "VCC", VCC_X, TOP - 0.5, VCC_X + 1.0, TOP)
 # emitter straight down to the sink's drain bus
 sym("Metal2", FOLLOWER_X - 0.925, SINK_Y + 2.65, FOLLOWER_X - 0.2, FOLLOWER_Y)
 
-# Sinks, drains up to the emitter, sources down to ground, gate along the lower edge
-pair("nmos", {"w": f"{4 * SINK_FINGERS}u", "l": "0.2u", "ng": str(SINK_FINGERS)}, SINK_X, SINK_Y)
-for k in range(SINK_FINGERS + 1):
-    centre = SINK_X + 0.15 + 0.58 * k
-    y1, y2 = (SINK_Y + 2.7, SINK_Y + 3.8) if k % 2 else (SINK_Y + 0.2, SINK_Y + 1.3)
-    sym("Metal1", centre - 0.145, y1, centre + 0.145, y2)
-    for y in (y1 + 0.3, y2 - 0.3):
-        sym("Via1", centre - 0.095, y - 0.095, centre + 0.095, y + 0.095)
-sink_right = SINK_X + 0.58 * SINK_FINGERS + 0.3
-sym("Metal2", SINK_X, SINK_Y + 2.65, EDGE, SINK_Y + 3.85)          # drains, EP and EN
-sym("Metal2", SINK_X, SINK_Y + 0.15, sink_right, SINK_Y + 1.35)    # sources, GND
-sym("GatPoly", SINK_X + 0.24, SINK_Y - 0.56, SINK_X + 0.58 * (SINK_FINGERS - 1) + 0.64, SINK_Y - 0.18)
-for k in range(SINK_FINGERS):
-    centre = SINK_X + 0.44 + 0.58 * k
-    sym("Cont", centre - 0.08, SINK_Y - 0.45, centre + 0.08, SINK_Y - 0.29)
-
-# VBN: both gates on one Metal1 line across the axis, down the axis to the pin
-rect("Metal1", -(sink_right - 0.3), SINK_Y - 0.54, sink_right - 0.3, SINK_Y - 0.2)
-stack(-0.4, SINK_Y - 0.54, 0.4, SINK_Y - 0.2, "Metal1", "Metal3")
-rect("Metal3", -0.4, 0.0, 0.4, SINK_Y - 0.2)
-pin("Metal3", "VBN", -0.4, 0.0, 0.4, 1.0)
+# Sinks, drains up to the emitter, sources down to ground, gate along the lower edge;
+# VBN down the axis
+sink_right = sinks.draw(drawing, SINK_X, SINK_Y, SINK_FINGERS, EDGE)
 
 # Substrate ties under each sink, joined to the sources at both ends
 pair("ptap1", {"w": f"{sink_right - SINK_X:.2f}u", "l": "0.7u"}, SINK_X, TIE_Y)
