@@ -795,3 +795,18 @@ at every corner but pushed +3 dBm at the slow corner to -13.6 degrees. At 5.8 um
 (51 fF) the error is 5.0 to 5.9 degrees at -5 dBm and at most 10.8 degrees at
 +3 dBm, slow (inbuf bench, every corner, extracted). The error stays open in the
 pending list.
+
+Operating point lost on the extracted variant
+---------------------------------------------
+
+The first CI run on the drawn variant (2026-12-25 19:40, stopped) hung in one free run
+of the band bench, band 5 at VTUNE 0.6 V at typical. ngspice reported a singular matrix
+at VREF, and dynamic gmin, true gmin and source stepping all failed. The transient
+operating point that followed had run for 40 minutes with no output when the run was
+stopped, with the band bench 70 of its 90 minutes in. The extraction adds nets that
+only capacitors and signoff's 1e15 ohm ties hold, such as the open copy of the VBN
+line in the half. The same deck with rshunt=1e12 found its operating point by dynamic
+gmin stepping and finished in under a minute (scratch copy of the run's deck). The
+variant's configuration now sets rshunt=1e12, which draws at most about 1 pA from any
+node. Every other bench of that run had finished: lock range 330 MHz, mismatch samples
+0.43 to 3.52 degrees.

@@ -33,11 +33,14 @@ times the collectors. The windings are the divider's transformer model and stay
 outside the block, four instances for the two halves. The secondaries' cold
 ends come back into the half as COLD1 and COLD2 (see Injection).
 
-The tank is the divider core's varactors and bank unchanged (twenty Nx=10
-junctions a side behind 2.6 pF, bits of 41 to 329 fF a side) with a fixed 53 fF
-MIM from each collector to ground. This puts band 8 at VTUNE 0.6 V at 3.349 GHz
-in the half bench at typical, free-running with the shunt (3.352 GHz before
-it, so the MIMs were kept). With the first cut's 87 fF the new
+The tank is the divider core's varactors and bank (twenty Nx=10 junctions a
+side, bits of 41 to 329 fF a side), with the varactors behind 1.2 pF instead of
+the core's 2.6 pF and a fixed 214 fF MIM from each collector to ground. The
+smaller series MIM passes about 58% of the junctions' draw to the tank, so the
+mismatch samples hold quadrature on the extracted halves (see Varactors). With
+the drawn halves band 8 at VTUNE 0.6 V runs free at 3.3374 GHz (mismatch bench,
+typical, extracted). On the schematic the fixed MIMs were 53 fF behind 2.6 pF,
+which put band 8 at 3.349 GHz in the half bench (3.352 GHz before the shunt). With the first cut's 87 fF the new
 injection network ran at 3.301 GHz, because the cold ends' impedance at f0 sits
 in series with the bases (Design failures, "Base injection pulled the half
 low").
@@ -63,7 +66,7 @@ Varactors
 ---------
 
 Each side's varactor is twenty npn13G2 Nx=10 base-emitter junctions in
-parallel, their bases on VA1 (or VA2) behind the 2.6 pF series MIM and 8 kohm
+parallel, their bases on VA1 (or VA2) behind the 1.2 pF series MIM and 8 kohm
 to VREF, their emitters and collectors on the common point VT, as in the divider
 core. The kit draws every npn13G2 instance's area, and with it every
 capacitance, with a 10% sigma whatever its Nx. A side of n instances therefore
@@ -84,9 +87,20 @@ function bench took 363 CPU seconds a run against 98 with twenty Nx=10 (nominal
 run and eight samples, typical), 3.7 times as much. Every run of the whole
 variant grows by about as much, which would take the variant's share of the CI
 run from about 120 to about 450 CPU-minutes and its band runs near their
-time-outs. The half therefore keeps twenty Nx=10 for now, and the mismatch row
-stays open (Design failures, "Fifty Nx=4 varactors" and "96 Nx=2 varactors ran
-high on 53 fF").
+time-outs. The half therefore keeps twenty Nx=10 (Design failures, "Fifty Nx=4
+varactors" and "96 Nx=2 varactors ran high on 53 fF").
+
+Once the halves were drawn the samples drew new values, and two of them stood
+6.4 and 5.7 degrees from quadrature. Because every junction's area is drawn
+with the same sigma, only the share of the junctions that reaches the tank can
+lower the spread at a given number of instances. Behind 1.2 pF instead of
+2.6 pF a change in the junctions reaches the tank at about 58% of its former
+weight, and so do VTUNE's tuning and the draw. VTUNE then spans 71 MHz in
+band 0 at typical against 126 MHz, still 1.5 times the mean band step of
+45 MHz (span bench, typical, scratch copies), and the samples lock within 3.52
+degrees (function bench, typical, extracted). The fixed MIMs went from 53 to
+214 fF to keep band 8 in place (Design failures, "Mismatch samples off
+quadrature on the extracted variant").
 
 Injection
 ---------
@@ -874,15 +888,18 @@ and equal. C1, C2, COLD1, COLD2, INJP, INJN and VCC leave at the bottom edge,
 where the transformers sit, together with BAND3 to BAND0, GND, VBN, VREF and
 VTUNE as in the core. E is labelled on its trunk as in the core.
 
-The pair, the tail and the tank keep the core's drawing. The pair is the
+The pair, the tail and the tank keep the core's drawing, and the pair and the
+tank are drawn by the same code as the core's (``layout/quad.py`` and
+``layout/tank.py``), with only the series MIM's size passed in. The pair is the
 core's cross-quad (Q1A and Q2A over Q2B and Q1B) with its base and collector
 tracks unchanged, and E runs down the axis on Metal3 to the drain bus of the
 tail, now 46 fingers. The collector trunks on TopMetal1 run down the inner
 edge of each tank side and carry on to the C1 and C2 pins at the bottom edge.
-The varactors (two columns of ten Nx=10 junctions a side behind the 42 um
-MIMs), XRT and XCT on VT, and the four-bit bank are the core's drawing
-unchanged. XCF1 and XCF2 sit beside the tail with their top plates strapped to
-the trunks. XRSH lies turned across the axis just above the pair, its two ends
+The varactors (two columns of ten Nx=10 junctions a side behind 28.1 um
+MIMs, which keep the top right corner of the core's 42 um ones), XRT and XCT on
+VT, and the four-bit bank are the core's drawing. XCF1 and XCF2 sit beside the
+tail with their top plates strapped to the trunks, and grow down and to the left
+from the corner of the first drawing's 5.9 um MIMs. XRSH lies turned across the axis just above the pair, its two ends
 under the two collector risers.
 
 The coupling section sits on the axis between the pair and the top edge.
@@ -917,8 +934,8 @@ drawn.
 =====================  ==============  ===============
 Net                    Extracted (fF)  Estimate (fF)
 =====================  ==============  ===============
-C1                     44.80           35
-C2                     44.97           35
+C1                     45.59           35
+C2                     45.77           35
 B1                     7.33            6
 B2                     7.39            6
 XB1                    0.94            10
@@ -931,20 +948,27 @@ E                      39.42           30
 EC                     12.94           10
 XC1                    5.24            none
 XC2                    5.28            none
+VA1                    98.02           none
+VA2                    98.02           none
 =====================  ==============  ===============
 
-Every pair agrees within 0.17 fF. Of C1's 44.8 fF, 28.6 fF go to GND (mostly
-the trunk, now 45 um longer than the core's), 4.5 fF to VA1, 2.7 fF to E,
-1.6 fF to C2 and 3.7 fF to the four bank plates. The 0.17 fF that C2 carries above
-C1 comes from the VBN jog to XRGC and from XRT, which both sit on the right.
+The figures are those of the drawing with the 1.2 pF series MIMs and the 214 fF
+fixed MIMs. Every pair agrees within 0.18 fF. Of C1's 45.6 fF, 31.0 fF go to GND
+(mostly the trunk, now 45 um longer than the core's), 2.9 fF to VA1, 2.7 fF to
+E, 1.6 fF to C2 and 3.7 fF to the four bank plates. The 0.18 fF that C2 carries
+above C1 comes from the VBN jog to XRGC and from XRT, which both sit on the
+right. VA1 carries 53.2 fF to VT and 41.6 fF to GND, against 50.3 fF to GND
+behind the core's larger MIM.
 COLD1 and COLD2 differ by 0.15 fF to GND, and each carries 2.0 fF to its INJ
 pin beside the 1 pF of its XCK. XB1 and XB2 hold only their short pin lines,
 because the wire between the halves belongs to the top level. E carries 25.7 fF
 to GND on its trunk.
 
-The extraction names the devices as below. A bench that probes a device inside
-an extracted half must use these names, and the numbered ones change whenever
-the layout changes.
+The extraction names the devices as below, and the numbered ones change
+whenever the layout changes. The variant's benches therefore read each pair's
+collector current in the transformer primaries, less the coupling collectors
+and the output followers' bases, which keep their names. ``make merged`` joins
+each MOS device's fingers back into one device for the benches.
 
 =====================  ====================================  ===========================
 Schematic              Extracted                             Probe in the I half
@@ -1005,15 +1029,15 @@ slow, band 0, VTUNE 1.2 V       3.5728   3.8013           3.8861
 slow, band 15, VTUNE 0          2.8550   2.9101           2.9488
 ==============================  =======  ===============  ===============
 
-Band 8 at VTUNE 0.6 V thus falls by 3.9% once drawn. Most of it is the
+Band 8 at VTUNE 0.6 V thus fell by 3.9% once drawn. Most of it is the
 varactor plates, which the schematic never estimated. VA1 and VA2 carry
 108.5 fF each (53.2 fF to VT and 50.3 fF to GND) as in the divider core, where
 the same drawing moved the core 4.5% low. The collectors add about 10 fF a side
 over their estimate. Note that this bench holds INJP and INJN at AC ground, and
 with the real input path the schematic ran band 8 at 3.349 GHz (half bench).
-A 3.9% drop from there would put band 8 near 3.22 GHz, so we expect the variant
-with the drawn half to need retuning before its function row holds. That has
-not been run (see Open points).
+In the whole variant band 8 then ran at 3.2321 GHz, and Lp went from 2 to
+1.87 nH with Ls at a quarter of it (Design failures, "Drawn half ran 3.9%
+low").
 
 Ports
 -----

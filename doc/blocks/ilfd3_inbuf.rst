@@ -34,7 +34,7 @@ XRsh       rppd w=10u l=1.5u (46 ohm)        shunt match
 XCin       cap_cmim 6 x 6 um (about 55 fF)   input coupling to B1
 XRb1, XRb2 rppd w=0.5u l=20u (10 kohm)       base bias from VCC
 XCb2       cap_cmim 26 x 26 um (1 pF)        AC ground of B2
-XCx        cap_cmim 5.4 x 5.4 um (45 fF)     B1 to tail, common-mode cancel
+XCx        cap_cmim 5.8 x 5.8 um (51 fF)     B1 to tail, common-mode cancel
 XQ1, XQ2   npn13G2 Nx=1                      pair
 XMt        sg13_lv_nmos w=160u l=0.2u ng=40  tail, 20 units, 2.0 mA
 XRcp, XRcn rppd w=2u l=2.8u (about 400 ohm)  collector loads
@@ -308,9 +308,25 @@ capacitance on INP and INN. The antiphase error moves by about +4.5 degrees at -
 and by +2.0 to +3.1 degrees at +3 dBm. XCx was sized against 5 fF of tail wiring and now meets
 about 30 fF. A scratch run of the schematic with 30 fF on TAIL reproduces the extracted figures
 at typical (11.29, 5.66 and 0.56 degrees at -5, 0 and +3 dBm), and the same run with XCx grown
-from 5.4 to 6.6 um (about 66 fF) restores them (7.43, 1.69 and -3.29 degrees). XCx keeps its
-schematic size in the drawn block. The error at -5 dBm is now worse than before, and the open
-item ``ilfd3_input_antiphase`` carries it.
+from 5.4 to 6.6 um (about 66 fF) restores them (7.43, 1.69 and -3.29 degrees). The table's
+extracted columns are those of XCx at 5.4 um.
+
+On the extracted buffer a 6.6 um XCx overshoots at +3 dBm, so XCx is now 5.8 um (51 fF), which
+splits the error between the two ends of the power range (inbuf bench, extracted, split and
+halves' cold ends as in the whole variant):
+
+============================ ======= ======= =======
+Figure, XCx 5.8 um           typical slow    fast
+============================ ======= ======= =======
+antiphase_err_m5dbm_deg      5.76    4.96    5.92
+antiphase_err_0dbm_deg       0.09    -3.00   1.92
+antiphase_err_p3dbm_deg      -5.23   -10.83  -2.32
+s11_max_db                   -16.25  -15.52  -16.14
+============================ ======= ======= =======
+
+With 6.6 um the same bench read 2.89, 1.59 and 3.26 degrees at -5 dBm and -7.83, -13.57 and
+-4.81 degrees at +3 dBm (typical, slow, fast). The open item ``ilfd3_input_antiphase`` carries
+the error.
 
 The block's own sign-off, ``signoff run signoff/ilfd3_inbuf.toml``, reads S11 of -16.35,
 -15.63 and -16.21 dB at typical, slow and fast (``inbuf_s11`` bench, extracted buffer with the

@@ -91,7 +91,8 @@ runs as described below. Other targets:
 |---|---|
 | `make lockrange VTUNE=0.6` | both lock edges at -10, -5, 0 and +3 dBm, in the nominal band at typical (or `CORNER`, `BAND`), beside the Adler model's lock range and its error; one lockrange bench run a power, with a line as each lock run finishes (21 minutes on 2026-12-24), and the figures saved for `make model-png` |
 | `make s11` | the s11 bench at the three corners |
-| `make layout` | runs the four blocks' layout scripts and writes `build/layout/BLOCK.gds` |
+| `make layout` | runs every drawn block's layout script, the divider's four and the variant's four, and writes `build/layout/BLOCK.gds` |
+| `make merged` | extracts the variant's half, input buffer and output buffer with `signoff extract` and writes their netlists with each MOS device's fingers joined into one device to `build/merged/BLOCK.spice`, which the variant's benches simulate |
 | `make layout-png` | renders the layout plots in `doc/layout/` |
 | `make crossings` | the block benches, the start-up deck and one lock at the crossings of the specification's ranges (about 30 minutes, never run by CI); `DIVIDE=3` runs the variant's |
 | `make model` | the Adler model's block simulations at `CORNER` (typical by default), then its lock range against input power and VTUNE and its phase-noise estimate, with plots in the run folder |
@@ -146,8 +147,10 @@ The variant divides the same 9.8 to 10.3 GHz input by three and delivers I and Q
 outputs at 3.267 to 3.433 GHz, a quadrature local oscillator for a receiver in the 3.3
 to 3.4 GHz band. It keeps the divider's technique: transformer-coupled npn13G2 pairs,
 npn13G2 base-emitter varactors, a four-bit MIM bank, NMOS tails from the shared mirror
-and the same lock rule, judged against one third of the input. Its blocks are
-schematics with estimated wire loads until they are drawn.
+and the same lock rule, judged against one third of the input. Its four blocks
+(`ilfd3_inbuf`, `ilfd3_split`, `ilfd3_half`, drawn once and placed twice, and
+`ilfd3_outbuf`) are drawn and extracted, and only the wires between them are
+estimates in the schematic top level.
 
 A tail current cannot lock a divide-by-three, because a circuit that is symmetric
 under C1 and C2 exchanged and driven in common mode has no locking term at an odd
@@ -302,9 +305,9 @@ open in `signoff/pending`.
 |---|---|
 | `spice/` | one subcircuit a block (`ilfd_inbuf`, `ilfd_core`, `ilfd_bias`, `ilfd_outbuf`, and the variant's `ilfd3_inbuf`, `ilfd3_split`, `ilfd3_half`, `ilfd3_outbuf`), the transformer model and both top levels |
 | `benches/` | plain ngspice decks, the command benches in Python, the shared fixture and the block benches; the variant's in `benches/ilfd3/` |
-| `ilfd/` | lock measurement, band and VTUNE choice, deck runner with its gate on the machine's cores, run-time report and make entry points |
+| `ilfd/` | lock measurement, band and VTUNE choice, deck runner with its gate on the machine's cores, run-time report, make entry points, and the merge of an extracted block's MOS fingers (`fingers.py`) |
 | `model/` | the phase-domain Adler model, its block simulations and plots |
-| `layout/` | one klayout.db script a drawn block, and the script that renders its plot |
+| `layout/` | one klayout.db script a drawn block, the drawing helpers they share (`shapes.py`, and `quad.py`, `tank.py` and `sinks.py` for the parts that the divider's and the variant's blocks have in common), and the script that renders the plots |
 | `crossings/` | the crossings' corners, the divider's and the variant's configurations, and the runner behind `make crossings` |
 | `signoff/` | `ilfd.toml` (every row of the specification on the whole divider), `ilfd3.toml` and `ilfd3.limits.toml` (the variant's rows), one configuration for each drawn block (DRC, LVS, extraction and one row of its own), the locked limits and the pending list |
 | `tests/` | pytest tests and the planted faults |
