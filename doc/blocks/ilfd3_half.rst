@@ -993,8 +993,9 @@ the frequency is read over 15 periods from 9 ns on. The row limits are one
 third of the input band, 3.4333 GHz at the top (band 0, VTUNE 1.2 V) and
 3.2667 GHz at the bottom (band 15, VTUNE 0).
 
-The figures below come from the sign-off run ``signoff run
-signoff/ilfd3_half.toml -j 2`` (extracted halves, every corner). Phase is that
+The figures below come from the half's sign-off run in the CI run of
+2026-12-25 20:53 (``signoff run signoff/ilfd3_half.toml``, extracted halves with
+the 1.2 pF series MIMs, Lp 1.87 nH, every corner). Phase is that
 of Q against I, and the swing is the I half's peak differential collector
 voltage over the last 3 ns.
 
@@ -1002,17 +1003,21 @@ voltage over the last 3 ns.
 Corner   Top (GHz)  Bottom       Phase top     Phase bottom  Swing top    Swing bottom
                     (GHz)        (deg)         (deg)         (mV)         (mV)
 =======  =========  ===========  ============  ============  ===========  ===========
-typical  3.7273     2.9894       -89.98        -89.98        954          617
-slow     3.5728     2.8550       -89.97        -89.94        776          452
-fast     3.8973     3.1322       -89.98        -89.98        949          795
+typical  3.8699     3.1050       -89.97        -89.98        947          626
+slow     3.7098     2.9631       -89.97        -89.93        788          458
+fast     4.0443     3.2609       -89.98        -89.99        926          812
 =======  =========  ===========  ============  ============  ===========  ===========
 
 Both rows are met at every corner. The slow corner's top clears its limit by
-139 MHz and the fast corner's bottom by 135 MHz. Q lags I in every run, and the
+276 MHz, but the fast corner's bottom by only 6 MHz, because the smaller series
+MIM narrowed VTUNE's reach and the tuning sits high. In the whole variant,
+whose input path loads the tanks, the band bench still finds band and VTUNE for
+9.8 GHz at the fast corner. Q lags I in every run, and the
 quadrature error is at most 0.063 degrees, because both halves are the same
 extracted netlist with no mismatch drawn. Each corner takes 2 to 3.5 minutes
-for its two runs. Earlier ``signoff sim`` runs of the same bench, with both XCK
-5 um further in, read the same frequencies to the digits shown.
+for its two runs. The first drawing, with 2.6 pF series MIMs and Lp at 2 nH, read
+3.7273 and 2.9894 GHz at typical, 3.5728 and 2.8550 GHz at slow and 3.8973 and
+3.1322 GHz at fast (the half's own sign-off run before the retune).
 
 The drawn half runs well below its schematic. We ran the same bench on the
 schematic as it stood before the drawing, with its estimated wire loads, and on
@@ -1070,19 +1075,22 @@ BAND0  input      bank bit 0 (41 fF), 0 or VCC
 Open points
 -----------
 
-- The worst mismatch sample stands 4.50 degrees from quadrature against the
-  row's 5 (CI run of 2026-12-25 15:26). Finer varactor arrays would give more
-  margin (see Varactors), at a CPU cost that the sign-off cannot carry yet.
-- The lock range is 330 MHz (9.8588 to 10.1888 GHz, lockrange bench, typical),
-  30 MHz above the 300 MHz stretch, and the same at +3 dBm (lockrange bench,
-  typical, ``ILFD_PINS=3``). The aim of 500 MHz is not met. K is held
+- The worst mismatch sample stands 3.52 degrees from quadrature against the
+  row's 5 on the extracted variant (CI run of 2026-12-25 20:53). The 1.2 pF
+  series MIMs bought that margin with VTUNE's reach, and the span row's fast
+  bottom now clears its limit by 6 MHz.
+- The lock range is 330 MHz (9.8555 to 10.1855 GHz, lockrange bench, typical,
+  extracted, CI run of 2026-12-25 20:53), 30 MHz above the 300 MHz stretch. On
+  the schematic it was the same at +3 dBm (lockrange bench, typical,
+  ``ILFD_PINS=3``), which has not been run on the extracted variant. The aim of 500 MHz is not met. K is held
   near 0.5 by start-up from rest, so more range needs a lower loaded Q and a
-  larger tail, which the 20 mW row limits (19.36 mW now).
-- At the fast corner the pair reads 5.27% of soft saturation locked at
-  10.2123 GHz, the upper lock edge (band bench, design review, VR8).
+  larger tail, which the 20 mW row limits (19.26 mW now).
+- At the fast corner the pair reads 1.89% of soft saturation locked at
+  10.2162 GHz, the upper lock edge, and 3.81% at the slow corner's calibrated
+  inputs (band bench, extracted, design review, VR8).
 - The I and Q cold ends differ by about 6% at f0 (design review, VR7), and the
-  free-running quadrature error is 0.99 to 1.09 degrees with the shunt (sense
-  bench).
+  free-running quadrature error is 0.63 to 0.72 degrees (sense bench,
+  extracted).
 - With 1 kohm or more on the cold ends the halves did not start from rest at 0
   dBm, and 500 ohm leaves about 75 mV at 3 f0 on them. A stronger input path may
   stall them again, so every change of ``ilfd3_inbuf`` or ``ilfd3_split`` needs
@@ -1090,17 +1098,9 @@ Open points
 - Band 0 at the slow corner reaches Vbc,pk of 0.70 V free-running. The band
   rows never use that setting, and locked at the slow corner the pairs read
   Vbc,pk of 0.564 V (band bench).
-- The variant's configuration ``signoff/ilfd3.toml`` has no layout key for the
-  half yet, so its benches now simulate the half's schematic with no wire load
-  at all, where the drawn half carries about 45 fF on each collector and the
-  removed estimate was 35 fF. None of the figures above has been run on the
-  drawn half within the whole variant.
-- Drawn, the half runs band 8 at VTUNE 0.6 V 3.9% lower than its schematic
-  with estimated loads (3.2873 against 3.4203 GHz, typical, scratch copy of the
-  span bench). Unless the tank is retuned (Lp, as the divider core did, or the
-  fixed MIMs and the bank), we expect the nominal setting of the function row
-  to sit near or below the bottom of the output band. The span at the band's
-  ends is still met at every corner.
+- The tuning sits high. Band 15 at VTUNE 0 clears the span row's fast limit by
+  6 MHz while band 0 at 1.2 V clears the slow one by 276 MHz. A little more
+  fixed capacitance with band 7 as the nominal band would centre it.
 - The secondaries' hot ends must reach B1 and B2 at the top edge from
   transformers at the bottom edge. That wire is the top level's and is not in
   the extracted half.

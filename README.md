@@ -181,59 +181,65 @@ IREF -> ilfd_bias (the divider's drawn block) -> VBN, VREF
 
 ### Results
 
-Every figure below comes from one `signoff run signoff/ilfd3.toml` (SIGNOFF PASS), run by `.ci/run` in a clean clone on 2026-12-25 at 15:26, on the
-schematics with estimated wire loads and the divider's extracted bias block. The corners
-are the divider's.
+Every figure below comes from one `signoff run signoff/ilfd3.toml`, run by `.ci/run` in a
+clean clone on 2026-12-25 at 20:53, on the drawn and extracted blocks (the half, the input
+buffer and the output buffer with each MOS device's fingers joined, see `make merged`), the
+divider's extracted bias block and the schematic top level with its estimated wires. The
+corners are the divider's.
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| Lock at 10.05 GHz, 0 dBm, VTUNE 0.6 V, nominal band, OUTI (drift) | at most 5 deg | 0.087 |  |  | function |
-| The same, OUTQ (drift) | at most 5 deg | 0.087 |  |  | function |
-| Lock at 9.80 GHz, 0 dBm, worse of I and Q (drift) | at most 5 deg | 0.135 | 0.152 | 0.058 | band |
-| Lock at 10.05 GHz, 0 dBm (drift) | at most 5 deg | 0.093 | 0.153 | 0.024 | band |
-| Lock at 10.30 GHz, 0 dBm (drift) | at most 5 deg | 0.069 | 0.141 | 0.008 | band |
-| Quadrature error, worst of the three band inputs | at most 3 deg | 0.419 | 0.165 | 0.328 | band |
-| Quadrature error, 10.05 GHz, worst of 8 mismatch samples | at most 5 deg | 4.50 |  |  | function |
-| Amplitude imbalance of I and Q | at most 0.5 dB | 0.028 | 0.026 | 0.092 | band |
-| Sense: quadrature error after three seeded free-running starts | at most 3 deg | 1.093 | 1.012 | 0.994 | sense |
-| Lock at 10.0 GHz, -5 dBm, free-running 3.3353 GHz (drift) | at most 5 deg | 0.004 | 0.007 | 0.002 | weak |
+| Lock at 10.05 GHz, 0 dBm, VTUNE 0.6 V, nominal band, OUTI (drift) | at most 5 deg | 0.067 |  |  | function |
+| The same, OUTQ (drift) | at most 5 deg | 0.065 |  |  | function |
+| Lock at 9.80 GHz, 0 dBm, worse of I and Q (drift) | at most 5 deg | 0.089 | 0.092 | 0.044 | band |
+| Lock at 10.05 GHz, 0 dBm (drift) | at most 5 deg | 0.070 | 0.097 | 0.029 | band |
+| Lock at 10.30 GHz, 0 dBm (drift) | at most 5 deg | 0.059 | 0.095 | 0.014 | band |
+| Quadrature error, worst of the three band inputs | at most 3 deg | 0.314 | 0.257 | 0.291 | band |
+| Quadrature error, 10.05 GHz, worst of 8 mismatch samples | at most 5 deg | 3.52 |  |  | function |
+| Amplitude imbalance of I and Q | at most 0.5 dB | 0.029 | 0.037 | 0.118 | band |
+| Sense: quadrature error after three seeded free-running starts | at most 3 deg | 0.708 | 0.635 | 0.717 | sense |
+| Lock at 10.0 GHz, -5 dBm, free-running 3.3353 GHz (drift) | at most 5 deg | 0.001 | 0.001 | 0.001 | weak |
 | Lock range at 0 dBm, VTUNE 0.6 V | at least 150 MHz | 330 |  |  | lockrange |
 | Lock range, stretch | at least 300 MHz | 330 |  |  | lockrange |
-| Worst S11, 9.5 to 10.5 GHz | at most -10 dB | -16.7 | -15.9 | -16.5 | s11 |
-| Peak Vce of the pairs and coupling devices | at most 1.5 V, fast |  |  | 1.180 | band |
-| Output swing, smaller of I and Q, locked at 0 dBm | at least 200 mV | 546.3 | 432.3 | 625.4 | band |
-| Supply power, locked at 0 dBm | at most 20 mW | 19.36 |  |  | function |
-| Swing of both halves 40 ns after power-up | at least 200 mV, slow |  | 358.0 |  | startup |
+| Worst S11, 9.5 to 10.5 GHz | at most -10 dB | -16.2 | -15.5 | -16.1 | s11 |
+| Peak Vce of the pairs and coupling devices | at most 1.5 V, fast |  |  | 1.175 | band |
+| Output swing, smaller of I and Q, locked at 0 dBm | at least 200 mV | 534.5 | 418.6 | 615.3 | band |
+| Supply power, locked at 0 dBm | at most 20 mW | 19.26 |  |  | function |
+| Swing of both halves 40 ns after power-up | at least 200 mV, slow |  | 373.1 |  | startup |
 
-Every row is met at every corner it names, the stretch lock range too. The lock range
-runs from 9.8588 to 10.1888 GHz (lockrange bench, typical, free-running at
-3.3396 GHz), on a 10 MHz grid, against 151.25 MHz with the first cut's injection
-devices, and has the same edges at +3 dBm (lockrange bench, typical, `ILFD_PINS=3`,
-run by hand after the CI run). The 500 MHz that would cover the whole input band at one VTUNE is not
+Every row is met on the extracted variant at every corner it names, the stretch lock
+range too. The lock range runs from 9.8555 to 10.1855 GHz (lockrange bench, typical,
+free-running at 3.3385 GHz), on a 10 MHz grid, against 151.25 MHz with the first cut's
+injection devices. The 500 MHz that would cover the whole input band at one VTUNE is not
 reached, because a stronger drive stops the halves from starting and a lower loaded Q
-needs more tail current than the power row leaves. The eight mismatch samples lock
-with 0.55 to 4.50 degrees of quadrature error, the worst on sample 4, so that row
-holds with half a degree to spare. Each sample's error follows the difference between
-its two halves' own frequencies, which the kit's draw of every varactor instance sets
-(half note, "Mismatch samples"). The sense row reads about one degree because the I
-and Q cold ends load the split's RC and CR outputs differently at f0. Lock runs settle
-20 ns from rest before their judged window. The function run at typical pulls in with
-a time constant of 2.67 ns, and the weak runs settle for 21 to 26 of their own. The
-supply takes 19.36 mW at typical, and 18.93 to 20.07 mW over the mismatch samples,
-whose power the row does not judge. The open items of the variant, its layout and
-model among them, are in `signoff/pending`.
+needs more tail current than the power row leaves. The eight mismatch samples lock with
+0.43 to 3.52 degrees of quadrature error, the worst on sample 2. Each sample's error
+follows the difference between its two halves' own frequencies, which the kit's draw of
+every varactor instance sets. Behind their 1.2 pF series MIMs the varactors pass about
+58% of that draw to the tank (half note, "Varactors"). Lock runs settle 20 ns from rest
+before their judged window. The function run at typical pulls in with a time constant of
+3.75 ns, and the weak runs settle for 1.4 to 10 ns. The supply takes 19.26 mW at typical,
+and 18.70 to 19.91 mW over the mismatch samples, whose power the row does not judge. The
+open items of the variant, its model and datasheet among them, are in `signoff/pending`.
+
+Drawing and extraction moved the variant in three places, each mended and recorded in
+the design failure notes. The varactor plates' wiring put band 8 3.2% low, so Lp went
+from 2 to 1.87 nH. The extracted netlist draws new mismatch values, under which two
+samples stood above 5 degrees, so the series MIMs went from 2.6 to 1.2 pF and the fixed
+MIMs from 53 to 214 fF. The drawn input buffer's tail carries 30 fF, so its feed MIM XCx
+went from 45 to 51 fF.
 
 The band bench also reads soft saturation of the pairs by the divider's method, with
-each half's collector current taken from its four pair devices and the other half's
-coupling bases taken off its secondaries' current. At the fast corner it also locks
-near both lock edges of the 10.05 GHz setting. In the same run the worse half's base
-current lies -2.15 to 0.89% from forward-active operation at the three calibrated
-inputs at the fast corner (`ib_saturation_pct`, against 0.21% for the divider), at most
-2.46% at typical and 3.60% at slow, and 0.18 and 5.27% at the last locked inputs near
-the edges, 9.9012 and 10.2123 GHz (`ib_saturation_edge_pct`, fast, Vbc,pk 0.642 V at
-the upper one). The half's design note gives the method and the figures. It also
-gives, for each of the eight mismatch samples, the free-running frequency and the
-detuning of the two halves (`mismatch` bench, typical).
+each half's collector current read in its primaries less the coupling collectors and
+the output followers' bases, and the other half's coupling bases taken off its
+secondaries' current. At the fast corner it also locks near both lock edges of the
+10.05 GHz setting. In the same run the worse half's base current lies -2.90 to -0.25%
+from forward-active operation at the three calibrated inputs at the fast corner
+(`ib_saturation_pct`, against 0.21% for the divider), at most 2.06% at typical and
+3.81% at slow, and -1.16 and 1.89% at the last locked inputs near the edges, 9.9022 and
+10.2162 GHz (`ib_saturation_edge_pct`, fast, Vbc,pk 0.629 V at the upper one). The
+half's design note gives the method, and for the schematic's eight mismatch samples the
+free-running frequency and the detuning of the two halves (`mismatch` bench, typical).
 
 ### Use
 
@@ -255,7 +261,7 @@ frequency belongs to the wrong sense.
 ## Run time of the sign-off
 
 `make test` runs the two whole dividers' sign-off side by side, each starting all its
-bench runs at once, and then the four drawn blocks' configurations one after another.
+bench runs at once, and then the eight drawn blocks' configurations one after another.
 Every ngspice that a command bench starts waits at one gate until fewer ngspice
 processes run on the machine than it has cores, signoff's own deck runs included. The
 lockrange benches are served first and the band benches second, because theirs are the
@@ -264,40 +270,39 @@ time-out of 90 minutes. `make test` ends with the wall time of each configuratio
 a table of each bench's CPU time, read from its run folders (`python3 -m ilfd.runtimes`).
 A deck bench's run is charged its wall time.
 
-The table below is from the CI run of 2026-12-25 15:26, a clean clone with an empty
-HOME on 8 cores. For its first half a lockrange run of the variant at +3 dBm (34 CPU-minutes,
-up to eight ngspice processes) ran beside it. A fault's line is its rerun of the row that
-it fails.
+The table below is from the CI run of 2026-12-25 20:53, a clean clone with an empty
+HOME on 8 cores, with the variant drawn and extracted. A fault's line is its rerun of
+the row that it fails.
 
 | Configuration | Bench | Runs | ngspice runs | CPU min | Longest run, min | Time-out, min |
 |---|---|---|---|---|---|---|
-| ilfd | band | 3 | 41 | 38.4 | 28.5 | 90 |
-| ilfd | function | 1 | 1 | 3.9 (wall) | 3.9 | 30 |
-| ilfd | lockrange | 1 | 12 | 36.2 | 19.1 | 90 |
+| ilfd | band | 3 | 41 | 32.4 | 20.4 | 90 |
+| ilfd | function | 1 | 1 | 3.6 (wall) | 3.6 | 30 |
+| ilfd | lockrange | 1 | 12 | 29.9 | 15.2 | 90 |
 | ilfd | s11 | 3 | 3 | 0.2 (wall) | 0.1 | 30 |
-| ilfd | startup | 1 | 1 | 4.0 (wall) | 4.0 | 30 |
-| ilfd | weak | 11 | 61 | 50.0 | 37.6 | 90 |
-| ilfd | cc_tenth: lockrange | 1 | 12 | 38.8 | 10.3 | 90 |
-| ilfd | secondary_reversed: startup | 1 | 1 | 3.1 (wall) | 3.1 | 30 |
-| ilfd3 | band | 3 | 54 | 43.4 | 35.2 | 90 |
-| ilfd3 | function | 9 | 9 | 25.9 (wall) | 3.1 | 30 |
-| ilfd3 | lockrange | 1 | 15 | 31.7 | 21.3 | 90 |
-| ilfd3 | s11 | 3 | 3 | 0.2 (wall) | 0.1 | 30 |
-| ilfd3 | sense | 3 | 9 | 8.6 | 29.1 | 90 |
-| ilfd3 | startup | 1 | 1 | 2.6 (wall) | 2.6 | 30 |
-| ilfd3 | weak | 3 | 18 | 14.0 | 37.3 | 90 |
-| ilfd3 | split_iq_exchanged: band | 3 | 52 | 37.7 | 14.8 | 90 |
+| ilfd | startup | 1 | 1 | 3.6 (wall) | 3.6 | 30 |
+| ilfd | weak | 11 | 61 | 46.4 | 29.7 | 90 |
+| ilfd | cc_tenth: lockrange | 1 | 12 | 34.4 | 9.4 | 90 |
+| ilfd | secondary_reversed: startup | 1 | 1 | 2.3 (wall) | 2.3 | 30 |
+| ilfd3 | band | 3 | 59 | 41.4 | 26.3 | 90 |
+| ilfd3 | function | 9 | 9 | 23.9 (wall) | 2.8 | 30 |
+| ilfd3 | lockrange | 1 | 15 | 31.4 | 17.0 | 90 |
+| ilfd3 | s11 | 3 | 3 | 0.1 (wall) | 0.0 | 30 |
+| ilfd3 | sense | 3 | 9 | 7.8 | 22.8 | 90 |
+| ilfd3 | startup | 1 | 1 | 2.2 (wall) | 2.2 | 30 |
+| ilfd3 | weak | 3 | 19 | 15.3 | 30.6 | 90 |
+| ilfd3 | split_iq_exchanged: band | 3 | 59 | 38.4 | 13.9 | 90 |
 
-That run took 54.8 minutes and 345 CPU-minutes (GNU time around `.ci/run`), with the
-whole dividers' sign-off runs at 48.5 (ilfd) and 52.3 minutes (ilfd3), and no bench run
-took more than 38 of its 90 minutes. The same commit less its pending list took 45.5
-minutes and 308 CPU-minutes alone on the machine (CI run of 2026-12-25 14:37, which failed
-only because the mismatch row, then met, still stood in the pending list). Both runs miss
-the aims of 30 minutes and 200 CPU-minutes. Each run of the extracted divider costs about
-4.7 times its schematic's, because the extraction gives every MOS finger a device of its
-own. A netlist with the fingers merged runs 4.9 times cheaper but moves the divider's
-signed-off figures. The design failure notes give the measurements, and the aims stay
-open in `signoff/pending`.
+That run took 49.3 minutes and 321 CPU-minutes (GNU time around `.ci/run`), with the
+whole dividers' sign-off runs at 39.7 (ilfd) and 44.7 minutes (ilfd3), and the eight
+drawn blocks' configurations 3.5 minutes after them. No bench run took more than 31 of
+its 90 minutes. The run misses the aims of 30 minutes and 200 CPU-minutes. Each run of
+the extracted divider costs about 4.7 times its schematic's, because the extraction
+gives every MOS finger a device of its own. A netlist with the fingers merged runs 4.9
+times cheaper but moves the divider's signed-off figures. The variant's benches simulate
+such merged netlists (`make merged`), so the drawn variant costs about as much as its
+schematics did. The design failure notes give the measurements, and the aims stay open
+in `signoff/pending`.
 
 ## Repository
 
