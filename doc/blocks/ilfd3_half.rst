@@ -964,6 +964,14 @@ pin beside the 1 pF of its XCK. XB1 and XB2 hold only their short pin lines,
 because the wire between the halves belongs to the top level. E carries 25.7 fF
 to GND on its trunk.
 
+The extraction moves the quadrature error little. The worst of the three band
+inputs reads 0.314, 0.257 and 0.291 degrees at typical, slow and fast on the
+extracted variant (band bench, CI run of 2026-12-25 20:53) against 0.419, 0.165
+and 0.328 degrees on the schematics with estimated loads (CI run of 2026-12-25
+15:26). The sense runs read 0.63 to 0.72 degrees against 0.99 to 1.09. The
+mismatch samples drew new values on the extracted netlist, and their worst
+error is 3.52 degrees after the series MIMs were changed (see Varactors).
+
 The extraction names the devices as below, and the numbered ones change
 whenever the layout changes. The variant's benches therefore read each pair's
 collector current in the transformer primaries, less the coupling collectors
