@@ -328,6 +328,7 @@ With 6.6 um the same bench read 2.89, 1.59 and 3.26 degrees at -5 dBm and -7.83,
 -4.81 degrees at +3 dBm (typical, slow, fast). The open item ``ilfd3_input_antiphase`` carries
 the error.
 
-The block's own sign-off, ``signoff run signoff/ilfd3_inbuf.toml``, reads S11 of -16.35,
+The block's own sign-off, ``signoff run signoff/ilfd3_inbuf.toml``, with XCx at 5.4 um and 10 fF
+on each split output, read S11 of -16.35,
 -15.63 and -16.21 dB at typical, slow and fast (``inbuf_s11`` bench, extracted buffer with the
 schematic split), against the row's -10 dB.

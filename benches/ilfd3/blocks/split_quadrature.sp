@@ -1,28 +1,7 @@
 split_quadrature: quadrature error of ilfd3_split at 3f0, each output on a half's cold end
 
-* MIM side from 1.5 fF/um2 and 40 aF/um of edge, rppd length from 260 ohm/sq and 70 ohm
-* of heads, both at typical
 .param cold_cap=1p cold_res=500
-.param cold_side={1e-6*(sqrt(0.0256 + 6e15*cold_cap) - 0.16)/3}
-.param cold_length={(cold_res - 140)*0.506e-6/260}
-
-* One side of a half's pair under base injection, as in the split bench
-.subckt base_side VCC INJ COLD HOT EMIT
-XCcold INJ COLD cap_cmim w={cold_side} l={cold_side} $ the half's 1 pF
-XRcold VCC COLD 0 rppd w=0.5u l={cold_length} $ the half's 500 ohm
-Xtr VCC VCC HOT COLD transformer lp=1.87n ls=0.4675n $ the half's winding pair
-XQa VCC HOT EMIT 0 npn13G2 Nx=2 $ as XQ1A of the half
-XQb VCC HOT EMIT 0 npn13G2 Nx=2 $ as XQ1B
-XWcold COLD 0 cparasitic c=5f $ estimated cold-end wire
-XWhot HOT 0 cparasitic c=6f $ the half's base wire
-.ends base_side
-
-.subckt base_half VCC INJP INJN COLDP COLDN HOTP HOTN
-Xp VCC INJP COLDP HOTP emit base_side
-Xn VCC INJN COLDN HOTN emit base_side
-Itail emit 0 2m $ the half's core tail
-XWemit emit 0 cparasitic c=10f $ estimated emitter wire
-.ends base_half
+.include cold_ends.inc
 
 Vdd vdd 0 {vdd}
 
