@@ -108,8 +108,8 @@ locks from 9.60 to 10.38 GHz over its tuning voltage. We moved it to SG13G2 at
 - **Four-bit bank.** The base-emitter varactor has a grading coefficient of
   0.12 and tunes the tank by only about 3% from 0 to 1.2 V. A binary MIM bank of
   four bits, 41 to 329 fF a side, covers the process, supply and temperature
-  spread in steps of 1.1 to 1.6% (free runs of every code at typical,
-  2026-12-25).
+  spread in steps of 1.0 to 1.9% between neighbouring codes (band bench
+  curves, slow and fast, extracted).
 - **Varactor reference.** The reference design biases its varactors from the
   tuning voltage alone, over 0 to 5 V. Here the varactors sit behind 2.6 pF
   series MIMs, and each junction lies between VTUNE and VREF, a divider at
@@ -394,9 +394,10 @@ A locked output hides the free-running frequency, so each die is calibrated with
 the input off:
 
 1. Turn RFIN off, set VTUNE to 0.6 V and measure the output frequency of the nominal
-   band, code 8.
-2. The frequency falls as the code rises, by about 1.4% a code (1.1 to 1.6% between
-   neighbouring codes, free runs of every code at typical, 2026-12-25). Estimate the
+   band, code 8. After power-up the free-running frequency moves until VREF has
+   settled (bias block note, "Varactor reference"), so measure it once it has stopped moving.
+2. The frequency falls as the code rises, by about 1.4% a code (1.0 to 1.9% between
+   neighbouring codes, band bench curves, slow and fast, extracted). Estimate the
    code of the wanted output frequency from that step, measure the two codes either
    side of the estimate, and refine it from the measured step until two neighbouring
    codes bracket the target. The nearer of the two is the band. Two or three

@@ -17,9 +17,9 @@ VTUNE_MID = 0.6
 VTUNE_POINTS = (0.0, 0.3, 0.6, 0.9, 1.2)
 F_GUESS_HZ = divider.DIVIDER.f_guess_hz
 
-# Each code lowers the frequency by about 1.4% (1.1 to 1.6% between neighbours, band
-# bench, typical), which places the first guess of a band; the search does not depend on
-# it being right.
+# Each code lowers the frequency by about 1.4% (1.0 to 1.9% between neighbours, band
+# bench curves, slow and fast, extracted), which places the first guess of a band; the
+# search does not depend on it being right.
 BAND_STEP = 0.014
 
 

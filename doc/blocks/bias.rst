@@ -54,8 +54,14 @@ tapped at one quarter. Equal segments hold the ratio over the resistor corners,
 so VREF is 0.25 VCC (0.30 V at 1.2 V). It feeds only the varactors' bias
 resistors, and a 1 pF MIM holds it against the RF that leaks back through them.
 Note that VREF follows the supply and is highest (0.33 V) at the fast corner,
-where the varactor's forward limit at 85 C is tightest. The divider's time
-constant is about 13 ns, so VREF settles a few tens of ns after a supply ramp.
+where the varactor's forward limit at 85 C is tightest. The divider's own time
+constant is about 13 ns, but in the whole divider VREF also feeds both varactor
+arms through their 8 kohm resistors, and each arm hangs from a collector by its
+2.6 pF series MIM. A fast supply ramp steps the collectors and couples that step
+onto the arms, and their charge then drains into VREF, more slowly still while
+the junctions are forward biased. VREF therefore settles far more slowly than
+13 ns after a fast supply ramp, and the free-running frequency moves with it
+until it has.
 
 Ports
 -----

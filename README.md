@@ -123,9 +123,10 @@ A locked output hides the free-running frequency, so each die is calibrated with
 input off:
 
 1. Turn RFIN off, set VTUNE to 0.6 V and measure the output frequency of the nominal
-   band, code 8.
-2. The frequency falls as the code rises, by about 1.4% a code (1.1 to 1.6% between
-   neighbouring codes, free runs of every code at typical, 2026-12-25). Estimate the
+   band, code 8. After power-up the free-running frequency moves until VREF has
+   settled (bias note, "Varactor reference"), so measure it once it has stopped moving.
+2. The frequency falls as the code rises, by about 1.4% a code (1.0 to 1.9% between
+   neighbouring codes, band bench curves, slow and fast, extracted). Estimate the
    code of the wanted output frequency from that step, measure the two codes either
    side of the estimate, and refine it from the measured step until two neighbouring
    codes bracket the target. The nearer of the two is the band. Two or three
