@@ -395,7 +395,8 @@ the input off:
 
 1. Turn RFIN off, set VTUNE to 0.6 V and measure the output frequency of the nominal
    band, code 8. After power-up the free-running frequency moves until VREF has
-   settled (bias block note, "Varactor reference"), so measure it once it has stopped moving.
+   settled (bias block note, "Varactor reference"), so measure it once it has
+   stopped moving.
 2. The frequency falls as the code rises, by about 1.4% a code (1.0 to 1.9% between
    neighbouring codes, band bench curves, slow and fast, extracted). Estimate the
    code of the wanted output frequency from that step, measure the two codes either
