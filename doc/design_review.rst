@@ -243,9 +243,10 @@ are from the extracted core unless a run is named schematic.
      - The pending row ``rule_scripts`` promised a script of our own for
        LU.b and the wide-metal rules, which the kit deck already holds.
      - moderate
-     - The row now says that no such script is written, because the kit deck
-       that signoff's drc runs holds LU.b (20 um) and M1.e, M1.f, Mn.e, Mn.f
-       and TopMetal2's wide rule.
+     - The row says that no such script is written. The kit deck that
+       signoff's drc runs holds LU.b (20 um) and M1.e, M1.f, Mn.e, Mn.f and
+       TopMetal2's wide rule, but its Mn.e misses a space between two lines
+       that are both wider than 0.39 um (the row gives the scratch run).
      - ``drc`` in the core's sign-off
    * - F3
      - At the fast corner the off bits' plates swing about 0.3 V either side of

@@ -68,10 +68,13 @@ cuts("Via1", TIE_X, -16.85, TIE_X + 1.0, -15.65, mirror=True)
 # Coupling pair above the shunt, flipped so the collectors face the trunk
 QC_X, QC_Y = 5.0, 20.0
 MTC_Y = 24.0
+# Its collector and base straps keep 0.24 um from the emitter's Metal2 pad, the kit's space
+# beside a Metal2 line wider than 0.39 um (Mn.e).
+QC_COLLECTOR, QC_BASE = QC_Y - 1.01, QC_Y + 1.025
 pair("npn13G2", {"Nx": 1}, QC_X, QC_Y, flip_y=True)
 strip_vias(QC_X - 0.8, QC_X + 0.8, QC_Y - 1.13, mirror=True)
-sym("Metal2", QC_X - 0.925, 17.0, QC_X + 0.925, QC_Y - 1.0)
-stack(QC_X - 0.925, 16.0, QC_X + 0.925, QC_Y - 1.0, "Metal2", "TopMetal1", mirror=True)
+sym("Metal2", QC_X - 0.925, 17.0, QC_X + 0.925, QC_COLLECTOR)
+stack(QC_X - 0.925, 16.0, QC_X + 0.925, QC_COLLECTOR, "Metal2", "TopMetal1", mirror=True)
 sym("TopMetal1", QC_X - 0.925, TRUNK - 1.0, QC_X + 0.925, QC_Y - 1.0)
 
 # coupling emitters, EC
@@ -117,7 +120,7 @@ stack(RC_X - 0.1, 21.0, RC_X + 0.6, 21.6, "Metal1", "Metal4", mirror=True)
 
 # base node XC: base strip up to a Metal4 bar, out to Rc and the Cc top plate
 strip_vias(QC_X - 0.8, QC_X + 0.8, QC_Y + 1.14, mirror=True)
-stack(QC_X - 0.975, 21.0, QC_X + 0.975, 21.5, "Metal2", "Metal4", mirror=True)
+stack(QC_X - 0.975, QC_BASE, QC_X + 0.975, 21.5, "Metal2", "Metal4", mirror=True)
 sym("Metal4", QC_X - 0.975, 21.0, 16.0, 21.5)
 CC_X, CC_Y = 17.0, 16.0
 pair("cmim", {"w": "6.3u", "l": "6.3u"}, CC_X, CC_Y)

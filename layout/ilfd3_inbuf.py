@@ -99,17 +99,20 @@ cuts("Via2", -0.6, PAIR_Y - 0.785, 0.6, PAIR_Y + 0.77)
 cuts("Via3", -0.6, PAIR_Y - 0.785, 0.6, PAIR_Y + 0.77)
 rect("Metal4", -0.6, PAIR_Y - 0.785, 0.6, CX_Y + 1.2)
 
-# B1 and B2 rise on Metal4 beside the tail line to the stacks under the top band
+# B1 and B2 rise on Metal4 beside the tail line to the stacks under the top band. The base
+# and collector straps keep 0.24 um from the emitters' Metal2 line, the kit's space beside a
+# Metal2 line wider than 0.39 um (Mn.e); so do the followers' base straps below.
+BASE_TOP = PAIR_Y - 1.025
 strip_vias(PAIR_X - 0.9, PAIR_X + 0.9, PAIR_Y - 1.14, mirror=True)
-sym("Metal2", PAIR_X - 0.975, PAIR_Y - 1.6, PAIR_X + 0.975, PAIR_Y - 1.015)
-stack(PAIR_X - 0.9, PAIR_Y - 1.6, PAIR_X + 0.9, PAIR_Y - 1.015, "Metal2", "Metal4", mirror=True)
-sym("Metal4", 1.2, PAIR_Y - 1.6, PAIR_X + 0.9, PAIR_Y - 1.015)
+sym("Metal2", PAIR_X - 0.975, PAIR_Y - 1.6, PAIR_X + 0.975, BASE_TOP)
+stack(PAIR_X - 0.9, PAIR_Y - 1.6, PAIR_X + 0.9, BASE_TOP, "Metal2", "Metal4", mirror=True)
+sym("Metal4", 1.2, PAIR_Y - 1.6, PAIR_X + 0.9, BASE_TOP)
 sym("Metal4", 1.2, PAIR_Y - 1.6, 1.8, STACK_Y[1])
 
 # Collector loads, CN from the collector to the load and up to the follower MIM
 pair("rppd", {"w": "2u", "l": "2.8u", "b": 0}, RC_X, RC_Y)
 strip_vias(PAIR_X - 0.9, PAIR_X + 0.9, PAIR_Y + 1.13, mirror=True)
-sym("Metal2", RC_X - 0.05, PAIR_Y + 1.0, RC_X + 2.05, RC_Y - 0.13)
+sym("Metal2", RC_X - 0.05, PAIR_Y + 1.01, RC_X + 2.05, RC_Y - 0.13)
 cuts("Via1", RC_X + 0.02, RC_Y - 0.43, RC_X + 1.98, RC_Y - 0.13, mirror=True)
 stack(RC_X - 0.05, PAIR_Y + 1.7, RC_X + 2.05, PAIR_Y + 3.7, "Metal2", "TopMetal1", mirror=True)
 sym("TopMetal1", RC_X - 0.05, PAIR_Y + 1.7, CF_X + 1.5, PAIR_Y + 3.7)
@@ -122,10 +125,11 @@ pair("cmim", {"w": f"{CF_SIZE}u", "l": f"{CF_SIZE}u"}, CF_X, CF_Y)
 # Followers, flipped so that the base faces its MIM
 pair("npn13G2", {"Nx": 4}, FOLLOWER_X, FOLLOWER_Y, flip_y=True)
 strip_vias(FOLLOWER_X - 0.9, FOLLOWER_X + 6.45, FOLLOWER_Y + 1.14, mirror=True)
-sym("Metal2", FOLLOWER_X - 0.975, FOLLOWER_Y + 1.015, RF_X + 0.5, FOLLOWER_Y + 1.6)
-stack(FOLLOWER_X, FOLLOWER_Y + 1.015, FOLLOWER_X + 5.0, FOLLOWER_Y + 1.6, "Metal2", "Metal5",
+FOLLOWER_BASE = FOLLOWER_Y + 1.025
+sym("Metal2", FOLLOWER_X - 0.975, FOLLOWER_BASE, RF_X + 0.5, FOLLOWER_Y + 1.6)
+stack(FOLLOWER_X, FOLLOWER_BASE, FOLLOWER_X + 5.0, FOLLOWER_Y + 1.6, "Metal2", "Metal5",
       mirror=True)
-sym("Metal5", FOLLOWER_X, FOLLOWER_Y + 1.015, FOLLOWER_X + 5.0, CF_Y)
+sym("Metal5", FOLLOWER_X, FOLLOWER_BASE, FOLLOWER_X + 5.0, CF_Y)
 
 # emitter straight down to the sink's drain bus
 sym("Metal2", FOLLOWER_X - 0.5, SINK_Y + 2.65, FOLLOWER_X + 5.0, FOLLOWER_Y)

@@ -36,8 +36,10 @@ CSER_X, CSER_Y = 2.0, 12.5
 place("cmim", {"w": f"{CSER_SIZE}u", "l": f"{CSER_SIZE}u"}, CSER_X, CSER_Y)
 rect("TopMetal1", CSER_X + 1.0, RSH_Y + 5.0, CSER_X + CSER_SIZE - 1.0, CSER_Y + 1.0)
 
-# Base: bottom plate, bias resistor and follower base on one Metal2 line
-BASE_Y = (10.4, 10.985)
+# Base: bottom plate, bias resistor and follower base on one Metal2 line. Its top edge and
+# the collector strap's lower edge keep 0.24 um from the follower's emitter pad, the kit's
+# space beside a Metal2 line wider than 0.39 um (Mn.e).
+BASE_Y = (10.4, 10.975)
 stack(9.4, 10.0, 11.4, 11.4, "Metal2", "Metal5")
 rect("Metal5", 9.4, 10.0, 11.4, CSER_Y)
 RB_X, RB_Y = 13.0, 10.98
@@ -50,7 +52,7 @@ place("npn13G2", {"Nx": 1}, QF_X, QF_Y)
 strip_vias(QF_X - 0.9, QF_X + 0.9, QF_Y - 1.14)
 rect("Metal2", 9.4, BASE_Y[0], QF_X + 0.9, BASE_Y[1])
 strip_vias(QF_X - 0.9, QF_X + 0.9, QF_Y + 1.13)
-rect("Metal2", QF_X - 0.9, QF_Y + 1.0, QF_X + 0.9, QF_Y + 3.0)
+rect("Metal2", QF_X - 0.9, QF_Y + 1.01, QF_X + 0.9, QF_Y + 3.0)
 cuts("Via2", QF_X - 0.9, QF_Y + 1.5, QF_X + 0.9, QF_Y + 3.0)
 rect("Metal3", QF_X - 0.9, QF_Y + 1.5, QF_X + 0.9, TOP)
 rect("Metal3", QF_X - 0.9, QF_Y - 0.7, 32.0, QF_Y + 0.7)

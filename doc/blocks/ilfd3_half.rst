@@ -934,8 +934,8 @@ drawn.
 =====================  ==============  ===============
 Net                    Extracted (fF)  Estimate (fF)
 =====================  ==============  ===============
-C1                     45.59           35
-C2                     45.77           35
+C1                     45.56           35
+C2                     45.74           35
 B1                     7.33            6
 B2                     7.39            6
 XB1                    0.94            10
@@ -945,9 +945,9 @@ COLD2                  12.11           5
 INJP                   6.58            none
 INJN                   6.58            none
 E                      39.42           30
-EC                     12.94           10
-XC1                    5.24            none
-XC2                    5.28            none
+EC                     12.74           10
+XC1                    5.17            none
+XC2                    5.21            none
 VA1                    98.02           none
 VA2                    98.02           none
 =====================  ==============  ===============

@@ -254,28 +254,28 @@ drawn.
 Nets (P, N)    P side (fF)  N side (fF)  Estimate (fF)
 =============  ===========  ===========  ===============
 CP, CN         6.85         6.92         5 each
-FP, FN         10.66        10.68        3 each
-INP, INN       27.45        27.45        10 each
-B2, B1         12.44        11.11        none, 5
+FP, FN         10.59        10.61        3 each
+INP, INN       27.38        27.38        10 each
+B2, B1         12.46        11.06        none, 5
 =============  ===========  ===========  ===============
 
 =====  ==============  ===============
 Net    Extracted (fF)  Estimate (fF)
 =====  ==============  ===============
-TAIL   30.50           5
+TAIL   30.67           5
 RFIN   8.24            5
 VBN    43.05           5
 =====  ==============  ===============
 
 INP and INN agree to the last digit Magic prints, and FP and FN within 0.03 fF. Each collector
-couples 0.27 fF to its own base through the mirrored risers. B1 also owns XCx's top plate on
+couples 0.26 fF to its own base through the mirrored risers. B1 also owns XCx's top plate on
 the axis, which adds about 0.3 fF from B1 to each collector, so CN ends 0.07 fF above CP. B2 is
 larger than B1 because it carries the 1 pF MIM's top plate over its grounded bottom plate.
 
 TAIL carries six times its estimate. Most of it belongs to the tail device. A scratch
 extraction of the bare 40-finger tail with its straps gives 18.6 fF from drain to source and
 2.7 fF from drain to gate, because the PCell's source and drain strips run the whole finger
-side by side. The rest is 2.7 fF to B1 and 2.1 fF to B2 along the risers, 1.5 fF to the
+side by side. The rest is 2.7 fF to B1 and 2.2 fF to B2 along the risers, 1.5 fF to the
 collectors and the riser's own share. The same holds for INP and INN, whose sinks account for
 most of their 20.6 fF to GND.
 

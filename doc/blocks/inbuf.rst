@@ -127,13 +127,13 @@ drawn. The 60 fF pad is in neither column.
 Net        Extracted (fF)  Estimate (fF)
 =========  ==============  ===============
 RFIN       8.24            5
-base       5.78            5
-INJ        19.67           10
+base       5.76            5
+INJ        19.63           10
 VBN        10.51           5
 =========  ==============  ===============
 
 Of RFIN's 8.2 fF, 5.9 fF go to GND and 1.6 fF to the base, in parallel with the series MIM. Of INJ's
-19.7 fF, 16.3 fF go to GND and 2.1 fF to VBN. The base node carries 3.4 fF to GND. The wiring lowers
+19.6 fF, 16.3 fF go to GND and 2.1 fF to VBN. The base node carries 3.4 fF to GND. The wiring lowers
 the gate amplitude at 0 dBm from 97.3 mV on the schematic, which no longer carries wire loads, to
 87.3 mV on the extracted block, and S11 from -18.96 to -17.92 dB (``inbuf`` bench, typical, with
 the earlier 300 fF Cc in the stand-in).
