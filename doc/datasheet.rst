@@ -269,6 +269,9 @@ its schematic no longer carries wire loads, so the row is judged on the
 extracted netlist. Every row is met, the stretch included, and no row stands
 unmet.
 
+In the CI run of 2026-12-26 20:01, on the present drawing, the fast corner's
+output swing reads 552.7 mV, and every other figure of this table is the same.
+
 
 Figures marked extracted come from a netlist of all four drawn blocks extracted
 from their layouts (capacitance only), with the transformers and the top-level

@@ -292,9 +292,9 @@ Divide-by-three variant review
 The variant's plan was read by a reviewer with no part in it, by hand calculation
 and without simulation, and each finding was checked before the plan was fixed.
 Figures are from the schematic with estimated wire loads, from the ``signoff run
-signoff/ilfd3.toml`` of the CI run of 2026-12-25 15:26 that the README's variant
-section names, unless a bench run is named. VR6 to VR10 are findings on the second
-cut of the injection (base injection).
+signoff/ilfd3.toml`` of the CI run of 2026-12-25 15:26, unless a bench run is
+named. VR6 to VR10 are findings on the second cut of the injection (base
+injection).
 
 .. list-table::
    :header-rows: 1

@@ -20,8 +20,7 @@ with the earlier injection devices QI1 and QI2 and have not been run again. The
 tank shunt and the 23-unit tail are the latest change. Figures taken with them
 are marked so, and the others were taken before it (20-unit tail, no shunt) and
 have not been run again. The CI run of 2026-12-25 15:26 ran every row of the
-variant on the half as committed, and the README's variant section gives its
-figures.
+variant on the half as committed.
 
 Pair, tank and tail
 -------------------
@@ -965,8 +964,8 @@ because the wire between the halves belongs to the top level. E carries 25.7 fF
 to GND on its trunk.
 
 The extraction moves the quadrature error little. The worst of the three band
-inputs reads 0.314, 0.257 and 0.291 degrees at typical, slow and fast on the
-extracted variant (band bench, CI run of 2026-12-25 20:53) against 0.419, 0.165
+inputs reads 0.313, 0.259 and 0.291 degrees at typical, slow and fast on the
+extracted variant (band bench, CI run of 2026-12-26 20:01) against 0.419, 0.165
 and 0.328 degrees on the schematics with estimated loads (CI run of 2026-12-25
 15:26). The sense runs read 0.63 to 0.72 degrees against 0.99 to 1.09. The
 mismatch samples drew new values on the extracted netlist, and their worst
@@ -1002,7 +1001,7 @@ third of the input band, 3.4333 GHz at the top (band 0, VTUNE 1.2 V) and
 3.2667 GHz at the bottom (band 15, VTUNE 0).
 
 The figures below come from the half's sign-off run in the CI run of
-2026-12-25 20:53 (``signoff run signoff/ilfd3_half.toml``, extracted halves with
+2026-12-26 20:01 (``signoff run signoff/ilfd3_half.toml``, extracted halves with
 the 1.2 pF series MIMs, Lp 1.87 nH, every corner). Phase is that
 of Q against I, and the swing is the I half's peak differential collector
 voltage over the last 3 ns.
@@ -1011,9 +1010,9 @@ voltage over the last 3 ns.
 Corner   Top (GHz)  Bottom       Phase top     Phase bottom  Swing top    Swing bottom
                     (GHz)        (deg)         (deg)         (mV)         (mV)
 =======  =========  ===========  ============  ============  ===========  ===========
-typical  3.8699     3.1050       -89.97        -89.98        947          626
-slow     3.7098     2.9631       -89.97        -89.93        788          458
-fast     4.0443     3.2609       -89.98        -89.99        926          812
+typical  3.8700     3.1051       -89.97        -89.98        947          626
+slow     3.7098     2.9631       -89.97        -89.93        789          458
+fast     4.0444     3.2609       -89.98        -89.99        926          812
 =======  =========  ===========  ============  ============  ===========  ===========
 
 Both rows are met at every corner. The slow corner's top clears its limit by
@@ -1021,7 +1020,7 @@ Both rows are met at every corner. The slow corner's top clears its limit by
 MIM narrowed VTUNE's reach and the tuning sits high. In the whole variant,
 whose input path loads the tanks, the band bench still finds band and VTUNE for
 9.8 GHz at the fast corner. Q lags I in every run, and the
-quadrature error is at most 0.063 degrees, because both halves are the same
+quadrature error is at most 0.067 degrees, because both halves are the same
 extracted netlist with no mismatch drawn. Each corner takes 2 to 3.5 minutes
 for its two runs. The first drawing, with 2.6 pF series MIMs and Lp at 2 nH, read
 3.7273 and 2.9894 GHz at typical, 3.5728 and 2.8550 GHz at slow and 3.8973 and
@@ -1084,11 +1083,11 @@ Open points
 -----------
 
 - The worst mismatch sample stands 3.52 degrees from quadrature against the
-  row's 5 on the extracted variant (CI run of 2026-12-25 20:53). The 1.2 pF
+  row's 5 on the extracted variant (CI run of 2026-12-26 20:01). The 1.2 pF
   series MIMs bought that margin with VTUNE's reach, and the span row's fast
   bottom now clears its limit by 6 MHz.
-- The lock range is 330 MHz (9.8555 to 10.1855 GHz, lockrange bench, typical,
-  extracted, CI run of 2026-12-25 20:53), 30 MHz above the 300 MHz stretch. On
+- The lock range is 330 MHz (9.8557 to 10.1857 GHz, lockrange bench, typical,
+  extracted, CI run of 2026-12-26 20:01), 30 MHz above the 300 MHz stretch. On
   the schematic it was the same at +3 dBm (lockrange bench, typical,
   ``ILFD_PINS=3``), which has not been run on the extracted variant. The aim of 500 MHz is not met. K is held
   near 0.5 by start-up from rest, so more range needs a lower loaded Q and a

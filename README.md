@@ -64,10 +64,12 @@ value at the same Vbe waveforms by at most 0.94% at the slow corner and 0.21% at
 corner (band bench, `ib_saturation_pct`), so the pair stays at most in soft saturation.
 The weak runs settle 20 ns after the kick, 12.9 to 14.0 of their pull-in time
 constants. In the CI run of 2026-12-24 15:54 they settled 40 ns and read 0.0016 to
-0.0028 degrees. Every other figure of this table is the same in both runs. The crossings
-of the specification's ranges are in `doc/crossings.rst`. The divider's open items, a
-script that the project does not write and why, and the run time of CI, are in
-`signoff/pending`, which `make test` prints with the variant's open items.
+0.0028 degrees. Every other figure of this table is the same in both runs. In the CI run
+of 2026-12-26 20:01, on the present drawing, the fast corner reads 0.065 degrees of drift
+at 9.80 GHz and 552.7 mV of output swing, and every other figure of this table is the
+same. The crossings of the specification's ranges are in `doc/crossings.rst`. The
+divider's open items, a script that the project does not write and why, and the run time
+of CI, are in `signoff/pending`, which `make test` prints with the variant's open items.
 
 ## Set-up and use
 
@@ -183,7 +185,7 @@ IREF -> ilfd_bias (the divider's drawn block) -> VBN, VREF
 ### Results
 
 Every figure below comes from one `signoff run signoff/ilfd3.toml`, run by `.ci/run` in a
-clean clone on 2026-12-25 at 20:53, on the drawn and extracted blocks (the half, the input
+clean clone on 2026-12-26 at 20:01, on the drawn and extracted blocks (the half, the input
 buffer and the output buffer with each MOS device's fingers joined, see `make merged`), the
 divider's extracted bias block and the schematic top level with its estimated wires. The
 corners are the divider's.
@@ -193,12 +195,12 @@ corners are the divider's.
 | Lock at 10.05 GHz, 0 dBm, VTUNE 0.6 V, nominal band, OUTI (drift) | at most 5 deg | 0.067 |  |  | function |
 | The same, OUTQ (drift) | at most 5 deg | 0.065 |  |  | function |
 | Lock at 9.80 GHz, 0 dBm, worse of I and Q (drift) | at most 5 deg | 0.089 | 0.092 | 0.044 | band |
-| Lock at 10.05 GHz, 0 dBm (drift) | at most 5 deg | 0.070 | 0.097 | 0.029 | band |
-| Lock at 10.30 GHz, 0 dBm (drift) | at most 5 deg | 0.059 | 0.095 | 0.014 | band |
-| Quadrature error, worst of the three band inputs | at most 3 deg | 0.314 | 0.257 | 0.291 | band |
+| Lock at 10.05 GHz, 0 dBm (drift) | at most 5 deg | 0.069 | 0.096 | 0.029 | band |
+| Lock at 10.30 GHz, 0 dBm (drift) | at most 5 deg | 0.059 | 0.094 | 0.014 | band |
+| Quadrature error, worst of the three band inputs | at most 3 deg | 0.313 | 0.259 | 0.291 | band |
 | Quadrature error, 10.05 GHz, worst of 8 mismatch samples | at most 5 deg | 3.52 |  |  | function |
 | Amplitude imbalance of I and Q | at most 0.5 dB | 0.029 | 0.037 | 0.118 | band |
-| Sense: quadrature error after three seeded free-running starts | at most 3 deg | 0.708 | 0.635 | 0.717 | sense |
+| Sense: quadrature error after three seeded free-running starts | at most 3 deg | 0.707 | 0.633 | 0.716 | sense |
 | Lock at 10.0 GHz, -5 dBm, free-running 3.3353 GHz (drift) | at most 5 deg | 0.001 | 0.001 | 0.001 | weak |
 | Lock range at 0 dBm, VTUNE 0.6 V | at least 150 MHz | 330 |  |  | lockrange |
 | Lock range, stretch | at least 300 MHz | 330 |  |  | lockrange |
@@ -209,8 +211,8 @@ corners are the divider's.
 | Swing of both halves 40 ns after power-up | at least 200 mV, slow |  | 373.1 |  | startup |
 
 Every row is met on the extracted variant at every corner it names, the stretch lock
-range too. The lock range runs from 9.8555 to 10.1855 GHz (lockrange bench, typical,
-free-running at 3.3385 GHz), on a 10 MHz grid, against 151.25 MHz with the first cut's
+range too. The lock range runs from 9.8557 to 10.1857 GHz (lockrange bench, typical,
+free-running at 3.3386 GHz), on a 10 MHz grid, against 151.25 MHz with the first cut's
 injection devices. The 500 MHz that would cover the whole input band at one VTUNE is not
 reached, because a stronger drive stops the halves from starting and a lower loaded Q
 needs more tail current than the power row leaves. The eight mismatch samples lock with
@@ -234,10 +236,10 @@ The band bench also reads soft saturation of the pairs by the divider's method, 
 each half's collector current read in its primaries less the coupling collectors and
 the output followers' bases, and the other half's coupling bases taken off its
 secondaries' current. At the fast corner it also locks near both lock edges of the
-10.05 GHz setting. In the same run the worse half's base current lies -2.90 to -0.25%
+10.05 GHz setting. In the same run the worse half's base current lies -2.86 to -0.38%
 from forward-active operation at the three calibrated inputs at the fast corner
-(`ib_saturation_pct`, against 0.21% for the divider), at most 2.06% at typical and
-3.81% at slow, and -1.16 and 1.89% at the last locked inputs near the edges, 9.9022 and
+(`ib_saturation_pct`, against 0.21% for the divider), at most 2.04% at typical and
+3.81% at slow, and -1.15 and 1.89% at the last locked inputs near the edges, 9.9022 and
 10.2162 GHz (`ib_saturation_edge_pct`, fast, Vbc,pk 0.629 V at the upper one). The
 half's design note gives the method, and for the schematic's eight mismatch samples the
 free-running frequency and the detuning of the two halves (`mismatch` bench, typical).
